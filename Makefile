@@ -1,0 +1,28 @@
+PYTHON := .venv/bin/python
+export PYTHONPATH := src
+
+.PHONY: all setup gds netlists check-geometry test signoff
+
+all: setup gds check-geometry signoff
+
+setup: .venv/ready
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# one run draws each cell's GDS and writes its subcircuit from the same parameters
+gds: setup
+	$(PYTHON) -m giet_lattice.build cells/primitives.yaml build
+
+netlists: gds
+
+check-geometry: gds
+	$(PYTHON) -m giet_lattice.geometry build/gds/*.gds
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds check-geometry
+	signoff run signoff/primitives.toml

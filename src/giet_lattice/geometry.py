@@ -1,0 +1,162 @@
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+RING_PREFIX = "guardring"
+
+
+@dataclass
+class Ring:
+    path: str
+    origin: db.DPoint
+    tap: db.Region = field(default_factory=db.Region)
+    kind: str = ""
+    hole: db.Region = None
+    hull: db.Region = None
+
+    def label(self):
+        return f"ring {self.path} at {self.origin.x:g},{self.origin.y:g}"
+
+
+def load_top(path):
+    """Read a GDS file and return (layout, top cell, problem)."""
+    path = Path(path)
+    if not path.is_file():
+        return None, None, "no such file"
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        return None, None, f"unreadable ({error})"
+
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        return None, None, f"{len(tops)} top cells, expected exactly one"
+    return layout, tops[0], None
+
+
+def collect(layout, cell, trans, path, rings, loose, owner=None):
+    # shapes inside a ring cell belong to the innermost ring placement
+    if cell.name.startswith(RING_PREFIX):
+        owner = Ring(path, db.DPoint(trans.disp.x, trans.disp.y) * layout.dbu)
+        rings.append(owner)
+
+    if owner is None:
+        for key in (POLY, DIFF):
+            loose[key].insert(cell.shapes(layout.layer(*key)), trans)
+    else:
+        owner.tap.insert(cell.shapes(layout.layer(*TAP)), trans)
+
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        for placement in instance.cell_inst.each_cplx_trans():
+            collect(layout, child, trans * placement, f"{path}/{child.name}",
+                    rings, loose, owner)
+
+
+def ring_problem(ring, psdm, nsdm):
+    """Fill in kind, hole and hull of a ring, or return what is wrong with it."""
+    polygons = list(ring.tap.merged().each())
+    if len(polygons) != 1:
+        return f"{len(polygons)} polygons"
+    polygon = polygons[0]
+    if polygon.holes() != 1:
+        return f"{polygon.holes()} holes"
+
+    on_psdm = not (ring.tap & psdm).is_empty()
+    on_nsdm = not (ring.tap & nsdm).is_empty()
+    if on_psdm == on_nsdm:
+        return "tap under both psdm and nsdm" if on_psdm else "tap under no implant"
+
+    ring.kind = "p" if on_psdm else "n"
+    ring.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+    ring.hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+    return None
+
+
+def ring_areas(rings):
+    """Union of ring holes per kind, each hole less any ring nested inside it."""
+    areas = {"p": db.Region(), "n": db.Region()}
+    for ring in rings:
+        area = ring.hole.dup()
+        for other in rings:
+            if other is not ring and (other.hull - ring.hole).is_empty():
+                area -= other.hull
+        areas[ring.kind] += area
+    return areas
+
+
+def check_gds(path):
+    layout, top, problem = load_top(path)
+    if problem:
+        return [problem]
+
+    # flatten
+    rings = []
+    loose = {POLY: db.Region(), DIFF: db.Region()}
+    collect(layout, top, db.ICplxTrans(), top.name, rings, loose)
+    psdm, nsdm = (
+        db.Region(top.begin_shapes_rec(layout.layer(*key)))
+        for key in (PSDM, NSDM)
+    )
+
+    gates = loose[POLY] & loose[DIFF]
+    if not rings and gates.is_empty():
+        return ["no guard ring and no device to check"]
+
+    # rings
+    problems = []
+    good = []
+    for ring in rings:
+        problem = ring_problem(ring, psdm, nsdm)
+        if problem:
+            problems.append(f"{ring.label()}: {problem}")
+        else:
+            good.append(ring)
+
+    # devices
+    areas = ring_areas(good)
+    # the implant, not the well, tells the device, so an NMOS drawn in a filled nwell is caught
+    nmos = gates.inside(nsdm)
+    pmos = gates.inside(psdm)
+    for gate in (gates - nmos - pmos).each():
+        box = gate.bbox().to_dtype(layout.dbu)
+        problems.append(f"gate at {box} lies under neither nsdm nor psdm alone")
+    devices = (
+        ("NMOS", nmos, "p"),
+        ("PMOS", pmos, "n"),
+    )
+    for name, kind_gates, kind in devices:
+        for gate in kind_gates.not_inside(areas[kind]).each():
+            box = gate.bbox().to_dtype(layout.dbu)
+            problems.append(f"{name} gate at {box} lies in no {kind}-tap ring")
+    return problems
+
+
+def main(argv):
+    if not argv:
+        print("usage: python -m giet_lattice.geometry FILE.gds [...]", file=sys.stderr)
+        return 1
+
+    failed = False
+    for path in argv:
+        problems = check_gds(path)
+        if problems:
+            failed = True
+            print(f"FAIL {path}: {'; '.join(problems)}")
+        else:
+            print(f"PASS {path}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,219 @@
+"""laygo2 templates of SKY130 devices and contacts.
+
+Every template is a laygo2 UserDefinedTemplate whose instances are
+VirtualInstances of plain rectangles, so a design flattens to the kit's
+layers on export. Coordinates are integer nanometres.
+"""
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from . import rules as r
+
+SD = 290  # source and drain length between gates, and at the ends
+
+
+class Shapes:
+    """Rectangles gathered by layer, with named pins."""
+
+    def __init__(self):
+        self.rects = []
+        self.pins = {}
+
+    def add(self, layer, x0, y0, x1, y1):
+        box = [[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]
+        for value in (x0, y0, x1, y1):
+            if value % r.GRID:
+                raise ValueError(f"{layer} edge {value} nm is off the {r.GRID} nm grid")
+        self.rects.append((layer, box))
+        return box
+
+    def pin(self, name, layer, box, netname=None):
+        self.pins[name] = (layer, box, netname or name)
+
+    def bbox(self, layers=None):
+        boxes = [box for layer, box in self.rects if layers is None or layer in layers]
+        xs = [p[0] for box in boxes for p in box]
+        ys = [p[1] for box in boxes for p in box]
+        return [[min(xs), min(ys)], [max(xs), max(ys)]]
+
+
+def stack(length, size, space, enclose):
+    """Offsets of as many cuts as fit in a length with the given end enclosure."""
+    room = length - 2 * enclose
+    count = (room + space) // (size + space)
+    if count < 1:
+        return []
+    extent = count * size + (count - 1) * space
+    start = enclose + r.snap((room - extent) // 2)
+    return [start + k * (size + space) for k in range(count)]
+
+
+def check_mos(kind, w, l, nf):
+    if kind not in ("n", "p"):
+        raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
+    if not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"nf (fingers) must be a whole number of at least 1, not {nf!r}")
+    if w < r.MOS_MIN_W:
+        raise ValueError(f"w {w} nm is below the kit's minimum of {r.MOS_MIN_W} nm")
+    if l < r.MOS_MIN_L:
+        raise ValueError(f"l {l} nm is below the kit's minimum of {r.MOS_MIN_L} nm")
+    for name, value in (("w", w), ("l", l)):
+        if value % r.GRID:
+            raise ValueError(f"{name} {value} nm is off the {r.GRID} nm grid")
+
+
+def mos_shapes(kind, w, l, nf):
+    """One nfet_01v8 or pfet_01v8 of nf fingers, each w by l.
+
+    The diffusion starts at the origin. Source and drain columns are
+    numbered from the left and carry li1 and met1 over their contacts. The
+    gates join in a poly bar above the diffusion, contacted at its left end
+    up to a met2 pad.
+    """
+    check_mos(kind, w, l, nf)
+    shapes = Shapes()
+    pitch = l + SD
+    width = nf * pitch + SD
+
+    shapes.add("diff", 0, 0, width, w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    shapes.add(implant, -r.IMPLANT_ENCLOSE, -r.IMPLANT_ENCLOSE,
+               width + r.IMPLANT_ENCLOSE, w + r.IMPLANT_ENCLOSE)
+    if kind == "p":
+        need = -(-(r.NWELL_WIDTH - w) // 2)
+        grow_y = max(r.NWELL_ENCLOSE_PDIFF, -(-need // r.GRID) * r.GRID)
+        shapes.add("nwell", -r.NWELL_ENCLOSE_PDIFF, -grow_y,
+                   width + r.NWELL_ENCLOSE_PDIFF, w + grow_y)
+
+    # gates and bar
+    bar_y0 = w + 200
+    bar_y1 = bar_y0 + r.LICON + 2 * r.LICON_POLY_ENCLOSE
+    for finger in range(nf):
+        x0 = SD + finger * pitch
+        shapes.add("poly", x0, -r.POLY_ENDCAP, x0 + l, bar_y0)
+    contact_x0 = -385
+    shapes.add("poly", contact_x0 - r.LICON_POLY_ENCLOSE_DIR, bar_y0, SD + (nf - 1) * pitch + l, bar_y1)
+
+    # gate contact up to met2
+    licon_y0 = bar_y0 + r.LICON_POLY_ENCLOSE
+    shapes.add("licon1", contact_x0, licon_y0, contact_x0 + r.LICON, licon_y0 + r.LICON)
+    shapes.add("npc", contact_x0 - r.NPC_ENCLOSE, licon_y0 - r.NPC_ENCLOSE,
+               contact_x0 + r.LICON + r.NPC_ENCLOSE, licon_y0 + r.LICON + r.NPC_ENCLOSE)
+    shapes.add("li1", contact_x0, licon_y0 - 85, contact_x0 + r.LICON, licon_y0 + r.LICON + 85)
+    shapes.add("mcon", contact_x0, licon_y0, contact_x0 + r.MCON, licon_y0 + r.MCON)
+    center_x = contact_x0 + r.LICON // 2
+    center_y = licon_y0 + r.LICON // 2
+    pad = [center_x - 160, center_y - 145, center_x + 160, center_y + 145]
+    shapes.add("met1", *pad)
+    shapes.add("via", center_x - 75, center_y - 75, center_x + 75, center_y + 75)
+    gate_pad = shapes.add("met2", *pad)
+    shapes.pin("G", "met2", gate_pad)
+
+    # source and drain columns
+    licons = stack(w, r.LICON, r.LICON_SPACE, r.LICON_DIFF_ENCLOSE_DIR)
+    if not licons:
+        raise ValueError(f"w {w} nm holds no diffusion contact")
+    low = licons[0]
+    high = licons[-1] + r.LICON
+    mcons = [low + y for y in stack(high - low, r.MCON, r.MCON_SPACE, 0)]
+    column_y0 = mcons[0] - r.MET1_ENCLOSE_MCON_DIR
+    column_y1 = mcons[-1] + r.MCON + r.MET1_ENCLOSE_MCON_DIR
+    short = -(-r.MET1_AREA // 230) - (column_y1 - column_y0)
+    if short > 0:
+        grow = -(-short // (2 * r.GRID)) * r.GRID
+        column_y0 -= grow
+        column_y1 += grow
+    for column in range(nf + 1):
+        center = column * pitch + SD // 2
+        x0 = center - r.LICON // 2
+        for y in licons:
+            shapes.add("licon1", x0, y, x0 + r.LICON, y + r.LICON)
+        shapes.add("li1", x0, low - 85, x0 + r.LICON, high + 85)
+        for y in mcons:
+            shapes.add("mcon", x0, y, x0 + r.MCON, y + r.MCON)
+        column_box = shapes.add("met1", center - 115, column_y0, center + 115, column_y1)
+        shapes.pin(f"SD{column}", "met1", column_box)
+    return shapes
+
+
+def tap_shapes(kind, length, width=290, netname=None):
+    """A horizontal contacted tap strip, ptap or ntap, from the origin."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"kind must be 'ptap' or 'ntap', not {kind!r}")
+    if width < r.LICON + 2 * r.LICON_DIFF_ENCLOSE_DIR:
+        raise ValueError(f"tap width {width} nm is below {r.LICON + 2 * r.LICON_DIFF_ENCLOSE_DIR} nm")
+    shapes = Shapes()
+    shapes.add("tap", 0, 0, length, width)
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    e = r.IMPLANT_ENCLOSE
+    shapes.add(implant, -e, -e, length + e, width + e)
+    if kind == "ntap":
+        shapes.add("nwell", -r.NWELL_ENCLOSE_NTAP, -r.NWELL_ENCLOSE_NTAP,
+                   length + r.NWELL_ENCLOSE_NTAP, width + r.NWELL_ENCLOSE_NTAP)
+    y0 = (width - r.LICON) // 2
+    for x in stack(length, r.LICON, r.LICON_SPACE, r.LICON_TAP_ENCLOSE_DIR):
+        shapes.add("licon1", x, y0, x + r.LICON, y0 + r.LICON)
+    strip = shapes.add("li1", 0, y0, length, y0 + r.LICON)
+    shapes.pin("T", "li1", strip, netname)
+    return shapes
+
+
+def via1_shapes():
+    """via with its met1 and met2 landings, centred on the origin."""
+    shapes = Shapes()
+    half = r.VIA // 2
+    shapes.add("via", -half, -half, half, half)
+    shapes.add("met1", -half - r.MET1_ENCLOSE_VIA, -half - r.MET1_ENCLOSE_VIA_DIR,
+               half + r.MET1_ENCLOSE_VIA, half + r.MET1_ENCLOSE_VIA_DIR)
+    shapes.add("met2", -half - r.MET2_ENCLOSE_VIA_DIR, -half - r.MET2_ENCLOSE_VIA,
+               half + r.MET2_ENCLOSE_VIA_DIR, half + r.MET2_ENCLOSE_VIA)
+    return shapes
+
+
+def mcon_shapes():
+    """mcon with its li1 and met1 landings, centred on the origin."""
+    shapes = Shapes()
+    half = r.MCON // 2
+    shapes.add("mcon", -half, -half, half, half)
+    shapes.add("li1", -half, -half - 85, half, half + 85)
+    shapes.add("met1", -half - r.MET1_ENCLOSE_MCON, -half - r.MET1_ENCLOSE_MCON_DIR,
+               half + r.MET1_ENCLOSE_MCON, half + r.MET1_ENCLOSE_MCON_DIR)
+    return shapes
+
+
+def _template(name, build):
+    def bbox_func(params):
+        return np.array(build(**(params or {})).bbox())
+
+    def pins_func(params):
+        shapes = build(**(params or {}))
+        return {key: Pin(xy=box, layer=[layer, "pin"], netname=net, name=key)
+                for key, (layer, box, net) in shapes.pins.items()}
+
+    def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+        shapes = build(**(params or {}))
+        elements = {f"{layer}_{k}": Rect(xy=box, layer=[layer, "drawing"])
+                    for k, (layer, box) in enumerate(shapes.rects)}
+        pins = {key: Pin(xy=box, layer=[layer, "pin"], netname=net, name=key)
+                for key, (layer, box, net) in shapes.pins.items()}
+        return VirtualInstance(name=name, libname="giet_lattice", cellname=template_name,
+                               xy=np.array([0, 0]), native_elements=elements, shape=shape,
+                               pitch=pitch, transform=transform, params=params, pins=pins,
+                               unit_size=np.array(shapes.bbox())[1] - np.array(shapes.bbox())[0])
+
+    template_name = name
+    return UserDefinedTemplate(bbox_func=bbox_func, pins_func=pins_func,
+                               generate_func=generate_func, name=name)
+
+
+def load_templates():
+    return {
+        "nmos": _template("nmos", lambda **p: mos_shapes("n", **p)),
+        "pmos": _template("pmos", lambda **p: mos_shapes("p", **p)),
+        "ptap": _template("ptap", lambda **p: tap_shapes("ptap", **p)),
+        "ntap": _template("ntap", lambda **p: tap_shapes("ntap", **p)),
+        "via1": _template("via1", via1_shapes),
+        "mcon": _template("mcon", mcon_shapes),
+    }

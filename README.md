@@ -1,0 +1,39 @@
+# giet-lattice
+
+giet-lattice is a Python library of parameterised SKY130 layout primitives, drawn with
+[laygo2](https://github.com/niftylab/laygo2) on the project's own technology setup, and `srlpf4`, a
+switched-resistor four-pole 40 Hz low-pass filter for the channels of an ECG and EEG acquisition chip.
+Each primitive writes its GDS and a SPICE subcircuit with the kit's device names from the same parameters.
+
+laygo2 installs and runs here and is used for templates, grids, placement and routing. Its own GDS writer
+scales integer nanometres as micrometres, so `src/giet_lattice/gds.py` writes laygo2's objects through gdspy
+with a 1 nm database unit, and a test checks that a 1 um shape is 1000 database units.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | sets up the virtualenv, draws every primitive, runs the geometry check and signs off |
+| `make test` | runs the tests |
+
+Other targets are `setup`, `gds` (also writes the netlists), `check-geometry` and `signoff`. Code runs from
+the project root with `PYTHONPATH=src` and is never installed. `.ci/run` is what CI runs.
+
+## Required tools
+
+The project needs Python 3.11 with `venv`, GNU make, the SKY130 kit in `$PDK_ROOT`, Magic, Netgen, KLayout,
+ngspice and `signoff`, the sign-off command. `signoff run signoff/primitives.toml` runs DRC, LVS, extraction,
+the specification rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off.
+Items not met yet are listed, each with its reason, in `signoff/pending`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `src/giet_lattice/tech/` | layers, rules, device and contact templates, grids |
+| `src/giet_lattice/primitives/` | one generator a primitive |
+| `src/giet_lattice/geometry.py` | guard-ring check on built GDS |
+| `cells/primitives.yaml` | parameters of the primitive cells that are signed off |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | technology notes, design review table |
+| `tests/` | pytest, with `cases/` for inputs and `faults/` for planted faults |
