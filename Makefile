@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python
 export PYTHONPATH := src
 
-.PHONY: all setup gds netlists check-geometry test signoff
+.PHONY: all setup gds netlists check-geometry sizing test signoff
 
-all: setup gds check-geometry signoff
+all: setup gds check-geometry sizing signoff
 
 setup: .venv/ready
 
@@ -20,6 +20,9 @@ netlists: gds
 
 check-geometry: gds
 	$(PYTHON) -m giet_lattice.geometry build/gds/*.gds
+
+sizing: setup
+	$(PYTHON) -m giet_lattice.srlpf.sizing doc/sizing.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -23,13 +23,15 @@ Findings of the first review
        filter row fails.
      - The input pair is nfet_01v8, with the signal common mode at 1.0 V and an input range of 0.75 to
        1.25 V. The sizing code checks the tail's headroom at both cold corners.
-     - Nothing yet. The sizing code (measurement and sizing step) and the op amp benches (op amp step).
+     - In part. ``doc/sizing.md`` states the input range and the headroom requirement. The headroom and
+       saturation checks on a sized op amp come with the op amps.
    * - DR2
      - critical
      - With a diode-connected pfet_01v8 load the NMOS pair is in triode at VIN = 1.25 V.
      - Folded cascode op amps whose PMOS devices are current sources. The sizing code checks every
        device's saturation margin over the input range at both cold corners.
-     - Nothing yet. The sizing code and the op amp benches.
+     - In part. ``doc/sizing.md`` states the requirement. The saturation margins of a sized op amp come
+       with the op amps.
    * - DR3
      - critical
      - Taking the kit's per-device mismatch constant as the pair's understated the offset, so the planted
@@ -37,23 +39,28 @@ Findings of the first review
      - The pair's sigma is A sqrt(2 / WL) plus the load's share scaled by gm_load / gm_in. An nfet_01v8
        pair of 150 um2 a device gives about 5.5 mV at 3 sigma for the chain, and the tenfold width cut
        about 15 mV.
-     - Nothing yet. The sizing report's offset budget, the pair's mismatch bench and the planted width
-       fault (``srlpf4:faults:pair_width_cut`` is pending).
+     - In part. ``doc/sizing.md`` computes the chain at 4.79 mV at 3 sigma and 14.8 mV with the width cut,
+       taking A from the kit. The pair's mismatch bench and the planted width fault
+       (``srlpf4:faults:pair_width_cut``, pending) come with the pair and the layout.
    * - DR4
      - critical
      - Charge left on the op amp input and on R's far end raises the cutoff by 3 to 5%, which calibration
        cannot see, so model_agreement fails at every corner.
      - A per-frame state-space model carries both nodes, calibration solves x from it, and the values come
        from the extracted netlist. S is kept short and R is 0.35 um wide.
-     - Nothing yet. The z-domain model against the ideal four-stage deck (measurement step) and the model
-       bench after extraction (``srlpf4:spec:model_agreement`` is pending).
+     - ``tests/test_ideal_filter.py``: with 100 fF at S and 20 fF at R's far end the ideal four-stage deck
+       gives 41.5890 Hz and the model 41.5886 Hz at N = 100, and calibration with x from the model lands
+       within half a code of 40 Hz at RC of 0.64, 1.0 and 1.55. The model bench after extraction
+       (``srlpf4:spec:model_agreement``) is pending.
    * - DR5
      - major
      - After ``alterparam`` and ``reset`` the hold capacitors start wherever leakage leaves them, which
        gives a -0.31 dB gain error or a 43.3 Hz cutoff.
      - The pulse generator holds SEL0 and PH1 to PH4 on during reset, and the filter bench refuses a record
        whose output has not settled before the step.
-     - Nothing yet. The timing model and the settling test (measurement step), then the pulse generator.
+     - ``tests/test_ideal_filter.py``: started 0.3 V from the input, the record is refused without the
+       preset and settles with it. ``timing.reset_levels`` holds the preset. The pulse generator comes with
+       the op amps and switches.
    * - DR6
      - major
      - With the z-domain check inside the filter bench, a fault that removes C2 or shorts half of R crashes
@@ -67,8 +74,9 @@ Findings of the first review
      - Attenuation comes from the step record with one tone at tt as a check, offset runs start near
        equilibrium, and the noise bench sets its step and ``minutes``. The count is redone once the first
        extracted run is timed.
-     - Nothing yet. The sizing report's counted table (measurement step). The primitives' sign-off takes
-       9.0 s on 2 cores (``doc/technology.md``).
+     - In part. ``tests/test_ideal_filter.py`` shows the step-derived attenuation at 400 Hz (50.142 dB)
+       within 0.003 dB of a 400 Hz tone (50.145 dB). ``doc/sizing.md`` recounts the table at 104
+       equivalents with the noise record at its full length. The first extracted run is not timed yet.
    * - DR8
      - minor
      - A minimum transmission gate reaches 316 to 640 kOhm near 1.0 V at ss and -40 C, 5.4% of R, and the
@@ -76,7 +84,9 @@ Findings of the first review
      - Each cap switch stays below 0.5% of R at the same corner over 0.75 to 1.25 V, about 2 um a device,
        and the z-domain model adds the switch to R.
      - In part. ``tgate_n2_p2_l0p15_f2`` and its inverter version, 2 um a device, pass drc, lvs and pex in
-       ``signoff/primitives.toml``. The on-resistance bench comes with the passives' benches.
+       ``signoff/primitives.toml``. ``doc/sizing.md`` sets the limit at 59.2 kOhm with the kit's model card
+       and 50.1 kOhm with the R that ngspice simulates at ss_cold_rcmax. The on-resistance bench comes
+       with the passives' benches.
    * - DR9
      - minor
      - With the kit's mismatch models alone, ``alterparam`` and ``reset`` drew a new sample, so a
@@ -89,14 +99,17 @@ Findings of the first review
      - The RC spread from the kit's files is 0.64 to 1.55 of typical, not 0.65 to 1.50.
      - The trim range of 0.59 to 1.86 covers it with margin, and the sizing code reads the spread from the
        kit's files.
-     - Nothing yet. The sizing code and its comparison with an ngspice run of a kit resistor and MIM
-       (measurement step).
+     - ``doc/sizing.md`` reads the spread from the kit's files: 0.644 to 1.563 with 7 um MIM units and
+       0.656 to 1.537 with 20 um units, inside the trim range of 0.59 to 1.86. ``tests/test_kit.py``
+       compares the resistor and MIM with ngspice at two corners. Note that ngspice applies no temperature
+       coefficient to the xhigh_po body, so the benches see only 0.737 to 1.317. Two strict expected
+       failures in ``tests/test_kit.py`` keep that difference in view.
 
 Cases of the second review
 --------------------------
 
-These cases were found by reading the plan. None has been simulated yet, and each stands in
-``signoff/pending`` under ``review:``.
+These cases were found by reading the plan. Each was then run at its shortest: the z-domain model for
+case 1, the ideal four-stage deck for case 2 and the sizing report's count for case 3.
 
 .. list-table::
    :header-rows: 1
@@ -106,19 +119,24 @@ These cases were found by reading the plan. None has been simulated yet, and eac
      - Failing case
      - Status
    * - 1
-     - A code calibrated at 27 C moves the cutoff to about 46.8 Hz at 85 C and about 34 Hz at -40 C
-       through R's temperature coefficient, while each corner's bench recalibrates at its own temperature
-       and never shows the drift.
-     - Holds by arithmetic (0.145 fall of R over 58 K at -2.5e-3/K). To be shown with the z-domain model
-       and calibration code, and met by rescaling N from the calibration temperature or by a stated valid
-       span of each code.
+     - A code calibrated at 27 C moves the cutoff through R's temperature coefficient, while each corner's
+       bench recalibrates at its own temperature and never shows the drift.
+     - Holds. With the kit's model card the cutoff of a 27 C code is 34.0 Hz at -40 C and 46.2 Hz at 85 C,
+       and stays within 38 to 42 Hz from 6.5 C to 46.5 C. ``calibrate.retarget`` carries tau to the
+       operating temperature through R's coefficients, and ``tests/test_calibrate.py`` shows both the
+       drift and the retargeted code within half a code of 40 Hz. ``doc/srlpf4.md`` states the span.
+       ngspice applies no coefficient to the xhigh_po body, so no bench of the block can show the drift.
+       The case stays listed until the datasheet states it.
    * - 2
      - A tone near 4,010 Hz reaches C1 almost whole and appears as a 10 Hz signal at VOUT, because VIN is
        sampled once a frame.
-     - Holds for any sampled-data input. To be shown with an alias tone bench on the ideal deck, and
-       stated as a band limit on VIN in the port table and datasheet.
+     - Holds. On the ideal four-stage deck 10 mV at 4,010 Hz gives 10 Hz at -0.292 dB
+       (``tests/test_ideal_filter.py``). ``doc/srlpf4.md`` states the band limit that VIN needs from
+       3.96 kHz up as a requirement on the amplifier ahead. The alias tone bench on the block and the
+       datasheet's statement stay listed.
    * - 3
      - A noise record of 2 s is 50 equivalents of 40 ms, not the 10 counted, so CI can overrun its 60
        minutes.
-     - Holds by arithmetic. The run table is to be recounted with noise at 50 equivalents or more, and the
-       noise bench timed on the schematic and started first in CI.
+     - Holds. ``doc/sizing.md`` counts the noise record at 50 equivalents, 104 in all, which is 29
+       core-minutes at the probe's rate. Timing a short noise run on the schematic and starting it first
+       in CI wait for the noise bench, and the case stays listed.

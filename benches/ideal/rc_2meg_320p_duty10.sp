@@ -1,0 +1,20 @@
+switched rc, ideal parts, 2 MOhm and 320 pF, 10% duty in a 1 kHz frame
+.param r=2meg c=320p frame=1m on=100u
+.param tstep=3m edge=1n tstop=73m tmax=1u
+
+* step and buffer
+vin in 0 PULSE(0 1 {tstep} {edge} {edge} 1 2)
+ebuf buf 0 in 0 1
+
+* rc and switch
+r1 buf far {r}
+s1 far out ctl 0 ideal
+c1 out 0 {c}
+
+* on-window centred in the frame, so the step at a frame boundary falls in the hold
+vctl ctl 0 PULSE(0 1 {(frame-on)/2-edge/2} {edge} {edge} {on-edge} {frame})
+.model ideal sw vt=0.5 vh=0 ron=1 roff=1e15
+
+.options reltol=1e-4
+.tran 1u {tstop} 0 {tmax}
+.end

@@ -1,0 +1,124 @@
+import math
+
+import pytest
+
+from giet_lattice.srlpf import calibrate, idealdeck, measure, spice, timing, zmodel
+
+FRAME = timing.FRAME_CLOCKS * timing.CLOCK_S
+NOMINAL = zmodel.Filter(r=8.66e6, c=(16e-12,) * 4, c_s=100e-15, c_far=20e-15)
+PRESET = 0.5e-3
+T_STEP = PRESET + 4 * FRAME - 10e-9
+RECORD = 170
+
+
+def scaled(filt, factor):
+    return zmodel.Filter(r=filt.r * factor, c=filt.c, c_s=filt.c_s, c_far=filt.c_far,
+                         c_out=filt.c_out, r_switch=filt.r_switch, lead=filt.lead)
+
+
+def frame_record(filt, code, folder, **options):
+    defaults = dict(vin=1.0, step=(T_STEP, 0.2), preset=PRESET, max_step=2e-6)
+    defaults.update(options)
+    text = idealdeck.deck(filt, t_stop=T_STEP + RECORD * FRAME + 1e-6, code=code, **defaults)
+    out = spice.run(text, folder, ["v(h4)"])
+    return out["time"], out["v(h4)"]
+
+
+def step_cutoff(filt, code, folder):
+    t, v = frame_record(filt, code, folder)
+    measure.require_settled(t, v, T_STEP, 2 * FRAME, 1e-4)
+    return measure.frame_samples(t, v, T_STEP - 10e-9, FRAME, RECORD)
+
+
+def calibration_tau(filt, folder):
+    tau = zmodel.calibration_tau(filt)
+    t_step = 0.2e-3
+    text = idealdeck.deck(filt, t_stop=t_step + 12 * tau, mode="calibration", vin=1.0,
+                          step=(t_step, 0.2), max_step=0.5e-6)
+    out = spice.run(text, folder, ["v(h4)"])
+    return measure.tau_632(out["time"], out["v(h4)"], t_step, 0.1e-3)
+
+
+def test_measured_cutoff_agrees_with_the_model_with_charge_sharing(tmp_path):
+    samples = step_cutoff(NOMINAL, 41, tmp_path / "run")
+    measured = measure.f3db_from_step(samples, FRAME)
+    model = zmodel.f3db(NOMINAL, timing.on_clocks(41))
+    print(f"\ncutoff at N = 100: measured {measured:.4f} Hz, model {model:.4f} Hz")
+    assert measured == pytest.approx(model, rel=0.005)
+    plain = zmodel.Filter(r=NOMINAL.r, c=NOMINAL.c)
+    assert measured > zmodel.f3db(plain, timing.on_clocks(41)) * 1.02
+
+
+def test_calibration_tau_matches_the_time_constant_it_sees(tmp_path):
+    assert calibration_tau(NOMINAL, tmp_path / "cal") == pytest.approx(zmodel.calibration_tau(NOMINAL),
+                                                                       rel=0.003)
+
+
+@pytest.mark.parametrize("factor", [0.64, 1.0, 1.55])
+def test_calibrated_cutoff_lands_within_quantisation_of_40_hz(tmp_path, factor):
+    filt = scaled(NOMINAL, factor)
+    result = calibrate.calibrate(calibration_tau(filt, tmp_path / "cal"), zmodel.x_for_cutoff(NOMINAL))
+    assert not result.clamped
+    samples = step_cutoff(filt, result.code, tmp_path / "run")
+    cutoff = measure.f3db_from_step(samples, FRAME)
+    print(f"\nRC x {factor}: tau {result.tau * 1e6:.2f} us, N {result.n}, code {result.code}, "
+          f"cutoff {cutoff:.3f} Hz")
+    assert abs(cutoff / 40.0 - 1) <= 0.5 / result.n + 0.001
+
+
+def test_half_r_clamps_and_misses_the_cutoff_row(tmp_path):
+    filt = scaled(NOMINAL, 0.5)
+    result = calibrate.calibrate(calibration_tau(filt, tmp_path / "cal"), zmodel.x_for_cutoff(NOMINAL))
+    assert result.clamped and result.code == 0
+    cutoff = measure.f3db_from_step(step_cutoff(filt, result.code, tmp_path / "run"), FRAME)
+    print(f"\nhalf R: tau {result.tau * 1e6:.2f} us, N {result.n_exact:.1f} clamped to {result.n}, "
+          f"cutoff {cutoff:.3f} Hz")
+    assert not 38.0 <= cutoff <= 42.0
+    assert cutoff == pytest.approx(zmodel.f3db(filt, timing.BASE), rel=0.005)
+
+
+def test_step_attenuation_agrees_with_a_400_hz_tone(tmp_path):
+    code = 41
+    step = measure.attenuation_from_step(step_cutoff(NOMINAL, code, tmp_path / "step"), FRAME, 400.0)
+
+    amplitude, settle, periods = 0.2, 80e-3, 10
+    t_stop = PRESET + settle + periods / 400.0 + FRAME
+    text = idealdeck.deck(NOMINAL, t_stop=t_stop, code=code, vin=1.0, tone=(amplitude, 400.0, PRESET),
+                          preset=PRESET, reltol=1e-5)
+    out = spice.run(text, tmp_path / "tone", ["v(h4)"])
+    count = int(round(periods / 400.0 / FRAME))
+    start = PRESET + round(settle / FRAME) * FRAME - 10e-9
+    samples = measure.frame_samples(out["time"], out["v(h4)"], start, FRAME, count)
+    tone = measure.sampled_tone_amplitude(samples, periods)
+    print(f"\n400 Hz: {step:.3f} dB from the step, {20 * math.log10(amplitude / tone):.3f} dB from the tone")
+    assert abs(20 * math.log10(amplitude / tone) - step) < 0.5
+
+
+def test_settling_test_refuses_a_start_without_the_preset(tmp_path):
+    t, v = frame_record(NOMINAL, 41, tmp_path / "cold", start=0.7, preset=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.require_settled(t, v, T_STEP, 2 * FRAME, 1e-3)
+
+
+def test_preset_brings_every_hold_node_to_the_input(tmp_path):
+    t, v = frame_record(NOMINAL, 41, tmp_path / "warm", start=0.7, preset=5e-3,
+                        step=(5e-3 + 4 * FRAME - 10e-9, 0.2))
+    assert measure.settled(t, v, 5e-3 + 4 * FRAME - 10e-9, 2 * FRAME, 1e-3)
+
+
+def test_input_near_4_khz_aliases_into_the_band(tmp_path):
+    # second review, case 2: a 4,010 Hz input reaches VOUT as 10 Hz at nearly full level
+    amplitude, frequency, settle = 0.01, 4010.0, 50e-3
+    t_stop = PRESET + settle + 0.1 + FRAME
+    text = idealdeck.deck(NOMINAL, t_stop=t_stop, code=41, vin=1.0, tone=(amplitude, frequency, PRESET),
+                          preset=PRESET, max_step=2e-6)
+    out = spice.run(text, tmp_path / "alias", ["v(h4)"])
+    count = int(round(0.1 / FRAME))
+    start = PRESET + round(settle / FRAME) * FRAME - 10e-9
+    samples = measure.frame_samples(out["time"], out["v(h4)"], start, FRAME, count)
+    alias = measure.sampled_tone_amplitude(samples, 1)
+    gain_db = 20 * math.log10(alias / amplitude)
+    model = zmodel.response(NOMINAL, timing.on_clocks(41), [10.0])[0]
+    print(f"\nalias of 4,010 Hz at 10 Hz: {gain_db:.3f} dB, model at 10 Hz {20 * math.log10(abs(model)):.3f} dB")
+    assert gain_db > -1.0
+    assert gain_db == pytest.approx(20 * math.log10(abs(model)), abs=0.3)

@@ -13,10 +13,10 @@ with a 1 nm database unit, and a test checks that a 1 um shape is 1000 database 
 
 | Command | What it does |
 |---|---|
-| `make` | sets up the virtualenv, draws every primitive, runs the geometry check and signs off |
+| `make` | sets up the virtualenv, draws every primitive, runs the geometry check, writes `doc/sizing.md` and signs off |
 | `make test` | runs the tests |
 
-Other targets are `setup`, `gds` (also writes the netlists), `check-geometry` and `signoff`. Code runs from
+Other targets are `setup`, `gds` (also writes the netlists), `check-geometry`, `sizing` and `signoff`. Code runs from
 the project root with `PYTHONPATH=src` and is never installed. `.ci/run` is what CI runs.
 
 ## Required tools
@@ -33,7 +33,9 @@ Items not met yet are listed, each with its reason, in `signoff/pending`.
 | `src/giet_lattice/tech/` | layers, rules, device and contact templates, grids |
 | `src/giet_lattice/primitives/` | one generator a primitive |
 | `src/giet_lattice/geometry.py` | guard-ring check on built GDS |
+| `src/giet_lattice/srlpf/` | measurement code, z-domain model, calibration, switch timing, kit reader, sizing |
+| `benches/ideal/` | ngspice decks of one switched RC with ideal parts |
 | `cells/primitives.yaml` | parameters of the primitive cells that are signed off |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | technology notes, design review table |
+| `doc/` | technology notes, sizing report, ideal cases, block description, design review table |
 | `tests/` | pytest, with `cases/` for inputs and `faults/` for planted faults |

@@ -1,0 +1,38 @@
+# srlpf4
+
+srlpf4 is a four-pole switched-resistor low-pass filter with a 40 Hz cutoff. One resistor R and one
+follower op amp serve four hold capacitors in turn, once every 250 us frame of the 5 MHz clock, as in
+"Switched RC Multi-pole Filter" (sections 4 and 5). The on-time of the cap switches sets the cutoff, and a
+calibration measures one stage's time constant and returns the on-time code. Its sizing is in
+`doc/sizing.md`. The block has no schematic or layout yet.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| VIN | input | filter input, common mode 1.0 V, range 0.75 to 1.25 V, band-limited as below |
+| VOUT | output | filter output, drives 2 pF |
+| IBIAS | input | 1 uA reference current |
+| SEL0 to SEL3 | input | selector switches, 1.8 V logic |
+| PH1 to PH4 | input | cap switches, 1.8 V logic |
+
+VIN is sampled once a frame, at 4 kHz. A component near any multiple of 4 kHz reaches VOUT folded into
+the band at almost full level (a 4,010 Hz input appears at 10 Hz only 0.3 dB down on the ideal filter), so
+the filter does not remove it. The amplifier ahead of srlpf4 must attenuate everything from 3.96 kHz up,
+its own wideband noise included, by as much as the channel's error budget asks.
+
+## Calibration
+
+In calibration mode SEL0 and PH4 are held on, C4 charges from VIN through R, and the time from a step on
+VIN to the 63.2% point of VOUT gives tau. The routine returns N = round(x tau / 200 ns), with x from the
+z-domain model for 40 Hz, and code = N - 59 clamped to 0 to 127. It reports when it clamps.
+
+A code holds the cutoff only near the temperature at which it was taken, because xhigh_po falls by about
+0.25% for each kelvin. With the kit's model card, a code taken at 27 C keeps the cutoff within 38 to 42 Hz
+from 6.5 C to 46.5 C, and within the budget's 1.75% spare from 20 C to 33.5 C. At -40 C the cutoff falls to
+34.0 Hz and at 85 C it rises to 46.2 Hz. The system must recalibrate when the die temperature moves, or
+carry tau to the operating temperature with `calibrate.retarget` and R's coefficients. These figures come
+from the z-domain model with the kit's resistance at each temperature (`tests/test_calibrate.py` shows the
+drift and the retargeted code). Note that ngspice applies no temperature coefficient to the xhigh_po body,
+so no simulation of the block can show this drift.
