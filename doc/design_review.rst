@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of srlpf4 was reviewed before any design work. Each finding below is kept with the test or run
-that covers it. Where nothing covers a finding yet, the entry names the part of the plan that will bring
+The findings below come from the first review of the plan, made before any design work. Each is kept with
+the test or run that covers it. Where nothing covers a finding yet, the entry names the part of the plan that will bring
 the cover, and the finding stands in ``signoff/pending`` through the rows it affects.
 
 Findings of the first review
@@ -83,10 +83,11 @@ Findings of the first review
        share moves with the signal.
      - Each cap switch stays below 0.5% of R at the same corner over 0.75 to 1.25 V, about 2 um a device,
        and the z-domain model adds the switch to R.
-     - In part. ``tgate_n2_p2_l0p15_f2`` and its inverter version, 2 um a device, pass drc, lvs and pex in
-       ``signoff/primitives.toml``. ``doc/sizing.md`` sets the limit at 59.2 kOhm with the kit's model card
-       and 50.1 kOhm with the R that ngspice simulates at ss_cold_rcmax. The on-resistance bench comes
-       with the passives' benches.
+     - Row ``tgate_capswitch_ratio`` in ``signoff/primitives.toml``. The 2 um gate reaches 0.969% of R at
+       ss_cold_rcmax (rows ``tgate_switch_ratio`` and ``_inv``, open), because both devices are close to
+       threshold there, so the cap switch is ``tgate_n5_p5_l0p15_f2`` at 0.391%. ``doc/sizing.md`` sets
+       the limit at 59.2 kOhm with the kit's model card and 50.1 kOhm with the R that ngspice simulates.
+       The z-domain model carries ``r_switch``.
    * - DR9
      - minor
      - With the kit's mismatch models alone, ``alterparam`` and ``reset`` drew a new sample, so a

@@ -84,6 +84,30 @@ def test_device_half_outside_hole_fails(tmp_path):
     assert any("NMOS gate" in problem for problem in problems)
 
 
+# poly resistors
+
+def test_resistor_in_ptap_ring_passes(tmp_path):
+    assert problems_for(cases.resistor_in_ptap, tmp_path) == []
+
+
+def test_resistor_outside_ring_fails(tmp_path):
+    problems = problems_for(cases.resistor_outside_ring, tmp_path)
+    assert len(problems) == 1
+    assert "poly resistor body" in problems[0] and "p-tap" in problems[0]
+
+
+def test_resistor_without_any_ring_fails(tmp_path):
+    problems = problems_for(cases.resistor_without_ring, tmp_path)
+    assert len(problems) == 1
+    assert "poly resistor body" in problems[0]
+
+
+def test_resistor_in_ntap_ring_fails(tmp_path):
+    problems = problems_for(cases.resistor_in_ntap, tmp_path)
+    assert len(problems) == 1
+    assert "poly resistor body" in problems[0]
+
+
 # files with nothing valid to check
 
 def test_no_ring_and_no_device_fails(tmp_path):
@@ -122,3 +146,11 @@ def test_cli_passes_clean_file(tmp_path):
     result = run_cli(path)
     assert result.returncode == 0
     assert result.stdout == f"PASS {path}\n"
+
+
+def test_mim_array_alone_needs_no_ring(tmp_path):
+    assert problems_for(cases.mim_only, tmp_path) == []
+
+
+def test_mim_array_does_not_excuse_an_unringed_device(tmp_path):
+    assert any("NMOS" in problem for problem in problems_for(cases.mim_beside_unringed_nmos, tmp_path))

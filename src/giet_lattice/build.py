@@ -7,9 +7,10 @@ import sys
 
 import yaml
 
-from .primitives import guardring, tgate
+from .primitives import guardring, mimarray, serpentine, tgate
 
-GENERATORS = {"tgate": tgate.build, "guardring": guardring.build}
+GENERATORS = {"tgate": tgate.build, "guardring": guardring.build, "serpentine": serpentine.build,
+              "mimarray": mimarray.build}
 
 
 def load(path):

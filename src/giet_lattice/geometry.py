@@ -7,8 +7,10 @@ import klayout.db as db
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RES = (66, 13)
 NSDM = (93, 44)
 PSDM = (94, 20)
+CAPM = (89, 44)
 
 RING_PREFIX = "guardring"
 
@@ -51,7 +53,7 @@ def collect(layout, cell, trans, path, rings, loose, owner=None):
         rings.append(owner)
 
     if owner is None:
-        for key in (POLY, DIFF):
+        for key in (POLY, DIFF, POLY_RES):
             loose[key].insert(cell.shapes(layout.layer(*key)), trans)
     else:
         owner.tap.insert(cell.shapes(layout.layer(*TAP)), trans)
@@ -102,7 +104,7 @@ def check_gds(path):
 
     # flatten
     rings = []
-    loose = {POLY: db.Region(), DIFF: db.Region()}
+    loose = {POLY: db.Region(), DIFF: db.Region(), POLY_RES: db.Region()}
     collect(layout, top, db.ICplxTrans(), top.name, rings, loose)
     psdm, nsdm = (
         db.Region(top.begin_shapes_rec(layout.layer(*key)))
@@ -110,7 +112,10 @@ def check_gds(path):
     )
 
     gates = loose[POLY] & loose[DIFF]
-    if not rings and gates.is_empty():
+    resistors = loose[POLY] & loose[POLY_RES]
+    # a MIM array sits on metal above the field and needs no ring
+    capacitors = db.Region(top.begin_shapes_rec(layout.layer(*CAPM)))
+    if not rings and gates.is_empty() and resistors.is_empty() and capacitors.is_empty():
         return ["no guard ring and no device to check"]
 
     # rings
@@ -131,14 +136,16 @@ def check_gds(path):
     for gate in (gates - nmos - pmos).each():
         box = gate.bbox().to_dtype(layout.dbu)
         problems.append(f"gate at {box} lies under neither nsdm nor psdm alone")
+    # a poly resistor sits on the substrate, so it belongs in a p-tap ring like an NMOS
     devices = (
-        ("NMOS", nmos, "p"),
-        ("PMOS", pmos, "n"),
+        ("NMOS gate", nmos, "p"),
+        ("PMOS gate", pmos, "n"),
+        ("poly resistor body", resistors, "p"),
     )
-    for name, kind_gates, kind in devices:
-        for gate in kind_gates.not_inside(areas[kind]).each():
-            box = gate.bbox().to_dtype(layout.dbu)
-            problems.append(f"{name} gate at {box} lies in no {kind}-tap ring")
+    for name, shapes, kind in devices:
+        for shape in shapes.not_inside(areas[kind]).each():
+            box = shape.bbox().to_dtype(layout.dbu)
+            problems.append(f"{name} at {box} lies in no {kind}-tap ring")
     return problems
 
 

@@ -7,6 +7,7 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RES = (66, 13)
 NSDM = (93, 44)
 PSDM = (94, 20)
 
@@ -51,6 +52,14 @@ def mos_cell(layout, name, pmos):
     draw(cell, PSDM if pmos else NSDM, grow(diff, IMPLANT_ENCLOSURE))
     if pmos:
         draw(cell, NWELL, grow(diff, NWELL_ENCLOSURE))
+    return cell
+
+
+def resistor_cell(layout, name):
+    # one res_xhigh_po segment, heads included, inside HOLE at the origin
+    cell = layout.create_cell(name)
+    draw(cell, POLY, box(0.0, -0.6, 0.35, 1.1))
+    draw(cell, POLY_RES, box(0.0, -0.2, 0.35, 0.7))
     return cell
 
 
@@ -137,6 +146,32 @@ def nmos_in_filled_ntap(folder):
                           filled_well=True)
 
 
+def resistor_in_ring(folder, name, kind, offset=(0.0, 0.0)):
+    layout, top = new_layout()
+    place(top, ring_cell(layout, f"guardring_{kind}tap_test", kind))
+    place(top, resistor_cell(layout, "resistor"), *offset)
+    return save(layout, folder, name)
+
+
+def resistor_in_ptap(folder):
+    return resistor_in_ring(folder, "resistor_in_ptap", "p")
+
+
+def resistor_in_ntap(folder):
+    return resistor_in_ring(folder, "resistor_in_ntap", "n")
+
+
+def resistor_outside_ring(folder):
+    # the ring is drawn, the resistor stands 5 um to its right
+    return resistor_in_ring(folder, "resistor_outside_ring", "p", offset=(5.0, 0.0))
+
+
+def resistor_without_ring(folder):
+    layout, top = new_layout()
+    place(top, resistor_cell(layout, "resistor"))
+    return save(layout, folder, "resistor_without_ring")
+
+
 def unimplanted_gate(folder):
     layout, top = new_layout()
     place(top, ring_cell(layout, "guardring_ptap_test", "p"))
@@ -187,3 +222,18 @@ def garbled(folder):
 
 def missing(folder):
     return Path(folder) / "missing.gds"
+
+
+def mim_only(folder):
+    layout, top = new_layout()
+    draw(top, (70, 20), box(0.0, 0.0, 10.0, 10.0))
+    draw(top, (89, 44), box(1.0, 1.0, 9.0, 9.0))
+    return save(layout, folder, "mim_only")
+
+
+def mim_beside_unringed_nmos(folder):
+    layout, top = new_layout()
+    draw(top, (70, 20), box(0.0, 0.0, 10.0, 10.0))
+    draw(top, (89, 44), box(1.0, 1.0, 9.0, 9.0))
+    place(top, mos_cell(layout, "nmos", False), x=20.0)
+    return save(layout, folder, "mim_beside_unringed_nmos")

@@ -94,6 +94,9 @@ def run(deck_text, folder, vectors):
         raise SimulationError(f"{folder} already holds a run, every run needs a folder of its own")
     (folder / DECK).write_text(_with_control(deck_text, vectors))
 
+    # the kit's compatibility mode, as signoff runs it; without it a switch at ss and -40 C reads 5% low
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([program, "-b", DECK], cwd=folder, env=environment,
                             capture_output=True, text=True)

@@ -27,6 +27,10 @@ DRAWING = {
 LABEL = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
+# resistor layers: the marker over a poly resistor's body, and the xhigh_po implant, which the kit names
+# without a purpose
+RESISTOR = {("poly", "res"): (66, 13), ("urpm", "drawing"): (79, 20)}
+
 
 def layermap():
     """Return the laygo2 layer map: name, purpose, GDS layer and datatype."""
@@ -37,6 +41,8 @@ def layermap():
         table[name]["label"] = {"layer": layer, "datatype": datatype}
     for name, (layer, datatype) in PIN.items():
         table[name]["pin"] = {"layer": layer, "datatype": datatype}
+    for (name, purpose), (layer, datatype) in RESISTOR.items():
+        table.setdefault(name, {})[purpose] = {"layer": layer, "datatype": datatype}
     return table
 
 

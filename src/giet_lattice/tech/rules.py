@@ -64,6 +64,36 @@ MET2_AREA = 67600           # m2.6, nm2
 MOS_MIN_W = 420
 MOS_MIN_L = 150
 
+# met3, via3, met4 and the MIM capacitor (capm over met3)
+MET3_WIDTH = 300            # met3.1
+MET3_SPACE = 300            # met3.2
+MET3_WIDE_SPACE = 400       # met3.3d, either side wider than 3 um
+VIA3 = 200                  # via3.1
+VIA3_SPACE = 200            # via3.2
+MET3_ENCLOSE_VIA3 = 60      # via3.4
+MET3_ENCLOSE_VIA3_DIR = 90  # via3.5
+MET4_ENCLOSE_VIA3 = 65      # met4.3
+MET4_WIDTH = 300            # met4.1
+MET4_SPACE = 300            # met4.2
+CAPM_WIDTH = 1000           # capm.1
+CAPM_SPACE = 840            # capm.2a
+BOTTOM_PLATE_SPACE = 1200   # capm.2b, met3 under capm grown by capm.3
+MET3_ENCLOSE_CAPM = 140     # capm.3
+CAPM_ENCLOSE_VIA3 = 140     # capm.4
+CAPM_VIA3_SPACE = 140       # capm.5
+CAPM_MET3_SPACE = 1340      # capm.11 in Magic, 0.5 um in the KLayout deck
+
+# res_xhigh_po and its contacted heads
+XHIGH_PO_WIDTHS = (350, 690, 1410, 2850, 5730)  # the widths Magic extracts as a kit device
+XHIGH_PO_MIN_L = 510        # 0.35 um of body (P+ poly.1a) once Magic takes 80 nm of each end for the head
+POLY_RES_CONTACT = 190      # licon.1b
+POLY_RES_CONTACT_LENGTH = 2000  # licon.1c
+POLY_RES_CONTACT_SPACE = 520    # licon.2b is 350, Magic writes 520
+POLY_RES_HEAD = 2160        # head beyond the body, licon.1c + 2 li.5 (Magic's xpc extension)
+POLY_RES_HEAD_OVERLAP = 80  # Magic's head reaches this far into the 66/13 marker
+URPM_WIDTH = 1270           # urpm.1a
+URPM_ENCLOSE_POLY = 200     # rpm.3
+
 
 def snap(value):
     """Round a length in nm down to the manufacturing grid."""

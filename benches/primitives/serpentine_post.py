@@ -1,0 +1,121 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from giet_lattice.srlpf import kit  # noqa: E402
+
+LOG = "run.log"
+SCHEMATIC = "build/spice/serpentine_{tag}.spice"
+FIGURE = re.compile(r"^\s*r_ohm_(\w+)\s*=\s*(\S+)\s*$")
+DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+VSS\s+sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)\s+l=(\S+)\s*$")
+
+# signoff's name for the res corner, and the kit's
+RES_CORNERS = {"typ": "nom", "nom": "nom", "low": "low", "high": "high"}
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def resistances(text):
+    """Simulated A to B resistance of every cell the deck printed, by cell tag."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        tag, value = match.groups()
+        try:
+            ohm = float(value)
+        except ValueError:
+            raise MeasureError(f"r_ohm_{tag} is not a number: {value}") from None
+        if not math.isfinite(ohm) or ohm <= 0:
+            raise MeasureError(f"r_ohm_{tag} = {value} is not a positive resistance")
+        if tag in found:
+            raise MeasureError(f"r_ohm_{tag} is printed twice")
+        found[tag] = ohm
+    if not found:
+        raise MeasureError("the deck printed no r_ohm_ figure")
+    return found
+
+
+def segments(schematic_text):
+    """Width and length in um of each res_xhigh_po segment of a serpentine subcircuit."""
+    body = [line for line in schematic_text.splitlines()
+            if line.strip() and not line.startswith("*") and not line.lower().startswith((".subckt", ".ends"))]
+    found = []
+    for line in body:
+        match = DEVICE.match(line)
+        if not match:
+            raise MeasureError(f"unparsed schematic line: {line.strip()}")
+        whole, fraction, length = match.groups()
+        try:
+            length_um = float(length)
+        except ValueError:
+            raise MeasureError(f"segment length {length} is not a number") from None
+        found.append((float(f"{whole}.{fraction}"), length_um))
+    if not found:
+        raise MeasureError("the schematic holds no res_xhigh_po segment")
+    return found
+
+
+def expected_ohm(parts, temperature_c, res, process):
+    """Sheet resistance times squares plus heads, with the model card's temperature coefficients."""
+    return sum(kit.xhigh_po_resistance(width, length, temperature_c, res, process) for width, length in parts)
+
+
+def corner():
+    missing = [name for name in ("SIGNOFF_TEMP", "SIGNOFF_RES", "SIGNOFF_PROCESS") if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    try:
+        temperature_c = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+    res = os.environ["SIGNOFF_RES"]
+    if res not in RES_CORNERS:
+        raise MeasureError(f"unknown res corner {res!r}")
+    return temperature_c, RES_CORNERS[res], os.environ["SIGNOFF_PROCESS"]
+
+
+def measure(folder, root=ROOT):
+    log = Path(folder) / LOG
+    if not log.is_file():
+        raise MeasureError(f"{log} was not written")
+    temperature_c, res, process = corner()
+    figures = {}
+    for tag, ohm in resistances(log.read_text()).items():
+        schematic = Path(root) / SCHEMATIC.format(tag=tag)
+        if not schematic.is_file():
+            raise MeasureError(f"{schematic} is missing")
+        try:
+            expected = expected_ohm(segments(schematic.read_text()), temperature_c, res, process)
+        except kit.KitError as error:
+            raise MeasureError(str(error)) from None
+        figures[f"expected_ohm_{tag}"] = expected
+        figures[f"error_pct_{tag}"] = 100 * (ohm / expected - 1)
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("serpentine_post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(folder)
+    except MeasureError as error:
+        print(f"serpentine_post.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,7 +4,15 @@ srlpf4 is a four-pole switched-resistor low-pass filter with a 40 Hz cutoff. One
 follower op amp serve four hold capacitors in turn, once every 250 us frame of the 5 MHz clock, as in
 "Switched RC Multi-pole Filter" (sections 4 and 5). The on-time of the cap switches sets the cutoff, and a
 calibration measures one stage's time constant and returns the on-time code. Its sizing is in
-`doc/sizing.md`. The block has no schematic or layout yet.
+`doc/sizing.md`. The block has no schematic or layout yet, but its passives and switches are drawn and signed off as primitives.
+
+## Parts
+
+| Part | Cell | Figure from `signoff/primitives.toml` |
+|---|---|---|
+| R | `serpentine_w0p35_s40_l29p53` | 8.661 MOhm at tt and 27 C |
+| C1 to C4 | `mim_8x10_g4` | 16.18 pF each at tt, groups within 0.011% |
+| cap switches | `tgate_n5_p5_l0p15_f2` | at most 0.391% of R over 0.75 to 1.25 V |
 
 ## Ports
 
