@@ -75,8 +75,8 @@ Findings of the first review
        equilibrium, and the noise bench sets its step and ``minutes``. The count is redone once the first
        extracted run is timed.
      - In part. ``tests/test_ideal_filter.py`` shows the step-derived attenuation at 400 Hz (50.142 dB)
-       within 0.003 dB of a 400 Hz tone (50.145 dB). ``doc/sizing.md`` recounts the table at 104
-       equivalents with the noise record at its full length. The first extracted run is not timed yet.
+       within 0.003 dB of a 400 Hz tone (50.145 dB). ``doc/sizing.md`` recounts the table at 120
+       equivalents with the noise record at its full length and its 10 us step. The first extracted run is not timed yet.
    * - DR8
      - minor
      - A minimum transmission gate reaches 316 to 640 kOhm near 1.0 V at ss and -40 C, 5.4% of R, and the
@@ -138,6 +138,114 @@ case 1, the ideal four-stage deck for case 2 and the sizing report's count for c
    * - 3
      - A noise record of 2 s is 50 equivalents of 40 ms, not the 10 counted, so CI can overrun its 60
        minutes.
-     - Holds. ``doc/sizing.md`` counts the noise record at 50 equivalents, 104 in all, which is 29
+     - Holds. ``doc/sizing.md`` counts the noise record at 66 equivalents, 120 in all, which is 34
        core-minutes at the probe's rate. Timing a short noise run on the schematic and starting it first
        in CI wait for the noise bench, and the case stays listed.
+
+Findings of the second round
+----------------------------
+
+The second round worked the unbuilt steps (op amps, switches inside the filter, the noise run) with the kit's
+combined models, using ideal followers in place of the op amps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR11
+     - major
+     - Every stage settles at each frame's switch charge divided by (1 - a). With ideal followers the real
+       switches cost -0.066 to -0.076 dB of DC gain and +0.9 to +1.6 mV of offset at C4, and a 50 dB op
+       amp makes the gain row fail at -0.21 dB.
+     - Switch charge is budgeted at filter level (0.08 dB), the op amps have at least 70 dB of DC gain, a
+       filter bench with the real switches measures the share, and the systematic offset budget counts the
+       switches.
+     - In part. ``doc/sizing.md`` budgets the switch charge at filter level, four stages of 0.0027 dB over
+       1 - a, which is 0.080 dB (``tests/test_sizing.py``), and still states the first requirement of
+       60 dB until the op amps are sized. The op amps' gain rows come with the op amp configuration, and
+       the filter-level share with the block's filter bench (``srlpf4:spec:passband_gain_error`` and
+       ``srlpf4:spec:offset``, pending).
+   * - DR12
+     - major
+     - A trnoise source with a 1 us step raised a 4 ms run from 5,318 to 22,588 time points, so a 2 s
+       record takes about 31 minutes on one core with ideal op amps.
+     - The noise step is 10 us, checked once against 5 us on a short record, the count is redone with
+       measured points, and the noise run starts first in CI.
+     - In part. ``doc/sizing.md`` counts the noise record with the 10 us step's extra points, 1.32 times,
+       at 66 equivalents and 120 in all, which at the first count's high end of 60 s an equivalent is more
+       than CI's 100 core-minutes (``tests/test_sizing.py``). The timed run of the four-stage netlist with
+       the op amps and the noise bench are still to come (``review:noise_run_cost`` and
+       ``srlpf4:spec:noise``, pending).
+   * - DR13
+     - major
+     - One 150 um2 nfet_01v8 input device presents 190 to 240 fF over 0.75 to 1.25 V, so S is about
+       250 fF. The cutoff at N = 100 rises to 43.0 Hz, and the card's rcmin corners need N = 58.1, below
+       BASE = 59.
+     - BASE is set at about half of the N that tt needs with the design's charge sharing, and the sizing
+       code takes S from a simulation of the sized input device and later from extraction.
+     - Nothing yet. The pair's gate capacitance bench comes with the common-centroid pair, and the new
+       BASE with the op amps' sizing (``review:s_capacitance``, pending).
+   * - DR14
+     - minor
+     - A pfet_01v8 load has its knee at 0.30 V at ss -40 C but 0.35 V at ss 85 C, which leaves almost
+       nothing of the 0.55 V available at VOUT = 1.25 V with a cascode.
+     - Saturation margins are checked at all five corners.
+     - Nothing yet. The op amps' saturation rows at all five corners (``review:saturation_all_corners``,
+       pending).
+
+Findings of the layout review
+-----------------------------
+
+The signed-off primitives were rendered and measured with KLayout's Python module and their extracted
+netlists were read. DRC and LVS were not run again in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR1
+     - major
+     - The four group buses of a channel of ``mim_8x10_g4`` run 0.4 um wide and 0.6 um apart, so
+       neighbouring groups couple 50 to 54 fF (0.31 to 0.34%), and the MIM bench counts it as capacitance.
+     - VSS shield lines between the buses, and a row that measures the coupling between groups with the
+       others floating.
+     - Nothing yet. The primitives' rework for assembly (``layout_review:mim_coupling``, pending).
+   * - LR2
+     - major
+     - Each unit's stub and each channel's spine joint land with one via3, so one missing cut removes 5% or
+       25% of a group.
+     - At least two cuts at every joint of the hold path.
+     - Nothing yet (``layout_review:double_cuts``, pending).
+   * - LR3
+     - major
+     - Pins cannot be reached from a block. The MIM's C1 to C4 are 0.6 um met4 squares inside the array,
+       the gate's EN and ENB are small met2 pads, no cell has a boundary and pins lie on a 5 nm grid.
+     - Pins at the cell edge on a routing track and large enough for the next via, a prBoundary in every
+       cell, and grids at the kit's pitches.
+     - Nothing yet (``layout_review:pins_and_grids``, pending).
+   * - LR4
+     - major
+     - A guard ring is tied by one 0.17 um li1 line and one met1 pad with a single mcon, about 2.6 kOhm to
+       the far side of the serpentine's ring.
+     - A met1 strap over the whole ring with contacts at pitch, and ports on two sides.
+     - Nothing yet (``layout_review:ring_straps``, pending).
+   * - LR5
+     - minor
+     - A met5 clock across one row of plates couples 6 to 13 fF, about 1 mV an edge, and Magic leaves out
+       the coupling of metal that crosses a top plate.
+     - A VSS cover on met5 over the hold array and keep-outs over R, stated in the block's layout rules.
+     - Nothing yet (``layout_review:met5_cover``, pending). The keep-outs over R come with the block's
+       layout.
+
+The layout review also found that the gate's A side holds both outer diffusion columns and couples about
+twice as much to EN and ENB as B does, so B is the side to put on a hold capacitor.

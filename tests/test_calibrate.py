@@ -21,6 +21,20 @@ def test_rounding(n_exact, n):
     assert (result.n, result.code, result.clamped) == (n, n - 59, False)
 
 
+# a binary clock keeps n_exact exactly on the tie; round() would give 100, 102, 58 and 186
+@pytest.mark.parametrize("n_exact, n, code, clamped", [
+    (100.5, 101, 42, False),
+    (101.5, 102, 43, False),
+    (58.5, 59, 0, False),
+    (186.5, 186, 127, True),
+])
+def test_tie_rounds_up(n_exact, n, code, clamped):
+    clock = 2.0 ** -22
+    result = calibrate(n_exact * clock, 1.0, clock=clock)
+    assert result.n_exact == n_exact
+    assert (result.n, result.code, result.clamped) == (n, code, clamped)
+
+
 @pytest.mark.parametrize("n_exact, n, code, clamped", [
     (59.0, 59, 0, False),
     (58.51, 59, 0, False),

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from giet_lattice.srlpf import measure, spice, zmodel
+from giet_lattice.srlpf import measure, spice, windows, zmodel
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "ideal"
 TOLERANCE = 0.01
@@ -34,11 +34,35 @@ def deck_params(text):
     return params
 
 
+def switch_threshold(text):
+    match = re.search(r"^\.model\s+\w+\s+sw\b.*\bvt=(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        raise ValueError("deck has no switch model with a vt")
+    return spice_number(match.group(1))
+
+
+def switch_schedule(text, params):
+    # on-window centred in the frame, as the control source in every switched deck
+    frame, on, edge = params["frame"], params["on"], params["edge"]
+    return windows.pulse_schedule(0, 1, (frame - on) / 2 - edge / 2, edge, edge, on - edge, frame,
+                                  params["tstop"], switch_threshold(text))
+
+
+def switched_run(text, folder, vectors):
+    record = spice.run(text, folder, list(vectors) + ["v(ctl)"])
+    windows.check(record["time"], record["v(ctl)"], switch_schedule(text, deck_params(text)),
+                  switch_threshold(text), name="v(ctl)")
+    return record
+
+
 def measure_case(name, folder):
     text = (BENCHES / name).read_text()
     params = deck_params(text)
     figure, interval, setting = CASES[name]
-    record = spice.run(text, folder, ["v(out)"])
+    if "frame" in params:
+        record = switched_run(text, folder, ["v(out)"])
+    else:
+        record = spice.run(text, folder, ["v(out)"])
     t, v = record["time"], record["v(out)"]
 
     # always on: sample from the middle of the step edge, so on_time == frame
@@ -78,6 +102,35 @@ def test_resistor_off_by_more_than_tolerance_fails(scale, tmp_path):
     measured = measure.tau_632(record["time"], record["v(out)"], params["tstep"], CASES[name][2])
     exact = zmodel.single_pole_tau(params["r"], params["c"], 10e-6, 10e-6)
     assert TOLERANCE < abs(measured / exact - 1) < 1.5 * TOLERANCE
+
+
+@pytest.mark.parametrize("max_step", ["10u", "1u"])
+def test_window_lost_by_the_simulator_fails(max_step, tmp_path):
+    # ngspice steps over or cuts the 0.5 us window at 125 ms of a 1 kHz frame without a warning
+    text = (BENCHES / "rc_2meg_320p_duty10.sp").read_text()
+    short = (text.replace("frame=1m on=100u", "frame=1m on=0.5u")
+             .replace("tstop=73m tmax=1u", f"tstop=130m tmax={max_step}"))
+    assert short.count("0.5u") == 1 and f"tmax={max_step}" in short
+    with pytest.raises(windows.WindowError, match="missing|off in width") as failure:
+        switched_run(short, tmp_path, ["v(out)"])
+    assert "0.12549975 s" in str(failure.value)
+
+
+def test_input_step_outlasts_any_record(tmp_path):
+    # every deck's input source alone, run to 20 s
+    for name in sorted(CASES):
+        text = (BENCHES / name).read_text()
+        kept = [line for line in text.splitlines()
+                if line.lower().startswith((".param", "vin ", "ebuf "))]
+        assert len(kept) >= 3, name
+        deck = "\n".join([f"input of {name}"] + kept + ["rload buf 0 1k", ".end"]) + "\n"
+        deck = deck.replace(".end", spice.control_block(["v(buf)"], tran="10m 20 0 10m") + ".end")
+        record = spice.run(deck, tmp_path / name, ["v(buf)"])
+        params = deck_params(text)
+        before = record["time"] < params["tstep"]
+        assert record["v(buf)"][before] == pytest.approx(0.0, abs=1e-12), name
+        assert record["time"][-1] == pytest.approx(20.0)
+        assert record["v(buf)"][record["time"] > params["tstep"] + 1e-3] == pytest.approx(1.0, abs=1e-12), name
 
 
 def test_spice_number():

@@ -1,14 +1,17 @@
+import dataclasses
 import math
 
 import pytest
 
-from giet_lattice.srlpf import calibrate, idealdeck, measure, spice, timing, zmodel
+from giet_lattice.srlpf import calibrate, idealdeck, measure, spice, timing, windows, zmodel
 
 FRAME = timing.FRAME_CLOCKS * timing.CLOCK_S
 NOMINAL = zmodel.Filter(r=8.66e6, c=(16e-12,) * 4, c_s=100e-15, c_far=20e-15)
+LOADED = dataclasses.replace(NOMINAL, r_switch=50e3, c_out=2e-12)
 PRESET = 0.5e-3
 T_STEP = PRESET + 4 * FRAME - 10e-9
 RECORD = 170
+TERMS_TOLERANCE = 0.002
 
 
 def scaled(filt, factor):
@@ -19,8 +22,8 @@ def scaled(filt, factor):
 def frame_record(filt, code, folder, **options):
     defaults = dict(vin=1.0, step=(T_STEP, 0.2), preset=PRESET, max_step=2e-6)
     defaults.update(options)
-    text = idealdeck.deck(filt, t_stop=T_STEP + RECORD * FRAME + 1e-6, code=code, **defaults)
-    out = spice.run(text, folder, ["v(h4)"])
+    out = idealdeck.simulate(filt, folder, ["v(h4)"], t_stop=T_STEP + RECORD * FRAME + 1e-6, code=code,
+                             **defaults)
     return out["time"], out["v(h4)"]
 
 
@@ -33,9 +36,8 @@ def step_cutoff(filt, code, folder):
 def calibration_tau(filt, folder):
     tau = zmodel.calibration_tau(filt)
     t_step = 0.2e-3
-    text = idealdeck.deck(filt, t_stop=t_step + 12 * tau, mode="calibration", vin=1.0,
-                          step=(t_step, 0.2), max_step=0.5e-6)
-    out = spice.run(text, folder, ["v(h4)"])
+    out = idealdeck.simulate(filt, folder, ["v(h4)"], t_stop=t_step + 12 * tau, mode="calibration", vin=1.0,
+                             step=(t_step, 0.2), max_step=0.5e-6)
     return measure.tau_632(out["time"], out["v(h4)"], t_step, 0.1e-3)
 
 
@@ -49,9 +51,70 @@ def test_measured_cutoff_agrees_with_the_model_with_charge_sharing(tmp_path):
     assert measured > zmodel.f3db(plain, timing.on_clocks(41)) * 1.02
 
 
-def test_calibration_tau_matches_the_time_constant_it_sees(tmp_path):
-    assert calibration_tau(NOMINAL, tmp_path / "cal") == pytest.approx(zmodel.calibration_tau(NOMINAL),
-                                                                       rel=0.003)
+@pytest.mark.parametrize("filt", [NOMINAL, LOADED], ids=["nominal", "loaded"])
+def test_calibration_tau_matches_the_time_constant_it_sees(tmp_path, filt):
+    measured = calibration_tau(filt, tmp_path / "cal")
+    assert measured == pytest.approx(zmodel.calibration_tau(filt), rel=0.003)
+    if filt is LOADED:
+        twice = dataclasses.replace(filt, r=filt.r + filt.r_switch)
+        unloaded = dataclasses.replace(filt, c_out=0.0)
+        for wrong in (twice, unloaded):
+            assert abs(zmodel.calibration_tau(wrong) / measured - 1) > 0.003
+
+
+def test_switch_resistance_and_buffer_capacitance_agree_with_the_model(tmp_path):
+    # 50 kOhm in each cap switch and 2 pF on C4, against the model and against the model with either
+    # term done wrong (the switch counted twice, the buffer's capacitance left out)
+    n_on = timing.on_clocks(41)
+    measured = measure.f3db_from_step(step_cutoff(LOADED, 41, tmp_path / "run"), FRAME)
+    model = zmodel.f3db(LOADED, n_on)
+    twice = zmodel.f3db(dataclasses.replace(LOADED, r=LOADED.r + LOADED.r_switch), n_on)
+    unloaded = zmodel.f3db(dataclasses.replace(LOADED, c_out=0.0), n_on)
+    print(f"\nswitch and buffer at N = 100: measured {measured:.4f} Hz, model {model:.4f} Hz, "
+          f"switch twice {twice:.4f} Hz, buffer left out {unloaded:.4f} Hz")
+    assert measured == pytest.approx(model, rel=TERMS_TOLERANCE)
+    assert abs(twice / measured - 1) > TERMS_TOLERANCE
+    assert abs(unloaded / measured - 1) > TERMS_TOLERANCE
+
+
+def test_cap_switch_carries_the_switch_resistance():
+    text = idealdeck.deck(LOADED, t_stop=1e-3, code=41)
+    assert "rmain b f 8660000\n" in text
+    assert ".model swcap sw vt=0.9 vh=0.01 ron=50000 roff=1e15" in text
+    assert text.count(" swcap\n") == 4
+    assert "cout h4 0 2e-12" in text
+
+
+def test_gate_windows_are_checked_against_the_schedule(tmp_path):
+    t_stop = PRESET + 6 * FRAME
+    out = idealdeck.simulate(NOMINAL, tmp_path / "run", ["v(h4)"], t_stop=t_stop, code=41, preset=PRESET)
+    assert sorted(out) == ["time", "v(h4)"]
+
+    # the same run against the schedule of a code two clocks longer
+    text = idealdeck.deck(NOMINAL, t_stop=t_stop, code=41, preset=PRESET)
+    record = spice.run(text, tmp_path / "again", ["v(gph2)"])
+    right = idealdeck.schedule(NOMINAL, t_stop, code=41, preset=PRESET)["v(gph2)"]
+    wrong = idealdeck.schedule(NOMINAL, t_stop, code=43, preset=PRESET)["v(gph2)"]
+    assert len(windows.check(record["time"], record["v(gph2)"], right, idealdeck.THRESHOLD)) == 6
+    with pytest.raises(windows.WindowError, match="off in width"):
+        windows.check(record["time"], record["v(gph2)"], wrong, idealdeck.THRESHOLD)
+
+
+def test_schedule_of_every_gate():
+    t_stop = PRESET + 3 * FRAME
+    planned = idealdeck.schedule(NOMINAL, t_stop, code=41, preset=PRESET)
+    assert sorted(planned) == sorted([idealdeck.gate(name) for name in idealdeck.SWITCHES] + ["v(gpreset)"])
+    assert planned["v(gpreset)"] == [(0.0, PRESET - idealdeck.EDGE / 2)]
+    on, off = planned["v(gph1)"][0]
+    assert on == pytest.approx(PRESET + 25 * timing.CLOCK_S + idealdeck.EDGE / 2, abs=1e-15)
+    assert off - on == pytest.approx(100 * timing.CLOCK_S, abs=1e-15)
+    assert all(len(planned[idealdeck.gate(name)]) == 3 for name in idealdeck.SWITCHES)
+
+    held = idealdeck.schedule(NOMINAL, 1e-3, mode="calibration")
+    assert held["v(gsel0)"] == held["v(gph4)"] == [(0.0, 1e-3)]
+    assert all(held[idealdeck.gate(name)] == [] for name in ("SEL1", "SEL2", "SEL3", "PH1", "PH2", "PH3"))
+    with pytest.raises(ValueError):
+        idealdeck.schedule(NOMINAL, 1e-3, mode="reset")
 
 
 @pytest.mark.parametrize("factor", [0.64, 1.0, 1.55])
@@ -83,9 +146,8 @@ def test_step_attenuation_agrees_with_a_400_hz_tone(tmp_path):
 
     amplitude, settle, periods = 0.2, 80e-3, 10
     t_stop = PRESET + settle + periods / 400.0 + FRAME
-    text = idealdeck.deck(NOMINAL, t_stop=t_stop, code=code, vin=1.0, tone=(amplitude, 400.0, PRESET),
-                          preset=PRESET, reltol=1e-5)
-    out = spice.run(text, tmp_path / "tone", ["v(h4)"])
+    out = idealdeck.simulate(NOMINAL, tmp_path / "tone", ["v(h4)"], t_stop=t_stop, code=code, vin=1.0,
+                             tone=(amplitude, 400.0, PRESET), preset=PRESET, reltol=1e-5)
     count = int(round(periods / 400.0 / FRAME))
     start = PRESET + round(settle / FRAME) * FRAME - 10e-9
     samples = measure.frame_samples(out["time"], out["v(h4)"], start, FRAME, count)
@@ -110,9 +172,8 @@ def test_input_near_4_khz_aliases_into_the_band(tmp_path):
     # second review, case 2: a 4,010 Hz input reaches VOUT as 10 Hz at nearly full level
     amplitude, frequency, settle = 0.01, 4010.0, 50e-3
     t_stop = PRESET + settle + 0.1 + FRAME
-    text = idealdeck.deck(NOMINAL, t_stop=t_stop, code=41, vin=1.0, tone=(amplitude, frequency, PRESET),
-                          preset=PRESET, max_step=2e-6)
-    out = spice.run(text, tmp_path / "alias", ["v(h4)"])
+    out = idealdeck.simulate(NOMINAL, tmp_path / "alias", ["v(h4)"], t_stop=t_stop, code=41, vin=1.0,
+                             tone=(amplitude, frequency, PRESET), preset=PRESET, max_step=2e-6)
     count = int(round(0.1 / FRAME))
     start = PRESET + round(settle / FRAME) * FRAME - 10e-9
     samples = measure.frame_samples(out["time"], out["v(h4)"], start, FRAME, count)

@@ -66,7 +66,8 @@ def jittered_time(end, step, seed=3):
 
 def clean_record():
     t = np.linspace(0.0, 1.0, 1001)
-    tone = np.where(t < 0.3, 0.1 * np.sin(2 * np.pi * 10 * t), 0.0)
+    phase = 2 * np.pi * 10 * t
+    tone = np.where(t < 0.3, 0.1 * np.sin(phase) + 0.001 * np.sin(3 * phase), 0.0)
     rise = np.where(t < 0.5, 0.0, 1 - np.exp(-np.clip(t - 0.5, 0.0, None) / 0.02))
     return t, tone + rise
 
@@ -74,12 +75,33 @@ def clean_record():
 READERS = {
     "step_levels": lambda t, v: step_levels(t, v, 0.5, 0.1),
     "tau_632": lambda t, v: tau_632(t, v, 0.5, 0.1),
-    "frame_samples": lambda t, v: frame_samples(t, v, 0.1, 0.1, 3),
+    "frame_samples": lambda t, v: frame_samples(t, v, 0.025, 0.1, 3),
     "tone_amplitude": lambda t, v: tone_amplitude(t, v, 10.0, 0.0, 2),
     "thd_db": lambda t, v: thd_db(t, v, 10.0, 0.0, 2),
-    "band_noise_rms": lambda t, v: band_noise_rms(t, v, 1.0, 10.0),
-    "settled": lambda t, v: settled(t, v, 0.5, 0.1, 1e-3),
-    "require_settled": lambda t, v: require_settled(t, v, 0.5, 0.1, 1e-3),
+    "band_noise_rms": lambda t, v: band_noise_rms(t, v, 0.0, 500.0),
+    "settled": lambda t, v: settled(t, v, 0.5, 0.25, 0.1),
+    "require_settled": lambda t, v: require_settled(t, v, 0.5, 0.25, 0.1),
+}
+
+
+def clean_record_rms():
+    # full periods of the tone, then geometric sums over the 501 points of the rise
+    tone = 150 * (0.1 ** 2 + 0.001 ** 2)
+    first = (1 - math.exp(-501 / 20)) / (1 - math.exp(-1 / 20))
+    second = (1 - math.exp(-501 / 10)) / (1 - math.exp(-1 / 10))
+    return math.sqrt((tone + 501 - 2 * first + second) / 1001)
+
+
+# linear resampling of 100 points a period costs the tone about 3e-4
+CLEAN_FIGURES = {
+    "step_levels": pytest.approx((0.0, 1.0), abs=1e-9),
+    "tau_632": pytest.approx(0.02, rel=1e-8),
+    "frame_samples": pytest.approx([0.099, 0.099, 0.099], abs=1e-12),
+    "tone_amplitude": pytest.approx(0.1, rel=1e-3),
+    "thd_db": pytest.approx(-40.0, abs=0.05),
+    "band_noise_rms": pytest.approx(clean_record_rms(), rel=1e-12),
+    "settled": True,
+    "require_settled": pytest.approx(0.099, rel=1e-12),
 }
 
 
@@ -117,7 +139,7 @@ def time_repeated(t, v):
 
 @pytest.mark.parametrize("reader", READERS)
 def test_clean_record_is_measured(reader):
-    READERS[reader](*clean_record())
+    assert READERS[reader](*clean_record()) == CLEAN_FIGURES[reader]
 
 
 @pytest.mark.parametrize("garble", [empty, nan_value, inf_time, unequal_lengths, time_backwards, time_repeated])
@@ -145,6 +167,30 @@ def test_record_cut_before_the_632_point_fails():
     t, v = exponential_step(0.4, 0.6, length=0.5 * TAU)
     with pytest.raises(MeasureError, match="end of the record"):
         tau_632(t, v, T_STEP, 0.1 * TAU)
+
+
+def long_pole(before, after, taus):
+    # 27 ms pole read with a 0.5 ms level window
+    tau, window = 27e-3, 0.5e-3
+    t = np.arange(0.0, 1e-3 + taus * tau + window, 10e-6)
+    t = np.append(t[t < 1e-3 + taus * tau + window - 5e-6], 1e-3 + taus * tau + window)
+    v = before + (after - before) * (1 - np.exp(-np.clip(t - 1e-3, 0.0, None) / tau))
+    return t, v, tau, window
+
+
+@pytest.mark.parametrize("before, after", [(0.4, 0.6), (1.1, 0.9)])
+@pytest.mark.parametrize("taus", [3.0, 4.0, 5.0, 9.99])
+def test_record_short_of_ten_tau_fails(before, after, taus):
+    t, v, tau, window = long_pole(before, after, taus)
+    with pytest.raises(MeasureError, match="10 tau are needed"):
+        tau_632(t, v, 1e-3, window)
+
+
+@pytest.mark.parametrize("before, after", [(0.4, 0.6), (1.1, 0.9)])
+def test_record_past_ten_tau_is_measured_within_the_bound(before, after):
+    t, v, tau, window = long_pole(before, after, 10.01)
+    error = tau_632(t, v, 1e-3, window) / tau - 1
+    assert -1e-4 < error < 0
 
 
 @pytest.mark.parametrize("place", ["before", "after"])

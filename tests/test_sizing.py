@@ -1,10 +1,151 @@
 import math
+import os
 import re
+from pathlib import Path
 
 import pytest
 
 from giet_lattice.srlpf import kit, sizing
 
+# specification and plan
+CLOCK = 200e-9
+FRAME_CLOCKS = 1250
+FRAME = FRAME_CLOCKS * CLOCK
+BASE = 59
+CODE_BITS = 7
+TOP = BASE + 2**CODE_BITS - 1
+LEAD = 25
+N_TYPICAL = 100
+C_HOLD = 16e-12
+WIDTH = 0.35
+SIDES = (7.0, 20.0)
+STAGES = 4
+CUTOFF = (38.0, 42.0)
+F_TARGET = 40.0
+ATTENUATION_MIN = 45.0
+GAIN_ERROR_MAX = 0.2
+OFFSET_MAX = 10.0
+SUPPLY_MAX = 20.0
+AREA_MAX = 150000.0
+
+CORNERS = {
+    "tt": ("tt", 27.0, "nom"),
+    "ss_hot_rcmin": ("ss", 85.0, "low"),
+    "ss_cold_rcmax": ("ss", -40.0, "high"),
+    "ff_hot_rcmin": ("ff", 85.0, "low"),
+    "ff_cold_rcmax": ("ff", -40.0, "high"),
+}
+LEVELS = ("low", "nom", "high")
+
+# typed from $PDK_ROOT/sky130A/libs.tech/combined; test_typed_kit_values checks them against the files
+# continuous/parameters_res_{low,nom,high}.spice
+SHEET = {"low": 1700.0, "nom": 2000.0, "high": 2300.0}
+HEAD_FACTOR = {"low": 0.875, "nom": 1.0, "high": 1.125}
+# continuous/parameters_cap_{low,nom,high}.spice
+MIM_AREA_FF = {"low": 1.78, "nom": 2.0, "high": 2.23}
+MIM_DW_UM = {"low": 0.055, "nom": 0.15, "high": 0.245}
+FOX_POLY = {"low": 0.81, "nom": 1.0, "high": 1.19}
+# continuous/models_resistors.spice, sky130_fd_pr__res_xhigh_po
+BODY_TC1 = (-1.47e-3, -5e-7)
+BODY_TC2 = 2.7e-6
+HEAD_TC = (-4.3e-4, -1.3e-5)
+TNOM = 25.0
+# continuous/models_capacitors.spice, cap_p2ps
+POLY_CAP_F_PER_UM2 = 1.06e-4 * 1e-12
+# continuous/models_global.spice
+MISMATCH_MV_UM = 3.356
+
+
+# hand calculation
+
+def _stage_power(a, f):
+    w = 2.0 * math.pi * f * FRAME
+    return (1.0 - a) ** 2 / (1.0 - 2.0 * a * math.cos(w) + a * a)
+
+
+def _a_for(f, stages=STAGES):
+    # (1 - a)^2 = g (1 - 2 a cos w + a^2) with g = 2^(-1/stages), smaller root
+    g = 2.0 ** (-1.0 / stages)
+    p = 1.0 - g * math.cos(2.0 * math.pi * f * FRAME)
+    q = 1.0 - g
+    return (p - math.sqrt(p * p - q * q)) / q
+
+
+def _cutoff(a, stages=STAGES):
+    g = 2.0 ** (-1.0 / stages)
+    cosine = (1.0 + a * a - (1.0 - a) ** 2 / g) / (2.0 * a)
+    return math.acos(cosine) / (2.0 * math.pi * FRAME)
+
+
+def _attenuation(a, stages=STAGES, f=400.0):
+    return -10.0 * stages * math.log10(_stage_power(a, f))
+
+
+def _poly(temperature, tc1, tc2):
+    delta = temperature - TNOM
+    return 1.0 + tc1 * delta + tc2 * delta**2
+
+
+def _crowded_width():
+    return WIDTH - 0.056 - 0.0672 * (0.69 - WIDTH)
+
+
+def _head(temperature, level):
+    return 188.2 / (_crowded_width() + 1.41) * HEAD_FACTOR[level] * _poly(temperature, *HEAD_TC)
+
+
+def _body_factor(temperature, level, ngspice=False):
+    # ngspice drops the body's coefficients because its value depends on node voltages
+    if ngspice:
+        return 1.0
+    return _poly(temperature, BODY_TC1[0] + BODY_TC1[1] * SHEET[level], BODY_TC2)
+
+
+def _resistance(length, temperature, level, ngspice=False):
+    body = SHEET[level] * (length - 0.0592) / _crowded_width()
+    return body * _body_factor(temperature, level, ngspice) + 2.0 * _head(temperature, level)
+
+
+def _unit(side, level):
+    return MIM_AREA_FF[level] * 1e-15 * (side + MIM_DW_UM[level]) ** 2
+
+
+def _end_capacitance(length, level):
+    return 0.5 * (WIDTH - 0.056) * (length + 2.08) * POLY_CAP_F_PER_UM2 * FOX_POLY[level]
+
+
+A_TARGET = _a_for(F_TARGET)
+X = -math.log(A_TARGET)
+RC = N_TYPICAL * CLOCK / X
+R = RC / C_HOLD
+LENGTH = 0.0592 + ((R - 2.0 * _head(27.0, "nom")) * _crowded_width()
+                   / (SHEET["nom"] * _body_factor(27.0, "nom")))
+
+
+def _r_ratio(name, ngspice=False):
+    _, temperature, level = CORNERS[name]
+    return _resistance(LENGTH, temperature, level, ngspice) / _resistance(LENGTH, 27.0, "nom", ngspice)
+
+
+def _c_ratio(name, side=7.0):
+    return _unit(side, CORNERS[name][2]) / _unit(side, "nom")
+
+
+def _n_needed(name, side=7.0):
+    return N_TYPICAL * _r_ratio(name) * _c_ratio(name, side)
+
+
+def _calibrated(n_exact):
+    n = math.floor(n_exact + 0.5)
+    code = min(max(n - BASE, 0), TOP - BASE)
+    return BASE + code, code, code != n - BASE
+
+
+def _corner_cutoff(n, rc):
+    return _cutoff(math.exp(-n * CLOCK / rc))
+
+
+# report
 
 @pytest.fixture(scope="module")
 def document(tmp_path_factory):
@@ -13,20 +154,59 @@ def document(tmp_path_factory):
     return path.read_text()
 
 
-def _cells(text, label):
-    rows = [line for line in text.splitlines() if line.startswith(f"| {label} |")]
-    assert len(rows) == 1, label
-    return [cell.strip() for cell in rows[0].strip("|").split("|")][1:]
+def _section(text, title):
+    lines = text.splitlines()
+    start = [i for i, line in enumerate(lines) if line.startswith("#") and line.lstrip("#").strip() == title]
+    assert len(start) == 1, title
+    end = next((i for i in range(start[0] + 1, len(lines)) if lines[i].startswith("#")), len(lines))
+    return "\n".join(lines[start[0] + 1:end])
 
 
-def _row(text, label):
-    return _cells(text, label)[0]
+def _tables(text):
+    tables, block = [], []
+    for line in text.splitlines() + [""]:
+        if line.startswith("|"):
+            block.append([cell.strip() for cell in line.strip().strip("|").split("|")])
+        elif block:
+            tables.append(block)
+            block = []
+    return tables
 
 
-def _number(text):
-    match = re.match(r"[-+]?[\d,]*\.?\d+(?:e[-+]?\d+)?", text)
+def _table(text, column):
+    found = [table for table in _tables(text) if column in table[0]]
+    assert len(found) == 1, column
+    headers, rows = found[0][0], found[0][2:]
+    result = {}
+    for row in rows:
+        assert len(row) == len(headers), row
+        assert row[0] not in result, row
+        result[row[0]] = dict(zip(headers, row))
+    return headers, result
+
+
+def _sentence(text, pattern):
+    match = re.search(pattern, text)
+    assert match, pattern
+    return match.groups()
+
+
+NUMBER = re.compile(r"[-+]?\d[\d,]*(?:\.(\d+))?(?:e([-+]?\d+))?")
+
+
+def _value(text):
+    match = NUMBER.search(text)
     assert match, text
     return float(match.group(0).replace(",", ""))
+
+
+def _close(text, hand):
+    """The printed figure agrees with the hand value to its last digit and 0.1%."""
+    match = NUMBER.search(text)
+    assert match, text
+    value = float(match.group(0).replace(",", ""))
+    step = 0.5 * 10.0 ** (int(match.group(2) or 0) - len(match.group(1) or ""))
+    assert abs(value - hand) <= step + 1e-3 * abs(hand), f"{text} against {hand:.6g}"
 
 
 def test_first_line(document):
@@ -36,55 +216,435 @@ def test_first_line(document):
     assert "giet_lattice.srlpf.sizing" in first and "not edit" in first
 
 
+def test_typed_kit_values():
+    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
+
+    def text(name):
+        return re.sub(r"\s+", "", (combined / name).read_text())
+
+    for level in LEVELS:
+        res = text(f"parameters_res_{level}.spice")
+        assert f"xhigh_po_rs={{2000.0+corner_factor*{SHEET[level] - 2000.0}}}" in res
+        assert f"sw_poly_head_res={{1.0+corner_factor*{HEAD_FACTOR[level] - 1.0}}}" in res
+        cap = text(f"parameters_cap_{level}.spice")
+        assert math.isclose(2.0 + float(re.search(r"sw_cap_mim_ca=\{2e-15\+corner_factor\*([-\d.e]+)\}",
+                                                  cap).group(1)) * 1e15, MIM_AREA_FF[level])
+        assert math.isclose(0.15 + float(re.search(r"sw_cap_mim_dw=\{1.5e-07\+corner_factor\*([-\d.e]+)\}",
+                                                   cap).group(1)) * 1e6, MIM_DW_UM[level], abs_tol=1e-9)
+        assert math.isclose(1.0 + float(re.search(r"sw_fox_poly_cap=\{1.0\+corner_factor\*([-\d.e]+)\}",
+                                                  cap).group(1)), FOX_POLY[level], abs_tol=1e-9)
+    resistors = text("models_resistors.spice")
+    for piece in ("leff={l-0.0592}", "weff={w-0.056+2*sw_polycd}",
+                  "rhead0={188.2/(weff-0.0672*max(0.69-w,0)+1.41)}",
+                  "rbody0={sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}",
+                  "sky130_fd_pr__model__parasitic__cap_p2psw={weff}l={l+2.08}m=0.5",
+                  ".modelresbodyrtc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}tc2=2.7e-6tnom=25",
+                  ".modelresheadrtc1=-4.3e-4tc2=-1.3e-5tnom=25"):
+        assert piece in resistors, piece
+    capacitors = text("models_capacitors.spice")
+    assert "crpf_precision=1.06e-04" in capacitors
+    assert "wc={w+sw_cap_mim_dw*1e6}" in capacitors and "carea={sw_cap_mim_ca*wc*lc*" in capacitors
+    assert "sw_mm_vth0_sky130_fd_pr__nfet_01v8=3.356e-03" in text("models_global.spice")
+
+
+# opening and inputs
+
+def test_opening(document):
+    r, c, rc, clocks, on_us, cutoff = _sentence(
+        document, r"resistor of ([\d.]+) MOhm and have hold capacitors of ([\d.]+) pF each, so RC is "
+                  r"([\d.]+) us\. At the typical on-time of (\d+) clocks \(([\d.]+) us\) the filter's cutoff "
+                  r"is ([\d.]+) Hz")
+    _close(r, R / 1e6)
+    _close(c, C_HOLD * 1e12)
+    _close(rc, RC * 1e6)
+    assert int(clocks) == N_TYPICAL
+    _close(on_us, N_TYPICAL * CLOCK * 1e6)
+    _close(cutoff, sum(CUTOFF) / 2.0)
+
+
+def test_inputs(document):
+    _, rows = _table(document, "Input")
+    value = {name: row["Value"] for name, row in rows.items()}
+    assert value["clock"] == f"{1e-6 / CLOCK:g} MHz"
+    assert value["frame"] == f"{FRAME_CLOCKS} clocks ({FRAME * 1e6:g} us)"
+    assert value["code"] == f"{CODE_BITS} bits, N = BASE + code, BASE = {BASE}"
+    assert value["lead"] == f"{LEAD} clocks"
+    assert value["cutoff"] == f"{CUTOFF[0]:g} to {CUTOFF[1]:g} Hz"
+    assert value["typical on-time N_typ"] == f"{N_TYPICAL} clocks"
+    assert value["hold capacitor"] == f"{C_HOLD * 1e12:g} pF"
+    assert value["resistor width"] == f"{WIDTH:g} um"
+    assert value["MIM unit"] == "7 um or 20 um square"
+
+
+# pole and on-time
+
 def test_pole(document):
-    # 100 clocks of 200 ns against RC = 8.66 MOhm x 16 pF
-    a = math.exp(-20e-6 / (8.66e6 * 16e-12))
-    assert abs(_number(_row(document, "a for 40 Hz")) - a) < 5e-4
-    assert abs(_number(_row(document, "x for 40 Hz")) + math.log(a)) < 5e-4
-    assert abs(_number(_row(document, "attenuation at 400 Hz")) - 51.4) < 0.2
-    assert abs(_number(_row(document, "attenuation at 400 Hz with one stage lost")) - 51.4 * 3 / 4) < 0.2
+    _, rows = _table(_section(document, "Pole and on-time"), "Quantity")
+    _close(rows["x for 40 Hz"]["Value"], X)
+    _close(rows["a for 40 Hz"]["Value"], A_TARGET)
+    _close(rows["one stage alone, -3 dB"]["Value"], _cutoff(A_TARGET, stages=1))
+    _close(rows["attenuation at 400 Hz"]["Value"], _attenuation(A_TARGET))
+    # a stage without its capacitor passes its input through
+    _close(rows["attenuation at 400 Hz with one stage lost"]["Value"], _attenuation(A_TARGET, STAGES - 1))
+    _close(rows["attenuation limit"]["Value"], ATTENUATION_MIN)
+
+
+def test_cutoff_against_on_time(document):
+    _, rows = _table(_section(document, "Pole and on-time"), "cutoff / N, relative")
+    assert sorted(int(code) for code in rows) == [0, 32, N_TYPICAL - BASE, 64, 96, TOP - BASE]
+    for code, row in rows.items():
+        n = BASE + int(code)
+        cutoff = _corner_cutoff(n, RC)
+        assert int(row["N"]) == n
+        _close(row["on-time (us)"], n * CLOCK * 1e6)
+        _close(row["cutoff (Hz)"], cutoff)
+        _close(row["cutoff / N, relative"], cutoff / n / (F_TARGET / N_TYPICAL))
+
+
+# rc spread and trim range
+
+def test_resistor_length(document):
+    width, length, r = _sentence(document, r"R is drawn ([\d.]+) um wide and (\d+) um long, which gives "
+                                           r"([\d.]+) MOhm at tt and 27 C")
+    _close(width, WIDTH)
+    _close(length, LENGTH)
+    _close(r, R / 1e6)
+
+
+def test_kit_parameters(document):
+    _, rows = _table(_section(document, "RC spread and trim range"), "MIM dw (um)")
+    for level in LEVELS:
+        row = rows[level]
+        _close(row["xhigh_po sheet (ohm/sq)"], SHEET[level])
+        _close(row["tc1 (1/K)"], BODY_TC1[0] + BODY_TC1[1] * SHEET[level])
+        _close(row["tc2 (1/K2)"], BODY_TC2)
+        _close(row["tnom (C)"], TNOM)
+        _close(row["MIM area (fF/um2)"], MIM_AREA_FF[level])
+        _close(row["MIM dw (um)"], MIM_DW_UM[level])
+        # (w + dw)(l + dw) holds dw (w + l), half of dw for each um of perimeter
+        _close(row["MIM perimeter (fF/um)"], MIM_AREA_FF[level] * MIM_DW_UM[level] / 2.0)
+
+
+def test_wider_unit_named(document):
+    def width(side):
+        spread = [_r_ratio(name) * _c_ratio(name, side) for name in CORNERS]
+        return max(spread) / min(spread)
+
+    wide = max(SIDES, key=width)
+    assert wide == 7.0 and width(7.0) > width(20.0) * 1.01
+    side, = _sentence(document, r"N needed and the calibrated code are for ([\d.]+) um units, whose spread "
+                                r"is the wider")
+    _close(side, wide)
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_corner_spread(document, name):
+    _, rows = _table(_section(document, "RC spread and trim range"), "N needed")
+    row = rows[name]
+    transistors, temperature, level = CORNERS[name]
+    n_needed = _n_needed(name)
+    n, code, clamped = _calibrated(n_needed)
+
+    assert row["Setting"] == f"{transistors}, {temperature:g} C, res {level}, cap {level}"
+    _close(row["R"], _r_ratio(name))
+    _close(row["C"], _c_ratio(name))
+    _close(row["RC, 7 um units"], _r_ratio(name) * _c_ratio(name, 7.0))
+    _close(row["RC, 20 um units"], _r_ratio(name) * _c_ratio(name, 20.0))
+    _close(row["RC in ngspice"], _r_ratio(name, ngspice=True) * _c_ratio(name))
+    _close(row["N needed"], n_needed)
+    assert row["code"] == f"{code}" + (" (clamped)" if clamped else "")
+    _close(row["cutoff (Hz)"], _corner_cutoff(n, RC * n_needed / N_TYPICAL))
+
+
+def test_trim_range(document):
+    base, base_share, top, top_share, low, high, covers, spare_low, spare_high = _sentence(
+        document, r"BASE = (\d+) is ([\d.]+) N_typ, and the code range reaches N = (\d+), ([\d.]+) N_typ\. "
+                  r"Over both unit sizes the corners need N from ([\d.]+) to ([\d.]+), so the trim range "
+                  r"(covers|does not cover) the spread with ([\d.]+)% to spare at the short end and "
+                  r"([\d.]+)% at the long end")
+    needed = [_n_needed(name, side) for name in CORNERS for side in SIDES]
+    assert int(base) == BASE and int(top) == TOP
+    _close(base_share, BASE / N_TYPICAL)
+    _close(top_share, TOP / N_TYPICAL)
+    _close(low, min(needed))
+    _close(high, max(needed))
+    assert covers == "covers" and BASE < min(needed) and max(needed) < TOP
+    _close(spare_low, 100.0 * (min(needed) / BASE - 1.0))
+    _close(spare_high, 100.0 * (TOP / max(needed) - 1.0))
+
+
+def _half_code_share():
+    # RC set so that BASE gives the target, then half a code more
+    return _cutoff(A_TARGET ** ((BASE + 0.5) / BASE)) / F_TARGET - 1.0
 
 
 def test_half_code_share(document):
-    # the cutoff is close to proportional to N
-    share = 100.0 * 0.5 / 59
-    match = re.search(r"Half a code at N = 59 moves the cutoff by ([\d.]+)%", document)
-    assert match
-    assert abs(float(match.group(1)) - share) < 0.01
+    base, share = _sentence(document, r"Half a code at N = (\d+) moves the cutoff by ([\d.]+)%")
+    assert int(base) == BASE
+    _close(share, 100.0 * _half_code_share())
 
 
-def test_half_r_at_tt(document):
-    row = re.search(r"^\| tt \| ([\d.]+) \| [\d.]+ \| (\w+) \| (\d+) \| ([\d.]+) \| (\w+) \|$",
-                    document, re.MULTILINE)
-    assert row
-    assert abs(float(row.group(1)) - 50.0) < 0.2
-    assert row.group(2) == "yes" and row.group(3) == "59"
-    assert abs(float(row.group(4)) - 40.0 * 59 / 50) < 0.3
-    assert row.group(5) == "fails"
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_half_r(document, name):
+    _, rows = _table(_section(document, "Half of R shorted"), "N needed")
+    row = rows[name]
+    n_needed = 0.5 * _n_needed(name)
+    n, _, clamped = _calibrated(n_needed)
+    cutoff = _corner_cutoff(n, RC * n_needed / N_TYPICAL)
+
+    _close(row["N needed"], n_needed)
+    _close(row["of N_typ"], n_needed / N_TYPICAL)
+    assert row["clamped"] == ("yes" if clamped else "no")
+    assert int(row["N"]) == n
+    _close(row["cutoff (Hz)"], cutoff)
+    assert row["cutoff row"] == ("passes" if CUTOFF[0] <= cutoff <= CUTOFF[1] else "fails")
+
+
+# op amps
+
+def _op_amps(document):
+    return _table(_section(document, "Op amps"), "Basis")[1]
+
+
+def _passes_cost(gain_db, passes=STAGES + 1):
+    # one follower pass is A / (1 + A); four stages and the output buffer
+    return passes * 20.0 * math.log10(1.0 + 10.0 ** (-gain_db / 20.0))
+
+
+def test_dc_gain(document):
+    row = _op_amps(document)["DC gain"]
+    gain, = _sentence(row["Value"], r"^at least ([\d.]+) dB$")
+    passes, cost, _, limit = _sentence(
+        row["Basis"], r"^(\d+) follower passes cost ([\d.]+) dB, with charge injection ([\d.]+) dB of the "
+                      r"([\d.]+) dB limit$")
+    assert int(passes) == STAGES + 1
+    _close(cost, _passes_cost(float(gain)))
+    _close(limit, GAIN_ERROR_MAX)
+
+
+def test_dc_gain_switch_charge(document):
+    row = _op_amps(document)["DC gain"]
+    cost, total = (float(v) for v in
+                   _sentence(row["Basis"], r"cost ([\d.]+) dB, with charge injection ([\d.]+) dB"))
+    share = STAGES * 0.0027 / (1.0 - A_TARGET)
+    assert abs(total - cost - share) <= 1e-3 + 1e-2 * share
+
+
+def test_settling(document):
+    row = _op_amps(document)["settling"]
+    error, within = _sentence(row["Value"], r"^to ([\d.]+)% within ([\d.]+) us$")
+    lead, corner, shortest = _sentence(
+        row["Basis"], r"^the lead of (\d+) clocks at (\w+), before the shortest on-time of ([\d.]+) us$")
+    _close(error, 0.1)
+    _close(within, LEAD * CLOCK * 1e6)
+    assert int(lead) == LEAD and corner == "ss_hot_rcmin"
+    _close(shortest, BASE * CLOCK * 1e6)
+
+
+def test_closed_loop_time_constant(document):
+    row = _op_amps(document)["closed-loop time constant"]
+    tau = LEAD * CLOCK / math.log(1.0 / 1e-3)
+    _close(_sentence(row["Value"], r"^at most (\d+) ns$")[0], tau * 1e9)
+    unity, = _sentence(row["Basis"], r"unity-gain frequency at least (\d+) kHz")
+    _close(unity, 1.0 / (2.0 * math.pi * tau) / 1e3)
+
+
+def test_phase_margin_load(document):
+    row = _op_amps(document)["phase margin"]
+    assert row["Value"] == "at least 60 degrees"
+    r_low, fast, r_high, slow, c_low, c_high = _sentence(
+        row["Basis"], r"^load R from ([\d.]+) MOhm \((\w+)\) to ([\d.]+) MOhm \((\w+)\) with ([\d.]+) to "
+                      r"([\d.]+) fF at each end$")
+    assert (fast, slow) == ("ss_hot_rcmin", "ss_cold_rcmax")
+    _close(r_low, _resistance(LENGTH, 85.0, "low") / 1e6)
+    _close(r_high, _resistance(LENGTH, -40.0, "high") / 1e6)
+    _close(c_low, _end_capacitance(LENGTH, "low") * 1e15)
+    _close(c_high, _end_capacitance(LENGTH, "high") * 1e15)
+
+
+def test_input_range(document):
+    row = _op_amps(document)["input range"]
+    low, high = (float(v) for v in _sentence(row["Value"], r"^([\d.]+) to ([\d.]+) V$"))
+    middle, = _sentence(row["Basis"], r"^common mode ([\d.]+) V")
+    assert (low, high) == (0.75, 1.25)
+    _close(middle, (low + high) / 2.0)
+
+
+def test_far_end(document):
+    corner, tau_ns, count, residual = _sentence(
+        document, r"At (\w+) its time constant is (\d+) ns, so (\d+) time constants fit in the lead and "
+                  r"([\d.e+-]+) of the step is left")
+    tau = _resistance(LENGTH, -40.0, "high") * _end_capacitance(LENGTH, "high")
+    assert corner == "ss_cold_rcmax"
+    _close(tau_ns, tau * 1e9)
+    _close(count, LEAD * CLOCK / tau)
+    _close(residual, math.exp(-LEAD * CLOCK / tau))
+
+
+# cap switches
+
+def test_cap_switch_limit(document):
+    text = _section(document, "Cap switches")
+    share, corner, low, high = _sentence(text, r"below ([\d.]+)% of R at (\w+) over ([\d.]+) to ([\d.]+) V")
+    headers, rows = _table(text, "switch limit (kOhm)")
+    assert corner == "ss_cold_rcmax" and headers[0] == "R at ss_cold_rcmax"
+    assert (float(low), float(high)) == (0.75, 1.25)
+    for label, ngspice in (("kit model card", False), ("ngspice", True)):
+        r = _resistance(LENGTH, -40.0, "high", ngspice)
+        _close(rows[label]["R (MOhm)"], r / 1e6)
+        _close(rows[label]["switch limit (kOhm)"], float(share) / 100.0 * r / 1e3)
+    _close(share, 0.5)
+
+
+# offset
+
+def _pair_mv(area):
+    return MISMATCH_MV_UM * math.sqrt(2.0 / area)
+
+
+def test_offset(document):
+    text = _section(document, "Offset")
+    device, constant = _sentence(text, r"The kit's A for (\S+) is ([\d.]+) mV um")
+    assert device == "sky130_fd_pr__nfet_01v8"
+    _close(constant, MISMATCH_MV_UM)
+
+    _, rows = _table(text, "Quantity")
+    value = {name: row["Value"] for name, row in rows.items()}
+    area, budget, cut = 150.0, 5.5, 10.0
+    pair = _pair_mv(area)
+    # one selector op amp serves every stage, so its offset adds four times in step
+    room = (budget / 3.0) ** 2 - (STAGES * pair) ** 2
+    _close(value["pair area, each device"], area)
+    _close(value["s_sel = s_buf"], pair)
+    _close(value["chain, 3 sigma"], 3.0 * math.sqrt((STAGES * pair) ** 2 + pair**2))
+    _close(value["random budget, 3 sigma"], budget)
+    _close(value["smallest buffer pair within the budget"], 2.0 * MISMATCH_MV_UM**2 / room)
+    _close(value["selector pair with its width cut 10 times, s_sel"], _pair_mv(area / cut))
+    cut_chain = 3.0 * math.sqrt((STAGES * _pair_mv(area / cut)) ** 2 + pair**2)
+    _close(value["chain with the cut pair, 3 sigma"], cut_chain)
+    _close(value["offset limit"], OFFSET_MAX)
+
+    systematic, fault, verdict = _sentence(
+        text, r"With the systematic ([\d.]+) mV the planted width fault gives ([\d.]+) mV, so it "
+              r"(fails|does not fail)")
+    total = float(systematic) + cut_chain
+    _close(systematic, 2.0)
+    _close(fault, total)
+    assert verdict == "fails" and total > OFFSET_MAX
+
+
+# budgets
+
+def test_cutoff_budget(document):
+    _, rows = _table(_section(document, "Budgets"), "Cutoff share")
+    plan = {"63.2% point": 0.3, "C mismatch between stages": 0.3, "calibrated stage against the others": 0.3,
+            "charge sharing left after the model": 1.0, "op amp settling": 0.5}
+    limit = 100.0 * (CUTOFF[1] - CUTOFF[0]) / 2.0 / F_TARGET
+    quantisation = 100.0 * _half_code_share()
+    assert set(rows) == set(plan) | {"quantisation", "spare", "limit"}
+    for name, share in plan.items():
+        _close(rows[name]["%"], share)
+    _close(rows["quantisation"]["%"], quantisation)
+    _close(rows["spare"]["%"], limit - quantisation - sum(plan.values()))
+    _close(rows["limit"]["%"], limit)
+
+
+def test_area_budget(document):
+    _, rows = _table(_section(document, "Budgets"), "Area")
+    plan = {"hold capacitors with dummy ring": 55000.0, "R": 8000.0, "two op amps": 12000.0,
+            "switches, bias, rings and wiring": 25000.0}
+    assert set(rows) == set(plan) | {"spare", "limit"}
+    for name, area in plan.items():
+        _close(rows[name]["um2"], area)
+    _close(rows["spare"]["um2"], AREA_MAX - sum(plan.values()))
+    _close(rows["limit"]["um2"], AREA_MAX)
+
+
+def test_mim_plates(document):
+    _, rows = _table(_section(document, "Budgets"), "plates of C1 to C4 (um2)")
+    assert set(rows) == {f"{side:g} um" for side in SIDES}
+    for side in SIDES:
+        units = C_HOLD / _unit(side, "nom")
+        _close(rows[f"{side:g} um"]["units a stage"], units)
+        _close(rows[f"{side:g} um"]["plates of C1 to C4 (um2)"], STAGES * units * side**2)
+        assert STAGES * units * side**2 < 55000.0
+
+
+def test_supply_budget(document):
+    _, rows = _table(_section(document, "Budgets"), "Supply")
+    plan = {"selector op amp": 8.0, "output buffer": 4.0, "bias reference and mirrors": 4.0}
+    assert set(rows) == set(plan) | {"spare", "limit"}
+    for name, current in plan.items():
+        _close(rows[name]["uA"], current)
+    _close(rows["spare"]["uA"], SUPPLY_MAX - sum(plan.values()))
+    _close(rows["limit"]["uA"], SUPPLY_MAX)
+
+
+# ci count
+
+CI_PLAN = {"filter at five corners": (5, 6), "model at five corners": (5, 5), "tone at tt": (1, 1),
+           "offset and offset_nominal": (35, 10), "thd": (1, 10),
+           "faults on cutoff, attenuation and offset": (40, 22)}
+NOISE = "noise, its record at full length with the 10 us step"
+PROBE_S = 17.0
+CI_CORE_MINUTES = 100.0
 
 
 def test_ci_count(document):
-    # 2 s of frames for a 0.5 Hz bin
-    assert _cells(document, "noise, its record at full length") == ["1", "50"]
-    assert _number(_cells(document, "total")[-1]) == 6 + 5 + 1 + 10 + 10 + 22 + 50
+    text = _section(document, "CI simulation count")
+    record, resolution, factor, equivalents = _sentence(
+        text, r"The noise row needs ([\d.]+) s of frames to resolve ([\d.]+) Hz, and its 10 us noise step "
+              r"adds time points \(([\d.]+) times those of a run without it\), so it counts (\d+) equivalents")
+    _close(record, 1.0 / 0.5)
+    _close(resolution, 0.5)
+    _close(factor, 1.0 + (22588 - 5318) / 5318 / 10.0)
+    _close(equivalents, (1.0 / 0.5) / 40e-3 * (1.0 + (22588 - 5318) / 5318 / 10.0))
+
+    _, rows = _table(text, "Equivalents")
+    assert set(rows) == set(CI_PLAN) | {NOISE, "total"}
+    for name, (runs, work) in CI_PLAN.items():
+        assert int(rows[name]["Runs"]) == runs
+        _close(rows[name]["Equivalents"], work)
+    assert int(rows[NOISE]["Runs"]) == 1
+    total = sum(_value(row["Equivalents"]) for name, row in rows.items() if name != "total")
+    _close(rows["total"]["Equivalents"], total)
+
+    probe, minutes, budget, allowed = _sentence(
+        text, r"At the probe's ([\d.]+) s an equivalent on one core the total is (\d+) core-minutes "
+              r"against about (\d+)\. That allows (\d+) s an equivalent")
+    _close(probe, PROBE_S)
+    _close(minutes, total * PROBE_S / 60.0)
+    _close(budget, CI_CORE_MINUTES)
+    _close(allowed, CI_CORE_MINUTES * 60.0 / total)
+    rate, high = _sentence(text, r"At (\d+) s an equivalent, the high end of the first count's estimate, "
+                                 r"it reaches (\d+) core-minutes")
+    # the rate is printed to the second, so its rounding carries into the minutes
+    assert abs(int(high) - total * int(rate) / 60.0) <= 0.5 + total * 0.5 / 60.0
 
 
-def test_figures():
-    figures = sizing.figures()
-    assert abs(figures["r"] - 20e-6 / figures["x"] / 16e-12) < 1.0
-    assert abs(figures["r"] / 8.66e6 - 1.0) < 2e-3
-    assert figures["margin_low"] > 0.0 and figures["margin_high"] > 0.0
-    assert abs(figures["s_select"] - 3.356 * math.sqrt(2 / 150)) < 1e-3
-    assert abs(figures["chain_3sigma"] - 3 * math.sqrt(17) * 3.356 * math.sqrt(2 / 150)) < 1e-3
-    assert figures["cut_3sigma"] > figures["limits"]["offset_max"] > figures["chain_3sigma"]
+def test_ci_noise_cost(document):
+    _, rows = _table(_section(document, "CI simulation count"), "Equivalents")
+    # a 4 ms run went from 5,318 to 22,588 points with a 1 us noise step, so a 10 us step adds a tenth of that
+    factor = 1.0 + (22588 - 5318) / 5318 / 10.0
+    noise = (1.0 / 0.5) / 40e-3 * factor
+    _close(rows[NOISE]["Equivalents"], noise)
+    _close(rows["total"]["Equivalents"], sum(work for _, work in CI_PLAN.values()) + noise)
+
+
+def test_ci_first_count_rate(document):
+    rate, = _sentence(_section(document, "CI simulation count"),
+                      r"At (\d+) s an equivalent, the high end of the first count's estimate")
+    _close(rate, 123.0 * 60.0 / 123.0)
 
 
 @pytest.mark.parametrize("sides", [(7.0, 20.0), (20.0, 7.0)])
 def test_wider_unit_either_order(sides, monkeypatch):
     monkeypatch.setattr(sizing, "UNIT_SIDES_UM", sides)
     figures = sizing.figures()
+    needed = [_n_needed(name, side) for name in CORNERS for side in SIDES]
     assert figures["wide"] == 7.0
-    assert abs(figures["n_low"] - 64.4) < 0.2 and abs(figures["n_high"] - 156.3) < 0.2
+    assert math.isclose(figures["n_low"], min(needed), rel_tol=1e-3)
+    assert math.isclose(figures["n_high"], max(needed), rel_tol=1e-3)
 
 
 # failures

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from giet_lattice.srlpf.measure import f3db_from_step
 from giet_lattice.srlpf.zmodel import (
     Filter, attenuation_db, calibration_tau, dc_gain, f3db, frame_matrices, n_for_cutoff, response,
     single_pole_f3db, single_pole_tau, x_for_cutoff,
@@ -163,14 +164,39 @@ def test_unreachable_cutoff_fails(target):
 # one switched RC
 
 def test_single_pole_always_on():
-    assert single_pole_f3db(2e6, 320e-12, 1e-3, 1e-3) == pytest.approx(248.7, rel=1e-3)
+    # sampled every T = RC/64, an always-on RC lies (T/RC)^2/12 above 1/(2 pi R C)
+    natural = 1 / (2 * math.pi * 2e6 * 320e-12)
+    value = single_pole_f3db(2e6, 320e-12, 10e-6, 10e-6)
+    assert value == pytest.approx(natural * (1 + (1 / 64) ** 2 / 12), rel=1e-8)
     assert single_pole_tau(2.6e6, 535e-12, 1e-3, 1e-3) == pytest.approx(1.391e-3, rel=1e-3)
 
 
 def test_single_pole_ten_percent_duty():
     value = single_pole_f3db(2e6, 320e-12, 0.1e-3, 1e-3)
-    assert value == pytest.approx(24.9, rel=1e-3)
-    assert value == pytest.approx(single_pole_f3db(2e6, 320e-12, 1e-3, 1e-3) / 10, rel=5e-3)
+    assert value == pytest.approx(24.9187, rel=1e-5)
+    assert value == pytest.approx(1 / (2 * math.pi * 2e6 * 320e-12) / 10, rel=5e-3)
+
+
+# 200 Hz natural cutoff in a 1 ms frame
+RC_200 = 1 / (2 * math.pi * 200.0)
+
+
+@pytest.mark.parametrize("on_time", [1e-3 * (1 - 1e-9), 1e-3])
+def test_single_pole_whole_frame_edge(on_time):
+    assert single_pole_f3db(1e6, RC_200 / 1e6, on_time, 1e-3) == pytest.approx(233.9135, rel=1e-6)
+
+
+def test_single_pole_past_the_whole_frame_fails():
+    with pytest.raises(ValueError, match="exceeds the frame"):
+        single_pole_f3db(1e6, RC_200 / 1e6, 1e-3 * (1 + 1e-9), 1e-3)
+
+
+@pytest.mark.parametrize("on_time", [1e-3, 0.999e-3, 0.1e-3])
+def test_single_pole_matches_a_frame_sampled_step(on_time):
+    a = math.exp(-on_time / RC_200)
+    samples = 1 - a ** np.arange(600)
+    measured = f3db_from_step(samples, 1e-3)
+    assert measured == pytest.approx(single_pole_f3db(1e6, RC_200 / 1e6, on_time, 1e-3), rel=1e-9)
 
 
 def test_single_pole_thirty_percent_duty():

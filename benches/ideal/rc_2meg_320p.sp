@@ -3,7 +3,7 @@ switched rc, ideal parts, 2 MOhm and 320 pF, switch always on
 .param tstep=100u edge=1n tstop=7.2m tmax=0.5u
 
 * step and buffer
-vin in 0 PULSE(0 1 {tstep} {edge} {edge} 1 2)
+vin in 0 PWL(0 0 {tstep} 0 {tstep+edge} 1)
 ebuf buf 0 in 0 1
 
 * rc

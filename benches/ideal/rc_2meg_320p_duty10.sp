@@ -3,7 +3,7 @@ switched rc, ideal parts, 2 MOhm and 320 pF, 10% duty in a 1 kHz frame
 .param tstep=3m edge=1n tstop=73m tmax=1u
 
 * step and buffer
-vin in 0 PULSE(0 1 {tstep} {edge} {edge} 1 2)
+vin in 0 PWL(0 0 {tstep} 0 {tstep+edge} 1)
 ebuf buf 0 in 0 1
 
 * rc and switch

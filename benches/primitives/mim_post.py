@@ -39,6 +39,8 @@ def units(schematic_text):
         if not words or line.startswith("*"):
             continue
         if words[0].lower() == ".subckt":
+            if ports is not None:
+                raise MeasureError(f"a second .subckt line: {line.strip()}")
             ports = words[2:]
             if len(ports) < 2 or ports[-1] != "VSS":
                 raise MeasureError(f"unexpected ports of the array: {' '.join(ports)}")

@@ -10,8 +10,11 @@ sys.path.insert(0, str(ROOT / "src"))
 from giet_lattice.srlpf import kit  # noqa: E402
 
 LOG = "run.log"
+DECK = "benches/primitives/serpentine_r.sp"
 SCHEMATIC = "build/spice/serpentine_{tag}.spice"
+PREFIX = "r_ohm_"
 FIGURE = re.compile(r"^\s*r_ohm_(\w+)\s*=\s*(\S+)\s*$")
+INSTANCE = re.compile(r"^x\S*\s.*\sserpentine_(\w+)\s*$", re.IGNORECASE)
 DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+VSS\s+sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)\s+l=(\S+)\s*$")
 
 # signoff's name for the res corner, and the kit's
@@ -26,9 +29,11 @@ def resistances(text):
     """Simulated A to B resistance of every cell the deck printed, by cell tag."""
     found = {}
     for line in text.splitlines():
+        if not line.strip().lower().startswith(PREFIX):
+            continue
         match = FIGURE.match(line)
         if not match:
-            continue
+            raise MeasureError(f"unparsed figure line: {line.strip()}")
         tag, value = match.groups()
         try:
             ohm = float(value)
@@ -41,6 +46,14 @@ def resistances(text):
         found[tag] = ohm
     if not found:
         raise MeasureError("the deck printed no r_ohm_ figure")
+    return found
+
+
+def deck_cells(deck_text):
+    """Tags of the serpentine cells that the deck places."""
+    found = {match.group(1).lower() for match in map(INSTANCE.match, deck_text.splitlines()) if match}
+    if not found:
+        raise MeasureError("the deck places no serpentine cell")
     return found
 
 
@@ -83,13 +96,21 @@ def corner():
     return temperature_c, RES_CORNERS[res], os.environ["SIGNOFF_PROCESS"]
 
 
-def measure(folder, root=ROOT):
+def measure(folder, root=ROOT, cells=None):
     log = Path(folder) / LOG
     if not log.is_file():
         raise MeasureError(f"{log} was not written")
     temperature_c, res, process = corner()
+    printed = resistances(log.read_text())
+    if cells is not None:
+        silent = sorted(set(cells) - set(printed))
+        if silent:
+            raise MeasureError(f"no {PREFIX} figure for {', '.join(silent)}")
+        stray = sorted(set(printed) - set(cells))
+        if stray:
+            raise MeasureError(f"{PREFIX}{stray[0]} names no cell of the deck")
     figures = {}
-    for tag, ohm in resistances(log.read_text()).items():
+    for tag, ohm in printed.items():
         schematic = Path(root) / SCHEMATIC.format(tag=tag)
         if not schematic.is_file():
             raise MeasureError(f"{schematic} is missing")
@@ -108,7 +129,10 @@ def main():
         print("serpentine_post.py: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures = measure(folder)
+        deck = ROOT / DECK
+        if not deck.is_file():
+            raise MeasureError(f"{deck} is missing")
+        figures = measure(folder, cells=deck_cells(deck.read_text()))
     except MeasureError as error:
         print(f"serpentine_post.py: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,7 @@ PSDM = (94, 20)
 CAPM = (89, 44)
 
 RING_PREFIX = "guardring"
+OPEN_RING = "open, tap encloses no hole"
 
 
 @dataclass
@@ -46,38 +47,48 @@ def load_top(path):
     return layout, tops[0], None
 
 
-def collect(layout, cell, trans, path, rings, loose, owner=None):
-    # shapes inside a ring cell belong to the innermost ring placement
+def collect(layout, cell, trans, path, rings, devices, owner=None):
+    # tap inside a ring cell belongs to the innermost ring placement
     if cell.name.startswith(RING_PREFIX):
         owner = Ring(path, db.DPoint(trans.disp.x, trans.disp.y) * layout.dbu)
         rings.append(owner)
 
-    if owner is None:
-        for key in (POLY, DIFF, POLY_RES):
-            loose[key].insert(cell.shapes(layout.layer(*key)), trans)
-    else:
+    # devices count wherever they are drawn, ring cells included
+    for key in (POLY, DIFF, POLY_RES):
+        devices[key].insert(cell.shapes(layout.layer(*key)), trans)
+    if owner is not None:
         owner.tap.insert(cell.shapes(layout.layer(*TAP)), trans)
 
     for instance in cell.each_inst():
         child = layout.cell(instance.cell_index)
         for placement in instance.cell_inst.each_cplx_trans():
             collect(layout, child, trans * placement, f"{path}/{child.name}",
-                    rings, loose, owner)
+                    rings, devices, owner)
 
 
 def ring_problem(ring, psdm, nsdm):
     """Fill in kind, hole and hull of a ring, or return what is wrong with it."""
-    polygons = list(ring.tap.merged().each())
-    if len(polygons) != 1:
-        return f"{len(polygons)} polygons"
+    # taps that touch only at a corner stay apart, so such a ring counts as open
+    polygons = list(ring.tap.merged(True, 0).each())
+    if not polygons:
+        return "no tap"
+    if len(polygons) > 1:
+        return f"tap in {len(polygons)} pieces"
     polygon = polygons[0]
-    if polygon.holes() != 1:
-        return f"{polygon.holes()} holes"
+    if polygon.holes() == 0:
+        return OPEN_RING
+    if polygon.holes() > 1:
+        return f"tap encloses {polygon.holes()} holes"
 
     on_psdm = not (ring.tap & psdm).is_empty()
     on_nsdm = not (ring.tap & nsdm).is_empty()
-    if on_psdm == on_nsdm:
-        return "tap under both psdm and nsdm" if on_psdm else "tap under no implant"
+    if on_psdm and on_nsdm:
+        return "tap under both psdm and nsdm"
+    if not (on_psdm or on_nsdm):
+        return "tap under no implant"
+    name, implant = ("psdm", psdm) if on_psdm else ("nsdm", nsdm)
+    if not (ring.tap - implant).is_empty():
+        return f"tap partly outside {name}"
 
     ring.kind = "p" if on_psdm else "n"
     ring.hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
@@ -104,15 +115,15 @@ def check_gds(path):
 
     # flatten
     rings = []
-    loose = {POLY: db.Region(), DIFF: db.Region(), POLY_RES: db.Region()}
-    collect(layout, top, db.ICplxTrans(), top.name, rings, loose)
+    devices = {POLY: db.Region(), DIFF: db.Region(), POLY_RES: db.Region()}
+    collect(layout, top, db.ICplxTrans(), top.name, rings, devices)
     psdm, nsdm = (
         db.Region(top.begin_shapes_rec(layout.layer(*key)))
         for key in (PSDM, NSDM)
     )
 
-    gates = loose[POLY] & loose[DIFF]
-    resistors = loose[POLY] & loose[POLY_RES]
+    gates = devices[POLY] & devices[DIFF]
+    resistors = devices[POLY] & devices[POLY_RES]
     # a MIM array sits on metal above the field and needs no ring
     capacitors = db.Region(top.begin_shapes_rec(layout.layer(*CAPM)))
     if not rings and gates.is_empty() and resistors.is_empty() and capacitors.is_empty():
@@ -128,21 +139,27 @@ def check_gds(path):
         else:
             good.append(ring)
 
-    # devices
-    areas = ring_areas(good)
+    # gate implants
     # the implant, not the well, tells the device, so an NMOS drawn in a filled nwell is caught
-    nmos = gates.inside(nsdm)
-    pmos = gates.inside(psdm)
+    nmos = gates.inside(nsdm).not_overlapping(psdm)
+    pmos = gates.inside(psdm).not_overlapping(nsdm)
     for gate in (gates - nmos - pmos).each():
         box = gate.bbox().to_dtype(layout.dbu)
-        problems.append(f"gate at {box} lies under neither nsdm nor psdm alone")
+        region = db.Region(gate)
+        if (region & nsdm).is_empty() or (region & psdm).is_empty():
+            problems.append(f"gate at {box} lies wholly under neither nsdm nor psdm")
+        else:
+            problems.append(f"gate at {box} lies under both nsdm and psdm")
+
+    # devices in rings
+    areas = ring_areas(good)
     # a poly resistor sits on the substrate, so it belongs in a p-tap ring like an NMOS
-    devices = (
+    kinds = (
         ("NMOS gate", nmos, "p"),
         ("PMOS gate", pmos, "n"),
         ("poly resistor body", resistors, "p"),
     )
-    for name, shapes, kind in devices:
+    for name, shapes, kind in kinds:
         for shape in shapes.not_inside(areas[kind]).each():
             box = shape.bbox().to_dtype(layout.dbu)
             problems.append(f"{name} at {box} lies in no {kind}-tap ring")

@@ -44,14 +44,19 @@ def frame(left, bottom, right, top, width):
             - box(left, bottom, right, top))
 
 
-def mos_cell(layout, name, pmos):
-    cell = layout.create_cell(name)
-    diff = box(0.0, 0.0, 1.0, 0.5)
+def draw_mos(cell, pmos, x=0.0, y=0.0):
+    # gate (0.425, 0, 0.575, 0.5) from the device origin
+    diff = box(x, y, x + 1.0, y + 0.5)
     draw(cell, DIFF, diff)
-    draw(cell, POLY, box(0.425, -0.13, 0.575, 0.63))
+    draw(cell, POLY, box(x + 0.425, y - 0.13, x + 0.575, y + 0.63))
     draw(cell, PSDM if pmos else NSDM, grow(diff, IMPLANT_ENCLOSURE))
     if pmos:
         draw(cell, NWELL, grow(diff, NWELL_ENCLOSURE))
+
+
+def mos_cell(layout, name, pmos):
+    cell = layout.create_cell(name)
+    draw_mos(cell, pmos)
     return cell
 
 
@@ -63,7 +68,9 @@ def resistor_cell(layout, name):
     return cell
 
 
-def ring_cell(layout, name, kind, hole=HOLE, open_side=False, gap=False, filled_well=False):
+def ring_cell(layout, name, kind, hole=HOLE, open_side=False, gap=False, filled_well=False,
+              corner_missing=False, crossbar=False, stray=False, implants=None,
+              enclosure=IMPLANT_ENCLOSURE):
     cell = layout.create_cell(name)
     left, bottom, right, top = hole
     width = TAP_WIDTH
@@ -81,13 +88,24 @@ def ring_cell(layout, name, kind, hole=HOLE, open_side=False, gap=False, filled_
         middle = (left + right) / 2
         sides[-1] = (box(left - width, top, middle, top + width)
                      + box(middle + GRID, top, right + width, top + width))
+    if corner_missing:
+        # left and top sides meet only at the hole's top left corner
+        sides[0] = box(left - width, bottom - width, left, top)
+        sides[-1] = box(left, top, right + width, top + width)
+    if crossbar:
+        # above the device at the origin
+        sides.append(box(left, 0.9, right, 0.9 + width))
+    if stray:
+        sides.append(box(right + 1.0, bottom, right + 1.0 + width, bottom + width))
     for side in sides:
         draw(cell, TAP, side)
 
-    draw(cell, PSDM if kind == "p" else NSDM,
-         frame(left + IMPLANT_ENCLOSURE, bottom + IMPLANT_ENCLOSURE,
-               right - IMPLANT_ENCLOSURE, top - IMPLANT_ENCLOSURE,
-               width + 2 * IMPLANT_ENCLOSURE))
+    if implants is None:
+        implants = (PSDM,) if kind == "p" else (NSDM,)
+    for implant in implants:
+        draw(cell, implant,
+             frame(left + enclosure, bottom + enclosure, right - enclosure, top - enclosure,
+                   width + 2 * enclosure))
     if kind == "n" and filled_well:
         draw(cell, NWELL, grow(box(*hole), width + NWELL_ENCLOSURE))
     elif kind == "n":
@@ -166,20 +184,44 @@ def resistor_outside_ring(folder):
     return resistor_in_ring(folder, "resistor_outside_ring", "p", offset=(5.0, 0.0))
 
 
+def resistor_across_hole_edge(folder):
+    # the hole's right edge is at 2.0, the body is 0.35 wide
+    return resistor_in_ring(folder, "resistor_across_hole_edge", "p", offset=(1.8, 0.0))
+
+
+def resistor_past_hole_edge(folder):
+    return resistor_in_ring(folder, "resistor_past_hole_edge", "p", offset=(1.655, 0.0))
+
+
+def resistor_flush_with_hole_edge(folder):
+    return resistor_in_ring(folder, "resistor_flush_with_hole_edge", "p", offset=(1.65, 0.0))
+
+
 def resistor_without_ring(folder):
     layout, top = new_layout()
     place(top, resistor_cell(layout, "resistor"))
     return save(layout, folder, "resistor_without_ring")
 
 
-def unimplanted_gate(folder):
+def gate_with_implant(folder, name, implant):
     layout, top = new_layout()
     place(top, ring_cell(layout, "guardring_ptap_test", "p"))
     cell = layout.create_cell("bare")
     draw(cell, DIFF, box(0.0, 0.0, 1.0, 0.5))
     draw(cell, POLY, box(0.425, -0.13, 0.575, 0.63))
+    if implant:
+        draw(cell, NSDM, box(*implant))
     place(top, cell)
-    return save(layout, folder, "unimplanted_gate")
+    return save(layout, folder, name)
+
+
+def unimplanted_gate(folder):
+    return gate_with_implant(folder, "unimplanted_gate", None)
+
+
+def gate_implant_short(folder):
+    # nsdm stops 5 nm before the gate's right edge
+    return gate_with_implant(folder, "gate_implant_short", (-0.125, -0.125, 0.57, 0.625))
 
 
 def device_half_outside(folder):
@@ -187,12 +229,135 @@ def device_half_outside(folder):
     return ringed_devices(folder, "device_half_outside", [("p", False, (-1.5, 0.0))])
 
 
-def nmos_in_ntap_in_ptap(folder):
+def ntap_in_ptap(folder, name, device_y=0.0, inner_first=False):
     layout, top = new_layout()
-    place(top, ring_cell(layout, "guardring_ptap_outer", "p", hole=(-3.0, -3.0, 4.0, 3.5)))
-    place(top, ring_cell(layout, "guardring_ntap_inner", "n"))
+    # the order the cells are made in is the order the check meets the rings
+    rings = [
+        ("guardring_ptap_outer", "p", (-3.0, -3.0, 4.0, 3.5)),
+        ("guardring_ntap_inner", "n", HOLE),
+    ]
+    for ring_name, kind, hole in reversed(rings) if inner_first else rings:
+        place(top, ring_cell(layout, ring_name, kind, hole=hole))
+    place(top, mos_cell(layout, "nmos", False), y=device_y)
+    return save(layout, folder, name)
+
+
+def nmos_in_ntap_in_ptap(folder):
+    return ntap_in_ptap(folder, "nmos_in_ntap_in_ptap")
+
+
+def nmos_in_ntap_in_ptap_inner_first(folder):
+    return ntap_in_ptap(folder, "nmos_in_ntap_in_ptap_inner_first", inner_first=True)
+
+
+def nmos_across_inner_ring(folder):
+    # the gate crosses the outer edge of the n-tap ring's top side
+    return ntap_in_ptap(folder, "nmos_across_inner_ring", device_y=1.55)
+
+
+def pmos_in_ptap(folder):
+    return ringed_devices(folder, "pmos_in_ptap", [("p", True, (0.0, 0.0))])
+
+
+def pmos_without_ring(folder):
+    layout, top = new_layout()
+    place(top, mos_cell(layout, "pmos", True))
+    return save(layout, folder, "pmos_without_ring")
+
+
+def nmos_in_ring_cell(folder, name, x):
+    # the device is drawn in the ring cell itself
+    layout, top = new_layout()
+    ring = ring_cell(layout, "guardring_ptap_test", "p")
+    draw_mos(ring, False, x=x)
+    place(top, ring)
+    return save(layout, folder, name)
+
+
+def nmos_in_ring_cell_inside_hole(folder):
+    return nmos_in_ring_cell(folder, "nmos_in_ring_cell_inside_hole", 0.0)
+
+
+def nmos_in_ring_cell_outside_hole(folder):
+    return nmos_in_ring_cell(folder, "nmos_in_ring_cell_outside_hole", 20.0)
+
+
+def nmos_with_extra_implant(folder, name, key, area):
+    layout, top = new_layout()
+    place(top, ring_cell(layout, "guardring_ptap_test", "p"))
     place(top, mos_cell(layout, "nmos", False))
-    return save(layout, folder, "nmos_in_ntap_in_ptap")
+    draw(top, key, box(*area))
+    return save(layout, folder, name)
+
+
+def gate_under_both_implants(folder):
+    return nmos_with_extra_implant(folder, "gate_under_both_implants", PSDM,
+                                   (-0.125, -0.125, 1.125, 0.625))
+
+
+def psdm_abutting_gate(folder):
+    # the gate's right edge is at 0.575
+    return nmos_with_extra_implant(folder, "psdm_abutting_gate", PSDM,
+                                   (0.575, -0.125, 1.125, 0.625))
+
+
+def psdm_over_gate_edge(folder):
+    return nmos_with_extra_implant(folder, "psdm_over_gate_edge", PSDM,
+                                   (0.57, -0.125, 1.125, 0.625))
+
+
+def nsdm_abutting_ptap(folder):
+    # the hole's left edge is at -1.0
+    return nmos_with_extra_implant(folder, "nsdm_abutting_ptap", NSDM,
+                                   (-1.0, -0.125, -0.125, 0.625))
+
+
+def nsdm_over_ptap_edge(folder):
+    return nmos_with_extra_implant(folder, "nsdm_over_ptap_edge", NSDM,
+                                   (-1.005, -0.125, -0.125, 0.625))
+
+
+def ring_crossbar(folder):
+    return ringed_devices(folder, "ring_crossbar", [("p", False, (0.0, 0.0))], crossbar=True)
+
+
+def ring_stray_tap(folder):
+    return ringed_devices(folder, "ring_stray_tap", [("p", False, (0.0, 0.0))], stray=True)
+
+
+def ring_corner_missing(folder):
+    return ringed_devices(folder, "ring_corner_missing", [("p", False, (0.0, 0.0))],
+                          corner_missing=True)
+
+
+def ring_under_both_implants(folder):
+    return ringed_devices(folder, "ring_under_both_implants", [("p", False, (0.0, 0.0))],
+                          implants=(PSDM, NSDM))
+
+
+def ring_under_no_implant(folder):
+    return ringed_devices(folder, "ring_under_no_implant", [("p", False, (0.0, 0.0))],
+                          implants=())
+
+
+def ring_implant_flush(folder):
+    return ringed_devices(folder, "ring_implant_flush", [("p", False, (0.0, 0.0))],
+                          enclosure=0.0)
+
+
+def ring_implant_short(folder):
+    # the tap stands 5 nm out of its implant on either edge
+    return ringed_devices(folder, "ring_implant_short", [("p", False, (0.0, 0.0))],
+                          enclosure=-0.005)
+
+
+def ring_without_tap(folder):
+    layout, top = new_layout()
+    ring = layout.create_cell("guardring_ptap_test")
+    draw(ring, PSDM, frame(-0.875, -0.875, 1.875, 1.375, 0.54))
+    place(top, ring)
+    place(top, mos_cell(layout, "nmos", False))
+    return save(layout, folder, "ring_without_tap")
 
 
 def no_ring(folder):

@@ -23,8 +23,10 @@ def calibrate(tau, x, base=timing.BASE, clock=timing.CLOCK_S):
         raise ValueError(f"clock must be positive and finite, got {clock}")
 
     n_exact = x * tau / clock
-    # half up, where round() would go to even
-    n = math.floor(n_exact + 0.5)
+    # a tie goes up, never to even as round() would. Both neighbours of a tie miss
+    # the cutoff by the same fraction, and half up does not depend on N's parity.
+    whole = math.floor(n_exact)
+    n = whole + 1 if n_exact - whole >= 0.5 else whole
     top = 2**timing.CODE_BITS - 1
     code = min(max(n - base, 0), top)
     clamped = code != n - base

@@ -2,10 +2,12 @@
 
 Ideal switches, resistor, capacitors and followers, with explicit capacitors
 at the op amp input S and at R's far end F, and the switch schedule of
-timing.py. The output is the top plate of C4 (an ideal output buffer).
+timing.py. The cap switches PH1 to PH4 carry the model's switch resistance as
+their on-resistance, and the output buffer's input capacitance sits on C4. The
+output is the top plate of C4 (an ideal output buffer).
 """
 
-from . import timing
+from . import spice, timing, windows
 from .zmodel import Filter
 
 SWITCHES = ("SEL0", "SEL1", "SEL2", "SEL3", "PH1", "PH2", "PH3", "PH4")
@@ -13,6 +15,13 @@ TERMINALS = {"SEL0": ("vin", "s"), "SEL1": ("h1", "s"), "SEL2": ("h2", "s"), "SE
              "PH1": ("f", "h1"), "PH2": ("f", "h2"), "PH3": ("f", "h3"), "PH4": ("f", "h4")}
 EDGE = 1e-9
 VDD = 1.8
+THRESHOLD = 0.9
+RON = 1.0
+PRESET_GATE = "v(gpreset)"
+
+
+def gate(name):
+    return f"v(g{name.lower()})"
 
 
 def _vin(vin, step=None, tone=None):
@@ -27,6 +36,14 @@ def _vin(vin, step=None, tone=None):
     return f"PWL(0 {level} {t_step:.9g} {level} {t_step + EDGE:.9g} {level + size})"
 
 
+def _pulses(filt, code, preset):
+    # delay and flat top of each gate's PULSE
+    result = {}
+    for name, (rise, fall) in timing.edges(code, lead=filt.lead).items():
+        result[name] = (preset + rise * filt.clock, (fall - rise) * filt.clock - EDGE)
+    return result
+
+
 def deck(filt: Filter, t_stop, code=None, mode="normal", vin=1.0, step=None, tone=None,
          preset=0.0, start=None, max_step=2e-6, reltol=1e-3):
     """Deck text.
@@ -38,11 +55,13 @@ def deck(filt: Filter, t_stop, code=None, mode="normal", vin=1.0, step=None, ton
     start time), both on VIN.
     """
     frame = filt.frame_clocks * filt.clock
+    ron_cap = filt.r_switch if filt.r_switch > 0 else RON
     lines = [f"* ideal four-stage switched-resistor filter, {mode} mode",
-             ".model swi sw vt=0.9 vh=0.01 ron=1 roff=1e15",
+             f".model swi sw vt={THRESHOLD} vh=0.01 ron={RON} roff=1e15",
+             f".model swcap sw vt={THRESHOLD} vh=0.01 ron={ron_cap:.9g} roff=1e15",
              f"vvin vin 0 {_vin(vin, step, tone)}",
              "ebuf b 0 s 0 1",
-             f"rmain b f {filt.r + filt.r_switch:.9g}",
+             f"rmain b f {filt.r:.9g}",
              f"cs s 0 {max(filt.c_s, 1e-18):.9g}",
              f"cfar f 0 {max(filt.c_far, 1e-18):.9g}"]
     for k, c in enumerate(filt.c, start=1):
@@ -55,11 +74,7 @@ def deck(filt: Filter, t_stop, code=None, mode="normal", vin=1.0, step=None, ton
         for name in SWITCHES:
             lines.append(f"v{name.lower()} g{name.lower()} 0 DC {VDD if on[name] else 0}")
     elif mode == "normal":
-        edges = timing.edges(code, lead=filt.lead)
-        for name in SWITCHES:
-            rise, fall = edges[name]
-            delay = preset + rise * filt.clock
-            width = (fall - rise) * filt.clock - EDGE
+        for name, (delay, width) in _pulses(filt, code, preset).items():
             lines.append(f"v{name.lower()} g{name.lower()} 0 PULSE(0 {VDD} {delay:.9g} {EDGE} {EDGE} "
                          f"{width:.9g} {frame:.9g})")
     else:
@@ -67,7 +82,8 @@ def deck(filt: Filter, t_stop, code=None, mode="normal", vin=1.0, step=None, ton
 
     for name in SWITCHES:
         a, b = TERMINALS[name]
-        lines.append(f"s{name.lower()} {a} {b} g{name.lower()} 0 swi")
+        model = "swcap" if name.startswith("PH") else "swi"
+        lines.append(f"s{name.lower()} {a} {b} g{name.lower()} 0 {model}")
 
     # preset switches in parallel, on until the schedule starts
     if preset > 0:
@@ -85,3 +101,30 @@ def deck(filt: Filter, t_stop, code=None, mode="normal", vin=1.0, step=None, ton
     lines.append(f".tran {max_step:.9g} {t_stop:.9g} 0 {max_step:.9g}" + (" uic" if start is not None else ""))
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def schedule(filt: Filter, t_stop, code=None, mode="normal", preset=0.0):
+    """On-windows that every gate of the deck must show, as threshold crossings up to t_stop."""
+    if mode == "calibration":
+        on = timing.calibration_levels()
+        result = {gate(name): [(0.0, t_stop)] if on[name] else [] for name in SWITCHES}
+    elif mode == "normal":
+        frame = filt.frame_clocks * filt.clock
+        result = {gate(name): windows.pulse_schedule(0, VDD, delay, EDGE, EDGE, width, frame, t_stop, THRESHOLD)
+                  for name, (delay, width) in _pulses(filt, code, preset).items()}
+    else:
+        raise ValueError(f"mode must be 'normal' or 'calibration', not {mode!r}")
+    if preset > 0:
+        result[PRESET_GATE] = [(0.0, preset - EDGE / 2)]
+    return result
+
+
+def simulate(filt: Filter, folder, vectors, t_stop, **options):
+    """Run the deck and return its vectors, after every gate's on-windows are checked against the schedule."""
+    selected = {name: options[name] for name in ("code", "mode", "preset") if name in options}
+    planned = schedule(filt, t_stop, **selected)
+    vectors = list(vectors)
+    record = spice.run(deck(filt, t_stop, **options), folder, vectors + [v for v in planned if v not in vectors])
+    for vector, expected in planned.items():
+        windows.check(record["time"], record[vector], expected, THRESHOLD, name=vector)
+    return {name: record[name] for name in ["time"] + vectors}

@@ -21,6 +21,15 @@ CAPACITORS = "continuous/models_capacitors.spice"
 PARAMETERS = "continuous/parameters_{kind}_{corner}.spice"
 SWITCHES = "tt"
 
+# the libs.tech/ngspice card, reached through the width's own device name as the cells place it
+NGSPICE_MODELS = "sky130_fd_pr__model__linear.model.spice"
+NGSPICE_SECTIONS = {"nom": "tt", "low": "ll", "high": "hh"}
+NGSPICE_CORNER_FILES = "r+c/"
+NGSPICE_DEVICE = RESISTOR + "_{whole}p{fraction:02d}"
+# the card leaves tnom out (its line is commented), so ngspice takes its default
+NGSPICE_TNOM_C = 27.0
+CARDS = ("combined", "ngspice")
+
 
 class KitError(ValueError):
     pass
@@ -72,9 +81,13 @@ def _voltage():
     return 0.0
 
 
+def _pwr(base, exponent):
+    return math.copysign(abs(base) ** exponent, base)
+
+
 FUNCTIONS = {
     "sqrt": math.sqrt, "exp": math.exp, "log": math.log, "ln": math.log, "abs": abs,
-    "min": min, "max": max, "tanh": math.tanh,
+    "min": min, "max": max, "tanh": math.tanh, "pow": math.pow, "pwr": _pwr,
     # mismatch and process draws sit at their mean, node voltages at zero bias
     "gauss": _gauss, "agauss": _gauss,
 }
@@ -361,69 +374,32 @@ class Kit:
             self._subcircuits[name] = _subcircuit(self.combined / relative, name)
         return self._subcircuits[name]
 
-    def _instance(self, subcircuit, parent, values):
-        scope = Scope(parent, where=subcircuit.name)
-        for name, value in subcircuit.defaults.items():
-            scope.define(name, value, subcircuit.name)
-        for name, value in values.items():
-            if name not in subcircuit.defaults:
-                raise KitError(f"{subcircuit.name} has no parameter {name}")
-            scope.set(name, value)
-        for name, value in subcircuit.parameters:
-            scope.define(name, value, subcircuit.name)
-        return scope
-
-    def _model(self, subcircuit, scope, model, element):
-        if model not in subcircuit.models:
-            raise KitError(f"{element.where}: model {model} is not in {subcircuit.name}")
-        card = subcircuit.models[model]
-        result = {}
-        for key in ("tc1", "tc2", "tnom"):
-            if key not in card:
-                raise KitError(f"model {model} of {subcircuit.name} has no {key}")
-            result[key] = scope.evaluate(card[key], f"{subcircuit.name} model {model}")
-        return result
-
     # xhigh_po
 
     def xhigh_po(self, corner="nom", transistors="tt"):
         scope = self.scope(res=corner, transistors=transistors)
         subcircuit = self.subcircuit(RESISTORS, RESISTOR)
-        body = [e for e in subcircuit.elements if e.name == BODY]
-        if len(body) != 1:
-            raise KitError(f"{RESISTOR} has no element {BODY}")
-        local = self._instance(subcircuit, scope, {})
-        model = self._model(subcircuit, local, body[0].model, body[0])
-        return XhighPo(scope.lookup(SHEET), model["tc1"], model["tc2"], model["tnom"])
+        local = _instance(subcircuit, scope, {})
+        tc1, tc2, tnom, _ = _coefficients(subcircuit, local, _body(subcircuit), None)
+        return XhighPo(scope.lookup(SHEET), tc1, tc2, tnom)
+
+    def xhigh_po_parts(self, width_um, length_um, temperature_c, corner="nom", transistors="tt",
+                       ngspice=False):
+        """Each resistor of the series path by name, at zero bias with the body terminal at r1.
+
+        ngspice=True leaves out the coefficients that a behavioural element takes from a model
+        card, as ngspice does, so the body stays flat over temperature in simulation.
+        """
+        width_um, length_um, temperature_c = _geometry(width_um, length_um, temperature_c)
+        scope = self.scope(res=corner, transistors=transistors)
+        subcircuit = self.subcircuit(RESISTORS, RESISTOR)
+        local = _instance(subcircuit, scope, {"w": width_um, "l": length_um})
+        return _series(subcircuit, local, temperature_c, ngspice, None)
 
     def xhigh_po_resistance(self, width_um, length_um, temperature_c, corner="nom",
                             transistors="tt", ngspice=False):
-        """Resistance at zero bias with the body terminal at r1.
-
-        ngspice=True leaves out the temperature coefficients of every element whose value is an
-        expression of node voltages, as ngspice does (skywater-pdk issue 169), so the body stays
-        flat over temperature in simulation.
-        """
-        width_um, length_um, temperature_c = (_number(v, n) for v, n in
-                                              ((width_um, "width"), (length_um, "length"),
-                                               (temperature_c, "temperature")))
-        if width_um <= 0.0 or length_um <= 0.0:
-            raise KitError("resistor width and length must be positive")
-        scope = self.scope(res=corner, transistors=transistors)
-        subcircuit = self.subcircuit(RESISTORS, RESISTOR)
-        local = self._instance(subcircuit, scope, {"w": width_um, "l": length_um})
-
-        resistors = [e for e in subcircuit.elements if e.name[0] == "r"]
-        total = 0.0
-        for element in _chain(resistors, subcircuit.ports[0], subcircuit.ports[1]):
-            value = local.evaluate(element.value, element.where)
-            model = self._model(subcircuit, local, element.model, element)
-            behavioural = re.search(r"\bv\s*\(", element.value, re.IGNORECASE)
-            if not (ngspice and behavioural):
-                delta = temperature_c - model["tnom"]
-                value *= 1.0 + model["tc1"] * delta + model["tc2"] * delta ** 2
-            total += value
-        return total
+        return sum(self.xhigh_po_parts(width_um, length_um, temperature_c, corner, transistors,
+                                       ngspice).values())
 
     def xhigh_po_end_capacitance(self, width_um, length_um, res="nom", cap="nom", transistors="tt"):
         """Capacitance to the body at each end, as the kit lumps it."""
@@ -432,7 +408,7 @@ class Kit:
             raise KitError("resistor width and length must be positive")
         scope = self.scope(res=res, cap=cap, transistors=transistors)
         subcircuit = self.subcircuit(RESISTORS, RESISTOR)
-        local = self._instance(subcircuit, scope, {"w": width_um, "l": length_um})
+        local = _instance(subcircuit, scope, {"w": width_um, "l": length_um})
 
         ends = {port: 0.0 for port in subcircuit.ports[:2]}
         found = 0
@@ -445,7 +421,7 @@ class Kit:
             options = dict(element.options)
             multiplier = local.evaluate(options.pop("m", "1"), element.where)
             values = {name: local.evaluate(text, element.where) for name, text in options.items()}
-            inner_scope = self._instance(inner, scope, values)
+            inner_scope = _instance(inner, scope, values)
             capacitors = [e for e in inner.elements if e.name[0] == "c"]
             if not capacitors:
                 raise KitError(f"{element.model} holds no capacitor")
@@ -470,7 +446,7 @@ class Kit:
             raise KitError("capacitor width and length must be positive")
         scope = self.scope(cap=corner)
         subcircuit = self.subcircuit(CAPACITORS, CAPACITOR)
-        local = self._instance(subcircuit, scope, {"w": width_um, "l": length_um})
+        local = _instance(subcircuit, scope, {"w": width_um, "l": length_um})
         plates = set(subcircuit.ports[:2])
         capacitors = [e for e in subcircuit.elements if e.name[0] == "c" and set(e.nodes) == plates]
         if not capacitors:
@@ -483,22 +459,172 @@ class Kit:
 
     # corners
 
-    def rc(self, corner, resistor=(0.35, 1000.0), capacitor=(10.0, 10.0), ngspice=False):
+    def rc(self, corner, resistor=(0.35, 1000.0), capacitor=(10.0, 10.0), ngspice=False, card=None):
+        """RC at a corner, with R from this kit's model card or from another card's xhigh_po.
+
+        The MIM is this kit's on every card.
+        """
         if corner not in CORNERS:
             raise KitError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
         setting = CORNERS[corner]
-        r = self.xhigh_po_resistance(*resistor, setting.temperature_c, setting.res,
-                                     setting.transistors, ngspice)
+        if card is None:
+            r = self.xhigh_po_resistance(*resistor, setting.temperature_c, setting.res,
+                                         setting.transistors, ngspice)
+        else:
+            r = card.xhigh_po_resistance(*resistor, setting.temperature_c, setting.res,
+                                         setting.transistors)
         return r * self.mim_capacitance(*capacitor, setting.cap)
 
-    def rc_spread(self, resistor=(0.35, 1000.0), capacitor=(10.0, 10.0), ngspice=False):
+    def rc_spread(self, resistor=(0.35, 1000.0), capacitor=(10.0, 10.0), ngspice=False, card=None):
         """RC at every corner over RC at tt, 27 C.
 
         The ratio hardly depends on the resistor's length, but the MIM's dw makes it depend on the
         unit's size.
         """
-        typical = self.rc(TYPICAL, resistor, capacitor, ngspice)
-        return {name: self.rc(name, resistor, capacitor, ngspice) / typical for name in CORNERS}
+        typical = self.rc(TYPICAL, resistor, capacitor, ngspice, card)
+        return {name: self.rc(name, resistor, capacitor, ngspice, card) / typical for name in CORNERS}
+
+
+# the libs.tech/ngspice card
+
+class NgspiceCard:
+    """xhigh_po of the libs.tech/ngspice library, whose temperature coefficients ngspice applies."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise KitError(f"kit model folder {self.folder} is missing")
+        self._files = {}
+        self._scopes = {}
+        self._subcircuits = {}
+        self._where = None
+
+    @classmethod
+    def from_environment(cls):
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        return cls(Path(root) / "sky130A" / "libs.tech" / "ngspice")
+
+    def _read(self, path):
+        path = Path(os.path.normpath(path))
+        if path not in self._files:
+            self._files[path] = _statements(path)
+        return self._files[path]
+
+    def fingerprint(self):
+        digest = hashlib.sha256()
+        for path in sorted(self._files):
+            digest.update(path.name.encode())
+            digest.update(path.read_bytes())
+        return digest.hexdigest()[:12]
+
+    def files(self):
+        return sorted(str(path) for path in self._files)
+
+    def _section(self, corner):
+        if corner not in NGSPICE_SECTIONS:
+            raise KitError(f"no res corner {corner!r} on the ngspice card (known: {', '.join(NGSPICE_SECTIONS)})")
+        wanted, inside, found = NGSPICE_SECTIONS[corner], False, False
+        parameters, includes = [], []
+        for where, text in self._read(self.folder / LIBRARY):
+            words = text.split()
+            if words[0].lower() == ".lib" and len(words) == 2:
+                inside = words[1].lower() == wanted
+                found = found or inside
+            elif words[0].lower() == ".endl":
+                inside = False
+            elif inside and words[0].lower() == ".param":
+                parameters.extend((name, value, where)
+                                  for name, value in _assignments(text[len(".param"):], where)[1])
+            elif inside and words[0].lower() == ".include":
+                includes.append(_included(text, where))
+        if not found:
+            raise KitError(f"{LIBRARY} of the ngspice card has no .lib {wanted} section")
+        corner_files = [name for name in includes if name.startswith(NGSPICE_CORNER_FILES)]
+        if not corner_files:
+            raise KitError(f".lib {wanted} of the ngspice card includes nothing under {NGSPICE_CORNER_FILES}")
+        return parameters, corner_files
+
+    def scope(self, corner="nom"):
+        if corner not in self._scopes:
+            parameters, corner_files = self._section(corner)
+            scope = Scope(where="ngspice card")
+            for name, value, where in parameters:
+                scope.define(name, value, where)
+            for relative in corner_files:
+                for where, text in self._read(self.folder / relative):
+                    if text.split()[0].lower() == ".param":
+                        for name, value in _assignments(text[len(".param"):], where)[1]:
+                            scope.define(name, value, where)
+            self._scopes[corner] = scope
+        return self._scopes[corner]
+
+    def subcircuit(self, name):
+        name = name.lower()
+        if self._where is None:
+            models = self.folder / NGSPICE_MODELS
+            self._where = {}
+            for where, text in self._read(models):
+                if text.split()[0].lower() != ".include":
+                    continue
+                path = Path(os.path.normpath(models.parent / _included(text, where)))
+                for _, line in self._read(path):
+                    words = line.split()
+                    if words[0].lower() == ".subckt" and len(words) > 1:
+                        self._where.setdefault(words[1].lower(), path)
+        if name not in self._where:
+            raise KitError(f"subcircuit {name} is not on the ngspice card")
+        if name not in self._subcircuits:
+            self._subcircuits[name] = _subcircuit(self._where[name], name)
+        return self._subcircuits[name]
+
+    def device(self, width_um):
+        """The device name that a cell of this width places."""
+        nanometres = round(_number(width_um, "width") * 1000.0)
+        return NGSPICE_DEVICE.format(whole=nanometres // 1000, fraction=nanometres % 1000 // 10)
+
+    def _core(self, width_um, length_um, corner):
+        """The subcircuit that holds the resistors, and its scope, behind the width's device."""
+        scope = self.scope(corner)
+        outer = self.subcircuit(self.device(width_um))
+        calls = [e for e in outer.elements if e.name[0] == "x"]
+        if len(calls) != 1 or any(e.name[0] != "x" for e in outer.elements):
+            raise KitError(f"{outer.name} does not wrap exactly one subcircuit")
+        # the wrapper's .param give way to the instance's l, as ngspice takes them
+        wrapper = Scope(scope, where=outer.name)
+        for name, value in list(outer.defaults.items()) + outer.parameters:
+            wrapper.define(name, value, outer.name)
+        wrapper.set("l", length_um)
+        inner = self.subcircuit(calls[0].model)
+        values = {name: wrapper.evaluate(text, calls[0].where) for name, text in calls[0].options.items()}
+        if not math.isclose(values.get("w", math.nan), width_um, rel_tol=1e-9):
+            raise KitError(f"{outer.name} passes w = {values.get('w')} for a {width_um} um device")
+        return inner, _instance(inner, scope, values)
+
+    def xhigh_po(self, width_um=0.35, corner="nom"):
+        inner, local = self._core(width_um, 1.0, corner)
+        tc1, tc2, tnom, _ = _coefficients(inner, local, _body(inner), NGSPICE_TNOM_C)
+        return XhighPo(local.lookup("rsheet"), tc1, tc2, tnom)
+
+    def xhigh_po_parts(self, width_um, length_um, temperature_c, corner="nom", transistors="tt"):
+        """Each resistor of the series path by name, at zero bias, as ngspice runs the card.
+
+        The card's resistors do not depend on the transistor corner.
+        """
+        width_um, length_um, temperature_c = _geometry(width_um, length_um, temperature_c)
+        inner, local = self._core(width_um, length_um, corner)
+        return _series(inner, local, temperature_c, True, NGSPICE_TNOM_C)
+
+    def xhigh_po_resistance(self, width_um, length_um, temperature_c, corner="nom", transistors="tt"):
+        return sum(self.xhigh_po_parts(width_um, length_um, temperature_c, corner, transistors).values())
+
+
+def _included(text, where):
+    words = text.split(None, 1)
+    if len(words) != 2 or not words[1].strip().strip("\"'"):
+        raise KitError(f"{where}: unparsed include: {text}")
+    return words[1].strip().strip("\"'")
 
 
 def _number(value, name):
@@ -509,6 +635,81 @@ def _number(value, name):
     if not math.isfinite(value):
         raise KitError(f"{name} must be finite, got {value}")
     return value
+
+
+def _geometry(width_um, length_um, temperature_c):
+    width_um, length_um, temperature_c = (_number(v, n) for v, n in
+                                          ((width_um, "width"), (length_um, "length"),
+                                           (temperature_c, "temperature")))
+    if width_um <= 0.0 or length_um <= 0.0:
+        raise KitError("resistor width and length must be positive")
+    return width_um, length_um, temperature_c
+
+
+def _instance(subcircuit, parent, values):
+    scope = Scope(parent, where=subcircuit.name)
+    for name, value in subcircuit.defaults.items():
+        scope.define(name, value, subcircuit.name)
+    for name, value in values.items():
+        if name not in subcircuit.defaults:
+            raise KitError(f"{subcircuit.name} has no parameter {name}")
+        scope.set(name, value)
+    for name, value in subcircuit.parameters:
+        scope.define(name, value, subcircuit.name)
+    return scope
+
+
+def _body(subcircuit):
+    body = [e for e in subcircuit.elements if e.name == BODY]
+    if len(body) != 1:
+        raise KitError(f"{subcircuit.name} has no element {BODY}")
+    return body[0]
+
+
+def _coefficients(subcircuit, scope, element, tnom_c):
+    """tc1, tc2 and tnom of a resistor, and whether they come from a model card.
+
+    A resistor without a model takes them from its own line, where the body must state tc1 and
+    tc2 and an end may leave them out. tnom_c stands in for a tnom that the card leaves out.
+    """
+    if element.model:
+        if element.model not in subcircuit.models:
+            raise KitError(f"{element.where}: model {element.model} is not in {subcircuit.name}")
+        card = subcircuit.models[element.model]
+        values = {}
+        for key in ("tc1", "tc2", "tnom"):
+            if key not in card:
+                raise KitError(f"model {element.model} of {subcircuit.name} has no {key}")
+            values[key] = scope.evaluate(card[key], f"{subcircuit.name} model {element.model}")
+        return values["tc1"], values["tc2"], values["tnom"], True
+
+    values = {}
+    for key in ("tc1", "tc2"):
+        if key in element.options:
+            values[key] = scope.evaluate(element.options[key], element.where)
+        elif element.name == BODY:
+            raise KitError(f"{element.where}: {BODY} of {subcircuit.name} has no {key}")
+        else:
+            values[key] = 0.0
+    if "tnom" in element.options:
+        tnom_c = scope.evaluate(element.options["tnom"], element.where)
+    if tnom_c is None:
+        raise KitError(f"{element.where}: {element.name} of {subcircuit.name} has no tnom")
+    return values["tc1"], values["tc2"], tnom_c, False
+
+
+def _series(subcircuit, local, temperature_c, ngspice, tnom_c):
+    resistors = [e for e in subcircuit.elements if e.name[0] == "r"]
+    parts = {}
+    for element in _chain(resistors, subcircuit.ports[0], subcircuit.ports[1]):
+        value = local.evaluate(element.value, element.where)
+        tc1, tc2, tnom, from_model = _coefficients(subcircuit, local, element, tnom_c)
+        behavioural = re.search(r"\bv\s*\(", element.value, re.IGNORECASE)
+        if not (ngspice and behavioural and from_model):
+            delta = temperature_c - tnom
+            value *= 1.0 + tc1 * delta + tc2 * delta ** 2
+        parts[element.name] = value
+    return parts
 
 
 def _chain(resistors, start, end):
@@ -530,6 +731,7 @@ def _chain(resistors, start, end):
 # module level, on the kit under $PDK_ROOT
 
 _kits = {}
+_cards = {}
 
 
 def default_kit():
@@ -561,8 +763,25 @@ def mismatch_constant(device):
     return default_kit().mismatch_constant(device)
 
 
-def rc_spread(resistor=(0.35, 1000.0), capacitor=(10.0, 10.0), ngspice=False):
-    return default_kit().rc_spread(resistor, capacitor, ngspice)
+def rc_spread(resistor=(0.35, 1000.0), capacitor=(10.0, 10.0), ngspice=False, card_name="combined"):
+    other = None if card_name == "combined" else card(card_name)
+    return default_kit().rc_spread(resistor, capacitor, ngspice, other)
+
+
+def default_card():
+    root = os.environ.get("PDK_ROOT")
+    if root not in _cards:
+        _cards[root] = NgspiceCard.from_environment()
+    return _cards[root]
+
+
+def card(name):
+    """The xhigh_po of one of the kit's two libraries, by its folder's name."""
+    if name == "combined":
+        return default_kit()
+    if name == "ngspice":
+        return default_card()
+    raise KitError(f"unknown card {name!r} (known: {', '.join(CARDS)})")
 
 
 def xhigh_po_end_capacitance(width_um, length_um, res="nom", cap="nom", transistors="tt"):

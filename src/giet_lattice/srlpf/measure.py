@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 LEVEL_MOVEMENT = 1e-3
+SETTLED_TAUS = 10
 SETTLE_TAIL = 0.1
 GRID_POINTS = 8192
 BISECTIONS = 60
@@ -117,6 +118,10 @@ def tau_632(t, v, t_step, settle_window):
 
     Raises MeasureError when either level window moves by more than 0.1% of the
     step, because an unsettled level shifts the 63.2% point and so the result.
+    The final level window must also start at least SETTLED_TAUS times the result
+    after the step. A record cut short can pass the movement test when its window
+    is small against tau, yet it misreads the final level, so a single pole cut at
+    3 tau comes out 8% short. At 10 tau the error is below 0.01%.
     """
     t, v = _trace(t, v)
     t_step = _number("t_step", t_step)
@@ -143,7 +148,14 @@ def tau_632(t, v, t_step, settle_window):
     index = reached[0]
     fraction = -distance[index - 1] / (distance[index] - distance[index - 1])
     crossing = times[index - 1] + fraction * (times[index] - times[index - 1])
-    return float(crossing - t_step)
+    tau = float(crossing - t_step)
+
+    # final level far enough past the step
+    reach = after_window[0][0] - t_step
+    if reach < SETTLED_TAUS * tau:
+        raise MeasureError(f"final level window starts {reach / tau:.4g} tau after the step, "
+                           f"at least {SETTLED_TAUS} tau are needed (tau {tau:.4g} s)")
+    return tau
 
 
 def frame_samples(t, v, t0, frame, count):

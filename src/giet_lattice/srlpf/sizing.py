@@ -19,7 +19,7 @@ STAGES = 4
 
 # op amps and switches
 DC_GAIN_DB = 60.0
-CHARGE_INJECTION_DB = 0.03
+ONE_OPENING_DB = 0.0027   # the cap switch bench's gain error for one opening
 SETTLE_ERROR = 1e-3
 PHASE_MARGIN_DEG = 60.0
 INPUT_RANGE_V = (0.75, 1.25)
@@ -27,6 +27,12 @@ COMMON_MODE_V = 1.0
 SWITCH_SHARE = 0.005
 SETTLE_CORNER = "ss_hot_rcmin"
 SLOW_CORNER = "ss_cold_rcmax"
+
+# calibration over temperature
+CARD_LABELS = {"combined": "combined, model card", "ngspice": "libs.tech/ngspice"}
+CALIBRATION_C = 27.0
+TEMPERATURE_RANGE_C = (-40.0, 85.0)
+CALIBRATION_STEP_C = 0.5
 
 # offset
 INPUT_DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -65,8 +71,11 @@ CI_WORK = [
     ("faults on cutoff, attenuation and offset", 40, 22),
 ]
 NOISE_BAND_HZ = (0.5, 40.0)
-PLAN_EQUIVALENTS = 65
-PLAN_CORE_MINUTES = (17.0, 60.0)
+# a 4 ms run took 5,318 points, and 22,588 with a 1 us noise step; a 10 us step adds a tenth of that
+NOISE_POINTS = (5318, 22588)
+NOISE_STEP_RATIO = 10.0
+PLAN_EQUIVALENTS = 123
+PLAN_CORE_MINUTES = (41.0, 123.0)
 PROBE_S_PER_EQUIVALENT = 17.0
 CI_CORE_MINUTES = 100.0
 
@@ -122,6 +131,16 @@ def _bisect(function, target, low, high, steps=80):
     return 0.5 * (low + high)
 
 
+def widest(widths):
+    """Name of the greatest spread; the first listed wins a tie."""
+    if not widths:
+        raise SizingError("no spread to compare")
+    for name, width in widths.items():
+        if not (isinstance(width, (int, float)) and math.isfinite(width) and width >= 1.0):
+            raise SizingError(f"spread of {name} is {width!r}, not a ratio of at least 1")
+    return max(widths, key=lambda name: widths[name])
+
+
 def _ideal(r, c):
     return zmodel.Filter(r=r, c=(c,) * STAGES)
 
@@ -133,11 +152,61 @@ def _calibrated(filt, x, limits):
     return result, cutoff, inside
 
 
+def _edge(inside, start, end, step):
+    """Farthest point of the grid from start towards end at which inside() holds, for a monotonic inside()."""
+    direction = 1.0 if end >= start else -1.0
+    count = math.floor(abs(end - start) / step + 1e-9)
+
+    def point(k):
+        return start + direction * k * step
+
+    if inside(point(count)):
+        return point(count)
+    good, bad = 0, count
+    while bad - good > 1:
+        middle = (good + bad) // 2
+        if inside(point(middle)):
+            good = middle
+        else:
+            bad = middle
+    return point(good)
+
+
+def calibration_span(resistance, x, limits, f_target, spare_pct, t_cal=CALIBRATION_C):
+    """Temperatures over which a code taken at t_cal holds the cutoff, R(t) from resistance.
+
+    The MIM is flat over temperature. The ends are the outermost temperatures on a grid of
+    CALIBRATION_STEP_C from t_cal at which the cutoff is still inside.
+    """
+    tau = zmodel.calibration_tau(_ideal(resistance(t_cal), C_HOLD))
+    taken = calibrate.calibrate(tau, x)
+
+    def cutoff(temperature):
+        return zmodel.f3db(_ideal(resistance(temperature), C_HOLD), taken.n)
+
+    low, high = TEMPERATURE_RANGE_C
+    if not cutoff(low) < cutoff(t_cal) < cutoff(high):
+        raise SizingError(f"the cutoff does not rise from {low} C through {t_cal} C to {high} C")
+
+    def span(bottom, top):
+        if not bottom <= cutoff(t_cal) <= top:
+            raise SizingError(f"the cutoff at {t_cal} C, {cutoff(t_cal):.2f} Hz, is outside {bottom} to {top} Hz")
+        return (_edge(lambda t: cutoff(t) >= bottom, t_cal, low, CALIBRATION_STEP_C),
+                _edge(lambda t: cutoff(t) <= top, t_cal, high, CALIBRATION_STEP_C))
+
+    share = spare_pct / 100.0
+    return dict(n=taken.n, code=taken.code, clamped=taken.clamped, cutoff=cutoff(t_cal),
+                span=span(limits["cutoff_min"], limits["cutoff_max"]),
+                spare_span=span(f_target * (1.0 - share), f_target * (1.0 + share)),
+                cold=cutoff(low), hot=cutoff(high))
+
+
 # figures
 
-def figures(limits_path=LIMITS, the_kit=None):
+def figures(limits_path=LIMITS, the_kit=None, the_card=None):
     limits = read_limits(limits_path)
     the_kit = the_kit or kit.default_kit()
+    the_card = the_card or kit.default_card()
     f_target = 0.5 * (limits["cutoff_min"] + limits["cutoff_max"])
     clock = timing.CLOCK_S
     frame = timing.FRAME_CLOCKS * clock
@@ -205,13 +274,53 @@ def figures(limits_path=LIMITS, the_kit=None):
                             rc_ngspice=spread_ngspice[wide][name],
                             n_needed=x * r * r_ratio * C_HOLD * c_ratio / clock,
                             normal=normal, half=half))
-    n_needed = [x * rc * spread[side][name] / clock for side in UNIT_SIDES_UM for name in kit.CORNERS]
     result.update(
         kit=the_kit, corners=corners, wide=wide, spread=spread,
-        n_low=min(n_needed), n_high=max(n_needed),
-        margin_low=min(n_needed) / timing.BASE - 1.0, margin_high=top / max(n_needed) - 1.0,
         mim={name: the_kit.mim(name) for name in ("low", "nom", "high")},
         xhigh_po={name: the_kit.xhigh_po(name) for name in ("low", "nom", "high")},
+    )
+
+    # both cards, with R drawn as sized on the combined one
+    cards = {}
+    for name in kit.CARDS:
+        other = None if name == "combined" else the_card
+        source = the_kit if other is None else other
+        spreads = {side: the_kit.rc_spread(resistor, (side, side), card=other) for side in UNIT_SIDES_UM}
+        r_card = {corner: source.xhigh_po_resistance(*resistor, setting.temperature_c, setting.res,
+                                                     setting.transistors)
+                  for corner, setting in kit.CORNERS.items()}
+        values = [spreads[side][corner] for side in UNIT_SIDES_UM for corner in kit.CORNERS]
+        drawn = [x * r_card[kit.TYPICAL] * C_HOLD * value / clock for value in values]
+        rows = []
+        for corner in kit.CORNERS:
+            c_ratio = unit(corner, wide) / unit(kit.TYPICAL, wide)
+            rows.append(dict(name=corner, r_ratio=r_card[corner] / r_card[kit.TYPICAL],
+                             rc={side: spreads[side][corner] for side in UNIT_SIDES_UM},
+                             n_needed=x * r_card[corner] * C_HOLD * c_ratio / clock,
+                             normal=_calibrated(_ideal(r_card[corner], C_HOLD * c_ratio), x, limits)))
+        parameters, body, end = {}, {}, {}
+        for corner in ("low", "nom", "high"):
+            card = source.xhigh_po(corner) if other is None else other.xhigh_po(RESISTOR_WIDTH_UM, corner)
+            parts = source.xhigh_po_parts(*resistor, card.tnom_c, corner)
+            parameters[corner] = card
+            body[corner] = parts[kit.BODY] * resistor[0] / resistor[1]
+            end[corner] = sum(value for part, value in parts.items() if part != kit.BODY)
+        cards[name] = dict(
+            parameters=parameters, body_per_square=body, ends=end,
+            width_effective=parameters["nom"].sheet_ohm * resistor[0] / body["nom"],
+            spread=spreads, rows=rows, r_typical=r_card[kit.TYPICAL], r_slow=r_card[SLOW_CORNER],
+            width=max(values) / min(values), rc_low=min(values), rc_high=max(values),
+            n_spread=[N_TYPICAL * value for value in values], n_drawn=drawn,
+            n_drawn_low=min(drawn), n_drawn_high=max(drawn),
+            margin_drawn_low=min(drawn) / timing.BASE - 1.0, margin_drawn_high=top / max(drawn) - 1.0,
+        )
+    wider = widest({name: card["width"] for name, card in cards.items()})
+    n_needed = [x * rc * value / clock for value in
+                (cards[wider]["spread"][side][name] for side in UNIT_SIDES_UM for name in kit.CORNERS)]
+    result.update(
+        card=the_card, cards=cards, wider=wider, r_flat=resistance(kit.TYPICAL, ngspice=True),
+        n_low=min(n_needed), n_high=max(n_needed),
+        margin_low=min(n_needed) / timing.BASE - 1.0, margin_high=top / max(n_needed) - 1.0,
     )
 
     # quantisation at the shortest on-time
@@ -228,6 +337,7 @@ def figures(limits_path=LIMITS, the_kit=None):
     tau_far = resistance(rcmax) * far[rcmax]["r1"]
     result.update(
         gain_error_db=passes * 20.0 * math.log10(gain / (1.0 + gain)), passes=passes,
+        charge_db=STAGES * ONE_OPENING_DB / (1.0 - result["a"]),
         lead_s=lead_s, tau_settle=tau_settle, unity_gain_hz=1.0 / (2.0 * math.pi * tau_settle),
         shortest_on_s=timing.BASE * clock, rcmin=rcmin, rcmax=rcmax,
         r_min=resistance(rcmin), r_max=resistance(rcmax), far=far, tau_far=tau_far,
@@ -240,6 +350,17 @@ def figures(limits_path=LIMITS, the_kit=None):
         value = resistance(SLOW_CORNER, ngspice)
         switch.append((ngspice, value, SWITCH_SHARE * value))
     result["switch"] = switch
+    value = result["cards"]["ngspice"]["r_slow"]
+    result["switch_card"] = (value, SWITCH_SHARE * value)
+
+    # a code taken at 27 C, over temperature
+    result["cutoff_limit_pct"] = 100.0 * (limits["cutoff_max"] - limits["cutoff_min"]) / 2.0 / f_target
+    result["cutoff_spare_pct"] = (result["cutoff_limit_pct"] - result["half_code_share"] * 100.0
+                                  - sum(share for _, share in CUTOFF_BUDGET_PCT))
+    result["calibration"] = {
+        name: calibration_span(lambda t, source=source: source.xhigh_po_resistance(*resistor, t, "nom"),
+                               x, limits, f_target, round(result["cutoff_spare_pct"], 2))
+        for name, source in (("combined", the_kit), ("ngspice", the_card))}
 
     # offset
     constant_mv_um = the_kit.mismatch_constant(INPUT_DEVICE) * 1e3
@@ -266,11 +387,12 @@ def figures(limits_path=LIMITS, the_kit=None):
     result["plates"] = plates
 
     # ci count
-    noise_equivalents = (1.0 / NOISE_BAND_HZ[0]) / EQUIVALENT_S
-    work = CI_WORK + [("noise, its record at full length", 1, noise_equivalents)]
+    noise_factor = 1.0 + (NOISE_POINTS[1] - NOISE_POINTS[0]) / NOISE_POINTS[0] / NOISE_STEP_RATIO
+    noise_equivalents = (1.0 / NOISE_BAND_HZ[0]) / EQUIVALENT_S * noise_factor
+    work = CI_WORK + [("noise, its record at full length with the 10 us step", 1, noise_equivalents)]
     total = sum(row[2] for row in work)
     result.update(
-        ci_work=work, ci_total=total, noise_equivalents=noise_equivalents,
+        ci_work=work, ci_total=total, noise_equivalents=noise_equivalents, noise_factor=noise_factor,
         ci_core_minutes=total * PROBE_S_PER_EQUIVALENT / 60.0,
         ci_rate_limit=CI_CORE_MINUTES * 60.0 / total,
         plan_rate_high=PLAN_CORE_MINUTES[1] * 60.0 / PLAN_EQUIVALENTS,
@@ -366,11 +488,12 @@ def report(f):
                  f"{mim[name].dw_um:.3f}", f"{mim[name].perimeter_f_per_um * 1e15:.4f}"]
                 for name in ("low", "nom", "high")]),
         "",
-        "ngspice applies no tc1 or tc2 to the resistor's body, because the body's value is an expression "
-        "of node voltages, so the simulated resistor is flat over temperature. The column for ngspice "
-        "gives the spread that the benches will see, and the kit's model card gives the one that the trim "
-        f"range must cover. N needed and the calibrated code are for {f['wide']:g} um units, whose spread "
-        "is the wider.",
+        "ngspice applies no tc1 or tc2 to this card's body, because the body's value is an expression "
+        "of node voltages and its coefficients stand in a model card, so the simulated resistor is flat "
+        "over temperature. Sign-off loads this library, so the column for ngspice gives the spread that "
+        "the benches see. The trim range is sized for the wider of the model card's spread and that of "
+        f"the libs.tech/ngspice card below, which is the {f['wider']} card's. N needed and the calibrated "
+        f"code are for {f['wide']:g} um units, whose spread is the wider.",
         "",
     ]
     sides = UNIT_SIDES_UM
@@ -416,6 +539,92 @@ def report(f):
         "",
     ]
 
+    # the other card
+    combined, other = f["cards"]["combined"], f["cards"]["ngspice"]
+    rows = []
+    for name in kit.CARDS:
+        card = f["cards"][name]
+        for corner in ("low", "nom", "high"):
+            parameters = card["parameters"][corner]
+            rows.append([f"{name}, {corner}", f"{card['body_per_square'][corner]:.0f}",
+                         f"{card['ends'][corner]:.0f}", f"{parameters.tc1:.3e}", f"{parameters.tc2:.2e}",
+                         f"{parameters.tnom_c:g}", "no" if name == "combined" else "yes"])
+    flat = f["r_flat"]
+    lines += [
+        "### The libs.tech/ngspice card",
+        "",
+        "The kit's second library, under `$PDK_ROOT/sky130A/libs.tech/ngspice`, has an xhigh_po card of "
+        "its own. The serpentine cells place the width's own device, `sky130_fd_pr__res_xhigh_po_0p35`, "
+        "which on this card calls `sky130_fd_pr__res_xhigh_po__base`. That card states tc1 and tc2 on the "
+        "body's own line, and ngspice applies them from its default tnom of 27 C because the card's tnom "
+        "is commented out. Its corners move the body and the end through the var_mult of the high_po "
+        "resistor, and the xhigh_po's own var_mult reaches no element of the device. Both cards are "
+        f"listed below for R as sized ({RESISTOR_WIDTH_UM:g} um by {f['r_length_um']:.0f} um), at each "
+        "card's tnom.",
+        "",
+        _table(["Card and corner", "body per drawn square (ohm)", "ends (ohm)", "tc1 (1/K)", "tc2 (1/K2)",
+                "tnom (C)", "body's tc applied in ngspice"], rows),
+        "",
+        "Both cards take a sheet resistance of "
+        f"{combined['parameters']['nom'].sheet_ohm:g} ohm/sq. The combined card divides it by an effective "
+        f"width of {combined['width_effective']:.3f} um (the drawn width less 0.056 um and a "
+        "current-crowding term below 0.69 um), whereas the ngspice card divides it by the drawn "
+        f"{other['width_effective']:.3f} um. The ends differ as well, two heads of "
+        f"{combined['ends']['nom'] / 2:.0f} ohm on the combined card against one end of "
+        f"{other['ends']['nom']:.0f} ohm. So R as sized reads {other['r_typical'] / 1e6:.2f} MOhm at tt and "
+        f"27 C on the ngspice card, {(1.0 - other['r_typical'] / flat) * 100:.1f}% below the "
+        f"{flat / 1e6:.2f} MOhm of the combined card as ngspice runs it.",
+        "",
+    ]
+    rows = []
+    for c in other["rows"]:
+        result, cutoff, _ = c["normal"]
+        rows.append([c["name"], f"{c['r_ratio']:.3f}"] + [f"{c['rc'][side]:.3f}" for side in sides]
+                    + [f"{c['n_needed']:.1f}", f"{result.code}" + (" (clamped)" if result.clamped else ""),
+                       f"{cutoff:.2f}"])
+    covered = other["margin_drawn_low"] > 0.0 and other["margin_drawn_high"] > 0.0
+    lines += [
+        f"On the ngspice card the corners give the following. N needed, the code and the cutoff are for R "
+        f"as drawn and {f['wide']:g} um units.",
+        "",
+        _table(["Corner", "R"] + [f"RC, {side:g} um units" for side in sides]
+               + ["N needed", "code", "cutoff (Hz)"], rows),
+        "",
+        f"The ngspice card's RC spreads from {other['rc_low']:.3f} to {other['rc_high']:.3f}, against "
+        f"{combined['rc_low']:.3f} to {combined['rc_high']:.3f} on the model card. R as drawn is lower on "
+        f"this card, though, so over both unit sizes its corners need N from {other['n_drawn_low']:.1f} to "
+        f"{other['n_drawn_high']:.1f}, and the trim range "
+        + ("covers" if covered else "does not cover")
+        + " them. The short end is "
+        + (f"{other['margin_drawn_low'] * 100:.1f}% above" if other["margin_drawn_low"] > 0.0
+           else f"{-other['margin_drawn_low'] * 100:.1f}% below")
+        + f" BASE and the long end has {other['margin_drawn_high'] * 100:.1f}% to spare.",
+        "",
+    ]
+
+    # calibration over temperature
+    low, high = TEMPERATURE_RANGE_C
+    rows = []
+    for name in kit.CARDS:
+        c = f["calibration"][name]
+        rows.append([CARD_LABELS[name], c["n"], f"{c['cutoff']:.2f}", f"{c['span'][0]:g} to {c['span'][1]:g}",
+                     f"{c['spare_span'][0]:g} to {c['spare_span'][1]:g}", f"{c['cold']:.1f}", f"{c['hot']:.1f}"])
+    lines += [
+        "### Calibration over temperature",
+        "",
+        f"A code taken at {CALIBRATION_C:g} C holds the cutoff only near that temperature, because R moves "
+        "and the MIM does not. The table gives the span in which the code keeps the cutoff within the "
+        f"limits and within the budget's {f['cutoff_spare_pct']:.2f}% spare below, with R as drawn at "
+        f"tt on each card and the ends rounded inwards to {CALIBRATION_STEP_C:g} C. The combined card as "
+        "ngspice runs it is flat, so no simulation on that library shows the drift.",
+        "",
+        _table(["Card", f"N at {CALIBRATION_C:g} C", f"cutoff at {CALIBRATION_C:g} C (Hz)",
+                f"{limits['cutoff_min']:g} to {limits['cutoff_max']:g} Hz (C)",
+                f"within {f['cutoff_spare_pct']:.2f}% (C)", f"cutoff at {low:g} C (Hz)",
+                f"cutoff at {high:g} C (Hz)"], rows),
+        "",
+    ]
+
     # op amps
     far = f["far"]
     lines += [
@@ -428,7 +637,7 @@ def report(f):
         _table(["Requirement", "Value", "Basis"], [
             ["DC gain", f"at least {DC_GAIN_DB:g} dB",
              f"{f['passes']} follower passes cost {abs(f['gain_error_db']):.3f} dB, with charge injection "
-             f"{abs(f['gain_error_db']) + CHARGE_INJECTION_DB:.3f} dB of the "
+             f"{abs(f['gain_error_db']) + f['charge_db']:.3f} dB of the "
              f"{limits['passband_gain_error_max']:g} dB limit"],
             ["settling", f"to {SETTLE_ERROR * 100:g}% within {f['lead_s'] * 1e6:g} us",
              f"the lead of {timing.LEAD} clocks at {f['rcmin']}, before the shortest on-time of "
@@ -456,12 +665,15 @@ def report(f):
         "",
         "Each cap switch is in series with R, and its on-resistance must stay below "
         f"{SWITCH_SHARE * 100:g}% of R at {SLOW_CORNER} over {INPUT_RANGE_V[0]:g} to "
-        f"{INPUT_RANGE_V[1]:g} V (DR8). Because ngspice keeps R flat over temperature, the benches see the "
-        "smaller R and the smaller limit.",
+        f"{INPUT_RANGE_V[1]:g} V (DR8). Because ngspice keeps R flat over temperature on the combined "
+        "library, the benches see the smaller R and the smaller limit. R as drawn is smaller still on the "
+        "libs.tech/ngspice card.",
         "",
         _table([f"R at {SLOW_CORNER}", "R (MOhm)", "switch limit (kOhm)"],
                [["ngspice" if ngspice else "kit model card", f"{value / 1e6:.2f}", f"{limit / 1e3:.1f}"]
-                for ngspice, value, limit in f["switch"]]),
+                for ngspice, value, limit in f["switch"]]
+               + [["libs.tech/ngspice card", f"{f['switch_card'][0] / 1e6:.2f}",
+                   f"{f['switch_card'][1] / 1e3:.1f}"]]),
         "",
     ]
 
@@ -495,9 +707,9 @@ def report(f):
 
     # budgets
     quantisation = f["half_code_share"] * 100.0
-    cutoff_limit = 100.0 * (limits["cutoff_max"] - limits["cutoff_min"]) / 2.0 / f["f_target"]
+    cutoff_limit = f["cutoff_limit_pct"]
     cutoff_rows = [["quantisation", f"{quantisation:.2f}"]] + [[n, f"{v:g}"] for n, v in CUTOFF_BUDGET_PCT]
-    spare = cutoff_limit - quantisation - sum(v for _, v in CUTOFF_BUDGET_PCT)
+    spare = f["cutoff_spare_pct"]
     area_spare = limits["area_max"] - sum(v for _, v in AREA_BUDGET_UM2)
     supply_spare = limits["supply_current_max"] - sum(v for _, v in SUPPLY_BUDGET_UA)
     lines += [
@@ -524,18 +736,20 @@ def report(f):
         "## CI simulation count",
         "",
         f"Work is counted in equivalents of {EQUIVALENT_S * 1e3:g} ms of frames. The noise row needs "
-        f"{1.0 / NOISE_BAND_HZ[0]:g} s of frames to resolve {NOISE_BAND_HZ[0]:g} Hz, which is "
+        f"{1.0 / NOISE_BAND_HZ[0]:g} s of frames to resolve {NOISE_BAND_HZ[0]:g} Hz, and its 10 us noise "
+        f"step adds time points ({f['noise_factor']:.2f} times those of a run without it), so it counts "
         f"{f['noise_equivalents']:.0f} equivalents.",
         "",
         _table(["Work", "Runs", "Equivalents"],
-               [[n, runs, f"{eq:g}"] for n, runs, eq in f["ci_work"]]
-               + [["total", "", f"{f['ci_total']:g}"]]),
+               [[n, runs, f"{eq:.4g}"] for n, runs, eq in f["ci_work"]]
+               + [["total", "", f"{f['ci_total']:.4g}"]]),
         "",
         f"At the probe's {PROBE_S_PER_EQUIVALENT:g} s an equivalent on one core the total is "
         f"{f['ci_core_minutes']:.0f} core-minutes against about {CI_CORE_MINUTES:g}. That allows "
         f"{f['ci_rate_limit']:.0f} s an equivalent. At {f['plan_rate_high']:.0f} s an equivalent, the high "
-        f"end of the first count's estimate, it reaches {f['ci_core_minutes_high']:.0f} core-minutes. "
-        "The count is redone when the first extracted netlist has been timed.",
+        f"end of the first count's estimate, it reaches {f['ci_core_minutes_high']:.0f} core-minutes"
+        + (", which is more than CI has. " if f["ci_core_minutes_high"] > CI_CORE_MINUTES else ". ")
+        + "The count is redone when the first extracted netlist has been timed.",
         "",
     ]
     return "\n".join(lines)

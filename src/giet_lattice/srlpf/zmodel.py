@@ -219,9 +219,14 @@ def _single_pole_check(r, c, on_time, frame):
 
 
 def single_pole_f3db(r, c, on_time, frame):
+    """3 dB point of one switched RC sampled once a frame, with its input held over each frame.
+
+    This is one stage of the z-domain model and what measure.f3db_from_step reads from a step.
+    It holds for every on-time up to the whole frame, an always-on RC included, and lies above
+    1/(2 pi R C) unless the frame is short against RC (by 0.002% at a frame of RC/64 and by 17%
+    at 1.26 RC). A case whose 3 dB point lies beyond half the frame rate is refused.
+    """
     r, c, on_time, frame = _single_pole_check(r, c, on_time, frame)
-    if on_time == frame:
-        return 1.0 / (2.0 * math.pi * r * c)
     a = math.exp(-on_time / (r * c))
     if (1.0 - a) ** 2 > 4.0 * a:
         raise ValueError("response never falls 3 dB below half the frame rate")

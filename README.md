@@ -33,7 +33,7 @@ Items not met yet are listed, each with its reason, in `signoff/pending`.
 | `src/giet_lattice/tech/` | layers, rules, device and contact templates, grids |
 | `src/giet_lattice/primitives/` | one generator a primitive |
 | `src/giet_lattice/geometry.py` | guard-ring check on built GDS |
-| `src/giet_lattice/srlpf/` | measurement code, z-domain model, calibration, switch timing, kit reader, sizing |
+| `src/giet_lattice/srlpf/` | measurement code, switch-window check, z-domain model, calibration, switch timing, kit reader, sizing |
 | `benches/ideal/` | ngspice decks of one switched RC with ideal parts |
 | `benches/primitives/` | the primitives' testbenches and their post scripts, run by signoff |
 | `cells/primitives.yaml` | parameters of the primitive cells that are signed off |

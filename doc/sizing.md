@@ -52,7 +52,7 @@ R is drawn 0.35 um wide and 1180 um long, which gives 8.66 MOhm at tt and 27 C. 
 | nom | 2000 | -2.470e-03 | 2.70e-06 | 25 | 2.000 | 0.150 | 0.1500 |
 | high | 2300 | -2.620e-03 | 2.70e-06 | 25 | 2.230 | 0.245 | 0.2732 |
 
-ngspice applies no tc1 or tc2 to the resistor's body, because the body's value is an expression of node voltages, so the simulated resistor is flat over temperature. The column for ngspice gives the spread that the benches will see, and the kit's model card gives the one that the trim range must cover. N needed and the calibrated code are for 7 um units, whose spread is the wider.
+ngspice applies no tc1 or tc2 to this card's body, because the body's value is an expression of node voltages and its coefficients stand in a model card, so the simulated resistor is flat over temperature. Sign-off loads this library, so the column for ngspice gives the spread that the benches see. The trim range is sized for the wider of the model card's spread and that of the libs.tech/ngspice card below, which is the combined card's. N needed and the calibrated code are for 7 um units, whose spread is the wider.
 
 | Corner | Setting | R | C | RC, 7 um units | RC, 20 um units | RC in ngspice | N needed | code | cutoff (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -76,13 +76,49 @@ With half of R shorted calibration asks for half the on-time. Where that lies be
 | ff_hot_rcmin | 32.2 | 0.32 | yes | 59 | 73.4 | fails |
 | ff_cold_rcmax | 78.2 | 0.78 | no | 78 | 39.9 | passes |
 
+### The libs.tech/ngspice card
+
+The kit's second library, under `$PDK_ROOT/sky130A/libs.tech/ngspice`, has an xhigh_po card of its own. The serpentine cells place the width's own device, `sky130_fd_pr__res_xhigh_po_0p35`, which on this card calls `sky130_fd_pr__res_xhigh_po__base`. That card states tc1 and tc2 on the body's own line, and ngspice applies them from its default tnom of 27 C because the card's tnom is commented out. Its corners move the body and the end through the var_mult of the high_po resistor, and the xhigh_po's own var_mult reaches no element of the device. Both cards are listed below for R as sized (0.35 um by 1180 um), at each card's tnom.
+
+| Card and corner | body per drawn square (ohm) | ends (ohm) | tc1 (1/K) | tc2 (1/K2) | tnom (C) | body's tc applied in ngspice |
+|---|---|---|---|---|---|---|
+| combined, low | 2194 | 196 | -2.320e-03 | 2.70e-06 | 25 | no |
+| combined, nom | 2581 | 224 | -2.470e-03 | 2.70e-06 | 25 | no |
+| combined, high | 2969 | 252 | -2.620e-03 | 2.70e-06 | 25 | no |
+| ngspice, low | 1832 | 223 | -1.470e-03 | 2.70e-06 | 27 | yes |
+| ngspice, nom | 2000 | 588 | -1.470e-03 | 2.70e-06 | 27 | yes |
+| ngspice, high | 2168 | 952 | -1.470e-03 | 2.70e-06 | 27 | yes |
+
+Both cards take a sheet resistance of 2000 ohm/sq. The combined card divides it by an effective width of 0.271 um (the drawn width less 0.056 um and a current-crowding term below 0.69 um), whereas the ngspice card divides it by the drawn 0.350 um. The ends differ as well, two heads of 112 ohm on the combined card against one end of 588 ohm. So R as sized reads 6.75 MOhm at tt and 27 C on the ngspice card, 22.5% below the 8.71 MOhm of the combined card as ngspice runs it.
+
+On the ngspice card the corners give the following. N needed, the code and the cutoff are for R as drawn and 7 um units.
+
+| Corner | R | RC, 7 um units | RC, 20 um units | N needed | code | cutoff (Hz) |
+|---|---|---|---|---|---|---|
+| tt | 1.000 | 1.000 | 1.000 | 77.9 | 19 | 40.07 |
+| ss_hot_rcmin | 0.846 | 0.733 | 0.746 | 57.1 | 0 (clamped) | 41.33 |
+| ss_cold_rcmax | 1.204 | 1.378 | 1.355 | 107.3 | 48 | 39.89 |
+| ff_hot_rcmin | 0.846 | 0.733 | 0.746 | 57.1 | 0 (clamped) | 41.33 |
+| ff_cold_rcmax | 1.204 | 1.378 | 1.355 | 107.3 | 48 | 39.89 |
+
+The ngspice card's RC spreads from 0.733 to 1.378, against 0.644 to 1.563 on the model card. R as drawn is lower on this card, though, so over both unit sizes its corners need N from 57.1 to 107.3, and the trim range does not cover them. The short end is 3.2% below BASE and the long end has 73.3% to spare.
+
+### Calibration over temperature
+
+A code taken at 27 C holds the cutoff only near that temperature, because R moves and the MIM does not. The table gives the span in which the code keeps the cutoff within the limits and within the budget's 1.75% spare below, with R as drawn at tt on each card and the ends rounded inwards to 0.5 C. The combined card as ngspice runs it is flat, so no simulation on that library shows the drift.
+
+| Card | N at 27 C | cutoff at 27 C (Hz) | 38 to 42 Hz (C) | within 1.75% (C) | cutoff at -40 C (Hz) | cutoff at 85 C (Hz) |
+|---|---|---|---|---|---|---|
+| combined, model card | 100 | 40.00 | 6.5 to 46.5 | 20 to 33.5 | 34.0 | 46.2 |
+| libs.tech/ngspice | 78 | 40.07 | -7.5 to 60 | 14.5 to 37.5 | 36.1 | 43.4 |
+
 ## Op amps
 
 The selector op amp is a folded cascode with an nfet_01v8 input pair, and it is used as a unity-gain follower that drives R (DR1, DR2). The output buffer has the same topology and is stable with 2 pF.
 
 | Requirement | Value | Basis |
 |---|---|---|
-| DC gain | at least 60 dB | 5 follower passes cost 0.043 dB, with charge injection 0.073 dB of the 0.2 dB limit |
+| DC gain | at least 60 dB | 5 follower passes cost 0.043 dB, with charge injection 0.124 dB of the 0.2 dB limit |
 | settling | to 0.1% within 5 us | the lead of 25 clocks at ss_hot_rcmin, before the shortest on-time of 11.8 us |
 | closed-loop time constant | at most 724 ns | unity-gain frequency at least 220 kHz for a one-pole follower |
 | phase margin | at least 60 degrees | load R from 6.44 MOhm (ss_hot_rcmin) to 11.83 MOhm (ss_cold_rcmax) with 14.9 to 21.9 fF at each end |
@@ -92,12 +128,13 @@ R's far end charges through R during the lead. At ss_cold_rcmax its time constan
 
 ## Cap switches
 
-Each cap switch is in series with R, and its on-resistance must stay below 0.5% of R at ss_cold_rcmax over 0.75 to 1.25 V (DR8). Because ngspice keeps R flat over temperature, the benches see the smaller R and the smaller limit.
+Each cap switch is in series with R, and its on-resistance must stay below 0.5% of R at ss_cold_rcmax over 0.75 to 1.25 V (DR8). Because ngspice keeps R flat over temperature on the combined library, the benches see the smaller R and the smaller limit. R as drawn is smaller still on the libs.tech/ngspice card.
 
 | R at ss_cold_rcmax | R (MOhm) | switch limit (kOhm) |
 |---|---|---|
 | kit model card | 11.83 | 59.2 |
 | ngspice | 10.01 | 50.1 |
+| libs.tech/ngspice card | 8.12 | 40.6 |
 
 ## Offset
 
@@ -155,7 +192,7 @@ The MIM plates of C1 to C4 alone take the following, before the dummy ring and s
 
 ## CI simulation count
 
-Work is counted in equivalents of 40 ms of frames. The noise row needs 2 s of frames to resolve 0.5 Hz, which is 50 equivalents.
+Work is counted in equivalents of 40 ms of frames. The noise row needs 2 s of frames to resolve 0.5 Hz, and its 10 us noise step adds time points (1.32 times those of a run without it), so it counts 66 equivalents.
 
 | Work | Runs | Equivalents |
 |---|---|---|
@@ -165,7 +202,7 @@ Work is counted in equivalents of 40 ms of frames. The noise row needs 2 s of fr
 | offset and offset_nominal | 35 | 10 |
 | thd | 1 | 10 |
 | faults on cutoff, attenuation and offset | 40 | 22 |
-| noise, its record at full length | 1 | 50 |
-| total |  | 104 |
+| noise, its record at full length with the 10 us step | 1 | 66.24 |
+| total |  | 120.2 |
 
-At the probe's 17 s an equivalent on one core the total is 29 core-minutes against about 100. That allows 58 s an equivalent. At 55 s an equivalent, the high end of the first count's estimate, it reaches 96 core-minutes. The count is redone when the first extracted netlist has been timed.
+At the probe's 17 s an equivalent on one core the total is 34 core-minutes against about 100. That allows 50 s an equivalent. At 60 s an equivalent, the high end of the first count's estimate, it reaches 120 core-minutes, which is more than CI has. The count is redone when the first extracted netlist has been timed.

@@ -36,11 +36,20 @@ In calibration mode SEL0 and PH4 are held on, C4 charges from VIN through R, and
 VIN to the 63.2% point of VOUT gives tau. The routine returns N = round(x tau / 200 ns), with x from the
 z-domain model for 40 Hz, and code = N - 59 clamped to 0 to 127. It reports when it clamps.
 
-A code holds the cutoff only near the temperature at which it was taken, because xhigh_po falls by about
-0.25% for each kelvin. With the kit's model card, a code taken at 27 C keeps the cutoff within 38 to 42 Hz
-from 6.5 C to 46.5 C, and within the budget's 1.75% spare from 20 C to 33.5 C. At -40 C the cutoff falls to
-34.0 Hz and at 85 C it rises to 46.2 Hz. The system must recalibrate when the die temperature moves, or
-carry tau to the operating temperature with `calibrate.retarget` and R's coefficients. These figures come
-from the z-domain model with the kit's resistance at each temperature (`tests/test_calibrate.py` shows the
-drift and the retargeted code). Note that ngspice applies no temperature coefficient to the xhigh_po body,
-so no simulation of the block can show this drift.
+A code holds the cutoff only near the temperature at which it was taken, because R moves with temperature
+and the hold capacitors do not. The kit's two libraries differ here. The model card of the combined library
+has xhigh_po falling by about 0.25% for each kelvin, and the card under `libs.tech/ngspice` by about 0.15%.
+A code taken at 27 C keeps the cutoff within the limits over the following spans.
+
+| Card | 38 to 42 Hz | within the budget's 1.75% spare | cutoff at -40 C | cutoff at 85 C |
+|---|---|---|---|---|
+| combined, model card | 6.5 to 46.5 C | 20 to 33.5 C | 34.0 Hz | 46.2 Hz |
+| libs.tech/ngspice | -7.5 to 60 C | 14.5 to 37.5 C | 36.1 Hz | 43.4 Hz |
+
+The narrower span, that of the model card, is the one to state. The system must recalibrate when the die
+temperature moves, or carry tau to the operating temperature with `calibrate.retarget` and the
+coefficients of the card in use (tnom is 25 C on the model card and 27 C on the ngspice card). These figures
+come from the z-domain model with each card's resistance at each temperature, as srlpf4 sizing gives
+them under Calibration over temperature (`tests/test_calibrate.py` shows the drift and the retargeted
+code). ngspice applies no temperature coefficient to the xhigh_po body of the combined library, which
+sign-off loads, so only a simulation on the `libs.tech/ngspice` card shows this drift.
