@@ -219,33 +219,43 @@ netlists were read. DRC and LVS were not run again in that review.
        neighbouring groups couple 50 to 54 fF (0.31 to 0.34%), and the MIM bench counts it as capacitance.
      - VSS shield lines between the buses, and a row that measures the coupling between groups with the
        others floating.
-     - Nothing yet. The primitives' rework for assembly (``layout_review:mim_coupling``, pending).
+     - Row ``mim_group_coupling`` in ``signoff/primitives.toml``: with VSS lines between the buses the
+       largest pair couples 0.021% of a group (1.63 to 3.00 fF), with the others floating. The shields
+       raised the worst group error from +1.25% to +1.91%.
    * - LR2
      - major
      - Each unit's stub and each channel's spine joint land with one via3, so one missing cut removes 5% or
        25% of a group.
      - At least two cuts at every joint of the hold path.
-     - Nothing yet (``layout_review:double_cuts``, pending).
+     - ``tests/test_mimarray.py`` (``test_every_joint_of_the_hold_path_carries_two_cuts``),
+       ``tests/test_primitives.py`` (two cuts on every via of A and B) and ``tests/test_serpentine.py``
+       (two cuts at every head joint).
    * - LR3
      - major
      - Pins cannot be reached from a block. The MIM's C1 to C4 are 0.6 um met4 squares inside the array,
        the gate's EN and ENB are small met2 pads, no cell has a boundary and pins lie on a 5 nm grid.
      - Pins at the cell edge on a routing track and large enough for the next via, a prBoundary in every
        cell, and grids at the kit's pitches.
-     - Nothing yet (``layout_review:pins_and_grids``, pending).
+     - Grids at the kit's pitches in ``tech/grids.py`` (``tests/test_tech.py``), and in each primitive's
+       tests a boundary from the origin and pins on its edges on tracks, each taking the next via up.
    * - LR4
      - major
      - A guard ring is tied by one 0.17 um li1 line and one met1 pad with a single mcon, about 2.6 kOhm to
        the far side of the serpentine's ring.
      - A met1 strap over the whole ring with contacts at pitch, and ports on two sides.
-     - Nothing yet (``layout_review:ring_straps``, pending).
+     - Every ring is strapped on met1 with mcons at 0.36 um and has ports on two sides. The geometry
+       check passes every cell and signoff's faults check still catches the open ring.
    * - LR5
      - minor
      - A met5 clock across one row of plates couples 6 to 13 fF, about 1 mV an edge, and Magic leaves out
        the coupling of metal that crosses a top plate.
      - A VSS cover on met5 over the hold array and keep-outs over R, stated in the block's layout rules.
-     - Nothing yet (``layout_review:met5_cover``, pending). The keep-outs over R come with the block's
-       layout.
+     - In part. ``mim_8x10_g4`` carries a VSS cover on met5, and the coupling testbench reports 42.0 fF
+       a group from it. Magic leaves out the coupling of a top plate to the cover, about 160 fF a group by
+       estimate (``layout_review:cover_extraction``, pending). The keep-outs come with the block's layout
+       (``layout_review:keepouts``, pending).
 
 The layout review also found that the gate's A side holds both outer diffusion columns and couples about
-twice as much to EN and ENB as B does, so B is the side to put on a hold capacitor.
+twice as much to EN and ENB as B does. With the buses below the gates the coupling to the enables is now
+within 0.03 fF between the sides, and B stays the side to put on a hold capacitor because its junction is
+the smaller (``doc/technology.md``).

@@ -3,13 +3,18 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
+import laygo2.object as lobj
 import pytest
 
 from giet_lattice import build
 from giet_lattice.geometry import check_gds
 from giet_lattice.primitives import guardring, tgate
+from giet_lattice.tech.layers import DRAWING, LABEL, PIN
 
 ROOT = Path(__file__).resolve().parents[1]
+TRACK = 460
+GATES = {name: params for name, params in build.load(ROOT / "cells" / "primitives.yaml").items()
+         if params["primitive"] == "tgate"}
 
 
 def devices(spice_path):
@@ -51,6 +56,7 @@ def test_no_ideal_element_or_multiplier_in_netlists(tmp_path):
     (dict(wn=0.415, wp=1, l=0.15), "wn"),
     (dict(wn=1, wp=0.415, l=0.15), "wp"),
     (dict(wn=1, wp=1, l=0.145), "l"),
+    (dict(wn=1, wp=1, l=0.155), "l"),
     (dict(wn=1, wp=1, l=0.15, nf=0), "nf"),
     (dict(wn=1, wp=1, l=0.15, nf=3), "wn"),
     (dict(wn=0.8, wp=0.8, l=0.15, nf=2), "wn"),
@@ -69,9 +75,155 @@ def test_tgate_at_the_kit_minimum_is_accepted(tmp_path):
     assert check_gds(gds_path) == []
 
 
+# layout of the listed gates
+
+@pytest.fixture(scope="module")
+def gates(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gates")
+    build.build(GATES, folder, list(GATES))
+    return {name: folder / "gds" / f"{name}.gds" for name in GATES}
+
+
+def regions(gds_path):
+    """Top cell and a flat region getter by layer name."""
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cell()
+    return top, lambda name: kdb.Region(top.begin_shapes_rec(layout.layer(*DRAWING[name])))
+
+
+def pins(gds_path):
+    """Pin boxes by net, each as (layer name, box), from the label inside it."""
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cell()
+    found = {}
+    for name in ("met1", "met2"):
+        boxes = [box.bbox() for box in kdb.Region(top.begin_shapes_rec(layout.layer(*PIN[name]))).each()]
+        for shape in top.begin_shapes_rec(layout.layer(*LABEL[name])).each():
+            if shape.shape().is_text():
+                text = shape.shape().text.transformed(shape.trans())
+                inside = [box for box in boxes if box.contains(kdb.Point(text.x, text.y))]
+                found.setdefault(text.string, []).extend((name, box) for box in inside)
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_tgate_boundary_starts_at_the_origin_and_holds_the_cell(gates, name):
+    top, _ = regions(gates[name])
+    boxes = list(kdb.Region(top.shapes(top.layout().layer(*DRAWING["prBoundary"]))).each())
+    assert len(boxes) == 1
+    box = boxes[0].bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert box.width() % TRACK == 0 and box.height() % TRACK == 0
+    assert box == top.bbox()
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_tgate_ports_are_on_the_edges_on_tracks_and_take_the_next_via(gates, name):
+    top, _ = regions(gates[name])
+    width, height = top.bbox().width(), top.bbox().height()
+    found = pins(gates[name])
+    sides = {"A": ["left"], "B": ["right"], "EN": ["left"], "ENB": ["right"],
+             "VSS": ["bottom", "left"], "VDD": ["right", "top"]}
+    if GATES[name].get("inverter"):
+        del sides["ENB"]
+    assert sorted(found) == sorted(sides)
+
+    for net, expected in sides.items():
+        touched = []
+        for layer, box in found[net]:
+            edges = {"left": box.left == 0, "right": box.right == width,
+                     "bottom": box.bottom == 0, "top": box.top == height}
+            assert sum(edges.values()) == 1, (net, box)
+            side = next(side for side, touches in edges.items() if touches)
+            touched.append(side)
+            along = box.center().y if side in ("left", "right") else box.center().x
+            depth, across = (box.width(), box.height()) if side in ("left", "right") else (box.height(), box.width())
+            assert along % TRACK == 0, (net, box)
+            if layer == "met1":
+                assert across >= 260 and depth >= 320, (net, box)    # via1 with its met1 enclosure
+            else:
+                assert layer == "met2" and across >= 280 and depth >= 280, (net, box)  # via2 on met2
+            assert layer == ("met2" if net in ("A", "B", "EN", "ENB") else "met1")
+        assert sorted(touched) == expected, net
+
+
+def joints(region, gds_path, net):
+    """Via1 cuts of each met1-to-met2 joint on the met2 that a pin reaches."""
+    found = pins(gds_path)
+    wire = region("met2").merged().interacting(kdb.Region(found[net][0][1]))
+    via = region("via") & wire
+    landings = (region("met1") & wire).merged()
+    return [(via & kdb.Region(polygon)).count() for polygon in landings.each()
+            if not (via & kdb.Region(polygon)).is_empty()]
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_every_via_joint_of_a_and_b_carries_two_cuts(gates, name):
+    _, region = regions(gates[name])
+    nf = GATES[name]["nf"]
+    for net, columns in (("A", nf // 2 + 1), ("B", (nf + 1) // 2)):
+        counts = joints(region, gates[name], net)
+        assert len(counts) == 2 * columns, net
+        assert min(counts) >= 2, (net, counts)
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_b_side_metal_runs_over_no_poly(gates, name):
+    _, region = regions(gates[name])
+    found = pins(gates[name])
+    met2 = region("met2").merged().interacting(kdb.Region(found["B"][0][1]))
+    met1 = region("met1").merged().interacting(region("via") & met2)
+    poly = region("poly")
+    assert (met2 & poly).is_empty() and (met1 & poly).is_empty()
+
+
+def test_joint_count_sees_a_single_cut(gates, tmp_path):
+    # one cut of the first B joint taken out must show as a joint of one cut
+    name = "tgate_n5_p5_l0p15_f2"
+    layout = kdb.Layout()
+    layout.read(str(gates[name]))
+    layout.flatten(layout.top_cell().cell_index(), -1, True)
+    top = layout.top_cell()
+    _, region = regions(gates[name])
+    via = region("via") & region("met2").merged().interacting(kdb.Region(pins(gates[name])["B"][0][1]))
+    first = min(via.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    cuts = top.shapes(layout.layer(*DRAWING["via"]))
+    cuts.erase(next(shape for shape in cuts.each() if shape.polygon == first))
+    damaged = tmp_path / "damaged.gds"
+    layout.write(str(damaged))
+    _, damaged_region = regions(damaged)
+    assert sorted(joints(damaged_region, damaged, "B"))[0] == 1
+
+
+@pytest.mark.parametrize("inverter", [False, True])
+def test_tgate_places_and_routes_on_the_grids(inverter):
+    designs, _ = tgate.generate(wn=2, wp=3, l=0.15, nf=2, inverter=inverter, name="tg")
+    top = designs[-1]
+    assert [design.name for design in designs[:2]] == ["guardring_ptap_tg", "guardring_ntap_tg"]
+    for element in top.elements.values():
+        if isinstance(element, (lobj.Instance, lobj.VirtualInstance)):
+            assert all(value % TRACK == 0 for value in element.xy), element.name
+        elif isinstance(element, lobj.Pin):
+            continue
+        elif isinstance(element, lobj.Rect):
+            layer = element.layer[0]
+            (x0, y0), (x1, y1) = element.xy
+            if layer == "prBoundary":
+                assert (x0, y0) == (0, 0)
+                continue
+            # met1 runs vertically and met2 horizontally, from track point to track point
+            assert layer in ("met1", "met2"), layer
+            assert (x0 == x1) if layer == "met1" else (y0 == y1)
+            assert all(value % TRACK == 0 for value in (x0, y0, x1, y1)), element.xy
+        else:
+            raise AssertionError(f"unexpected {type(element).__name__} {element.name}")
+
+
 @pytest.mark.parametrize("params,word", [
-    (dict(kind="ptap", inner_width=2.01, inner_height=3), "inner_width"),
-    (dict(kind="ptap", inner_width=4, inner_height=1.865), "inner_height"),
+    (dict(kind="ptap", inner_width=2.055, inner_height=3), "inner_width"),
+    (dict(kind="ptap", inner_width=4, inner_height=2.03), "inner_height"),
     (dict(kind="ptap", inner_width=4, inner_height=3, width=0.28), "width"),
     (dict(kind="nokit", inner_width=4, inner_height=3), "kind"),
 ])
@@ -82,13 +234,13 @@ def test_ring_refuses_bad_parameters_and_writes_nothing(tmp_path, params, word):
 
 
 def test_ring_just_holding_its_device_is_accepted(tmp_path):
-    gds_path, spice_path = guardring.build("ring_ntap_t", tmp_path, "ntap", 2.015, 1.87)
+    gds_path, spice_path = guardring.build("ring_ntap_t", tmp_path, "ntap", 2.06, 2.035)
     assert check_gds(gds_path) == []
     assert spice_path.read_text().splitlines()[1] == ".subckt ring_ntap_t D G S VDD"
     with pytest.raises(ValueError, match="inner_width"):
-        guardring.build("ring_ntap_t", tmp_path / "less", "ntap", 2.01, 1.87)
+        guardring.build("ring_ntap_t", tmp_path / "less", "ntap", 2.055, 2.035)
     with pytest.raises(ValueError, match="inner_height"):
-        guardring.build("ring_ntap_t", tmp_path / "less", "ntap", 2.015, 1.865)
+        guardring.build("ring_ntap_t", tmp_path / "less", "ntap", 2.06, 2.03)
 
 
 def test_ring_subcell_is_named_for_the_geometry_check(tmp_path):

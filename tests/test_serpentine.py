@@ -9,6 +9,7 @@ import pytest
 from giet_lattice.geometry import check_gds
 from giet_lattice.primitives import serpentine
 from giet_lattice.srlpf import spice
+from giet_lattice.tech.templates import via1_shapes
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "primitives" / "serpentine_r.sp"
@@ -21,6 +22,12 @@ CELLS = {
 }
 POLY = (66, 20)
 MARKER = (66, 13)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+BOUNDARY = (235, 4)
+PIN_LAYERS = {"met1": ((68, 16), (68, 5)), "met2": ((69, 16), (69, 5))}
 TOLERANCE_PCT = 2.0
 
 
@@ -139,6 +146,127 @@ def test_resistor_without_its_ring_fails_the_geometry_check(built, tmp_path):
     problems = check_gds(bare)
     assert len(problems) == 4
     assert all("poly resistor body" in problem for problem in problems)
+
+
+def regions(gds_path):
+    """Top cell and a flat region getter of a built cell."""
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cell()
+    return top, lambda key: kdb.Region(top.begin_shapes_rec(layout.layer(*key)))
+
+
+def pins(gds_path):
+    """Pin boxes by net, each as (layer name, box) from the label inside it."""
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    top = layout.top_cell()
+    found = {}
+    for name, (pin_key, label_key) in PIN_LAYERS.items():
+        boxes = list(kdb.Region(top.begin_shapes_rec(layout.layer(*pin_key))).each())
+        for shape in top.begin_shapes_rec(layout.layer(*label_key)).each():
+            if not shape.shape().is_text():
+                continue
+            text = shape.shape().text.transformed(shape.trans())
+            point = kdb.Point(text.x, text.y)
+            for box in boxes:
+                if box.bbox().contains(point):
+                    found.setdefault(text.string, []).append((name, box.bbox()))
+    return found
+
+
+@pytest.mark.parametrize("width_nm", [350, 690, 1410, 2850, 5730])
+def test_segment_pitch_is_whole_placement_pitches(width_nm):
+    pitch = serpentine.segment_pitch(width_nm)
+    assert pitch % 460 == 0
+    assert serpentine.SEGMENT_SPACE <= pitch - width_nm < serpentine.SEGMENT_SPACE + 460
+
+
+def test_segment_pitch_of_the_signed_off_widths():
+    assert serpentine.segment_pitch(350) == 920
+    assert serpentine.segment_pitch(690) == 1380
+
+
+def test_head_vias_land_on_tracks_inside_their_head_strips():
+    # every length over one whole track pitch, so the top via's rounding is seen at both ends
+    landing = via1_shapes(2, "y").bbox(["met1"])
+    for length in range(510, 510 + 460 + 5, 5):
+        shapes = serpentine.segment_shapes(350, length, 920)
+        strips = sorted((box for layer, box in shapes.rects if layer == "met1"), key=lambda box: box[0][1])
+        assert len(strips) == 2
+        for track, strip in zip(serpentine.head_tracks(length), strips):
+            assert track % 460 == 0
+            assert strip[0][1] <= track + landing[0][1] and track + landing[1][1] <= strip[1][1], length
+            assert strip[0][0] <= landing[0][0] and landing[1][0] <= strip[1][0]
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_segment_centres_are_on_met1_tracks(built, name):
+    width, segments, _ = CELLS[name]
+    gds_path, _ = built[1][name]
+    _, region = regions(gds_path)
+    centres = sorted(box.bbox().center().x for box in region(MARKER).merged().each())
+    assert len(centres) == segments
+    assert all(x % 460 == 0 for x in centres)
+    assert {b - a for a, b in zip(centres, centres[1:])} <= {serpentine.segment_pitch(round(width * 1000))}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_boundary_starts_at_the_origin_and_holds_the_cell(built, name):
+    gds_path, _ = built[1][name]
+    top, region = regions(gds_path)
+    boxes = list(kdb.Region(top.shapes(top.layout().layer(*BOUNDARY))).each())
+    assert len(boxes) == 1
+    box = boxes[0].bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert box.width() % 460 == 0 and box.height() % 460 == 0
+    assert box.contains(top.bbox().p1) and box.contains(top.bbox().p2)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_ports_are_on_the_edges_on_tracks_and_take_the_next_via(built, name):
+    gds_path, _ = built[1][name]
+    top, _ = regions(gds_path)
+    found = pins(gds_path)
+    assert sorted(found) == ["A", "B", "VSS"]
+    width, height = top.bbox().width(), top.bbox().height()
+
+    for net, side in (("A", "left"), ("B", "right")):
+        assert len(found[net]) == 1
+        layer, box = found[net][0]
+        assert layer == "met2"
+        assert (box.left == 0) if side == "left" else (box.right == width)
+        assert box.center().y % 460 == 0
+        assert min(box.width(), box.height()) >= 280           # via2 with its met2 enclosure
+
+    sides = set()
+    for layer, box in found["VSS"]:
+        assert layer == "met1"
+        assert box.center().x % 460 == 0
+        assert box.width() >= 260 and box.height() >= 320      # via1 with its met1 enclosure
+        sides |= {side for side, touches in (("bottom", box.bottom == 0), ("top", box.top == height)) if touches}
+    assert sides == {"bottom", "top"}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_every_head_joint_carries_two_cuts(built, name):
+    _, segments, _ = CELLS[name]
+    gds_path, _ = built[1][name]
+    _, region = regions(gds_path)
+    via, mcon = region(VIA), region(MCON)
+    heads = [strip for strip in region(MET1).merged().each() if not (via & kdb.Region(strip)).is_empty()]
+    assert len(heads) == 2 * segments
+    for strip in heads:
+        assert (via & kdb.Region(strip)).count() >= 2
+        assert (mcon & kdb.Region(strip)).count() >= 2
+
+    # A and B reach their heads through at least two via1 cuts
+    found = pins(gds_path)
+    met2 = region(MET2).merged()
+    for net in ("A", "B"):
+        wire = met2.interacting(kdb.Region(found[net][0][1]))
+        assert wire.count() == 1
+        assert (via & wire).count() >= 2
 
 
 # bench at tt, on the schematic

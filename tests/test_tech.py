@@ -109,7 +109,10 @@ def test_stack_centres_cuts_and_keeps_enclosure():
 def test_mos_template_geometry():
     shapes = mos_shapes("n", 1000, 150, 2)
     diff = [box for layer, box in shapes.rects if layer == "diff"]
-    assert diff == [[[0, 0], [2 * (150 + 290) + 290, 1000]]]
+    assert diff == [[[-155, 0], [2 * 460 + 155, 1000]]]
+    assert [shapes.pins[f"SD{k}"][1][0][0] + 130 for k in range(3)] == [0, 460, 920]
+    gate = shapes.pins["G"][1]
+    assert ((gate[0][0] + gate[1][0]) // 2, (gate[0][1] + gate[1][1]) // 2) == (-460, 1380)
     gates = [box for layer, box in shapes.rects if layer == "poly" and box[1][0] - box[0][0] == 150]
     assert len(gates) == 2
     assert sorted(shapes.pins) == ["G", "SD0", "SD1", "SD2"]
@@ -153,8 +156,46 @@ def test_templates_and_grids_route_through_laygo2():
     grids = load_grids()
     design = Design(name="routed", libname="test")
     device = templates["nmos"].generate(name="M0", params={"w": 1000, "l": 150, "nf": 1})
-    design.place(inst=device, grid=grids["placement"], mn=[100, 0])
-    assert list(device.xy) == [500, 0]
-    wires = design.route(grid=grids["met1_met2"], mn=[[0, 400], [200, 400]], via_tag=[True, False])
+    design.place(inst=device, grid=grids["placement"], mn=[3, 0])
+    assert list(device.xy) == [1380, 0]
+    wires = design.route(grid=grids["met1_met2"], mn=[[3, 2], [5, 2]], via_tag=[True, False])
     rects = [w for w in wires if isinstance(w, lobj.Rect)]
-    assert rects[0].layer[0] == "met2" and rects[0].hextension == 145
+    assert rects[0].layer[0] == "met2" and rects[0].hextension == 0
+    assert [list(p) for p in rects[0].xy] == [[1380, 920], [2300, 920]]
+    vias = [w for w in wires if isinstance(w, lobj.VirtualInstance)]
+    assert len(vias) == 1 and list(vias[0].xy) == [1380, 920]
+
+
+@pytest.mark.parametrize("name,pitch", [("li1_met1", (340, 460)), ("met1_met2", (460, 460)),
+                                        ("met4_met3", (680, 680))])
+def test_routing_pitches(name, pitch):
+    grid = load_grids()[name]
+    assert tuple(int(v) for v in grid.abs2phy[1, 1]) == pitch
+
+
+def test_pitches_follow_the_rules():
+    # a via landing across the track plus the layer's spacing
+    assert r.MET1_PITCH == 150 + 2 * 85 + 140
+    assert r.MET2_PITCH == 150 + 2 * 85 + 140
+    assert r.MET3_PITCH == 200 + 2 * 90 + 300
+    assert r.LI1_PITCH == 170 + 170
+    assert r.MET4_PITCH >= 200 + 2 * 65 + 300
+    assert r.PLACEMENT_PITCH == r.MET1_PITCH == r.MET2_PITCH
+
+
+@pytest.mark.parametrize("l,pitch", [(150, 460), (170, 460), (180, 920), (500, 920), (2000, 2300)])
+def test_finger_pitch_is_whole_tracks(l, pitch):
+    from giet_lattice.tech.templates import finger_pitch
+    assert finger_pitch(l) == pitch
+
+
+def test_two_cut_vias():
+    from giet_lattice.tech.templates import via1_shapes, via3_shapes
+    for shapes, cut in ((via1_shapes(2, "x"), "via"), (via1_shapes(2, "y"), "via"),
+                        (via3_shapes(2, "x"), "via3"), (via3_shapes(2, "y"), "via3")):
+        cuts = [box for layer, box in shapes.rects if layer == cut]
+        assert len(cuts) == 2
+    with pytest.raises(ValueError, match="cuts"):
+        via1_shapes(0)
+    with pytest.raises(ValueError, match="along"):
+        via3_shapes(2, "z")

@@ -43,9 +43,38 @@ def add_rect(design, layer, box):
     design.append(lobj.Rect(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "drawing"]))
 
 
-def add_pin(design, layer, box, net):
+def add_pin(design, layer, box, net, key=None):
     design.append(lobj.Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "pin"],
-                           netname=net, name=f"pin_{net}"))
+                           netname=net, name=f"pin_{net}" + (f"_{key}" if key else "")))
+
+
+def boundary(design, width, height):
+    """prBoundary from the origin; both sides must be whole placement pitches."""
+    for label, value in (("width", width), ("height", height)):
+        if value <= 0 or value % r.PLACEMENT_PITCH:
+            raise ValueError(f"boundary {label} {value} nm is not a whole number of "
+                             f"{r.PLACEMENT_PITCH} nm pitches")
+    design.append(lobj.Rect(xy=[[0, 0], [width, height]], layer=["prBoundary", "drawing"], name="boundary"))
+
+
+def edge_pin(design, layer, net, side, center, extent, cell_size, key=None):
+    """A pin box that touches the cell's side, centred on a track at center.
+
+    extent is (depth into the cell, width across the track).
+    """
+    depth, across = extent
+    width, height = cell_size
+    half = across // 2
+    boxes = {
+        "left": (0, center - half, depth, center + half),
+        "right": (width - depth, center - half, width, center + half),
+        "bottom": (center - half, 0, center + half, depth),
+        "top": (center - half, height - depth, center + half, height),
+    }
+    if side not in boxes:
+        raise ValueError(f"side must be one of {', '.join(boxes)}, not {side!r}")
+    add_pin(design, layer, boxes[side], net, key)
+    return boxes[side]
 
 
 def write(designs, subckt, build_dir, cellname):

@@ -1,16 +1,22 @@
 """res_xhigh_po serpentine: straight segments in series, joined at their contacted heads."""
 
-import laygo2.object as lobj
-
+from ..tech import load_grids, load_templates
 from ..tech import rules as r
-from .common import add_pin, add_rect, new_design, to_nm, um, write
-from .guardring import ring_design
+from ..tech.grids import ROUTING, routing_grid
+from ..tech.templates import Shapes, stack, template
+from . import guardring
+from .common import add_pin, boundary, edge_pin, new_design, to_nm, um, write
 
 # 0.48 um between segments as in the kit's own resistor arrays, although both decks accept 0.21 um
 SEGMENT_SPACE = 480
-RING_WIDTH = 290
 RING_CLEARANCE = 500                                # poly.9 asks 480
 HEAD = r.POLY_RES_HEAD - r.POLY_RES_HEAD_OVERLAP   # poly drawn past the marker
+PITCH = r.PLACEMENT_PITCH
+MARKER = ("poly", "res")
+
+# the marker starts half a head contact above the segment's origin, so the bottom head's via sits on a
+# met2 track in the middle of its contact
+BODY_START = r.POLY_RES_CONTACT_LENGTH // 2
 
 
 def cell_name(width, segments, segment_length):
@@ -60,84 +66,126 @@ def ends(segments):
     return ("bottom", b_side), joins
 
 
+def segment_pitch(width_nm):
+    """Centre to centre of neighbouring segments: whole placement pitches with SEGMENT_SPACE between."""
+    return -(-(width_nm + SEGMENT_SPACE) // PITCH) * PITCH
+
+
+def head_tracks(length_nm):
+    """Heights of the bottom and top head vias above a segment's origin, each on a met2 track."""
+    middle = BODY_START + length_nm + r.POLY_RES_CONTACT_LENGTH // 2
+    return 0, (middle + PITCH // 2) // PITCH * PITCH
+
+
+def segment_shapes(width, length, pitch):
+    """One segment centred on x = 0, its heads contacted up to a met1 strip on the segment's centre line.
+
+    NPC covers the poly by 0.1 um. URPM spans the pitch, or the rule's width if that is more, so the
+    URPM of neighbouring segments merges into one.
+    """
+    shapes = Shapes()
+    half = width // 2
+    bottom, top = BODY_START, BODY_START + length
+    shapes.add("poly", -half, bottom - HEAD, half, top + HEAD)
+    shapes.add(MARKER, -half, bottom, half, top)
+
+    # heads: licon from the marker outwards, li1 past both ends, mcons and met1 along the middle
+    for cut0 in (bottom - r.POLY_RES_CONTACT_LENGTH, top):
+        cut1 = cut0 + r.POLY_RES_CONTACT_LENGTH
+        for offset in slots(width):
+            shapes.add("licon1", -half + offset, cut0, -half + offset + r.POLY_RES_CONTACT, cut1)
+        shapes.add("li1", -half, cut0 - r.LI_ENCLOSE_DIR, half, cut1 + r.LI_ENCLOSE_DIR)
+        mcons = [cut0 + y for y in stack(r.POLY_RES_CONTACT_LENGTH, r.MCON, r.MCON_SPACE, 0)]
+        for y in mcons:
+            shapes.add("mcon", -r.MCON // 2, y, r.MCON - r.MCON // 2, y + r.MCON)
+        shapes.add("met1", -r.MET1_TRACK // 2, mcons[0] - r.MET1_ENCLOSE_MCON_DIR,
+                   r.MET1_TRACK // 2, mcons[-1] + r.MCON + r.MET1_ENCLOSE_MCON_DIR)
+
+    # implants
+    shapes.add("npc", -half - r.NPC_ENCLOSE, bottom - HEAD - r.NPC_ENCLOSE,
+               half + r.NPC_ENCLOSE, top + HEAD + r.NPC_ENCLOSE)
+    reach = max(pitch, -(-r.URPM_WIDTH // (2 * r.GRID)) * 2 * r.GRID) // 2
+    shapes.add("urpm", -reach, bottom - HEAD - r.URPM_ENCLOSE_POLY, reach, top + HEAD + r.URPM_ENCLOSE_POLY)
+    return shapes
+
+
+def hole_implant(columns, rows):
+    """PSDM over a ring's hole, reaching under the ring's own PSDM."""
+    shapes = Shapes()
+    x0, y0, x1, y1 = guardring.hole(columns, rows)
+    e = r.IMPLANT_ENCLOSE
+    shapes.add("psdm", x0 - e, y0 - e, x1 + e, y1 + e)
+    return shapes
+
+
+SEGMENT = template("xhigh_po_segment", segment_shapes)
+HOLE_IMPLANT = template("ptap_hole_implant", hole_implant)
+
+
+def route_grid():
+    """met1 and met2 tracks of the kit setup, with two via1 cuts at every joint."""
+    vlayer, hlayer, vpitch, hpitch, vwidth, hwidth, _ = ROUTING["met1_met2"]
+    return routing_grid("serpentine_met1_met2", vlayer, hlayer, vpitch, hpitch, vwidth, hwidth,
+                        load_templates()["via1_2y"])
+
+
 def generate(width, segments, segment_length, name=None):
-    """Designs (ring first, then the top cell) and the SPICE subcircuit."""
+    """Designs (ring first, then the top cell) and the SPICE subcircuit.
+
+    A and B leave on met2 at the left and right edges, level with their heads, and the ring's
+    VSS ports are at the bottom and top edges.
+    """
     width_nm, segments, length_nm = check(width, segments, segment_length)
     name = name or cell_name(width, segments, segment_length)
-    design = new_design(name)
-    pitch = width_nm + SEGMENT_SPACE
-    span = segments * pitch - SEGMENT_SPACE
+    pitch = segment_pitch(width_nm)
+    params = {"width": width_nm, "length": length_nm, "pitch": pitch}
+    span = (segments - 1) * pitch
 
-    # head contact from the marker's edge outwards, li 80 nm past both of its ends
-    head_li = {
-        "bottom": (-HEAD, r.LI_ENCLOSE_DIR),
-        "top": (length_nm - r.LI_ENCLOSE_DIR, length_nm + HEAD),
-    }
-    cuts = {
-        "bottom": (-r.POLY_RES_CONTACT_LENGTH, 0),
-        "top": (length_nm, length_nm + r.POLY_RES_CONTACT_LENGTH),
-    }
+    # ring size from one segment at the origin and the last one span further right
+    shapes = segment_shapes(**params)
+    poly = shapes.bbox(["poly"])
+    urpm = shapes.bbox(["urpm"])
+    need = (min(poly[0][0] - RING_CLEARANCE, urpm[0][0]), min(poly[0][1] - RING_CLEARANCE, urpm[0][1]),
+            max(poly[1][0] + RING_CLEARANCE, urpm[1][0]) + span,
+            max(poly[1][1] + RING_CLEARANCE, urpm[1][1]))
+    origin, columns, rows = guardring.fit(need, 0)
+    cell = guardring.size(columns, rows)
+
+    design = new_design(name)
+    grids = load_grids()
+    ring, ports = guardring.ring_design(f"guardring_ptap_{name}", "ptap", columns, rows,
+                                        netname="VSS", ports=("bottom", "top"))
+    guardring.place_ring(design, ring, (0, 0))
+    design.place(inst=HOLE_IMPLANT.generate(name="PSDM", params={"columns": columns, "rows": rows}),
+                 grid=grids["placement"], mn=[0, 0])
 
     # segments
+    first = (-origin[0] // PITCH, -origin[1] // PITCH)
+    step = pitch // PITCH
     for k in range(segments):
-        x0 = k * pitch
-        add_rect(design, "poly", (x0, -HEAD, x0 + width_nm, length_nm + HEAD))
-        design.append(lobj.Rect(xy=[[x0, 0], [x0 + width_nm, length_nm]], layer=["poly", "res"],
-                                name=f"marker_{k}"))
-        for side in ("bottom", "top"):
-            y0, y1 = cuts[side]
-            for offset in slots(width_nm):
-                add_rect(design, "licon1", (x0 + offset, y0, x0 + offset + r.POLY_RES_CONTACT, y1))
-            y0, y1 = head_li[side]
-            add_rect(design, "li1", (x0, y0, x0 + width_nm, y1))
+        design.place(inst=SEGMENT.generate(name=f"R{k}", params=params), grid=grids["placement"],
+                     mn=[first[0] + k * step, first[1]])
 
-    # straps between joined heads
+    # joins on met2 between neighbouring heads
+    route = route_grid()
+    bottom, top = head_tracks(length_nm)
+    track = {"bottom": first[1] + bottom // r.MET2_PITCH, "top": first[1] + top // r.MET2_PITCH}
     (a_side, b_side), joins = ends(segments)
     for k, side in joins:
-        y0, y1 = head_li[side]
-        add_rect(design, "li1", (k * pitch, y0, (k + 1) * pitch + width_nm, y1))
+        column = first[0] + k * step
+        design.route(grid=route, mn=[[column, track[side]], [column + step, track[side]]], via_tag=[True, True])
 
-    # implants and markers over the whole array
-    core = (0, -HEAD, span, length_nm + HEAD)
-    add_rect(design, "npc", _grow(core, r.NPC_ENCLOSE))
-    urpm = _grow(core, r.URPM_ENCLOSE_POLY)
-    short = r.URPM_WIDTH - (urpm[2] - urpm[0])
-    if short > 0:
-        grow = -(-short // (2 * r.GRID)) * r.GRID
-        urpm = (urpm[0] - grow, urpm[1], urpm[2] + grow, urpm[3])
-    add_rect(design, "urpm", urpm)
-
-    # p-tap ring, with one psdm over the hole that merges with the ring's own
-    hole = _grow(core, RING_CLEARANCE)
-    hole = (min(hole[0], urpm[0]), hole[1], max(hole[2], urpm[2]), hole[3])
-    add_rect(design, "psdm", _grow(hole, r.IMPLANT_ENCLOSE))
-    ring, pad, net = ring_design(f"guardring_ptap_{name}", "ptap", hole, RING_WIDTH, "VSS")
-    design.append(lobj.Instance(libname="giet_lattice", cellname=ring.name, name="XRING",
-                                xy=[0, 0], transform="R0"))
-    add_pin(design, "met1", (pad[0][0], pad[0][1], pad[1][0], pad[1][1]), net)
-
-    # ports on met1 over the two free heads
-    for port, segment, side in (("A", 0, a_side), ("B", segments - 1, b_side)):
-        x0 = segment * pitch
-        center = x0 + width_nm // 2
-        y0, y1 = head_li[side]
-        mcon_x = center - r.MCON // 2
-        top = y0 + r.LI_ENCLOSE_DIR
-        count = (y1 - y0 - 2 * r.LI_ENCLOSE_DIR + r.MCON_SPACE) // (r.MCON + r.MCON_SPACE)
-        for index in range(count):
-            y = top + index * (r.MCON + r.MCON_SPACE)
-            add_rect(design, "mcon", (mcon_x, y, mcon_x + r.MCON, y + r.MCON))
-        last = top + (count - 1) * (r.MCON + r.MCON_SPACE) + r.MCON
-        half = r.MCON // 2 + r.MET1_ENCLOSE_MCON_DIR
-        pad_box = (center - half, top - r.MET1_ENCLOSE_MCON_DIR, center + half, last + r.MET1_ENCLOSE_MCON_DIR)
-        add_rect(design, "met1", pad_box)
-        add_pin(design, "met1", pad_box, port)
+    # A and B out to the side edges, the ring's VSS at the bottom and top
+    last = first[0] + (segments - 1) * step
+    for port, column, side, boundary_side, end in (("A", first[0], a_side, "left", 0),
+                                                  ("B", last, b_side, "right", cell[0] // PITCH)):
+        design.route(grid=route, mn=[[column, track[side]], [end, track[side]]], via_tag=[True, False])
+        edge_pin(design, "met2", port, boundary_side, track[side] * r.MET2_PITCH, (PITCH, r.MET2_TRACK), cell)
+    for side, (box, net) in ports.items():
+        add_pin(design, "met1", (box[0][0], box[0][1], box[1][0], box[1][1]), net, side)
+    boundary(design, *cell)
 
     return [ring, design], subckt(name, width_nm, segments, length_nm)
-
-
-def _grow(box, margin):
-    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
 def subckt(name, width_nm, segments, length_nm):

@@ -1,72 +1,63 @@
-"""Transmission gate: nfet_01v8 and pfet_01v8 in parallel, each in its own ring."""
+"""Transmission gate: nfet_01v8 and pfet_01v8 in parallel, each in its own strapped ring.
 
-import laygo2.object as lobj
+Coordinates below are indices of the 460 nm tracks. Both buses run under
+the devices, so no signal wire passes the gates.
+"""
+
+import itertools
 
 from ..tech import load_grids, load_templates
 from ..tech import rules as r
-from ..tech.templates import SD
-from .common import add_pin, add_rect, new_design, to_nm, um, write
-from .guardring import MIN_CLEARANCE as RING_MARGIN
-from .guardring import ring_design
+from ..tech.templates import finger_pitch, gate_track, mos_shapes
+from . import guardring
+from .common import boundary, edge_pin, new_design, to_nm, um, write
 
-DEVICE_GAP = 800      # diffusion to diffusion inside one ring
-RING_WIDTH = 290
-WELL_GAP = 500        # p-tap ring to the n-tap ring's nwell
-BUS_GAP = 400         # ring or route to a met2 bus
+P = r.PLACEMENT_PITCH
 INVERTER_W = (420, 840)
-
-
-def _core(w, l, nf):
-    """Extent of diffusion, poly, contacts and li1 of one device about its origin."""
-    return [-485, -r.POLY_ENDCAP, nf * (l + SD) + SD, w + 520]
-
-
-def _column_x(origin_x, l, column):
-    return origin_x + column * (l + SD) + SD // 2
-
-
-def _gate_x(origin_x):
-    return origin_x - 300
+B_ROW = 2           # first track inside the ring's bottom side
+A_ROW = 4           # a via1_2y here keeps clear of the B bus; the switches' diffusion starts here too
+TOP_ABOVE_GATE = 2  # licon.9 keeps the NMOS gate contact two tracks from the p-tap ring's top side
+NMOS_GATE_GAP = 2   # ring side to the first gate; licon.9 keeps the gate contact off the p-tap's psdm
+PMOS_GATE_GAP = 1
+DEVICE_GAP = 2      # last column to the next device's gate, or to the ring side
+PIN_DEPTH = P
+RING_PORTS = {"ptap": ("left", "bottom"), "ntap": ("right", "top")}
 
 
 class Device:
-    def __init__(self, name, kind, w, l, nf, nets):
+    def __init__(self, name, kind, w, l, nf, nets, gate_net, mirror=False):
         self.name, self.kind, self.w, self.l, self.nf = name, kind, w, l, nf
         self.nets = nets          # net of each source and drain column
-        self.origin = (0, -w)     # diffusion tops line up at y = 0
+        self.gate_net = gate_net
+        self.mirror = mirror      # mirrored: columns run leftwards and the gate contact is on the right
+        self.pitch = finger_pitch(l) // P
+        self.gate_rows = gate_track(w) // P
+        self.column_top = mos_shapes(kind, w, l, nf).pins["SD0"][1][1][1]
+        self.x = self.row = None  # track of column 0 and of the diffusion's bottom
 
-    def core(self):
-        box = _core(self.w, self.l, self.nf)
-        x, y = self.origin
-        return [box[0] + x, box[1] + y, box[2] + x, box[3] + y]
+    def column(self, k):
+        return self.x + (-k if self.mirror else k) * self.pitch
 
-    def column_x(self, column):
-        return _column_x(self.origin[0], self.l, column)
+    def gate(self):
+        return self.x + (1 if self.mirror else -1)
 
-    def column_bottom(self):
-        return self.instance.pins["SD0"].xy[0][1]
-
-    def column_top(self):
-        return self.instance.pins["SD0"].xy[1][1]
-
-    def gate_center(self):
-        box = self.instance.pins["G"].xy
-        return (box[0][0] + box[1][0]) // 2, (box[0][1] + box[1][1]) // 2
+    def inside_row(self):
+        """Highest track within the column, or the first above it when the column holds none."""
+        return self.row + max(1, self.column_top // P)
 
 
-def _row(devices, left):
-    x = left
+def lay_out(devices, side, first_gap):
+    """Place a left-to-right row of devices in a ring whose left side is on track side; returns its right side."""
+    gate = side + first_gap
     for device in devices:
-        core = _core(device.w, device.l, device.nf)
-        device.origin = (x - core[0], -device.w)
-        x = device.origin[0] + core[2] + DEVICE_GAP + core[0]
-    boxes = [d.core() for d in devices]
-    return [min(b[0] for b in boxes), min(b[1] for b in boxes),
-            max(b[2] for b in boxes), max(b[3] for b in boxes)]
-
-
-def _grow(box, margin):
-    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+        if device.mirror:
+            device.x = gate + 1 + device.nf * device.pitch
+            right = device.gate() + PMOS_GATE_GAP
+        else:
+            device.x = gate + 1
+            right = device.column(device.nf) + DEVICE_GAP
+        gate = right
+    return right
 
 
 def cell_name(wn, wp, l, nf, inverter):
@@ -74,8 +65,7 @@ def cell_name(wn, wp, l, nf, inverter):
     return f"tgate_n{text(wn)}_p{text(wp)}_l{text(l)}_f{nf}" + ("_inv" if inverter else "")
 
 
-def generate(wn, wp, l, nf=1, inverter=False, name=None):
-    """Designs (rings first, then the top cell) and the SPICE subcircuit."""
+def check(wn, wp, l, nf):
     wn_nm, wp_nm, l_nm = to_nm("wn", wn), to_nm("wp", wp), to_nm("l", l)
     if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
         raise ValueError(f"nf (fingers) must be a whole number of at least 1, not {nf!r}")
@@ -87,106 +77,118 @@ def generate(wn, wp, l, nf=1, inverter=False, name=None):
                              f"minimum of {r.MOS_MIN_W / 1000} um")
     if l_nm < r.MOS_MIN_L:
         raise ValueError(f"l {l} um is below the kit's minimum of {r.MOS_MIN_L / 1000} um")
-    name = name or cell_name(wn, wp, l, nf, inverter)
+    if l_nm % (2 * r.GRID):
+        raise ValueError(f"l {l} um must be a multiple of {2 * r.GRID} nm")
+    return wn_nm, wp_nm, l_nm
 
+
+def generate(wn, wp, l, nf=1, inverter=False, name=None):
+    """Designs (rings first, then the top cell) and the SPICE subcircuit."""
+    wn_nm, wp_nm, l_nm = check(wn, wp, l, nf)
+    name = name or cell_name(wn, wp, l, nf, inverter)
     templates = load_templates()
     grids = load_grids()
     route = grids["met1_met2"]
     design = new_design(name)
 
+    # devices, the inverter's beside the switch it drives
     ab = ["A" if k % 2 == 0 else "B" for k in range(nf + 1)]
-    switch_n = Device("MN", "n", wn_nm // nf, l_nm, nf, ab)
-    switch_p = Device("MP", "p", wp_nm // nf, l_nm, nf, ab)
+    switch_n = Device("MN", "n", wn_nm // nf, l_nm, nf, ab, "EN")
+    switch_p = Device("MP", "p", wp_nm // nf, l_nm, nf, ab, "ENB", mirror=not inverter)
     nmos, pmos = [switch_n], [switch_p]
     if inverter:
-        inverter_n = Device("MIN", "n", INVERTER_W[0], r.MOS_MIN_L, 1, ["VSS", "ENB"])
-        inverter_p = Device("MIP", "p", INVERTER_W[1], r.MOS_MIN_L, 1, ["ENB", "VDD"])
-        nmos.append(inverter_n)
+        inverter_n = Device("MIN", "n", INVERTER_W[0], r.MOS_MIN_L, 1, ["VSS", "ENB"], "EN")
+        inverter_p = Device("MIP", "p", INVERTER_W[1], r.MOS_MIN_L, 1, ["ENB", "VDD"], "EN")
+        nmos.insert(0, inverter_n)
         pmos.insert(0, inverter_p)
+    devices = nmos + pmos
 
-    # placement in two rings
-    n_core = _row(nmos, 0)
-    n_hole = _grow(n_core, RING_MARGIN)
-    p_left = n_hole[2] + RING_WIDTH + WELL_GAP + r.NWELL_ENCLOSE_NTAP + RING_WIDTH + RING_MARGIN
-    p_core = _row(pmos, p_left)
-    p_hole = _grow(p_core, RING_MARGIN)
-    for device in nmos + pmos:
-        template = templates["nmos" if device.kind == "n" else "pmos"]
-        device.instance = template.generate(name=device.name,
-                                            params={"w": device.w, "l": device.l, "nf": device.nf})
-        design.place(inst=device.instance, grid=grids["placement"],
-                     mn=[device.origin[0] // r.GRID, device.origin[1] // r.GRID])
+    # rows: the switches on the A bus, and every gate that EN reaches on one track
+    on_en = [device for device in devices if device.gate_net == "EN"]
+    gate_row = A_ROW + max(device.gate_rows for device in on_en)
+    for device in devices:
+        device.row = gate_row - device.gate_rows if device in on_en else A_ROW
+    top_gate = max(device.row + device.gate_rows for device in devices)
+    rows = top_gate + TOP_ABOVE_GATE - 1
+    n_right = lay_out(nmos, 1, NMOS_GATE_GAP)
+    p_origin = n_right + 1
+    p_right = lay_out(pmos, p_origin + 1, PMOS_GATE_GAP)
+    cell = ((p_right + 1) * P, (rows + 2) * P)
+
+    # rings side by side, their boundaries the cell's; supply pins on their ports
     rings = []
-    for kind, hole, net in (("ptap", n_hole, "VSS"), ("ntap", p_hole, "VDD")):
-        ring, pad, _ = ring_design(f"guardring_{kind}_{name}", kind, hole, RING_WIDTH, net)
-        design.append(lobj.Instance(libname="giet_lattice", cellname=ring.name,
-                                    name="X" + ring.name, xy=[0, 0], transform="R0"))
-        add_pin(design, "met1", (pad[0][0], pad[0][1], pad[1][0], pad[1][1]), net)
+    for kind, net, origin, right in (("ptap", "VSS", 0, n_right), ("ntap", "VDD", p_origin, p_right)):
+        sides = RING_PORTS[kind]
+        ring, ports = guardring.ring_design(f"guardring_{kind}_{name}", kind, right - origin - 1, rows,
+                                            netname=net, ports=sides)
+        guardring.place_ring(design, ring, (origin * P, 0))
+        for side, (box, _) in ports.items():
+            if side in ("left", "right"):
+                along = (box[0][1] + box[1][1]) // 2
+            else:
+                along = origin * P + (box[0][0] + box[1][0]) // 2
+            edge_pin(design, "met1", net, side, along, (PIN_DEPTH, r.MET1_TRACK), cell, side)
         rings.append(ring)
 
-    def vertical(x, y0, y1, via_bottom=False, via_top=False):
-        design.route(grid=route, mn=[[x // r.GRID, y0 // r.GRID], [x // r.GRID, y1 // r.GRID]],
-                     via_tag=[via_bottom, via_top])
+    for device in devices:
+        template = templates["nmos" if device.kind == "n" else "pmos"]
+        instance = template.generate(name=device.name, params={"w": device.w, "l": device.l, "nf": device.nf},
+                                     transform="MY" if device.mirror else "R0")
+        design.place(inst=instance, grid=grids["placement"], mn=[device.x, device.row])
 
-    def horizontal(x0, x1, y):
-        design.route(grid=route, mn=[[x0 // r.GRID, y // r.GRID], [x1 // r.GRID, y // r.GRID]])
+    names = itertools.count()
 
-    # inverter output and its supply taps
-    low = min(n_hole[1], p_hole[1]) - RING_WIDTH
-    if inverter:
-        enb_y = -max(INVERTER_W) - 400
-        enb_columns = [inverter_n.column_x(1), inverter_p.column_x(0)]
-        for device, x in zip((inverter_n, inverter_p), enb_columns):
-            vertical(x, enb_y, device.column_bottom(), via_bottom=True)
-        gate_x, gate_y = switch_p.gate_center()
-        vertical(gate_x, enb_y, gate_y, via_bottom=True)
-        horizontal(enb_columns[0], gate_x, enb_y)
-        for device, column, hole in ((inverter_n, 0, n_hole), (inverter_p, 1, p_hole)):
-            x = device.column_x(column)
-            add_rect(design, "li1", (x - 85, hole[1] - RING_WIDTH // 2, x + 85, device.origin[1] + device.w // 2))
-        low = min(low, enb_y - 145)
+    def wire(x0, y0, x1, y1, vias=(False, False)):
+        design.route(grid=route, mn=[[x0, y0], [x1, y1]], via_tag=list(vias))
 
-        # one enable line over the three gate pads
-        first = nmos[0].gate_center()
-        last = inverter_p.gate_center()
-        add_rect(design, "met2", (first[0] - 160, first[1] - 145, last[0] + 160, last[1] + 145))
-
-    # A and B buses
-    a_y = max(n_hole[3], p_hole[3]) + RING_WIDTH + BUS_GAP + 145
-    b_y = low - BUS_GAP - 145
+    # A and B buses, two cuts at every column; B columns cross the A bus
     bus = {"A": [], "B": []}
     for device in (switch_n, switch_p):
-        for column, net in enumerate(device.nets):
-            x = device.column_x(column)
-            if net == "A":
-                vertical(x, device.column_top(), a_y, via_top=True)
-            else:
-                vertical(x, b_y, device.column_bottom(), via_bottom=True)
+        for k, net in enumerate(device.nets):
+            x = device.column(k)
+            row, via = (A_ROW, "via1_2y") if net == "A" else (B_ROW, "via1_2x")
+            wire(x, row, x, device.inside_row())
+            design.place(inst=templates[via].generate(name=f"V{next(names)}"), grid=grids["placement"], mn=[x, row])
             bus[net].append(x)
-    for net, y in (("A", a_y), ("B", b_y)):
-        horizontal(min(bus[net]), max(bus[net]), y)
-        x = min(bus[net])
-        add_pin(design, "met2", (x - 160, y - 145, x + 160, y + 145), net)
+    wire(0, A_ROW, max(bus["A"]), A_ROW)
+    wire(min(bus["B"]), B_ROW, p_right + 1, B_ROW)
+    edge_pin(design, "met2", "A", "left", A_ROW * P, (PIN_DEPTH, r.MET2_TRACK), cell)
+    edge_pin(design, "met2", "B", "right", B_ROW * P, (PIN_DEPTH, r.MET2_TRACK), cell)
 
-    # gate ports
-    ports = [("EN", switch_n)] + ([] if inverter else [("ENB", switch_p)])
-    for net, device in ports:
-        x, y = device.gate_center()
-        add_pin(design, "met2", (x - 160, y - 145, x + 160, y + 145), net)
+    # enables
+    if inverter:
+        # EN along the gate row to every gate but MP's; ENB one track over the gates from the inverter's drains
+        wire(0, gate_row, inverter_p.gate(), gate_row)
+        enb_row = top_gate + 1
+        for device, k in ((inverter_n, 1), (inverter_p, 0)):
+            wire(device.column(k), device.row, device.column(k), enb_row, (False, True))
+        mp_gate_row = switch_p.row + switch_p.gate_rows
+        wire(switch_p.gate(), mp_gate_row, switch_p.gate(), enb_row, (False, True))
+        wire(inverter_n.column(1), enb_row, switch_p.gate(), enb_row)
 
-    return rings + [design], subckt(name, nmos + pmos, inverter)
+        # inverter sources straight down to the rings' bottom straps
+        for device, k in ((inverter_n, 0), (inverter_p, 1)):
+            wire(device.column(k), 1, device.column(k), device.inside_row())
+    else:
+        enb_row = switch_p.row + switch_p.gate_rows
+        wire(0, gate_row, switch_n.gate(), gate_row)
+        wire(switch_p.gate(), enb_row, p_right + 1, enb_row)
+        edge_pin(design, "met2", "ENB", "right", enb_row * P, (PIN_DEPTH, r.MET2_TRACK), cell)
+    edge_pin(design, "met2", "EN", "left", gate_row * P, (PIN_DEPTH, r.MET2_TRACK), cell)
+
+    boundary(design, *cell)
+    return rings + [design], subckt(name, devices, inverter)
 
 
 def subckt(name, devices, inverter):
     ports = "A B EN VDD VSS" if inverter else "A B EN ENB VDD VSS"
-    gates = {"MN": "EN", "MP": "ENB", "MIN": "EN", "MIP": "EN"}
     lines = [f"* {name}: written by giet_lattice.primitives.tgate", f".subckt {name} {ports}"]
-    for device in devices:
+    for device in sorted(devices, key=lambda d: ["MN", "MIN", "MIP", "MP"].index(d.name)):
         model = "sky130_fd_pr__nfet_01v8" if device.kind == "n" else "sky130_fd_pr__pfet_01v8"
         body = "VSS" if device.kind == "n" else "VDD"
         for finger in range(device.nf):
             drain, source = device.nets[finger], device.nets[finger + 1]
-            lines.append(f"X{device.name}{finger} {drain} {gates[device.name]} {source} {body} {model} "
+            lines.append(f"X{device.name}{finger} {drain} {device.gate_net} {source} {body} {model} "
                          f"w={um(device.w)} l={um(device.l)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -1,8 +1,10 @@
 """Placement and routing grids of the SKY130 setup.
 
-Both grids step by the 5 nm manufacturing grid, so a primitive places and
-routes at any legal coordinate. A routing grid sets the width, end extension
-and via of each layer.
+Devices, rings and cells are placed on a 460 nm grid, the met1 and met2
+track pitch, so a device's source and drain columns and every cell's pins
+land on routing tracks. Each routing grid pairs a vertical and a horizontal
+layer at the pitches of rules.py, with a track wide enough to take the via
+above it.
 """
 
 from laygo2.object.grid import CircularMapping as CM
@@ -12,16 +14,28 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from . import rules as r
 from .templates import load_templates
 
+# vertical layer, horizontal layer, their pitches and widths, and the via at a crossing
+ROUTING = {
+    "li1_met1": ("li1", "met1", r.LI1_PITCH, r.MET1_PITCH, r.LI1_TRACK, r.MET1_TRACK, "mcon"),
+    "met1_met2": ("met1", "met2", r.MET1_PITCH, r.MET2_PITCH, r.MET1_TRACK, r.MET2_TRACK, "via1"),
+    "met4_met3": ("met4", "met3", r.MET4_PITCH, r.MET3_PITCH, r.MET4_TRACK, r.MET3_TRACK, "via3"),
+}
 
-def _axis(name):
-    return OneDimGrid(name=name, scope=[0, r.GRID], elements=[0])
+
+def axis(name, pitch):
+    return OneDimGrid(name=name, scope=[0, pitch], elements=[0])
 
 
-def _routing(name, vlayer, hlayer, vwidth, hwidth, via):
+def routing_grid(name, vlayer, hlayer, vpitch, hpitch, vwidth, hwidth, via):
+    """A routing grid; a generator may make one with wider tracks at the same pitches.
+
+    Wires end on the track point itself, so a wire run to a cell's edge stops
+    there, and a via's landing covers the end of a wire that turns.
+    """
     return RoutingGrid(
-        name=name, vgrid=_axis(name + "_x"), hgrid=_axis(name + "_y"),
+        name=name, vgrid=axis(name + "_x", vpitch), hgrid=axis(name + "_y", hpitch),
         vwidth=CM([vwidth]), hwidth=CM([hwidth]),
-        vextension=CM([vwidth // 2]), hextension=CM([hwidth // 2]),
+        vextension=CM([0]), hextension=CM([0]),
         vextension0=CM([vwidth // 2]), hextension0=CM([hwidth // 2]),
         vlayer=CM([[vlayer, "drawing"]], dtype=object), hlayer=CM([[hlayer, "drawing"]], dtype=object),
         pin_vlayer=CM([[vlayer, "pin"]], dtype=object), pin_hlayer=CM([[hlayer, "pin"]], dtype=object),
@@ -30,10 +44,10 @@ def _routing(name, vlayer, hlayer, vwidth, hwidth, via):
         primary_grid="horizontal")
 
 
-def load_grids():
-    templates = load_templates()
-    return {
-        "placement": PlacementGrid(name="placement", vgrid=_axis("px"), hgrid=_axis("py")),
-        "li1_met1": _routing("li1_met1", "li1", "met1", r.LI_WIDTH, 230, templates["mcon"]),
-        "met1_met2": _routing("met1_met2", "met1", "met2", 230, 290, templates["via1"]),
-    }
+def load_grids(templates=None):
+    templates = templates or load_templates()
+    grids = {"placement": PlacementGrid(name="placement", vgrid=axis("placement_x", r.PLACEMENT_PITCH),
+                                        hgrid=axis("placement_y", r.PLACEMENT_PITCH))}
+    for name, (vlayer, hlayer, vpitch, hpitch, vwidth, hwidth, via) in ROUTING.items():
+        grids[name] = routing_grid(name, vlayer, hlayer, vpitch, hpitch, vwidth, hwidth, templates[via])
+    return grids

@@ -98,3 +98,31 @@ URPM_ENCLOSE_POLY = 200     # rpm.3
 def snap(value):
     """Round a length in nm down to the manufacturing grid."""
     return int(value) // GRID * GRID
+
+
+# via2 and via4, for the landings a pin must take
+VIA2 = 200                  # via2.1a
+MET2_ENCLOSE_VIA2 = 40      # via2.4
+VIA4 = 800                  # via4.1
+MET4_ENCLOSE_VIA4 = 190     # via4.4
+MET5_WIDTH = 1600           # met5.1
+MET5_SPACE = 1600           # met5.2
+MET5_ENCLOSE_VIA4 = 310     # met5.3
+VIA4_SPACE = 800            # via4.2
+
+# routing tracks: a via landing across the track plus the layer's spacing
+LI1_PITCH = LI_WIDTH + LI_SPACE                                # 340: li.1 + li.3
+MET1_PITCH = VIA + 2 * MET1_ENCLOSE_VIA_DIR + MET1_SPACE        # 460: via.1a + 2 via.5a + m1.2
+MET2_PITCH = VIA + 2 * MET2_ENCLOSE_VIA_DIR + MET2_SPACE        # 460: via.1a + 2 m2.5 + m2.2
+MET3_PITCH = VIA3 + 2 * MET3_ENCLOSE_VIA3_DIR + MET3_SPACE      # 680: via3.1 + 2 via3.5 + met3.2
+MET4_PITCH = MET3_PITCH     # via3.1 + 2 met4.3 + met4.2 is 630; met4 shares met3's pitch
+
+# track widths, each wide enough to take the via above it
+LI1_TRACK = LI_WIDTH                                           # mcon needs no li1 enclosure (ct.4)
+MET1_TRACK = VIA + 2 * MET1_ENCLOSE_VIA                        # 260
+MET2_TRACK = VIA2 + 2 * MET2_ENCLOSE_VIA2                      # 280
+MET3_TRACK = VIA3 + 2 * MET3_ENCLOSE_VIA3_DIR                  # 380
+MET4_TRACK = MET4_WIDTH                                        # 300; met4 pins are widened for via4
+
+# devices, rings and cells sit on the met1 and met2 track pitch
+PLACEMENT_PITCH = MET1_PITCH

@@ -11,7 +11,8 @@ from laygo2.object.template import UserDefinedTemplate
 
 from . import rules as r
 
-SD = 290  # source and drain length between gates, and at the ends
+SD_MIN = 290  # shortest source or drain between gates: a contact and licon.11 on each side
+GATE_CLEARANCE = 335  # diffusion top to the gate contact centre: poly bar 200 above, half the contact with its enclosure
 
 
 class Shapes:
@@ -64,47 +65,62 @@ def check_mos(kind, w, l, nf):
             raise ValueError(f"{name} {value} nm is off the {r.GRID} nm grid")
 
 
+def finger_pitch(l):
+    """Gate pitch of a device of length l: the least multiple of the track pitch that leaves SD_MIN between gates."""
+    return -(-(l + SD_MIN) // r.PLACEMENT_PITCH) * r.PLACEMENT_PITCH
+
+
+def gate_track(w):
+    """Height of the gate contact's centre above the diffusion's bottom, on a met2 track."""
+    return -(-(w + GATE_CLEARANCE) // r.MET2_PITCH) * r.MET2_PITCH
+
+
 def mos_shapes(kind, w, l, nf):
     """One nfet_01v8 or pfet_01v8 of nf fingers, each w by l.
 
-    The diffusion starts at the origin. Source and drain columns are
-    numbered from the left and carry li1 and met1 over their contacts. The
-    gates join in a poly bar above the diffusion, contacted at its left end
-    up to a met2 pad.
+    Source and drain column k is centred on x = k finger_pitch(l) and the
+    diffusion's bottom is at y = 0, so every column is on a met1 track once
+    the device sits on the placement grid. The gates join in a poly bar
+    above the diffusion, contacted one track left of column 0 up to a met2
+    pad on a met2 track.
     """
     check_mos(kind, w, l, nf)
+    if l % (2 * r.GRID):
+        raise ValueError(f"l {l} nm must be a multiple of {2 * r.GRID} nm")
     shapes = Shapes()
-    pitch = l + SD
-    width = nf * pitch + SD
+    pitch = finger_pitch(l)
+    sd = pitch - l
+    x_left = -sd // 2
+    x_right = nf * pitch + sd // 2
 
-    shapes.add("diff", 0, 0, width, w)
+    shapes.add("diff", x_left, 0, x_right, w)
     implant = "nsdm" if kind == "n" else "psdm"
-    shapes.add(implant, -r.IMPLANT_ENCLOSE, -r.IMPLANT_ENCLOSE,
-               width + r.IMPLANT_ENCLOSE, w + r.IMPLANT_ENCLOSE)
+    shapes.add(implant, x_left - r.IMPLANT_ENCLOSE, -r.IMPLANT_ENCLOSE,
+               x_right + r.IMPLANT_ENCLOSE, w + r.IMPLANT_ENCLOSE)
     if kind == "p":
         need = -(-(r.NWELL_WIDTH - w) // 2)
         grow_y = max(r.NWELL_ENCLOSE_PDIFF, -(-need // r.GRID) * r.GRID)
-        shapes.add("nwell", -r.NWELL_ENCLOSE_PDIFF, -grow_y,
-                   width + r.NWELL_ENCLOSE_PDIFF, w + grow_y)
+        shapes.add("nwell", x_left - r.NWELL_ENCLOSE_PDIFF, -grow_y,
+                   x_right + r.NWELL_ENCLOSE_PDIFF, w + grow_y)
 
     # gates and bar
-    bar_y0 = w + 200
-    bar_y1 = bar_y0 + r.LICON + 2 * r.LICON_POLY_ENCLOSE
+    center_x = -r.MET1_PITCH
+    center_y = gate_track(w)
+    half = r.LICON // 2
+    licon_x0, licon_y0 = center_x - half, center_y - half
+    bar_y0 = licon_y0 - r.LICON_POLY_ENCLOSE
+    bar_y1 = licon_y0 + r.LICON + r.LICON_POLY_ENCLOSE
     for finger in range(nf):
-        x0 = SD + finger * pitch
+        x0 = x_left + sd + finger * pitch
         shapes.add("poly", x0, -r.POLY_ENDCAP, x0 + l, bar_y0)
-    contact_x0 = -385
-    shapes.add("poly", contact_x0 - r.LICON_POLY_ENCLOSE_DIR, bar_y0, SD + (nf - 1) * pitch + l, bar_y1)
+    shapes.add("poly", licon_x0 - r.LICON_POLY_ENCLOSE_DIR, bar_y0, x_left + sd + (nf - 1) * pitch + l, bar_y1)
 
     # gate contact up to met2
-    licon_y0 = bar_y0 + r.LICON_POLY_ENCLOSE
-    shapes.add("licon1", contact_x0, licon_y0, contact_x0 + r.LICON, licon_y0 + r.LICON)
-    shapes.add("npc", contact_x0 - r.NPC_ENCLOSE, licon_y0 - r.NPC_ENCLOSE,
-               contact_x0 + r.LICON + r.NPC_ENCLOSE, licon_y0 + r.LICON + r.NPC_ENCLOSE)
-    shapes.add("li1", contact_x0, licon_y0 - 85, contact_x0 + r.LICON, licon_y0 + r.LICON + 85)
-    shapes.add("mcon", contact_x0, licon_y0, contact_x0 + r.MCON, licon_y0 + r.MCON)
-    center_x = contact_x0 + r.LICON // 2
-    center_y = licon_y0 + r.LICON // 2
+    shapes.add("licon1", licon_x0, licon_y0, licon_x0 + r.LICON, licon_y0 + r.LICON)
+    shapes.add("npc", licon_x0 - r.NPC_ENCLOSE, licon_y0 - r.NPC_ENCLOSE,
+               licon_x0 + r.LICON + r.NPC_ENCLOSE, licon_y0 + r.LICON + r.NPC_ENCLOSE)
+    shapes.add("li1", licon_x0, licon_y0 - 85, licon_x0 + r.LICON, licon_y0 + r.LICON + 85)
+    shapes.add("mcon", licon_x0, licon_y0, licon_x0 + r.MCON, licon_y0 + r.MCON)
     pad = [center_x - 160, center_y - 145, center_x + 160, center_y + 145]
     shapes.add("met1", *pad)
     shapes.add("via", center_x - 75, center_y - 75, center_x + 75, center_y + 75)
@@ -120,20 +136,21 @@ def mos_shapes(kind, w, l, nf):
     mcons = [low + y for y in stack(high - low, r.MCON, r.MCON_SPACE, 0)]
     column_y0 = mcons[0] - r.MET1_ENCLOSE_MCON_DIR
     column_y1 = mcons[-1] + r.MCON + r.MET1_ENCLOSE_MCON_DIR
-    short = -(-r.MET1_AREA // 230) - (column_y1 - column_y0)
+    short = -(-r.MET1_AREA // r.MET1_TRACK) - (column_y1 - column_y0)
     if short > 0:
         grow = -(-short // (2 * r.GRID)) * r.GRID
         column_y0 -= grow
         column_y1 += grow
     for column in range(nf + 1):
-        center = column * pitch + SD // 2
+        center = column * pitch
         x0 = center - r.LICON // 2
         for y in licons:
             shapes.add("licon1", x0, y, x0 + r.LICON, y + r.LICON)
         shapes.add("li1", x0, low - 85, x0 + r.LICON, high + 85)
         for y in mcons:
             shapes.add("mcon", x0, y, x0 + r.MCON, y + r.MCON)
-        column_box = shapes.add("met1", center - 115, column_y0, center + 115, column_y1)
+        column_box = shapes.add("met1", center - r.MET1_TRACK // 2, column_y0,
+                                center + r.MET1_TRACK // 2, column_y1)
         shapes.pin(f"SD{column}", "met1", column_box)
     return shapes
 
@@ -160,15 +177,39 @@ def tap_shapes(kind, length, width=290, netname=None):
     return shapes
 
 
-def via1_shapes():
-    """via with its met1 and met2 landings, centred on the origin."""
+def via1_shapes(cuts=1, along="x"):
+    """via with its met1 and met2 landings, centred on the origin; cuts in a row along x or y."""
+    return _via_shapes("via", "met1", "met2", r.VIA, r.VIA_SPACE,
+                       (r.MET1_ENCLOSE_VIA, r.MET1_ENCLOSE_VIA_DIR),
+                       (r.MET2_ENCLOSE_VIA_DIR, r.MET2_ENCLOSE_VIA), cuts, along)
+
+
+def via3_shapes(cuts=1, along="y"):
+    """via3 with its met3 and met4 landings, centred on the origin."""
+    return _via_shapes("via3", "met3", "met4", r.VIA3, r.VIA3_SPACE,
+                       (r.MET3_ENCLOSE_VIA3_DIR, r.MET3_ENCLOSE_VIA3_DIR),
+                       (r.MET4_ENCLOSE_VIA3, r.MET4_ENCLOSE_VIA3), cuts, along)
+
+
+def _via_shapes(cut, lower, upper, size, space, lower_enclose, upper_enclose, cuts, along):
+    if not isinstance(cuts, int) or isinstance(cuts, bool) or cuts < 1:
+        raise ValueError(f"cuts must be a whole number of at least 1, not {cuts!r}")
+    if along not in ("x", "y"):
+        raise ValueError(f"along must be 'x' or 'y', not {along!r}")
     shapes = Shapes()
-    half = r.VIA // 2
-    shapes.add("via", -half, -half, half, half)
-    shapes.add("met1", -half - r.MET1_ENCLOSE_VIA, -half - r.MET1_ENCLOSE_VIA_DIR,
-               half + r.MET1_ENCLOSE_VIA, half + r.MET1_ENCLOSE_VIA_DIR)
-    shapes.add("met2", -half - r.MET2_ENCLOSE_VIA_DIR, -half - r.MET2_ENCLOSE_VIA,
-               half + r.MET2_ENCLOSE_VIA_DIR, half + r.MET2_ENCLOSE_VIA)
+    length = cuts * size + (cuts - 1) * space
+    half_length, half = length // 2, size // 2
+    for k in range(cuts):
+        offset = -half_length + k * (size + space)
+        if along == "x":
+            shapes.add(cut, offset, -half, offset + size, half)
+        else:
+            shapes.add(cut, -half, offset, half, offset + size)
+    for layer, (enclose_x, enclose_y) in ((lower, lower_enclose), (upper, upper_enclose)):
+        if along == "x":
+            shapes.add(layer, -half_length - enclose_x, -half - enclose_y, half_length + enclose_x, half + enclose_y)
+        else:
+            shapes.add(layer, -half - enclose_x, -half_length - enclose_y, half + enclose_x, half_length + enclose_y)
     return shapes
 
 
@@ -183,7 +224,11 @@ def mcon_shapes():
     return shapes
 
 
-def _template(name, build):
+def template(name, build):
+    """A laygo2 template of a Shapes builder; a layer may be a (layer, purpose) pair, as a resistor marker is."""
+    def layer_of(key):
+        return list(key) if isinstance(key, tuple) else [key, "drawing"]
+
     def bbox_func(params):
         return np.array(build(**(params or {})).bbox())
 
@@ -194,8 +239,8 @@ def _template(name, build):
 
     def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
         shapes = build(**(params or {}))
-        elements = {f"{layer}_{k}": Rect(xy=box, layer=[layer, "drawing"])
-                    for k, (layer, box) in enumerate(shapes.rects)}
+        elements = {f"{'_'.join(layer_of(key))}_{k}": Rect(xy=box, layer=layer_of(key))
+                    for k, (key, box) in enumerate(shapes.rects)}
         pins = {key: Pin(xy=box, layer=[layer, "pin"], netname=net, name=key)
                 for key, (layer, box, net) in shapes.pins.items()}
         return VirtualInstance(name=name, libname="giet_lattice", cellname=template_name,
@@ -210,10 +255,15 @@ def _template(name, build):
 
 def load_templates():
     return {
-        "nmos": _template("nmos", lambda **p: mos_shapes("n", **p)),
-        "pmos": _template("pmos", lambda **p: mos_shapes("p", **p)),
-        "ptap": _template("ptap", lambda **p: tap_shapes("ptap", **p)),
-        "ntap": _template("ntap", lambda **p: tap_shapes("ntap", **p)),
-        "via1": _template("via1", via1_shapes),
-        "mcon": _template("mcon", mcon_shapes),
+        "nmos": template("nmos", lambda **p: mos_shapes("n", **p)),
+        "pmos": template("pmos", lambda **p: mos_shapes("p", **p)),
+        "ptap": template("ptap", lambda **p: tap_shapes("ptap", **p)),
+        "ntap": template("ntap", lambda **p: tap_shapes("ntap", **p)),
+        "via1": template("via1", via1_shapes),
+        "via1_2x": template("via1_2x", lambda: via1_shapes(2, "x")),
+        "via1_2y": template("via1_2y", lambda: via1_shapes(2, "y")),
+        "via3": template("via3", lambda: via3_shapes(1)),
+        "via3_2x": template("via3_2x", lambda: via3_shapes(2, "x")),
+        "via3_2y": template("via3_2y", lambda: via3_shapes(2, "y")),
+        "mcon": template("mcon", mcon_shapes),
     }

@@ -3,7 +3,8 @@
 The technology in `src/giet_lattice/tech/` is written from the kit's own files under
 `$PDK_ROOT/sky130A/libs.tech`: the layer names and numbers of the KLayout layer properties, and the rules
 of the KLayout deck (`klayout/drc/sky130A_mr.drc`) and of Magic's technology file (`magic/sky130A.tech`).
-No other setup was copied. All coordinates are integer nanometres on the 5 nm manufacturing grid.
+No other setup was copied. All coordinates are integer nanometres on the 5 nm manufacturing grid, and
+every placement and wire lies on the grids below.
 
 ## Layers and rules
 
@@ -20,16 +21,40 @@ Every template is a laygo2 `UserDefinedTemplate` whose instances are `VirtualIns
 |---|---|---|
 | `nmos`, `pmos` | finger width `w`, length `l`, fingers `nf` | diffusion, gates joined by a poly bar above the diffusion, gate contact at the bar's left end up to a met2 pad, contacted source and drain columns on li1 and met1, nsdm or psdm, nwell for the PMOS |
 | `ptap`, `ntap` | length, width | contacted tap strip with its implant and, for the n-tap, nwell |
-| `mcon`, `via1` | none | the cut with both landings, each landing meeting its enclosure rules |
+| `mcon`, `via1`, `via3` | none | the cut with both landings, each landing meeting its enclosure rules |
+| `via1_2x`, `via1_2y`, `via3_2x`, `via3_2y` | none | two cuts in a row along x or y, with both landings |
+| ring (`ptap_ring`, `ntap_ring`) | centre line in pitches, tap width, ports | tap, implant and well, li1 and a met1 strap on the centre line contacted all round, and a met1 port stub on each named side |
 
-Source and drain columns are 0.29 um long, which puts the contacts 0.06 um from the gate (licon.11 asks
-0.055 um) and gives the 0.25 um diffusion extension at the ends (poly.7). A met1 column is lengthened to the
-0.083 um2 area of met1.6 where a narrow finger holds only one mcon. The smallest device is 0.42 um by
-0.15 um.
+A device's gate pitch is the least multiple of the 0.46 um track pitch that leaves at least 0.29 um of
+source or drain between gates, which puts the contacts at least 0.06 um from the gate (licon.11 asks
+0.055 um) and gives at least 0.25 um of diffusion at the ends (poly.7). A 0.15 um device therefore has a
+0.46 um pitch and a 0.5 um device a 0.92 um pitch. Column k of a device is centred on x = k times the pitch,
+so every column lands on a met1 track when the device sits on the placement grid. The gate contact is one
+track left of column 0 on the first met2 track at least 0.335 um above the diffusion. A met1 column is
+lengthened to the 0.083 um2 area of met1.6 where a narrow finger holds only one mcon. The smallest device
+is 0.42 um by 0.15 um, and a length must be a multiple of 10 nm. The via templates come with one cut or
+with two (`via1_2x`, `via1_2y`, `via3_2x`, `via3_2y`) for joints that must not hang on one cut.
 
-The placement grid and the two routing grids (`li1_met1` with mcon, `met1_met2` with via1) step by 5 nm,
-so a primitive places and routes at any legal coordinate while laygo2 draws each wire at its layer's width
-and end extension.
+## Grids
+
+Devices, rings and cells are placed on a 0.46 um grid in both directions, the met1 and met2 track pitch.
+Every routing grid pairs a vertical and a horizontal layer, and a track's pitch is a via's landing across
+the track plus the layer's spacing. A track is wide enough to take the via above it, so any pin on a track
+can be reached from the next layer up.
+
+| Grid | Vertical | Horizontal | Pitch (um) | Track width (um) | Pitch from |
+|---|---|---|---|---|---|
+| `li1_met1` | li1 | met1 | 0.34 and 0.46 | 0.17 and 0.26 | li.1 + li.3, via.1a + 2 via.5a + m1.2 |
+| `met1_met2` | met1 | met2 | 0.46 and 0.46 | 0.26 and 0.28 | via.1a + 2 via.5a + m1.2, via.1a + 2 m2.5 + m2.2 |
+| `met4_met3` | met4 | met3 | 0.68 and 0.68 | 0.30 and 0.38 | met3's pitch for both, via3.1 + 2 via3.5 + met3.2 |
+
+met4 would need only 0.63 um (via3.1 + 2 met4.3 + met4.2), and it takes met3's pitch so that crossings land
+on both. A wire ends on its last track point without an extension, and a via's landing covers the end of a
+wire that turns. A generator may make a grid with wider tracks at the same pitches, for a bus or a spine.
+
+Every cell has a prBoundary whose lower left is the cell's origin, with both sides whole placement pitches.
+Its pins touch the boundary's edge, centred on a track, and each takes the next via up: a met1 pin is at
+least 0.26 um wide and a met2 pin 0.28 um.
 
 ## GDS
 
@@ -47,44 +72,82 @@ database unit, keeps each instance's orientation and writes pins as described ab
 | res_xhigh_po serpentine (`serpentine`) | `width`, `segments`, `segment_length` | A, B, VSS |
 | MIM capacitor array (`mimarray`) | `unit` (side of a square unit, at most 20), `rows`, `columns`, `groups` | C1 to Cn (C for one group), VSS |
 
-The transmission gate's NMOS sits in a p-tap ring and its PMOS in an n-tap ring whose nwell also holds the
-PMOS. Each ring is its own subcell named `guardring_*`, which is how the geometry check finds it, and it
-reaches 0.4 um past every device. Source and drain columns alternate between A and B and go up to the A bus
-or down to the B bus on met2. With the inverter (0.42 um NMOS, 0.84 um PMOS, both 0.15 um long) the
-inverter's NMOS shares the p-tap ring and its PMOS the n-tap ring, the enable line runs on met2 over the
-three gate pads, and the inverter's sources reach the rings on li1.
+The transmission gate's NMOS sits in a p-tap ring on the left and its PMOS in an n-tap ring on the right,
+whose nwell also holds the PMOS. Each ring is its own subcell named `guardring_*`, which is how the geometry
+check finds it, and it reaches at least 0.4 um past every device. The two ring cells abut, and their
+boundaries make up the gate's. Source and drain columns alternate between A and B, and both buses run on
+met2 below the gates, A along the bottom of the diffusion and B one track above the rings' bottom side,
+so no signal wire crosses a gate. Every via1 on A and B has two cuts. With the inverter (0.42 um NMOS,
+0.84 um PMOS, both 0.15 um long) the inverter's NMOS shares the p-tap ring and its PMOS the n-tap ring, EN
+runs along the gate track to the three gates it drives, ENB runs one track above it from the inverter's
+drains to the PMOS gate, and the inverter's sources drop onto the ring straps. The NMOS gate contact sits
+two tracks inside the p-tap ring, because one track leaves it 5 nm short of licon.9 to the ring's psdm.
+
+| Pin | Layer | Edge |
+|---|---|---|
+| A, EN | met2 | left |
+| B, ENB | met2 | right |
+| VSS | met1 | left and bottom, the p-tap ring's ports |
+| VDD | met1 | right and top, the n-tap ring's ports |
+
+A holds both outer diffusion columns, so its drain area is twice B's. In `tgate_n5_p5_l0p15_f2` the
+extracted coupling is 0.102 fF from A to EN and 0.078 fF to ENB, against 0.072 fF and 0.086 fF from B, and
+A couples 2.05 fF to B. B is the side that goes on a hold capacitor, because its junction is the smaller.
+
+Every guard ring is strapped on met1 along its centre line, which runs on met1 tracks, with an mcon at
+every 0.36 um of the strap and a licon at every 0.34 um of the tap. Its ports are met1 stubs from the strap
+to the cell's edge on the middle track of two sides, left and right unless the cell asks for others.
 
 A ring alone holds no device, and signoff's LVS refuses a schematic without one. The ring cells that are
 signed off therefore hold one minimum device of the ring's kind, whose body is the ring's net, so LVS also
-shows that the ring ties the body. The inner box must hold the device with 0.4 um to spare, at least
-2.015 um by 1.87 um.
+shows that the ring ties the body. The device's gate and drain leave on met2 tracks to the left edge and
+its source to the right edge. The inner box must hold the device with 0.4 um to spare.
 
-The serpentine is a row of straight res_xhigh_po segments joined in series by li1 straps between the
-contacted heads of neighbouring segments. The heads are joined instead of bending the poly, so each segment
-is one kit device and LVS compares the subcircuit device for device. A poly bend would make one long device
-whose length Magic counts differently from the model. Magic reads the body as the poly under the 66/13
-marker less 80 nm at each end and reports l as that length plus 0.16 um, which is the marker's length. Each
-head carries a 0.19 um by 2.0 um licon from the marker's edge outwards and ends 0.08 um past it. Neither
-deck checks the size of these cuts, so it rests on the generator. NPC covers the array by 0.1 um, URPM by
-0.2 um and PSDM fills the ring's hole. Segments are 0.48 um apart and sit inside a closed p-tap ring whose VSS
-is also every segment's body terminal. The width must be one that Magic extracts as a kit device (0.35,
-0.69, 1.41, 2.85 or 5.73 um), and a segment must be at least 0.51 um long so that the body Magic reads meets
-the 0.35 um width rule. srlpf4's R is `serpentine_w0p35_s40_l29p53`, 40 segments of 29.53 um, 8.661 MOhm at
-tt and 27 C in 34.6 um by 35.5 um.
+The serpentine is a row of straight res_xhigh_po segments joined in series at their contacted heads. The
+heads are joined instead of bending the poly, so each segment is one kit device and LVS compares the
+subcircuit device for device. A poly bend would make one long device whose length Magic counts differently
+from the model. Magic reads the body as the poly under the 66/13 marker less 80 nm at each end and reports
+l as that length plus 0.16 um, which is the marker's length. Each head carries a 0.19 um by 2.0 um licon from
+the marker's edge outwards and ends 0.08 um past it. Neither deck checks the size of these cuts, so it rests
+on the generator. NPC covers the array by 0.1 um, URPM by 0.2 um and PSDM fills the ring's hole. A segment
+is a template placed on the placement grid, and the segment pitch is the least whole number of 0.46 um
+pitches that leaves 0.48 um between segments, 0.92 um for 0.35 um segments and 1.38 um for 0.69 um ones.
+Each head is contacted up to met1 with six mcons, and neighbouring heads are joined on met2 through two via1
+cuts at each end. A and B leave on met2 at the left and right edges, level with their heads, and the
+p-tap ring's VSS ports are at the bottom and top. The ring's VSS is also every segment's body terminal. The
+width must be one that Magic extracts as a kit device (0.35, 0.69, 1.41, 2.85 or 5.73 um), and a segment
+must be at least 0.51 um long so that the body Magic reads meets the 0.35 um width rule. srlpf4's R is
+`serpentine_w0p35_s40_l29p53`, 40 segments of 29.53 um, 8.661 MOhm at tt and 27 C in 38.6 um by 36.3 um.
 
 The MIM array holds rows by columns of square sky130_fd_pr__cap_mim_m3_1 units inside a ring of dummy units
-whose plates are both on VSS. A unit and its point mirror belong to the same group, so every group's
-centroid is the array's centre, and with more than one group rows times columns must be a multiple of twice
-the group count. Each pair of rows shares one met3 bottom plate, and each unit reaches its group's met3 bus
-in the channel beside its plate through a short met4 stub. The buses are joined by one met4 spine for each
-group over the right column of dummies, so no two groups cross on one layer. The buses run in channels free
-of met3 because Magic extracts met4 over a capm plate as capacitance to the bottom plate. It leaves out the
-coupling of met4 to a top plate that it crosses. The spacing follows capm.2a (0.84 um between plates),
-capm.3 (0.14 um of met3 around capm), capm.4 and capm.5 (0.14 um between via3 and the capm edge) and capm.11,
-which Magic sets at 1.34 um to unrelated met3. srlpf4's hold capacitors are `mim_8x10_g4`, 20 units of
-19.85 um for each group. It takes 56,466 um2, 2.7% over the plan's allocation of 55,000 um2 for the hold
-capacitors with their ring, which the block's spare of 50,000 um2 covers. Neighbouring groups couple about
-54 fF (0.34% of 16 pF), which no row covers yet.
+whose plates are both on VSS. A unit is a template placed on the placement grid. A unit and its point mirror
+belong to the same group, so every group's centroid is the array's centre, and with more than one group rows
+times columns must be a multiple of twice the group count. Each pair of rows shares one met3 bottom plate,
+and each unit reaches its group's met3 bus in the channel beside its plate through a short met4 stub. The
+buses are joined by one met4 spine for each group over the right column of dummies, so no two groups cross
+on one layer, and the spines run down to the bottom edge as 1.2 um met4 pins (C1 to C4), wide enough for a
+via4. A VSS line runs between every two buses of a channel on the 0.68 um met3 pitch, and VSS met4 lines
+run beside every spine. The bus order is chosen so that every group has as many outer slots and stub
+crossings as the others. Every joint of the hold path, plate to stub, stub to bus and bus to spine, has two
+via3 cuts. VSS has a met4 pin on the bottom edge and a met3 pin on the left edge. The buses run in channels
+free of met3 because Magic extracts met4 over a capm plate as capacitance to the bottom plate. The spacing
+follows capm.2a (0.84 um between plates), capm.3 (0.14 um of met3 around capm), capm.4 and capm.5 (0.14 um
+between via3 and the capm edge) and capm.11, which Magic sets at 1.34 um to unrelated met3. The smallest
+unit is 2.92 um, and the right column of dummies widens where a small unit cannot hold the spines.
+
+With `cover` set, a met5 sheet tied to VSS through via4 on the VSS spine covers every plate, so block wiring
+cannot cross the hold nodes. Magic leaves out the coupling of a capm top plate to metal above it. A single
+400 um2 plate under a VSS met5 sheet gained only 0.08 fF in extraction, from its met4 pad, so the 42 fF a
+group that the cover adds in extraction comes from the spines and buses. A parallel-plate estimate (about
+20 aF/um2 over 1.6 um of oxide) puts the unextracted share near 160 fF a group, 1% of the group, and on that
+estimate the group error would be about 2.9%. It is the same for every group, so it moves RC and not the
+match between stages, and calibration takes it out. It stays listed in `signoff/pending`.
+
+srlpf4's hold capacitors are `mim_8x10_g4` with its cover, 20 units of 19.85 um for each group, and
+`mim_8x10_g4_open` is the same array without the cover. It takes 58,497 um2, 6.4% over the plan's
+allocation of 55,000 um2 for the hold capacitors with their ring, because the shielded channels are 7.75 um
+high where they were 6.08 um. The block's spare of 50,000 um2 covers it, and a strict expected failure in
+`tests/test_mimarray.py` keeps it in view.
 
 A parameter below the kit's minimum, off the 5 nm grid, zero or fractional fingers, a finger width that
 does not divide the total, or an inner box that does not hold the device raises a `ValueError` naming the
@@ -93,25 +156,31 @@ parameter, and nothing is written.
 ## Sign-off results
 
 The cells of `signoff/primitives.toml` are listed in `cells/primitives.yaml`. In the run
-`signoff run signoff/primitives.toml` of 2026-12-24 on this machine, every cell passed drc (the KLayout deck
+`signoff run signoff/primitives.toml` of 2026-12-24 on this machine, with the cells on the track grids,
+every cell passed drc (the KLayout deck
 and Magic's full rules), lvs and pex, and the planted fault that opens one side of every ring was caught by
 `make check-geometry`.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
-| tgate_n0p42_p0p42_l0p15_f1 | 23.8 | 3.66 |
-| tgate_n2_p2_l0p15_f2 | 31.3 | 5.34 |
-| tgate_n2_p2_l0p15_f2_inv | 44.9 | 8.46 |
-| tgate_n5_p5_l0p15_f2 | 41.9 | 7.56 |
-| tgate_n1_p2_l0p5_f1 | 37.4 | 5.52 |
-| ring_ptap_w4_h3 | 18.5 | 0.52 |
-| ring_ntap_w4_h3 | 19.5 | 3.38 |
-| serpentine_w0p35_s4_l10 | 74.7 | 2.75 |
-| serpentine_w0p69_s7_l20 | 247.9 | 5.15 |
-| serpentine_w0p35_s40_l29p53 | 1,227 | 21.0 |
-| mim_2x2_g1 | 588 | 15.4 |
-| mim_4x4_g4 | 2,687 | 93.2 |
-| mim_8x10_g4 | 56,466 | 1,179 |
+| tgate_n0p42_p0p42_l0p15_f1 | 28.6 | 5.67 |
+| tgate_n2_p2_l0p15_f2 | 36.0 | 7.41 |
+| tgate_n2_p2_l0p15_f2_inv | 52.9 | 11.86 |
+| tgate_n5_p5_l0p15_f2 | 50.4 | 10.17 |
+| tgate_n1_p2_l0p5_f1 | 46.8 | 7.94 |
+| ring_ptap_w4_h3 | 25.4 | 1.54 |
+| ring_ntap_w4_h3 | 25.4 | 5.50 |
+| serpentine_w0p35_s4_l10 | 91.4 | 4.07 |
+| serpentine_w0p69_s7_l20 | 319.1 | 7.07 |
+| serpentine_w0p35_s40_l29p53 | 1,404 | 31.4 |
+| mim_2x2_g1 | 662 | 18.6 |
+| mim_4x4_g4 | 3,482 | 175 |
+| mim_8x10_g4 | 58,497 | 1,868 |
+| mim_8x10_g4_open | 58,497 | 1,638 |
+
+Moving every cell onto the track grids, with edge pins and strapped rings, cost 10 to 25% of area in the
+small cells. The shields of the MIM array raised each hold capacitor's wiring from about 178 fF to about
+230 fF and removed the coupling between groups.
 
 ## Benches
 
@@ -134,8 +203,9 @@ slope of the held error against signal level.
 | gain error from injected charge | tgate_n5_p5_l0p15_f2 | within 0.03 dB | 0.0027 dB | ff_hot_rcmin |
 | gain error from injected charge | tgate_n2_p2_l0p15_f2 | within 0.03 dB | 0.0011 dB | ff_hot_rcmin |
 | resistance against the hand calculation | every serpentine | within 2% | -15.4% (missed) | ss_cold_rcmax |
-| group capacitance against the kit's terms | mim_8x10_g4 | within 2% | +1.25% | ss_hot_rcmin |
-| spread between groups | mim_8x10_g4 | at most 0.3% | 0.011% | ss_hot_rcmin |
+| group capacitance against the kit's terms | mim_8x10_g4 | within 2% | +1.91% | ss_hot_rcmin |
+| spread between groups | mim_8x10_g4 | at most 0.3% | 0.0011% | ss_hot_rcmin |
+| coupling between two groups, the others floating | mim_8x10_g4 | at most 0.05% | 0.021% | ss_hot_rcmin |
 
 At ss and -40 C both devices of a transmission gate are close to threshold at mid-signal, so the 2 um gate
 of DR8's first estimate reaches 96.9 kOhm at 0.98 V and misses the limit. Every other corner stays at 0.133%
@@ -152,17 +222,30 @@ rows stay open in `signoff/pending`.
 
 The MIM testbench drives each group with an AC source, the other groups and VSS at AC ground, and takes
 C = |I| / (2 pi f V) from the extracted netlist. The error is against the kit's area term with its dw, at
-the corner. The 7 um test array misses the 2% (4.3 to 5.6%) because its wiring is a large share of a
-0.41 pF group, so its rows are stretch rows.
+the corner. Before the shields the worst group was +1.25%. The shields turn the 50 to 54 fF that
+neighbouring groups coupled into capacitance to VSS, so the worst group is now +1.91%. The 7 um test array
+misses the 2% (6.8 to 8.9%) and the 5 um one-group array now misses it too (2.4 to 3.2%), because wiring is
+a large share of a small group, so their rows are stretch rows.
+
+The coupling testbench (`benches/primitives/mim_coupling.sp`) holds one copy of the array for each pair of
+groups. The first group of the pair is driven, the second is held at 0 V through a sense source, and the
+other two float on 1 TOhm to ground so that the operating point exists. The coupling of the pair is the
+current in the sense source, and the row is the largest pair over the smaller group, 0.021% (1.63 to 3.00 fF a pair, where 50 to 54 fF coupled before).
+The same run reports each group's bus share, the capacitance of its bus and spine with the others floating,
+1.66% at tt, 1.88% at the low-cap corners and 1.48% at the high-cap corners, and the cover's effect, 42.0 fF
+on every group at every corner (C1 is 16.2697 pF covered and 16.2277 pF open at tt).
 
 ## Turnaround
 
-Measured on 2026-12-24 on this machine (8 cores). The first row was taken with the six cells of the first
-release, by changing `wn` of one transmission gate in `cells/primitives.yaml`, drawing that cell and running
-`signoff run signoff/primitives.toml --only drc`. The others are for the thirteen cells listed now.
+Measured on 2026-12-24 on this machine (8 cores). The turnaround is from changing `wn` of
+`tgate_n2_p2_l0p15_f2` in `cells/primitives.yaml` to a drawn cell with drc, lvs and pex passing for all
+fourteen cells (`signoff run signoff/primitives.toml --only drc,lvs,pex`). The first release's figures,
+with six and then thirteen cells on the 5 nm grid, are kept for comparison.
 
-| Step | Wall time |
-|---|---|
-| changed parameter to a DRC-clean GDS (one cell drawn, six cells checked) | 4.7 s |
-| whole `signoff run signoff/primitives.toml`, 8 cores | 9.3 s |
-| the same, held to 2 cores with `taskset -c 0,1` | 19.6 s |
+| Step | Now | First release |
+|---|---|---|
+| changed parameter to a signed-off cell (drc, lvs and pex) | 6.3 s | 4.7 s (drc only, six cells) |
+| whole `signoff run signoff/primitives.toml`, 8 cores | 17.9 s | 9.3 s |
+| the same, held to 2 cores with `taskset -c 0,1` | 28.4 s | 19.6 s |
+
+The whole run takes longer mainly because of the MIM coupling testbench and the uncovered twin array.
