@@ -40,8 +40,9 @@ Findings of the first review
        pair of 150 um2 a device gives about 5.5 mV at 3 sigma for the chain, and the tenfold width cut
        about 15 mV.
      - In part. ``doc/sizing.md`` computes the chain at 4.79 mV at 3 sigma and 14.8 mV with the width cut,
-       taking A from the kit. The pair's mismatch bench and the planted width fault
-       (``srlpf4:faults:pair_width_cut``, pending) come with the pair and the layout.
+       taking A from the kit. Row ``ccpair_selector_offset_sigma`` gives 0.366 mV over 30 samples for the
+       drawn selector pair against 0.3875 mV by hand. The load's share comes with the op amps, and the
+       planted width fault (``srlpf4:faults:pair_width_cut``, pending) with the layout.
    * - DR4
      - critical
      - Charge left on the op amp input and on R's far end raises the cutoff by 3 to 5%, which calibration
@@ -188,8 +189,9 @@ combined models, using ideal followers in place of the op amps.
        BASE = 59.
      - BASE is set at about half of the N that tt needs with the design's charge sharing, and the sizing
        code takes S from a simulation of the sized input device and later from extraction.
-     - Nothing yet. The pair's gate capacitance bench comes with the common-centroid pair, and the new
-       BASE with the op amps' sizing (``review:s_capacitance``, pending).
+     - In part. Row ``ccpair_selector_cgate`` measures the drawn selector pair's gate at 226.4 fF
+       (ff_hot_rcmin) to 236.3 fF (ss_cold_rcmax) over 0.75 to 1.25 V, within 2% of the hand calculation
+       at tt. The new BASE comes with the op amps' sizing (``review:s_capacitance``, pending).
    * - DR14
      - minor
      - A pfet_01v8 load has its knee at 0.30 V at ss -40 C but 0.35 V at ss 85 C, which leaves almost

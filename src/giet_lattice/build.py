@@ -7,10 +7,10 @@ import sys
 
 import yaml
 
-from .primitives import guardring, mimarray, serpentine, tgate
+from .primitives import ccpair, guardring, mimarray, mirror, serpentine, tgate
 
 GENERATORS = {"tgate": tgate.build, "guardring": guardring.build, "serpentine": serpentine.build,
-              "mimarray": mimarray.build}
+              "mimarray": mimarray.build, "ccpair": ccpair.build, "mirror": mirror.build}
 
 
 def load(path):

@@ -402,3 +402,279 @@ def mim_beside_unringed_nmos(folder):
     draw(top, (89, 44), box(1.0, 1.0, 9.0, 9.0))
     place(top, mos_cell(layout, "nmos", False), x=20.0)
     return save(layout, folder, "mim_beside_unringed_nmos")
+
+
+# centroid cases, drawn in nm on a 1 nm grid
+LICON = (66, 44)
+LI1 = (67, 20)
+LI1_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+
+FINGER_L = 150
+DIFF_TOP = 1000
+ENDCAP = 130
+SD = 500
+UPPER_BAR = (1500, 1800)    # bars above the diffusion
+LOWER_BAR = (-800, -500)    # and below it
+RAIL_BAR = (-1600, -1300)   # dummy gates, below the lower bar
+
+
+def nm_box(left, bottom, right, top):
+    return db.Region(db.Box(left, bottom, right, top))
+
+
+def label(cell, key, text, x, y):
+    cell.shapes(cell.layout().layer(*key)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
+
+
+def contact(core, top, text, x, bar, on_met1=False, label_shift=0):
+    """A licon on a poly bar or diffusion at x, li1 over it, and a label on li1, met1 or a met1 pin."""
+    y = (bar[0] + bar[1]) // 2
+    draw(core, LICON, nm_box(x, y - 85, x + 170, y + 85))
+    draw(core, LI1, nm_box(x, y - 170, x + 170, y + 170))
+    if text is None:
+        return
+    if on_met1:
+        draw(core, MCON, nm_box(x, y - 85, x + 170, y + 85))
+        draw(core, MET1, nm_box(x - 60, y - 200, x + 230, y + 200))
+        draw(top, MET1_PIN, nm_box(x - 60, y - 200, x + 230, y + 200))
+        label(top, MET1_PIN if on_met1 == "pin" else MET1_LABEL, text, x + 85 + label_shift, y)
+    else:
+        label(top, LI1_LABEL, text, x + 85 + label_shift, y)
+
+
+def bar(core, xs, span):
+    draw(core, POLY, nm_box(min(xs), span[0], max(xs), span[1]))
+
+
+def ringed(layout, top, left, right):
+    """A p-tap ring around the core, in um."""
+    hole = (left / 1000 - 1.0, RAIL_BAR[0] / 1000 - 0.6, right / 1000 + 1.0, UPPER_BAR[1] / 1000 + 0.6)
+    place(top, ring_cell(layout, "guardring_ptap_test", "p", hole=hole))
+
+
+def pair_fingers(order, shifts=None, pitch=1000):
+    """Fingers (side, left edge, length) of an order such as DABBAD, finger k moved by shifts[k] nm."""
+    shifts = shifts or {}
+    return [(side, k * pitch + shifts.get(k, 0), FINGER_L) for k, side in enumerate(order)]
+
+
+def pair(folder, name, fingers, top_name="ccpair_test", labels=None, g1_shift=0):
+    """An NMOS pair on one diffusion in a p-tap ring.
+
+    Side A (G1) gates run up to a poly bar above the diffusion, side B (G2) gates down to one below it,
+    and dummies (D) further down to a rail bar; N marks a gate joined to nothing and X one joined to both
+    side bars. labels maps each bar to its label text, None for none.
+    """
+    labels = {"A": "G1", "B": "G2", "D": "VSS", **(labels or {})}
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(top_name)
+    core = layout.create_cell("pair_core")
+
+    lefts = [x for _, x, _ in fingers]
+    rights = [x + length for _, x, length in fingers]
+    diff = nm_box(min(lefts) - SD, 0, max(rights) + SD, DIFF_TOP)
+    draw(core, DIFF, diff)
+    draw(core, NSDM, diff.sized(125))
+
+    reach = {"A": (-ENDCAP, UPPER_BAR[1]), "B": (LOWER_BAR[0], DIFF_TOP + ENDCAP),
+             "D": (RAIL_BAR[0], DIFF_TOP + ENDCAP), "N": (-ENDCAP, DIFF_TOP + ENDCAP),
+             "X": (LOWER_BAR[0], UPPER_BAR[1])}
+    spans = {}
+    for side, x, length in fingers:
+        bottom, height = reach[side]
+        draw(core, POLY, nm_box(x, bottom, x + length, height))
+        for joined in {"X": "AB"}.get(side, side):
+            spans.setdefault(joined, []).extend([x, x + length])
+
+    for side, span, on_met1 in (("A", UPPER_BAR, False), ("B", LOWER_BAR, "pin"), ("D", RAIL_BAR, False)):
+        if side in spans:
+            bar(core, spans[side], span)
+            shift = g1_shift if side == "A" else 0
+            contact(core, top, labels[side], min(spans[side]), span, on_met1, shift)
+    place(top, core)
+    ringed(layout, top, min(lefts) - SD, max(rights) + SD)
+    return save(layout, folder, name)
+
+
+def pair_centred(folder):
+    return pair(folder, "pair_centred", pair_fingers("DABBAD"))
+
+
+def pair_finger_off(folder, nm):
+    # finger 4 is side A's right finger, so A's centroid moves by nm / 2
+    return pair(folder, f"pair_finger_{nm}nm_off", pair_fingers("DABBAD", {4: nm}))
+
+
+def pair_a_left_of_b(folder):
+    return pair(folder, "pair_a_left_of_b", pair_fingers("DAABBD"))
+
+
+def pair_b_left_of_a(folder):
+    return pair(folder, "pair_b_left_of_a", pair_fingers("DBBAAD"))
+
+
+def pair_without_labels(folder):
+    return pair(folder, "pair_without_labels", pair_fingers("DABBAD"), labels={"A": None, "B": None})
+
+
+def pair_without_g2(folder):
+    return pair(folder, "pair_without_g2", pair_fingers("DABBAD"), labels={"B": None})
+
+
+def pair_labels_on_other_cell(folder):
+    # not named as a pair, but labelled as one
+    return pair(folder, "pair_labels_on_other_cell", pair_fingers("DAABBD"), top_name="amp_test")
+
+
+def unlabelled_cell_off_centre(folder):
+    return pair(folder, "unlabelled_cell_off_centre", pair_fingers("DAABBD"), top_name="amp_test",
+                labels={"A": None, "B": None})
+
+
+def pair_unconnected_gate(folder):
+    return pair(folder, "pair_unconnected_gate", pair_fingers("DABNBAD"))
+
+
+def pair_gate_on_both_sides(folder):
+    return pair(folder, "pair_gate_on_both_sides", pair_fingers("DABXBAD"))
+
+
+def pair_dummies_on_one_end(folder):
+    return pair(folder, "pair_dummies_on_one_end", pair_fingers("DDDABBA"))
+
+
+def pair_dummies_on_source(folder):
+    return pair(folder, "pair_dummies_on_source", pair_fingers("DABBAD"), labels={"D": "S"})
+
+
+def pair_dummies_on_drain(folder):
+    return pair(folder, "pair_dummies_on_drain", pair_fingers("DABBAD"), labels={"D": "D1"})
+
+
+def pair_area_weighted(folder):
+    # A: 150 nm at 0 and 300 nm at 2925 nm; B: 150 nm at 1500 and 2500 nm. Weighted, both centroids
+    # are at 2075 nm; unweighted, A's would be at 1575 nm.
+    fingers = [("A", 0, 150), ("B", 1500, 150), ("B", 2500, 150), ("A", 2925, 300)]
+    return pair(folder, "pair_area_weighted", fingers)
+
+
+def pair_label_off_metal(folder):
+    # G1's label stands 1 um left of its li1
+    return pair(folder, "pair_label_off_metal", pair_fingers("DABBAD"), g1_shift=-1000)
+
+
+def mirror(folder, name, devices, cascode=False, top_name="mirror_test", shifts=None,
+           cascode_shifts=None, pitch=2000):
+    """An NMOS mirror, one diffusion a device, in a p-tap ring.
+
+    devices lists each device's drain label from left to right: IN, OUTk, None for no label, a list for
+    several labels, or D for a dummy (gate on a rail bar, source and drain labelled VSS). Main gates run
+    up to a bar labelled IN; a cascode device sits between the main device and the drain, its gate run
+    down to a bar labelled VCAS.
+    """
+    shifts, cascode_shifts = shifts or {}, cascode_shifts or {}
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(top_name)
+    core = layout.create_cell("mirror_core")
+
+    mains, cascodes, dummies = [], [], []
+    for k, drain in enumerate(devices):
+        x = k * pitch
+        gates = [x + SD + shifts.get(k, 0)]
+        if cascode and drain != "D":
+            gates.append(x + 2 * SD + FINGER_L + cascode_shifts.get(k, 0))
+        right = x + SD * (len(gates) + 1) + FINGER_L * len(gates)
+        diff = nm_box(x, 0, right, DIFF_TOP)
+        draw(core, DIFF, diff)
+        draw(core, NSDM, diff.sized(125))
+
+        # main and dummy gates up or down, cascode gates down
+        if drain == "D":
+            draw(core, POLY, nm_box(gates[0], RAIL_BAR[0], gates[0] + FINGER_L, DIFF_TOP + ENDCAP))
+            dummies += [gates[0], gates[0] + FINGER_L]
+        else:
+            draw(core, POLY, nm_box(gates[0], -ENDCAP, gates[0] + FINGER_L, UPPER_BAR[1]))
+            mains += [gates[0], gates[0] + FINGER_L]
+        if len(gates) == 2:
+            draw(core, POLY, nm_box(gates[1], LOWER_BAR[0], gates[1] + FINGER_L, DIFF_TOP + ENDCAP))
+            cascodes += [gates[1], gates[1] + FINGER_L]
+
+        # source on VSS, drain on its labels
+        middle = (0, DIFF_TOP)
+        contact(core, top, "VSS", x + 165, middle)
+        drains = ["VSS"] if drain == "D" else drain if isinstance(drain, list) else [drain]
+        for text in drains:
+            contact(core, top, text, right - 335, middle, on_met1=True)
+
+    for xs, span, text in ((mains, UPPER_BAR, "IN"), (cascodes, LOWER_BAR, "VCAS"), (dummies, RAIL_BAR, "VSS")):
+        if xs:
+            bar(core, xs, span)
+            contact(core, top, text, min(xs), span)
+    place(top, core)
+    ringed(layout, top, 0, len(devices) * pitch)
+    return save(layout, folder, name)
+
+
+ONE_OUTPUT = ["D", "OUT1", "IN", "IN", "OUT1", "D"]
+TWO_OUTPUTS = ["D", "OUT1", "IN", "OUT2", "OUT2", "IN", "OUT1", "D"]
+
+
+def mirror_centred(folder):
+    return mirror(folder, "mirror_centred", ONE_OUTPUT)
+
+
+def mirror_two_outputs_centred(folder):
+    return mirror(folder, "mirror_two_outputs_centred", TWO_OUTPUTS)
+
+
+def mirror_out1_off(folder):
+    # device 6 is OUT1's right device
+    return mirror(folder, "mirror_out1_off", TWO_OUTPUTS, shifts={6: 5})
+
+
+def mirror_out2_off(folder):
+    # device 3 is OUT2's left device
+    return mirror(folder, "mirror_out2_off", TWO_OUTPUTS, shifts={3: -5})
+
+
+def mirror_out1_out_of_order(folder):
+    return mirror(folder, "mirror_out1_out_of_order", ["D", "IN", "OUT1", "IN", "OUT1", "D"])
+
+
+def mirror_cascode_centred(folder):
+    return mirror(folder, "mirror_cascode_centred", ONE_OUTPUT, cascode=True)
+
+
+def mirror_cascode_main_off(folder):
+    return mirror(folder, "mirror_cascode_main_off", ONE_OUTPUT, cascode=True, shifts={4: 5})
+
+
+def mirror_cascode_off(folder):
+    return mirror(folder, "mirror_cascode_off", ONE_OUTPUT, cascode=True, cascode_shifts={4: 5})
+
+
+def mirror_drain_unlabelled(folder):
+    return mirror(folder, "mirror_drain_unlabelled", ["D", "OUT1", "IN", None, "IN", "OUT1", "D"])
+
+
+def mirror_cascode_drain_unlabelled(folder):
+    return mirror(folder, "mirror_cascode_drain_unlabelled", ["D", "OUT1", "IN", None, "IN", "OUT1", "D"],
+                  cascode=True)
+
+
+def mirror_drain_on_two_labels(folder):
+    return mirror(folder, "mirror_drain_on_two_labels", ["D", "OUT1", "IN", ["IN", "OUT1"], "IN", "OUT1", "D"])
+
+
+def mirror_without_labels(folder):
+    return mirror(folder, "mirror_without_labels", ["D", None, None, None, None, "D"])
+
+
+def mirror_outputs_skip_one(folder):
+    return mirror(folder, "mirror_outputs_skip_one", ["D", "OUT1", "IN", "OUT3", "OUT3", "IN", "OUT1", "D"])

@@ -1,0 +1,155 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+PAIRS = ["n_w5_l3p75_f8_r2_d1", "n_w3_l3p75_f4_r1_d1", "p_w4_l2_f4_r2_d2"]
+FOLLOWERS = ["n_w5_l3p75_f8_r2_d1", "n_w3_l3p75_f4_r1_d1"]
+OFFSET_FILE = "pair_offset.dat"
+CGATE_FILE = "pair_cgate.dat"
+LEAST_CURRENT_A = 1e-9
+RANGE_V = (0.75, 1.25)
+STEP_V = 0.05
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, scale, columns):
+    """Columns of a wrdata file whose first column is the scale; the scale must rise."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = [name.lower() for name in lines[0].split()]
+    if header[0] != scale:
+        raise MeasureError(f"{path} does not start with a {scale} column")
+    missing = [name for name in columns if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two rows")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields for {len(header)} columns")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric: {line.strip()[:60]}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number} holds NaN or inf")
+        rows.append(values)
+    table = {name: [row[index] for row in rows] for index, name in enumerate(header)}
+    if any(later <= earlier for earlier, later in zip(table[scale], table[scale][1:])):
+        raise MeasureError(f"{path}: {scale} does not rise")
+    return {name: table[name.lower()] for name in [scale] + list(columns)}
+
+
+def interpolate(xs, ys, x):
+    for index in range(len(xs) - 1):
+        low, high = xs[index], xs[index + 1]
+        if low <= x <= high:
+            return ys[index] + (ys[index + 1] - ys[index]) * (x - low) / (high - low)
+    raise MeasureError(f"{x} lies outside {xs[0]} to {xs[-1]}")
+
+
+# offset
+
+def offset_columns(tag):
+    return f"i(vd1_{tag})", f"i(vd2_{tag})"
+
+
+def balance(sweep, first, second):
+    """Differential input at which both drain currents are equal; the difference must cross zero once."""
+    difference = [a - b for a, b in zip(first, second)]
+    crossings = [index for index in range(len(difference) - 1)
+                 if (difference[index] > 0) != (difference[index + 1] > 0)]
+    if len(crossings) != 1:
+        raise MeasureError(f"the drain currents cross {len(crossings)} times over {sweep[0]} to {sweep[-1]} V, "
+                           f"not once")
+    index = crossings[0]
+    x = sweep[index] - difference[index] * (sweep[index + 1] - sweep[index]) / (
+        difference[index + 1] - difference[index])
+    current = interpolate(sweep, first, x)
+    if abs(current) < LEAST_CURRENT_A:
+        raise MeasureError(f"the pair carries {current:.3g} A at balance, so it is not biased")
+    return x
+
+
+def offsets(table, tags=PAIRS):
+    sweep = table["v-sweep"]
+    return {f"offset_mv_{tag}": 1e3 * balance(sweep, *(table[name] for name in offset_columns(tag)))
+            for tag in tags}
+
+
+# gate capacitance
+
+def charge(time, current):
+    """Running integral of a current, trapezoidal."""
+    total = [0.0]
+    for index in range(1, len(time)):
+        total.append(total[-1] + (current[index] + current[index - 1]) / 2 * (time[index] - time[index - 1]))
+    return total
+
+
+def gate_capacitance(table, tags=FOLLOWERS):
+    """Charge drawn by G1 per volt over the range, and over each 50 mV step of it, in fF."""
+    time, level = table["time"], table["v(in)"]
+    if any(later <= earlier for earlier, later in zip(level, level[1:])):
+        raise MeasureError("the gate ramp does not rise")
+    if level[0] > RANGE_V[0] or level[-1] < RANGE_V[1]:
+        raise MeasureError(f"the gate ramp covers {level[0]} to {level[-1]} V, not {RANGE_V[0]} to {RANGE_V[1]} V")
+    steps = round((RANGE_V[1] - RANGE_V[0]) / STEP_V)
+    edges = [RANGE_V[0] + k * STEP_V for k in range(steps + 1)]
+    figures = {}
+    for tag in tags:
+        held = charge(time, table[f"i(vg1_{tag})"])
+        at = [interpolate(level, held, edge) for edge in edges]
+        local = [(later - earlier) / STEP_V * 1e15 for earlier, later in zip(at, at[1:])]
+        if min(local) <= 0:
+            raise MeasureError(f"{tag}: G1 gives back charge as its voltage rises")
+        figures[f"cgate_ff_{tag}"] = (at[-1] - at[0]) / (RANGE_V[1] - RANGE_V[0]) * 1e15
+        figures[f"cgate_min_ff_{tag}"] = min(local)
+        figures[f"cgate_max_ff_{tag}"] = max(local)
+    return figures
+
+
+# entry point
+
+def measure(kind, folder):
+    folder = Path(folder)
+    if kind == "offset":
+        columns = [name for tag in PAIRS for name in offset_columns(tag)]
+        return offsets(read_table(folder / OFFSET_FILE, "v-sweep", columns))
+    if kind == "cgate":
+        columns = ["v(in)"] + [f"i(vg1_{tag})" for tag in FOLLOWERS]
+        return gate_capacitance(read_table(folder / CGATE_FILE, "time", columns))
+    raise MeasureError(f"unknown measurement {kind}")
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in ("offset", "cgate"):
+        print("usage: pair_post.py offset|cgate [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("pair_post.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(arguments[0], folder)
+    except MeasureError as error:
+        print(f"pair_post.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -32,11 +32,12 @@ Items not met yet are listed, each with its reason, in `signoff/pending`.
 |---|---|
 | `src/giet_lattice/tech/` | layers, rules, device and contact templates, grids |
 | `src/giet_lattice/primitives/` | one generator a primitive |
-| `src/giet_lattice/geometry.py` | guard-ring check on built GDS |
+| `src/giet_lattice/geometry.py` | guard-ring and centroid check on built GDS |
 | `src/giet_lattice/srlpf/` | measurement code, switch-window check, z-domain model, calibration, switch timing, kit reader, sizing |
 | `benches/ideal/` | ngspice decks of one switched RC with ideal parts |
 | `benches/primitives/` | the primitives' testbenches and their post scripts, run by signoff |
 | `cells/primitives.yaml` | parameters of the primitive cells that are signed off |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | technology notes, sizing report, ideal cases, block description, design review table |
+| `tools/` | a KLayout script that renders a cell's GDS to PNG for the docs |
 | `tests/` | pytest, with `cases/` for inputs and `faults/` for planted faults |

@@ -70,7 +70,9 @@ database unit, keeps each instance's orientation and writes pins as described ab
 | transmission gate (`tgate`) | `wn`, `wp` (total width of each device), `l`, `nf`, `inverter` | A, B, EN, ENB (only without the inverter), VDD, VSS |
 | closed tap guard ring (`guardring`) | `kind` (ptap or ntap), `inner_width`, `inner_height`, `width` | D, G, S of the device inside, and the ring's VSS or VDD |
 | res_xhigh_po serpentine (`serpentine`) | `width`, `segments`, `segment_length` | A, B, VSS |
-| MIM capacitor array (`mimarray`) | `unit` (side of a square unit, at most 20), `rows`, `columns`, `groups` | C1 to Cn (C for one group), VSS |
+| MIM capacitor array (`mimarray`) | `unit` (side of a square unit, at most 20), `rows`, `columns`, `groups`, `cover` | C1 to Cn (C for one group), VSS |
+| common-centroid differential pair (`ccpair`) | `kind` (n or p), `w`, `l` (of a finger), `fingers` (a side, even), `rows` (1 or 2), `dummies` (at each end of each row) | D1, D2, G1, G2, S, and the ring's VSS or VDD |
+| current mirror (`mirror`) | `kind`, `ratio` (units of the reference, then of each output), `width`, `length`, `fingers` (a unit), `cascode`, `cascode_length`, `dummies` | IN, OUT1 to OUTn, VCAS with a cascode, and the source rail VSS or VDD, which is also the ring's |
 
 The transmission gate's NMOS sits in a p-tap ring on the left and its PMOS in an n-tap ring on the right,
 whose nwell also holds the PMOS. Each ring is its own subcell named `guardring_*`, which is how the geometry
@@ -149,6 +151,39 @@ allocation of 55,000 um2 for the hold capacitors with their ring, because the sh
 high where they were 6.08 um. The block's spare of 50,000 um2 covers it, and a strict expected failure in
 `tests/test_mimarray.py` keeps it in view.
 
+The differential pair splits each side into groups of equal fingers, each group on its own diffusion and
+all in the same orientation and spacing. One row holds the groups in the order ABBA, and a second row holds
+BAAB, so both sides' gate centroids coincide exactly. The fingers a side must therefore be even for one row
+and a multiple of four for two. Dummy groups sit at both ends of every row, with their gate on the ring's
+net and their drain and source on S, so LVS keeps and compares them. S, D1 and G1 leave on the left edge,
+D2 and G2 on the right, and the ring's net on both. The pair is drawn in a p-tap ring for nfet_01v8 and an
+n-tap ring for pfet_01v8. srlpf4's selector pair is `ccpair_n_w5_l3p75_f8_r2_d1`, eight fingers a side of
+5 um by 3.75 um (150 um2 a device) in two rows, and the output buffer's is `ccpair_n_w3_l3p75_f4_r1_d1`,
+45 um2 a device in one row. At 45 um2 the chain's random offset is 5.12 mV at 3 sigma, within the 5.5 mV
+budget, where the 24 um2 that `doc/sizing.md` gives as the smallest buffer pair would leave nothing for the
+loads. The picture below is the selector pair, drawn by `tools/render_gds.py` from its GDS.
+
+![srlpf4's selector pair](images/ccpair_selector.png)
+
+The current mirror is one row of groups of two fingers that share a drain, and the drain groups form a
+palindrome, so every output's centroid is the reference's. Each net's units times fingers must be even, and
+at most one net may have an odd number of groups, which takes the middle. A cascoded group is a mirror
+finger, two cascode fingers and a mirror finger in series on one diffusion, with the inner nodes
+uncontacted. Dummies at the row ends have gate, drain and source on the source rail. IN and VCAS leave on
+the left edge, the outputs on the right, and the source rail at the bottom and top. The mirror uses a row
+template of its own, because the shared device template puts the gate contact where a neighbouring finger
+or a flipped dummy would come within poly.2 of it. Units are sized for about 0.19 V of overdrive at their
+current (0.12 to 0.13 V for the 0.25 uA units) with lengths of 3 and 4 um.
+
+The geometry check also proves the centroids. It traces connectivity from the GDS alone through poly,
+diffusion, licon, li1 and the metals up to met4 to the top cell's labels. In a cell labelled G1 and G2 a gate
+wired to G1 only is side A and to G2 only side B, a gate wired only to S, VSS or VDD is a dummy, and every
+other gate fails the check. In a cell labelled IN and OUT1 every gate that is not a dummy is given its unit by
+its drain, followed through a cascode device to the label. The area-weighted centroids of the two sides, or
+of every output against the reference, must lie within 1 nm, and a cell named `ccpair*` or `mirror*` without
+its labels fails. A planted fault moves one finger of the selector pair from one A group to the other, and
+the check reports "centroids of G1 and G2 differ by" so many nm.
+
 A parameter below the kit's minimum, off the 5 nm grid, zero or fractional fingers, a finger width that
 does not divide the total, or an inner box that does not hold the device raises a `ValueError` naming the
 parameter, and nothing is written.
@@ -158,8 +193,8 @@ parameter, and nothing is written.
 The cells of `signoff/primitives.toml` are listed in `cells/primitives.yaml`. In the run
 `signoff run signoff/primitives.toml` of 2026-12-24 on this machine, with the cells on the track grids,
 every cell passed drc (the KLayout deck
-and Magic's full rules), lvs and pex, and the planted fault that opens one side of every ring was caught by
-`make check-geometry`.
+and Magic's full rules), lvs and pex, and both planted faults, the ring opened on one side and the selector
+pair's finger moved, were caught by `make check-geometry`.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
@@ -177,6 +212,15 @@ and Magic's full rules), lvs and pex, and the planted fault that opens one side 
 | mim_4x4_g4 | 3,482 | 175 |
 | mim_8x10_g4 | 58,497 | 1,868 |
 | mim_8x10_g4_open | 58,497 | 1,638 |
+| ccpair_n_w5_l3p75_f8_r2_d1 | 957 | 84.7 |
+| ccpair_n_w3_l3p75_f4_r1_d1 | 403 | 38.0 |
+| ccpair_p_w4_l2_f4_r2_d2 | 489 | 115 |
+| mirror_n_r1_2_w0p5_l4_f2 | 168 | 11.6 |
+| mirror_n_r4_2_w0p5_l4_f1 | 168 | 11.3 |
+| mirror_n_r1_1_w0p5_l4_f4_c1 | 307 | 32.6 |
+| mirror_p_r1_2_2_w1_l3_f2 | 220 | 50.1 |
+| mirror_p_r4_2_w1_l3_f1 | 152 | 29.9 |
+| mirror_p_r1_1_w1_l3_f4_c1 | 284 | 65.9 |
 
 Moving every cell onto the track grids, with edge pins and strapped rings, cost 10 to 25% of area in the
 small cells. The shields of the MIM array raised each hold capacitor's wiring from about 178 fF to about
@@ -235,17 +279,62 @@ The same run reports each group's bus share, the capacitance of its bus and spin
 1.66% at tt, 1.88% at the low-cap corners and 1.48% at the high-cap corners, and the cover's effect, 42.0 fF
 on every group at every corner (C1 is 16.2697 pF covered and 16.2277 pF open at tt).
 
+The pair's offset testbench (`benches/primitives/pair_offset.sp`) biases each pair with a 2 uA tail and
+finds the differential input that balances the drain currents, and signoff takes its sigma over 30 fixed-seed mismatch samples at tt. The hand figure is
+A sqrt(2 / WL) with the kit's constants (`sw_mm_vth0` in `continuous/models_global.spice`, 3.356 mV um for
+nfet_01v8 and 5.856 mV um for pfet_01v8). The gate-capacitance testbench (`pair_cgate.sp`) moves both gates
+together over 0.75 to 1.25 V with a 2 uA tail, as in a follower, and takes the charge into G1 per volt. Its
+hand calculation in `tests/test_ccpair.py` is Cox W L times (n - 1) / n plus the overlap terms of the bin
+that ngspice picks, 235.2 fF for the selector pair at tt against 230.6 fF measured (-2.0%), and 70.7 fF for
+the buffer's pair against 72.7 fF (+2.8%).
+
+| Row | Cell | Limit | Figure | Hand |
+|---|---|---|---|---|
+| offset sigma, 30 samples at tt | ccpair_n_w5_l3p75_f8_r2_d1 | within 20% of hand | 0.366 mV | 0.3875 mV |
+| offset sigma, 30 samples at tt | ccpair_n_w3_l3p75_f4_r1_d1 | within 20% of hand | 0.571 mV | 0.7075 mV |
+| offset sigma, 30 samples at tt | ccpair_p_w4_l2_f4_r2_d2 | within 20% of hand | 1.202 mV | 1.464 mV |
+| G1 capacitance over 0.75 to 1.25 V (reported) | ccpair_n_w5_l3p75_f8_r2_d1 | none | 226.4 to 236.3 fF | 235.2 fF at tt |
+| G1 capacitance over 0.75 to 1.25 V (reported) | ccpair_n_w3_l3p75_f4_r1_d1 | none | 71.3 to 74.7 fF | 70.7 fF at tt |
+
+The selector pair's capacitance is S of design review DR13 (190 to 240 fF in the review), 226.4 fF at
+ff_hot_rcmin, 230.6 fF at tt and 236.3 fF at ss_cold_rcmax, with single 50 mV steps from 215 to 251 fF. A
+30-sample sigma carries about 13% of sampling error of its own, and 300 samples gave +3.5%, -3.3% and -6.3%
+against the hand figures.
+
+The mirror's testbench (`benches/primitives/mirror_ratio.sp`) feeds each reference its design current,
+biases each cascode gate 0.3 V beyond IN, and holds every output at the reference's drain voltage, where the ratio error is below 1e-9% at every corner,
+as it must be with identical fingers at equal bias. It also holds the outputs at the two ends of the op
+amps' output range (0.25 V and 1.5 V, or as far below VDD for a PMOS mirror), which are reported: the plain
+mirrors are off by -5.2% to +6.3% there and the cascoded ones by at most 0.09% at the end their cascode
+protects and 4.5% at the other, where the cascode leaves saturation. The ratio's sigma over 30 samples at tt
+is compared with gm/Id times the threshold shift a finger times sqrt(1 / n_ref + 1 / n_out), where the
+shift comes from the kit's `delvto` expression for the finger's size (3.57 mV for a 0.5 by 4 um nfet_01v8
+finger and 3.38 mV for a 1 by 3 um pfet_01v8 one) and gm/Id from the testbench. The kit applies no
+current-factor mismatch (`sw_mm_tox_lv` is used only in comments), and a test fails if it ever does.
+
+| Cell, output | Hand | 30 samples | Within 25% |
+|---|---|---|---|
+| mirror_n_r1_2_w0p5_l4_f2 | 3.01% | 3.93% | no (listed; 300 samples give 3.06%) |
+| mirror_n_r4_2_w0p5_l4_f1 | 4.02% | 3.77% | yes |
+| mirror_n_r1_1_w0p5_l4_f4_c1 | 2.42% | 2.72% | yes |
+| mirror_p_r1_2_2_w1_l3_f2, OUT1 and OUT2 | 2.55% | 2.38% and 2.09% | yes |
+| mirror_p_r4_2_w1_l3_f1 | 3.30% | 3.11% | yes |
+| mirror_p_r1_1_w1_l3_f4_c1 | 2.07% | 1.88% | yes |
+
 ## Turnaround
 
-Measured on 2026-12-24 on this machine (8 cores). The turnaround is from changing `wn` of
-`tgate_n2_p2_l0p15_f2` in `cells/primitives.yaml` to a drawn cell with drc, lvs and pex passing for all
-fourteen cells (`signoff run signoff/primitives.toml --only drc,lvs,pex`). The first release's figures,
-with six and then thirteen cells on the 5 nm grid, are kept for comparison.
+Measured on 2026-12-24 on this machine (8 cores), with the 23 cells listed now. A turnaround is from a
+changed parameter in `cells/primitives.yaml` to that cell drawn and the run
+`signoff run signoff/primitives.toml --only drc,lvs,pex` passing for every cell. The first release's
+figures, with six and then thirteen cells on the 5 nm grid, are kept for comparison.
 
 | Step | Now | First release |
 |---|---|---|
-| changed parameter to a signed-off cell (drc, lvs and pex) | 6.3 s | 4.7 s (drc only, six cells) |
-| whole `signoff run signoff/primitives.toml`, 8 cores | 17.9 s | 9.3 s |
-| the same, held to 2 cores with `taskset -c 0,1` | 28.4 s | 19.6 s |
+| `wn` of `tgate_n2_p2_l0p15_f2` changed, with fourteen cells | 6.3 s | 4.7 s (drc only, six cells) |
+| `w` of the selector pair `ccpair_n_w5_l3p75_f8_r2_d1` changed, drc, lvs and pex | 9.9 s | |
+| the same, drc only | 8.0 s | |
+| whole `signoff run signoff/primitives.toml`, 8 cores | 36.4 s | 9.3 s |
+| the same, held to 2 cores with `taskset -c 0,1` | 90.9 s | 19.6 s |
 
-The whole run takes longer mainly because of the MIM coupling testbench and the uncovered twin array.
+The whole run takes longer mainly because of the mismatch samples of the pair and mirror rows (30 at tt for
+each of ten rows) and the MIM coupling testbench.
