@@ -21,11 +21,14 @@ netlists: gds
 check-geometry: gds
 	$(PYTHON) -m giet_lattice.geometry build/gds/*.gds
 
-sizing: setup
-	$(PYTHON) -m giet_lattice.srlpf.sizing doc/sizing.md
+# the sizing runs the op amps with the selector switch that gds writes
+sizing: gds
+	rm -rf build/sizing
+	$(PYTHON) -m giet_lattice.srlpf.sizing doc/sizing.md --work build/sizing
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: gds check-geometry
 	signoff run signoff/primitives.toml
+	signoff run signoff/opamps.toml

@@ -23,15 +23,18 @@ Findings of the first review
        filter row fails.
      - The input pair is nfet_01v8, with the signal common mode at 1.0 V and an input range of 0.75 to
        1.25 V. The sizing code checks the tail's headroom at both cold corners.
-     - In part. ``doc/sizing.md`` states the input range and the headroom requirement. The headroom and
-       saturation checks on a sized op amp come with the op amps.
+     - On the schematic. Both op amps have nfet_01v8 pairs in folded cascodes (``doc/opamps.md``). Row
+       ``saturation`` of ``signoff/opamps.toml`` holds every transistor, tail included, at least 50 mV past
+       its knee at 0.75 and 1.25 V at all five corners. The least is 69.7 mV, in the buffer's tail at
+       ss_cold_rcmax. The rows wait for the layout (``opamps:spec:saturation``, pending).
    * - DR2
      - critical
      - With a diode-connected pfet_01v8 load the NMOS pair is in triode at VIN = 1.25 V.
      - Folded cascode op amps whose PMOS devices are current sources. The sizing code checks every
        device's saturation margin over the input range at both cold corners.
-     - In part. ``doc/sizing.md`` states the requirement. The saturation margins of a sized op amp come
-       with the op amps.
+     - On the schematic. The PMOS devices of both op amps are current sources of 20 um length, and
+       ``doc/sizing.md`` lists the least saturation margin of each corner with its device, read with the
+       saturation testbench's own functions. The same row as DR1 covers it.
    * - DR3
      - critical
      - Taking the kit's per-device mismatch constant as the pair's understated the offset, so the planted
@@ -41,8 +44,11 @@ Findings of the first review
        about 15 mV.
      - In part. ``doc/sizing.md`` computes the chain at 4.79 mV at 3 sigma and 14.8 mV with the width cut,
        taking A from the kit. Row ``ccpair_selector_offset_sigma`` gives 0.366 mV over 30 samples for the
-       drawn selector pair against 0.3875 mV by hand. The load's share comes with the op amps, and the
-       planted width fault (``srlpf4:faults:pair_width_cut``, pending) with the layout.
+       drawn selector pair against 0.3875 mV by hand. With the loads the followers' sigmas are 0.468 mV
+       and 0.810 mV over 30 samples (``signoff/opamps.toml``), and ``tests/test_opamp_benches.py`` holds
+       the hand calculation with the loads' shares within 25% (0.431 mV and 0.803 mV by hand). The chain
+       then reaches 6.12 mV at 3 sigma, over the 5.5 mV random budget (``review:offset_budget``, pending).
+       The planted width fault (``srlpf4:faults:pair_width_cut``, pending) comes with the layout.
    * - DR4
      - critical
      - Charge left on the op amp input and on R's far end raises the cutoff by 3 to 5%, which calibration
@@ -167,21 +173,24 @@ combined models, using ideal followers in place of the op amps.
        filter bench with the real switches measures the share, and the systematic offset budget counts the
        switches.
      - In part. ``doc/sizing.md`` budgets the switch charge at filter level, four stages of 0.0027 dB over
-       1 - a, which is 0.080 dB (``tests/test_sizing.py``), and still states the first requirement of
-       60 dB until the op amps are sized. The op amps' gain rows come with the op amp configuration, and
-       the filter-level share with the block's filter bench (``srlpf4:spec:passband_gain_error`` and
-       ``srlpf4:spec:offset``, pending).
+       1 - a, which is 0.080 dB, and requires 70 dB (``tests/test_sizing.py``). Rows ``selector_dc_gain``
+       and ``buffer_dc_gain`` of ``signoff/opamps.toml`` give at least 86.5 dB and 82.7 dB over the input
+       range at all five corners on the schematic, and ``tests/test_opamp_benches.py`` compares the loop
+       gain with the closed follower's DC slope. The filter-level share comes with the block's filter
+       bench (``srlpf4:spec:passband_gain_error`` and ``srlpf4:spec:offset``, pending).
    * - DR12
      - major
      - A trnoise source with a 1 us step raised a 4 ms run from 5,318 to 22,588 time points, so a 2 s
        record takes about 31 minutes on one core with ideal op amps.
      - The noise step is 10 us, checked once against 5 us on a short record, the count is redone with
        measured points, and the noise run starts first in CI.
-     - In part. ``doc/sizing.md`` counts the noise record with the 10 us step's extra points, 1.32 times,
-       at 66 equivalents and 120 in all, which at the first count's high end of 60 s an equivalent is more
-       than CI's 100 core-minutes (``tests/test_sizing.py``). The timed run of the four-stage netlist with
-       the op amps and the noise bench are still to come (``review:noise_run_cost`` and
-       ``srlpf4:spec:noise``, pending).
+     - In part. A 40 ms run of the four stages on the schematic with the op amps, the real switches and
+       ideal gate drives (``python -m giet_lattice.srlpf.blockdeck``) took 247.1 s and 63,957 points on one
+       core at tt, and a 4 ms run took 6,337 points, 7,616 with the 10 us trnoise step (1.20 times).
+       ``doc/sizing.md`` recounts the table with these figures at 114 equivalents, 470 core-minutes
+       against about 100, so the filter benches must do less or run faster (``review:noise_run_cost``,
+       pending). The noise bench, its check against a 5 us step and its place first in CI come with it
+       (``srlpf4:spec:noise``, pending).
    * - DR13
      - major
      - One 150 um2 nfet_01v8 input device presents 190 to 240 fF over 0.75 to 1.25 V, so S is about
@@ -189,16 +198,21 @@ combined models, using ideal followers in place of the op amps.
        BASE = 59.
      - BASE is set at about half of the N that tt needs with the design's charge sharing, and the sizing
        code takes S from a simulation of the sized input device and later from extraction.
-     - In part. Row ``ccpair_selector_cgate`` measures the drawn selector pair's gate at 226.4 fF
-       (ff_hot_rcmin) to 236.3 fF (ss_cold_rcmax) over 0.75 to 1.25 V, within 2% of the hand calculation
-       at tt. The new BASE comes with the op amps' sizing (``review:s_capacitance``, pending).
+     - In part. ``doc/sizing.md`` takes S from AC runs of the selector follower with its four off
+       selector switches at every corner, 204.8 to 248.5 fF over the input range, compared within 1%
+       with the op amps' input capacitance testbench in ``tests/test_sizing.py``. With that charge
+       sharing tt needs N = 92.4, so BASE is 49, and the rcmin corners need 58.6 on the model card (19.7%
+       above BASE) and 52.0 on the libs.tech/ngspice card (6.0% above). S from extraction comes with the
+       layout and the model bench (``srlpf4:spec:model_agreement``, pending).
    * - DR14
      - minor
      - A pfet_01v8 load has its knee at 0.30 V at ss -40 C but 0.35 V at ss 85 C, which leaves almost
        nothing of the 0.55 V available at VOUT = 1.25 V with a cascode.
      - Saturation margins are checked at all five corners.
-     - Nothing yet. The op amps' saturation rows at all five corners (``review:saturation_all_corners``,
-       pending).
+     - On the schematic. Row ``saturation`` of ``signoff/opamps.toml`` runs at all five corners, and
+       ``doc/sizing.md`` lists each corner's least margin. The least is 69.7 mV at ss_cold_rcmax
+       (buffer tail), and the folding sources' is 80.3 mV or more, 99.9 mV at tt. The layout item is
+       pending (``opamps:spec:saturation``).
 
 Findings of the layout review
 -----------------------------

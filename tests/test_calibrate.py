@@ -2,12 +2,18 @@ import math
 
 import pytest
 
+from giet_lattice.srlpf import timing
 from giet_lattice.srlpf.calibrate import Calibration, calibrate, retarget
 from giet_lattice.srlpf.zmodel import Filter, f3db, x_for_cutoff
 
 CLOCK = 200e-9
 R = 8.66e6
 C = 16e-12
+BASE = timing.BASE
+TOP = BASE + 127
+# S and R's far end at tt and 1 V, as the sizing report gives them
+C_S = 221.4e-15
+C_FAR = 18.4e-15
 
 
 def with_n(n_exact):
@@ -18,15 +24,15 @@ def with_n(n_exact):
 def test_rounding(n_exact, n):
     result = with_n(n_exact)
     assert result.n_exact == pytest.approx(n_exact, rel=1e-12)
-    assert (result.n, result.code, result.clamped) == (n, n - 59, False)
+    assert (result.n, result.code, result.clamped) == (n, n - BASE, False)
 
 
-# a binary clock keeps n_exact exactly on the tie; round() would give 100, 102, 58 and 186
+# a binary clock keeps n_exact exactly on the tie; round() would give 100, 102, BASE - 1 and TOP
 @pytest.mark.parametrize("n_exact, n, code, clamped", [
-    (100.5, 101, 42, False),
-    (101.5, 102, 43, False),
-    (58.5, 59, 0, False),
-    (186.5, 186, 127, True),
+    (100.5, 101, 101 - BASE, False),
+    (101.5, 102, 102 - BASE, False),
+    (BASE - 0.5, BASE, 0, False),
+    (TOP + 0.5, TOP, 127, True),
 ])
 def test_tie_rounds_up(n_exact, n, code, clamped):
     clock = 2.0 ** -22
@@ -36,14 +42,14 @@ def test_tie_rounds_up(n_exact, n, code, clamped):
 
 
 @pytest.mark.parametrize("n_exact, n, code, clamped", [
-    (59.0, 59, 0, False),
-    (58.51, 59, 0, False),
-    (58.49, 59, 0, True),
-    (58.0, 59, 0, True),
-    (186.0, 186, 127, False),
-    (186.49, 186, 127, False),
-    (186.51, 186, 127, True),
-    (187.0, 186, 127, True),
+    (BASE, BASE, 0, False),
+    (BASE - 0.49, BASE, 0, False),
+    (BASE - 0.51, BASE, 0, True),
+    (BASE - 1.0, BASE, 0, True),
+    (TOP, TOP, 127, False),
+    (TOP + 0.49, TOP, 127, False),
+    (TOP + 0.51, TOP, 127, True),
+    (TOP + 1.0, TOP, 127, True),
 ])
 def test_code_ends(n_exact, n, code, clamped):
     result = with_n(n_exact)
@@ -53,14 +59,17 @@ def test_code_ends(n_exact, n, code, clamped):
 def test_typical_part():
     tau = R * C
     result = calibrate(tau, x_for_cutoff(Filter(r=R, c=(C, C, C, C))))
-    assert result == Calibration(tau=tau, n_exact=pytest.approx(100.0, abs=0.1), n=100, code=41, clamped=False)
+    assert result == Calibration(tau=tau, n_exact=pytest.approx(100.0, abs=0.1), n=100, code=100 - BASE,
+                                 clamped=False)
 
 
-def test_half_r_clamps_near_47hz():
-    x = x_for_cutoff(Filter(r=R, c=(C, C, C, C)))
-    result = calibrate(R * C / 2, x)
-    assert (result.n, result.code, result.clamped) == (59, 0, True)
-    assert f3db(Filter(r=R / 2, c=(C, C, C, C)), result.n) == pytest.approx(47.2, abs=0.1)
+def test_half_r_clamps_near_42hz():
+    # with the charge shared at S and R's far end, tt needs about 92 clocks and half of R about 46
+    design = Filter(r=R, c=(C, C, C, C), c_s=C_S, c_far=C_FAR)
+    result = calibrate(R / 2 * (C + C_FAR), x_for_cutoff(design))
+    assert (result.n, result.code, result.clamped) == (BASE, 0, True)
+    cutoff = f3db(Filter(r=R / 2, c=(C, C, C, C), c_s=C_S, c_far=C_FAR), result.n)
+    assert cutoff == pytest.approx(42.2, abs=0.1) and cutoff > 42.0
 
 
 def test_other_base():

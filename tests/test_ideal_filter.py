@@ -12,6 +12,10 @@ PRESET = 0.5e-3
 T_STEP = PRESET + 4 * FRAME - 10e-9
 RECORD = 170
 TERMS_TOLERANCE = 0.002
+# the code that gives N = 100
+CODE_100 = 100 - timing.BASE
+# S and R's far end at tt and 1 V, as the sizing report gives them
+DESIGN = dataclasses.replace(NOMINAL, c_s=221.4e-15, c_far=18.4e-15)
 
 
 def scaled(filt, factor):
@@ -27,8 +31,8 @@ def frame_record(filt, code, folder, **options):
     return out["time"], out["v(h4)"]
 
 
-def step_cutoff(filt, code, folder):
-    t, v = frame_record(filt, code, folder)
+def step_cutoff(filt, code, folder, **options):
+    t, v = frame_record(filt, code, folder, **options)
     measure.require_settled(t, v, T_STEP, 2 * FRAME, 1e-4)
     return measure.frame_samples(t, v, T_STEP - 10e-9, FRAME, RECORD)
 
@@ -42,13 +46,13 @@ def calibration_tau(filt, folder):
 
 
 def test_measured_cutoff_agrees_with_the_model_with_charge_sharing(tmp_path):
-    samples = step_cutoff(NOMINAL, 41, tmp_path / "run")
+    samples = step_cutoff(NOMINAL, CODE_100, tmp_path / "run")
     measured = measure.f3db_from_step(samples, FRAME)
-    model = zmodel.f3db(NOMINAL, timing.on_clocks(41))
+    model = zmodel.f3db(NOMINAL, timing.on_clocks(CODE_100))
     print(f"\ncutoff at N = 100: measured {measured:.4f} Hz, model {model:.4f} Hz")
     assert measured == pytest.approx(model, rel=0.005)
     plain = zmodel.Filter(r=NOMINAL.r, c=NOMINAL.c)
-    assert measured > zmodel.f3db(plain, timing.on_clocks(41)) * 1.02
+    assert measured > zmodel.f3db(plain, timing.on_clocks(CODE_100)) * 1.02
 
 
 @pytest.mark.parametrize("filt", [NOMINAL, LOADED], ids=["nominal", "loaded"])
@@ -65,8 +69,8 @@ def test_calibration_tau_matches_the_time_constant_it_sees(tmp_path, filt):
 def test_switch_resistance_and_buffer_capacitance_agree_with_the_model(tmp_path):
     # 50 kOhm in each cap switch and 2 pF on C4, against the model and against the model with either
     # term done wrong (the switch counted twice, the buffer's capacitance left out)
-    n_on = timing.on_clocks(41)
-    measured = measure.f3db_from_step(step_cutoff(LOADED, 41, tmp_path / "run"), FRAME)
+    n_on = timing.on_clocks(CODE_100)
+    measured = measure.f3db_from_step(step_cutoff(LOADED, CODE_100, tmp_path / "run"), FRAME)
     model = zmodel.f3db(LOADED, n_on)
     twice = zmodel.f3db(dataclasses.replace(LOADED, r=LOADED.r + LOADED.r_switch), n_on)
     unloaded = zmodel.f3db(dataclasses.replace(LOADED, c_out=0.0), n_on)
@@ -78,7 +82,7 @@ def test_switch_resistance_and_buffer_capacitance_agree_with_the_model(tmp_path)
 
 
 def test_cap_switch_carries_the_switch_resistance():
-    text = idealdeck.deck(LOADED, t_stop=1e-3, code=41)
+    text = idealdeck.deck(LOADED, t_stop=1e-3, code=CODE_100)
     assert "rmain b f 8660000\n" in text
     assert ".model swcap sw vt=0.9 vh=0.01 ron=50000 roff=1e15" in text
     assert text.count(" swcap\n") == 4
@@ -87,14 +91,14 @@ def test_cap_switch_carries_the_switch_resistance():
 
 def test_gate_windows_are_checked_against_the_schedule(tmp_path):
     t_stop = PRESET + 6 * FRAME
-    out = idealdeck.simulate(NOMINAL, tmp_path / "run", ["v(h4)"], t_stop=t_stop, code=41, preset=PRESET)
+    out = idealdeck.simulate(NOMINAL, tmp_path / "run", ["v(h4)"], t_stop=t_stop, code=CODE_100, preset=PRESET)
     assert sorted(out) == ["time", "v(h4)"]
 
     # the same run against the schedule of a code two clocks longer
-    text = idealdeck.deck(NOMINAL, t_stop=t_stop, code=41, preset=PRESET)
+    text = idealdeck.deck(NOMINAL, t_stop=t_stop, code=CODE_100, preset=PRESET)
     record = spice.run(text, tmp_path / "again", ["v(gph2)"])
-    right = idealdeck.schedule(NOMINAL, t_stop, code=41, preset=PRESET)["v(gph2)"]
-    wrong = idealdeck.schedule(NOMINAL, t_stop, code=43, preset=PRESET)["v(gph2)"]
+    right = idealdeck.schedule(NOMINAL, t_stop, code=CODE_100, preset=PRESET)["v(gph2)"]
+    wrong = idealdeck.schedule(NOMINAL, t_stop, code=CODE_100 + 2, preset=PRESET)["v(gph2)"]
     assert len(windows.check(record["time"], record["v(gph2)"], right, idealdeck.THRESHOLD)) == 6
     with pytest.raises(windows.WindowError, match="off in width"):
         windows.check(record["time"], record["v(gph2)"], wrong, idealdeck.THRESHOLD)
@@ -102,7 +106,7 @@ def test_gate_windows_are_checked_against_the_schedule(tmp_path):
 
 def test_schedule_of_every_gate():
     t_stop = PRESET + 3 * FRAME
-    planned = idealdeck.schedule(NOMINAL, t_stop, code=41, preset=PRESET)
+    planned = idealdeck.schedule(NOMINAL, t_stop, code=CODE_100, preset=PRESET)
     assert sorted(planned) == sorted([idealdeck.gate(name) for name in idealdeck.SWITCHES] + ["v(gpreset)"])
     assert planned["v(gpreset)"] == [(0.0, PRESET - idealdeck.EDGE / 2)]
     on, off = planned["v(gph1)"][0]
@@ -130,10 +134,13 @@ def test_calibrated_cutoff_lands_within_quantisation_of_40_hz(tmp_path, factor):
 
 
 def test_half_r_clamps_and_misses_the_cutoff_row(tmp_path):
-    filt = scaled(NOMINAL, 0.5)
-    result = calibrate.calibrate(calibration_tau(filt, tmp_path / "cal"), zmodel.x_for_cutoff(NOMINAL))
+    # with the design's charge sharing half of R needs about 46 clocks, just below BASE
+    filt = scaled(DESIGN, 0.5)
+    result = calibrate.calibrate(calibration_tau(filt, tmp_path / "cal"), zmodel.x_for_cutoff(DESIGN))
     assert result.clamped and result.code == 0
-    cutoff = measure.f3db_from_step(step_cutoff(filt, result.code, tmp_path / "run"), FRAME)
+
+    # at 2 us ngspice steps over the 1 ns gate edges of two of these 9.8 us windows, which the window check refuses
+    cutoff = measure.f3db_from_step(step_cutoff(filt, result.code, tmp_path / "run", max_step=1e-6), FRAME)
     print(f"\nhalf R: tau {result.tau * 1e6:.2f} us, N {result.n_exact:.1f} clamped to {result.n}, "
           f"cutoff {cutoff:.3f} Hz")
     assert not 38.0 <= cutoff <= 42.0
@@ -141,7 +148,7 @@ def test_half_r_clamps_and_misses_the_cutoff_row(tmp_path):
 
 
 def test_step_attenuation_agrees_with_a_400_hz_tone(tmp_path):
-    code = 41
+    code = CODE_100
     step = measure.attenuation_from_step(step_cutoff(NOMINAL, code, tmp_path / "step"), FRAME, 400.0)
 
     amplitude, settle, periods = 0.2, 80e-3, 10
@@ -157,13 +164,13 @@ def test_step_attenuation_agrees_with_a_400_hz_tone(tmp_path):
 
 
 def test_settling_test_refuses_a_start_without_the_preset(tmp_path):
-    t, v = frame_record(NOMINAL, 41, tmp_path / "cold", start=0.7, preset=0.0)
+    t, v = frame_record(NOMINAL, CODE_100, tmp_path / "cold", start=0.7, preset=0.0)
     with pytest.raises(measure.MeasureError):
         measure.require_settled(t, v, T_STEP, 2 * FRAME, 1e-3)
 
 
 def test_preset_brings_every_hold_node_to_the_input(tmp_path):
-    t, v = frame_record(NOMINAL, 41, tmp_path / "warm", start=0.7, preset=5e-3,
+    t, v = frame_record(NOMINAL, CODE_100, tmp_path / "warm", start=0.7, preset=5e-3,
                         step=(5e-3 + 4 * FRAME - 10e-9, 0.2))
     assert measure.settled(t, v, 5e-3 + 4 * FRAME - 10e-9, 2 * FRAME, 1e-3)
 
@@ -172,14 +179,14 @@ def test_input_near_4_khz_aliases_into_the_band(tmp_path):
     # second review, case 2: a 4,010 Hz input reaches VOUT as 10 Hz at nearly full level
     amplitude, frequency, settle = 0.01, 4010.0, 50e-3
     t_stop = PRESET + settle + 0.1 + FRAME
-    out = idealdeck.simulate(NOMINAL, tmp_path / "alias", ["v(h4)"], t_stop=t_stop, code=41, vin=1.0,
+    out = idealdeck.simulate(NOMINAL, tmp_path / "alias", ["v(h4)"], t_stop=t_stop, code=CODE_100, vin=1.0,
                              tone=(amplitude, frequency, PRESET), preset=PRESET, max_step=2e-6)
     count = int(round(0.1 / FRAME))
     start = PRESET + round(settle / FRAME) * FRAME - 10e-9
     samples = measure.frame_samples(out["time"], out["v(h4)"], start, FRAME, count)
     alias = measure.sampled_tone_amplitude(samples, 1)
     gain_db = 20 * math.log10(alias / amplitude)
-    model = zmodel.response(NOMINAL, timing.on_clocks(41), [10.0])[0]
+    model = zmodel.response(NOMINAL, timing.on_clocks(CODE_100), [10.0])[0]
     print(f"\nalias of 4,010 Hz at 10 Hz: {gain_db:.3f} dB, model at 10 Hz {20 * math.log10(abs(model)):.3f} dB")
     assert gain_db > -1.0
     assert gain_db == pytest.approx(20 * math.log10(abs(model)), abs=0.3)

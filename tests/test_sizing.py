@@ -1,17 +1,21 @@
 import math
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from giet_lattice.srlpf import kit, sizing
+from giet_lattice import build
+from giet_lattice.srlpf import kit, sizing, timing
 
 # specification and plan
 CLOCK = 200e-9
 FRAME_CLOCKS = 1250
 FRAME = FRAME_CLOCKS * CLOCK
-BASE = 59
+BASE = timing.BASE
 CODE_BITS = 7
 TOP = BASE + 2**CODE_BITS - 1
 LEAD = 25
@@ -24,6 +28,9 @@ CUTOFF = (38.0, 42.0)
 F_TARGET = 40.0
 ATTENUATION_MIN = 45.0
 GAIN_ERROR_MAX = 0.2
+DC_GAIN_MIN = 70.0
+SATURATION_MIN = 50.0
+BASE_SPARE = 0.05
 OFFSET_MAX = 10.0
 SUPPLY_MAX = 20.0
 AREA_MAX = 150000.0
@@ -131,10 +138,6 @@ def _c_ratio(name, side=7.0):
     return _unit(side, CORNERS[name][2]) / _unit(side, "nom")
 
 
-def _n_needed(name, side=7.0):
-    return N_TYPICAL * _r_ratio(name) * _c_ratio(name, side)
-
-
 def _calibrated(n_exact):
     n = math.floor(n_exact + 0.5)
     code = min(max(n - BASE, 0), TOP - BASE)
@@ -145,10 +148,78 @@ def _corner_cutoff(n, rc):
     return _cutoff(math.exp(-n * CLOCK / rc))
 
 
+# four stages with S and R's far end, written out from the switching sequence
+
+def _frame_rows(n, r, c, c_s, c_far):
+    """Each node of a frame's end as a row over H1 to H4, S and F at its start and VIN last."""
+    rows = np.eye(7)
+    s, f, vin = 4, 5, 6
+
+    def average(first, second, c_first, c_second):
+        mean = (c_first * rows[first] + c_second * rows[second]) / (c_first + c_second)
+        rows[first] = rows[second] = mean
+
+    def towards(node, target, factor):
+        rows[node] = rows[target] + (rows[node] - rows[target]) * factor
+
+    lead = math.exp(-LEAD * CLOCK / (r * c_far))
+    on = math.exp(-n * CLOCK / (r * (c + c_far)))
+    for k in range(STAGES):
+        if k == 0:
+            rows[s] = rows[vin]
+        else:
+            average(s, k - 1, c_s, c)
+        towards(f, s, lead)
+        average(f, k, c_far, c)
+        towards(f, s, on)
+        towards(k, s, on)
+    return rows
+
+
+def _shared_gain(n, r, c, c_s, c_far, f):
+    rows = _frame_rows(n, r, c, c_s, c_far)
+    z = np.exp(2j * math.pi * f * FRAME)
+    states = np.linalg.solve(z * np.eye(6) - rows[:6, :6], rows[:6, 6])
+    return abs(states[3])
+
+
+def _shared_cutoff(n, r, c, c_s, c_far):
+    dc = _shared_gain(n, r, c, c_s, c_far, 0.0)
+    low, high = 0.0, 0.5 / FRAME
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if _shared_gain(n, r, c, c_s, c_far, middle) / dc > 1.0 / math.sqrt(2.0):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def _shared_n(r, c, c_s, c_far, f_target=F_TARGET):
+    low, high = 1.0, FRAME_CLOCKS / 4.0 - LEAD - 2.0
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if _shared_cutoff(middle, r, c, c_s, c_far) < f_target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 # report
 
+@pytest.fixture(scope="module", autouse=True)
+def switch_netlist(tmp_path_factory):
+    # the same generator as make gds, into a folder of its own because the tests run before make gds
+    folder = tmp_path_factory.mktemp("cells")
+    build.build(build.load(sizing.ROOT / "cells" / "primitives.yaml"), folder, [sizing.SELECTOR_SWITCH])
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sizing, "BUILD", folder)
+        yield folder
+
+
 @pytest.fixture(scope="module")
-def document(tmp_path_factory):
+def document(switch_netlist, tmp_path_factory):
     path = tmp_path_factory.mktemp("sizing") / "sizing.md"
     assert sizing.main([str(path)]) == 0
     return path.read_text()
@@ -252,8 +323,8 @@ def test_typed_kit_values():
 def test_opening(document):
     r, c, rc, clocks, on_us, cutoff = _sentence(
         document, r"resistor of ([\d.]+) MOhm and have hold capacitors of ([\d.]+) pF each, so RC is "
-                  r"([\d.]+) us\. At the typical on-time of (\d+) clocks \(([\d.]+) us\) the filter's cutoff "
-                  r"is ([\d.]+) Hz")
+                  r"([\d.]+) us\. R is sized so that the typical on-time of (\d+) clocks \(([\d.]+) us\) gives "
+                  r"a cutoff of ([\d.]+) Hz without charge sharing")
     _close(r, R / 1e6)
     _close(c, C_HOLD * 1e12)
     _close(rc, RC * 1e6)
@@ -337,13 +408,85 @@ def test_wider_unit_named(document):
     _close(side, wide)
 
 
+# charge sharing
+
+LISTED_V = (0.75, 1.0, 1.25)
+COMMON_MODE = 1.0
+
+
+def _sharing(document):
+    _, rows = _table(_section(document, "Charge sharing"), "far end (fF)")
+    assert set(rows) == set(CORNERS)
+    return {name: dict(amp={v: _value(row[f"op amp, {v:g} V (fF)"]) * 1e-15 for v in LISTED_V},
+                       s={v: _value(row[f"S, {v:g} V (fF)"]) * 1e-15 for v in LISTED_V},
+                       far=_value(row["far end (fF)"]) * 1e-15)
+            for name, row in rows.items()}
+
+
+def _corner_filter(sharing, name, side=7.0, r_factor=1.0, s=COMMON_MODE):
+    return (R * _r_ratio(name) * r_factor, C_HOLD * _c_ratio(name, side), sharing[name]["s"][s],
+            sharing[name]["far"])
+
+
+def _x_shared(sharing):
+    tt = sharing["tt"]
+    return _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"]) * CLOCK / (R * (C_HOLD + tt["far"]))
+
+
+def _shared_calibration(sharing, name, r_factor=1.0):
+    """N needed, then N, code and clamp as the part calibrates, and the cutoff it lands on."""
+    r, c, c_s, c_far = _corner_filter(sharing, name, r_factor=r_factor)
+    n_exact = _x_shared(sharing) * r * (c + c_far) / CLOCK
+    n, code, clamped = _calibrated(n_exact)
+    return n_exact, n, code, clamped, _shared_cutoff(n, r, c, c_s, c_far)
+
+
+@pytest.fixture(scope="module")
+def sharing(document):
+    return _sharing(document)
+
+
 @pytest.mark.parametrize("name", list(CORNERS))
-def test_corner_spread(document, name):
+def test_far_end_by_hand(sharing, name):
+    level = CORNERS[name][2]
+    assert sharing[name]["far"] == pytest.approx(_end_capacitance(LENGTH, level), abs=0.05e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_s_holds_the_op_amp_and_the_switches(sharing, name):
+    for level in LISTED_V:
+        share = sharing[name]["s"][level] - sharing[name]["amp"][level]
+        assert 2e-15 < share < 10e-15, (level, share)
+    # the hand checks take the ends of S's range from the listed levels
+    assert sharing[name]["s"][0.75] > sharing[name]["s"][1.0] > sharing[name]["s"][1.25]
+
+
+def test_charge_sharing_at_tt(document, sharing):
+    text = _section(document, "Charge sharing")
+    low, high = (float(v) for v in _sentence(text, r"S spans ([\d.]+) to ([\d.]+) fF over the corners"))
+    listed = [value for row in sharing.values() for value in row["s"].values()]
+    _close(f"{low}", min(listed) * 1e15)
+    _close(f"{high}", max(listed) * 1e15)
+
+    clocks, cutoff, target, n_tt, x, x_ideal = _sentence(
+        text, r"With the charge sharing at tt, N = (\d+) gives ([\d.]+) Hz and ([\d.]+) Hz needs "
+              r"N = ([\d.]+), so calibration uses x = ([\d.]+) against the ideal ([\d.]+)\.")
+    tt = sharing["tt"]
+    assert int(clocks) == N_TYPICAL
+    _close(cutoff, _shared_cutoff(N_TYPICAL, R, C_HOLD, tt["s"][COMMON_MODE], tt["far"]))
+    _close(target, F_TARGET)
+    _close(n_tt, _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"]))
+    _close(x, _x_shared(sharing))
+    _close(x_ideal, X)
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_corner_spread(document, sharing, name):
     _, rows = _table(_section(document, "RC spread and trim range"), "N needed")
     row = rows[name]
     transistors, temperature, level = CORNERS[name]
-    n_needed = _n_needed(name)
-    n, code, clamped = _calibrated(n_needed)
+    n_needed = _shared_n(*_corner_filter(sharing, name))
+    _, n, code, clamped, cutoff = _shared_calibration(sharing, name)
 
     assert row["Setting"] == f"{transistors}, {temperature:g} C, res {level}, cap {level}"
     _close(row["R"], _r_ratio(name))
@@ -353,24 +496,57 @@ def test_corner_spread(document, name):
     _close(row["RC in ngspice"], _r_ratio(name, ngspice=True) * _c_ratio(name))
     _close(row["N needed"], n_needed)
     assert row["code"] == f"{code}" + (" (clamped)" if clamped else "")
-    _close(row["cutoff (Hz)"], _corner_cutoff(n, RC * n_needed / N_TYPICAL))
+    _close(row["cutoff (Hz)"], cutoff)
 
 
-def test_trim_range(document):
-    base, base_share, top, top_share, low, high, covers, spare_low, spare_high = _sentence(
-        document, r"BASE = (\d+) is ([\d.]+) N_typ, and the code range reaches N = (\d+), ([\d.]+) N_typ\. "
-                  r"Over both unit sizes the corners need N from ([\d.]+) to ([\d.]+), so the trim range "
-                  r"(covers|does not cover) the spread with ([\d.]+)% to spare at the short end and "
-                  r"([\d.]+)% at the long end")
-    needed = [_n_needed(name, side) for name in CORNERS for side in SIDES]
+def _needed_over_the_range(sharing, r_of=None):
+    """Least N needed with the largest S and greatest with the smallest, over both units and every corner."""
+    r_of = r_of or (lambda name: R * _r_ratio(name))
+    short = [_shared_n(r_of(name), C_HOLD * _c_ratio(name, side), max(sharing[name]["s"].values()),
+                       sharing[name]["far"]) for name in CORNERS for side in SIDES]
+    long = [_shared_n(r_of(name), C_HOLD * _c_ratio(name, side), min(sharing[name]["s"].values()),
+                      sharing[name]["far"]) for name in CORNERS for side in SIDES]
+    return min(short), max(long)
+
+
+@pytest.fixture(scope="module")
+def needed(sharing):
+    return _needed_over_the_range(sharing)
+
+
+def test_trim_range(document, sharing, needed):
+    base, base_share, top, low, high, covers, spare_low, spare_high, spare, model, card, holds = _sentence(
+        document, r"BASE = (\d+) is ([\d.]+) of the N that tt needs with charge sharing, and the code range "
+                  r"reaches N = (\d+)\. Over both unit sizes, every corner and both ends of S the corners need N "
+                  r"from ([\d.]+) to ([\d.]+), so the trim range (covers|does not cover) the spread with "
+                  r"([\d.]+)% to spare at the short end and ([\d.]+)% at the long end\. The shortest N needed "
+                  r"must stay (\d+)% above BASE on both cards\. It is ([\d.]+)% above on the model card and "
+                  r"([\d.]+)% on the libs.tech/ngspice card, so the choice (holds|does not hold)")
+    tt = sharing["tt"]
+    n_tt = _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"])
+    least, greatest = needed
     assert int(base) == BASE and int(top) == TOP
-    _close(base_share, BASE / N_TYPICAL)
-    _close(top_share, TOP / N_TYPICAL)
-    _close(low, min(needed))
-    _close(high, max(needed))
-    assert covers == "covers" and BASE < min(needed) and max(needed) < TOP
-    _close(spare_low, 100.0 * (min(needed) / BASE - 1.0))
-    _close(spare_high, 100.0 * (TOP / max(needed) - 1.0))
+    _close(base_share, BASE / n_tt)
+    _close(low, least)
+    _close(high, greatest)
+    assert covers == "covers" and BASE < least and greatest < TOP
+    _close(spare_low, 100.0 * (least / BASE - 1.0))
+    _close(spare_high, 100.0 * (TOP / greatest - 1.0))
+    _close(spare, 100.0 * BASE_SPARE)
+    _close(model, 100.0 * (least / BASE - 1.0))
+    assert float(card) >= 100.0 * BASE_SPARE and holds == "holds"
+
+
+def test_base_choice(sharing, needed):
+    # about half of what tt needs, with the short end of both cards kept clear and the top past the long end
+    tt = sharing["tt"]
+    n_tt = _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"])
+    assert 0.45 <= BASE / n_tt <= 0.6
+    assert needed[0] >= (1.0 + BASE_SPARE) * BASE and needed[1] < TOP
+    assert 4 * (TOP + LEAD + 2) <= FRAME_CLOCKS
+    # half of R at tt clamps and leaves the cutoff row
+    n_exact, n, code, clamped, cutoff = _shared_calibration(sharing, "tt", r_factor=0.5)
+    assert clamped and n == BASE and cutoff > CUTOFF[1]
 
 
 def _half_code_share():
@@ -385,19 +561,56 @@ def test_half_code_share(document):
 
 
 @pytest.mark.parametrize("name", list(CORNERS))
-def test_half_r(document, name):
+def test_half_r(document, sharing, name):
     _, rows = _table(_section(document, "Half of R shorted"), "N needed")
     row = rows[name]
-    n_needed = 0.5 * _n_needed(name)
-    n, _, clamped = _calibrated(n_needed)
-    cutoff = _corner_cutoff(n, RC * n_needed / N_TYPICAL)
+    n_needed, n, _, clamped, cutoff = _shared_calibration(sharing, name, r_factor=0.5)
+    tt = sharing["tt"]
 
     _close(row["N needed"], n_needed)
-    _close(row["of N_typ"], n_needed / N_TYPICAL)
+    _close(row["of N at tt"], n_needed / _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"]))
     assert row["clamped"] == ("yes" if clamped else "no")
     assert int(row["N"]) == n
     _close(row["cutoff (Hz)"], cutoff)
     assert row["cutoff row"] == ("passes" if CUTOFF[0] <= cutoff <= CUTOFF[1] else "fails")
+
+
+# the libs.tech/ngspice card, R as drawn from its sheet over the drawn width and its one end
+
+def _card_r_typical():
+    return SHEET["nom"] * LENGTH / WIDTH - 46.62 / WIDTH**2 + 331.73 / WIDTH + 20.576
+
+
+def _card_rows(document):
+    text = _section(document, "The libs.tech/ngspice card")
+    return _table(text, "N needed")[1]
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_card_corner_by_hand(document, sharing, name):
+    row = _card_rows(document)[name]
+    r = _card_r_typical() * _value(row["R"])
+    c, c_s, c_far = C_HOLD * _c_ratio(name), sharing[name]["s"][COMMON_MODE], sharing[name]["far"]
+    n, code, clamped = _calibrated(_x_shared(sharing) * r * (c + c_far) / CLOCK)
+    _close(row["N needed"], _shared_n(r, c, c_s, c_far))
+    assert row["code"] == f"{code}" + (" (clamped)" if clamped else "")
+    _close(row["cutoff (Hz)"], _shared_cutoff(n, r, c, c_s, c_far))
+
+
+def test_card_short_end_by_hand(document, sharing):
+    rows = _card_rows(document)
+    least, greatest = _needed_over_the_range(sharing, lambda name: _card_r_typical() * _value(rows[name]["R"]))
+    low, high, covers, spare_low, spare_high = _sentence(
+        _section(document, "The libs.tech/ngspice card"),
+        r"its corners need N from ([\d.]+) to ([\d.]+), and the trim range (covers|does not cover) them\. "
+        r"The short end is ([\d.]+)% above BASE and the long end has ([\d.]+)% to spare")
+    _close(low, least)
+    _close(high, greatest)
+    assert covers == "covers"
+    # R's ratio is listed to 0.001, so up to 0.07% of N carries into the margins
+    assert abs(float(spare_low) - 100.0 * (least / BASE - 1.0)) <= 0.05 + 0.07 * least / BASE
+    assert abs(float(spare_high) - 100.0 * (TOP / greatest - 1.0)) <= 0.05 + 0.07 * TOP / greatest
+    assert least >= (1.0 + BASE_SPARE) * BASE
 
 
 # op amps
@@ -414,6 +627,7 @@ def _passes_cost(gain_db, passes=STAGES + 1):
 def test_dc_gain(document):
     row = _op_amps(document)["DC gain"]
     gain, = _sentence(row["Value"], r"^at least ([\d.]+) dB$")
+    assert float(gain) == DC_GAIN_MIN
     passes, cost, _, limit = _sentence(
         row["Basis"], r"^(\d+) follower passes cost ([\d.]+) dB, with charge injection ([\d.]+) dB of the "
                       r"([\d.]+) dB limit$")
@@ -468,6 +682,9 @@ def test_input_range(document):
     middle, = _sentence(row["Basis"], r"^common mode ([\d.]+) V")
     assert (low, high) == (0.75, 1.25)
     _close(middle, (low + high) / 2.0)
+    margin, = _sentence(row["Basis"], r"at least ([\d.]+) mV of saturation margin for every device at all five "
+                                      r"corners$")
+    _close(margin, SATURATION_MIN)
 
 
 def test_far_end(document):
@@ -510,17 +727,23 @@ def test_offset(document):
 
     _, rows = _table(text, "Quantity")
     value = {name: row["Value"] for name, row in rows.items()}
-    area, budget, cut = 150.0, 5.5, 10.0
-    pair = _pair_mv(area)
+    area, buffer_area, budget, cut = 150.0, 45.0, 5.5, 10.0
+    pair, buffer_pair = _pair_mv(area), _pair_mv(buffer_area)
     # one selector op amp serves every stage, so its offset adds four times in step
     room = (budget / 3.0) ** 2 - (STAGES * pair) ** 2
-    _close(value["pair area, each device"], area)
-    _close(value["s_sel = s_buf"], pair)
-    _close(value["chain, 3 sigma"], 3.0 * math.sqrt((STAGES * pair) ** 2 + pair**2))
+    _close(value["selector pair area, each device"], area)
+    _close(value["buffer pair area, each device"], buffer_area)
+    _close(value["s_sel, pair alone"], pair)
+    _close(value["s_buf, pair alone"], buffer_pair)
+    _close(value["chain of the pairs alone, 3 sigma"], 3.0 * math.sqrt((STAGES * pair) ** 2 + buffer_pair**2))
     _close(value["random budget, 3 sigma"], budget)
-    _close(value["smallest buffer pair within the budget"], 2.0 * MISMATCH_MV_UM**2 / room)
+    _close(value["smallest buffer pair within the budget, pairs alone"], 2.0 * MISMATCH_MV_UM**2 / room)
+    loaded = (_value(value["s_sel with the loads, 30 samples"]), _value(value["s_buf with the loads, 30 samples"]))
+    _close(value["chain with the loads, 3 sigma"], 3.0 * math.sqrt((STAGES * loaded[0]) ** 2 + loaded[1] ** 2))
+    # the loads only add to the pairs' own sigma
+    assert loaded[0] > pair and loaded[1] > buffer_pair
     _close(value["selector pair with its width cut 10 times, s_sel"], _pair_mv(area / cut))
-    cut_chain = 3.0 * math.sqrt((STAGES * _pair_mv(area / cut)) ** 2 + pair**2)
+    cut_chain = 3.0 * math.sqrt((STAGES * _pair_mv(area / cut)) ** 2 + buffer_pair**2)
     _close(value["chain with the cut pair, 3 sigma"], cut_chain)
     _close(value["offset limit"], OFFSET_MAX)
 
@@ -586,7 +809,10 @@ CI_PLAN = {"filter at five corners": (5, 6), "model at five corners": (5, 5), "t
            "offset and offset_nominal": (35, 10), "thd": (1, 10),
            "faults on cutoff, attenuation and offset": (40, 22)}
 NOISE = "noise, its record at full length with the 10 us step"
-PROBE_S = 17.0
+# blockdeck at tt on 2026-12-24: 40 ms in 247.1 s and 63,957 points; 4 ms in 6,337 points, 7,616 with noise
+BLOCK_S = 247.1
+BLOCK_POINTS = 63957
+NOISE_POINTS = (6337, 7616)
 CI_CORE_MINUTES = 100.0
 
 
@@ -597,8 +823,8 @@ def test_ci_count(document):
               r"adds time points \(([\d.]+) times those of a run without it\), so it counts (\d+) equivalents")
     _close(record, 1.0 / 0.5)
     _close(resolution, 0.5)
-    _close(factor, 1.0 + (22588 - 5318) / 5318 / 10.0)
-    _close(equivalents, (1.0 / 0.5) / 40e-3 * (1.0 + (22588 - 5318) / 5318 / 10.0))
+    _close(factor, NOISE_POINTS[1] / NOISE_POINTS[0])
+    _close(equivalents, (1.0 / 0.5) / 40e-3 * NOISE_POINTS[1] / NOISE_POINTS[0])
 
     _, rows = _table(text, "Equivalents")
     assert set(rows) == set(CI_PLAN) | {NOISE, "total"}
@@ -609,42 +835,242 @@ def test_ci_count(document):
     total = sum(_value(row["Equivalents"]) for name, row in rows.items() if name != "total")
     _close(rows["total"]["Equivalents"], total)
 
-    probe, minutes, budget, allowed = _sentence(
-        text, r"At the probe's ([\d.]+) s an equivalent on one core the total is (\d+) core-minutes "
-              r"against about (\d+)\. That allows (\d+) s an equivalent")
-    _close(probe, PROBE_S)
-    _close(minutes, total * PROBE_S / 60.0)
+    points, seconds, short, noisy = _sentence(
+        text, r"A 40 ms run of the four stages with the op amps and switches on the schematic took ([\d,]+) "
+              r"points and ([\d.]+) s\. A 4 ms run took ([\d,]+) points without noise and ([\d,]+) with the "
+              r"10 us trnoise step")
+    _close(points, BLOCK_POINTS)
+    _close(seconds, BLOCK_S)
+    _close(short, NOISE_POINTS[0])
+    _close(noisy, NOISE_POINTS[1])
+
+    rate, minutes, budget, more, allowed = _sentence(
+        text, r"At (\d+) s an equivalent on one core the total is (\d+) core-minutes against about (\d+)"
+              r"(, which is more than CI has)?\. That allows (\d+) s an equivalent")
+    _close(rate, BLOCK_S)
+    _close(minutes, total * BLOCK_S / 60.0)
     _close(budget, CI_CORE_MINUTES)
+    assert (more is not None) == (total * BLOCK_S / 60.0 > CI_CORE_MINUTES)
     _close(allowed, CI_CORE_MINUTES * 60.0 / total)
-    rate, high = _sentence(text, r"At (\d+) s an equivalent, the high end of the first count's estimate, "
-                                 r"it reaches (\d+) core-minutes")
-    # the rate is printed to the second, so its rounding carries into the minutes
-    assert abs(int(high) - total * int(rate) / 60.0) <= 0.5 + total * 0.5 / 60.0
 
 
 def test_ci_noise_cost(document):
     _, rows = _table(_section(document, "CI simulation count"), "Equivalents")
-    # a 4 ms run went from 5,318 to 22,588 points with a 1 us noise step, so a 10 us step adds a tenth of that
-    factor = 1.0 + (22588 - 5318) / 5318 / 10.0
+    factor = NOISE_POINTS[1] / NOISE_POINTS[0]
     noise = (1.0 / 0.5) / 40e-3 * factor
     _close(rows[NOISE]["Equivalents"], noise)
     _close(rows["total"]["Equivalents"], sum(work for _, work in CI_PLAN.values()) + noise)
 
 
 def test_ci_first_count_rate(document):
-    rate, = _sentence(_section(document, "CI simulation count"),
-                      r"At (\d+) s an equivalent, the high end of the first count's estimate")
+    times, rate = _sentence(_section(document, "CI simulation count"),
+                            r"The measured rate is ([\d.]+) times the (\d+) s an equivalent at the high end of "
+                            r"the first count's estimate")
     _close(rate, 123.0 * 60.0 / 123.0)
+    _close(times, BLOCK_S / (123.0 * 60.0 / 123.0))
 
 
 @pytest.mark.parametrize("sides", [(7.0, 20.0), (20.0, 7.0)])
-def test_wider_unit_either_order(sides, monkeypatch):
+def test_wider_unit_either_order(sides, monkeypatch, needed):
     monkeypatch.setattr(sizing, "UNIT_SIDES_UM", sides)
     figures = sizing.figures()
-    needed = [_n_needed(name, side) for name in CORNERS for side in SIDES]
     assert figures["wide"] == 7.0
-    assert math.isclose(figures["n_low"], min(needed), rel_tol=1e-3)
-    assert math.isclose(figures["n_high"], max(needed), rel_tol=1e-3)
+    assert math.isclose(figures["n_low"], needed[0], rel_tol=1e-3)
+    assert math.isclose(figures["n_high"], needed[1], rel_tol=1e-3)
+
+
+# op amps against a second simulation
+
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+SWITCH = "tgate_n2_p2_l0p15_f2_inv"
+# the bench and the report run the same follower, so they agree to rounding; a factor of 2 is far outside
+INPUT_C_TOLERANCE = 0.01
+
+
+def _corner_lines(name, folder):
+    # tt from the library's own section, which also checks the sizing code's assembly of a corner
+    if name == "tt":
+        return [f".lib {Path(os.environ['PDK_ROOT'], LIBRARY)} tt", ".temp 27", ".param vdd=1.8"]
+    header = folder / "header.spice"
+    header.write_text(sizing.corner_header(kit.default_kit(), name))
+    return [f".include {header}"]
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_op_amp_and_switches_against_the_input_c_bench(sharing, tmp_path, name):
+    # the bench's deck as signoff runs it, with the four off switches alone on a node of their own
+    lines = (sizing.ROOT / "benches" / "opamps" / "input_c.sp").read_text().splitlines()
+    switches = ["vswitches sw 0 dc 1.0 ac 1", "vhold hold 0 1.0"] + [f"xswitch{k} sw hold 0 vdd 0 {SWITCH}"
+                                                                     for k in range(4)]
+    share = ["let c_switches = 1e15*imag(-i(vswitches))/(2*pi*real(frequency))", "print c_switches"]
+    control = lines.index(".control")
+    close = lines.index(".endc")
+    deck = (lines[:1] + _corner_lines(name, tmp_path)
+            + [f".include {sizing.ANALOG}", f".include {sizing.BUILD / 'spice' / (SWITCH + '.spice')}"]
+            + lines[1:control] + switches + lines[control:close] + share + lines[close:])
+    names = {0.75: "cin_ff_0v75", 1.0: "cin_ff_1v00", 1.25: "cin_ff_1v25"}
+    bench = sizing.printed(sizing.run_ngspice(tmp_path / "input_c", "\n".join(deck) + "\n"),
+                           list(names.values()) + ["c_switches"])
+    for level, figure in names.items():
+        assert sharing[name]["amp"][level] * 1e15 == pytest.approx(bench[figure], rel=INPUT_C_TOLERANCE), level
+
+    # both listed values are rounded to 0.1 fF
+    alone = bench["c_switches"]
+    added = (sharing[name]["s"][1.0] - sharing[name]["amp"][1.0]) * 1e15
+    assert added == pytest.approx(alone, abs=0.1 + 0.02 * alone)
+
+
+def _saturation(document):
+    return _table(_section(document, "Op amps"), "least margin (mV)")[1]
+
+
+def test_saturation_rows(document):
+    rows = _saturation(document)
+    assert set(rows) == set(CORNERS)
+    for name, row in rows.items():
+        margin = _value(row["least margin (mV)"])
+        assert row[f"at least {SATURATION_MIN:g} mV"] == ("yes" if margin >= SATURATION_MIN else "no")
+        assert re.fullmatch(r"x(selector|buffer|bias)_(0v75|1v25)\.[\w.]+", row["device"]), row["device"]
+    value, corner = _sentence(_section(document, "Op amps"), r"The least of all is ([\d.]+) mV at (\w+)\.")
+    least = min(rows, key=lambda name: _value(rows[name]["least margin (mV)"]))
+    assert corner == least
+    _close(value, _value(rows[least]["least margin (mV)"]))
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_saturation_against_the_bench_script(document, tmp_path, name):
+    header = tmp_path / "corner.spice"
+    header.write_text("\n".join(_corner_lines(name, tmp_path)) + "\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(sizing.ANALOG))
+    result = subprocess.run([sys.executable, str(sizing.BENCHES / "saturation.py")], env=environment,
+                            capture_output=True, text=True, cwd=sizing.ROOT)
+    assert result.returncode == 0, result.stderr
+    margin, device = re.search(r"least margin ([\d.]+) mV in (\S+)", result.stderr).groups()
+    row = _saturation(document)[name]
+    assert row["device"] == device
+    _close(row["least margin (mV)"], float(margin))
+
+
+@pytest.fixture(scope="module")
+def figures(switch_netlist):
+    return sizing.figures()
+
+
+@pytest.mark.parametrize("margin, verdict", [(SATURATION_MIN - 0.05, "no"), (SATURATION_MIN + 0.05, "yes")])
+def test_saturation_verdict_just_past_the_limit(figures, margin, verdict):
+    changed = dict(figures, saturation=dict(figures["saturation"], tt=(margin, "xbuffer_0v75.xsrcb0")))
+    changed["saturation_least"] = sizing.least_margin(changed["saturation"])
+    rows = _saturation(sizing.report(changed))
+    assert rows["tt"][f"at least {SATURATION_MIN:g} mV"] == verdict
+
+
+@pytest.mark.parametrize("order", [("ss_cold_rcmax", "tt"), ("tt", "ss_cold_rcmax")])
+def test_least_margin_either_order(order):
+    values = {"ss_cold_rcmax": (74.8, "xbuffer_0v75.xtail0"), "tt": (105.9, "xbuffer_0v75.xsrcb0")}
+    assert sizing.least_margin({name: values[name] for name in order}) == "ss_cold_rcmax"
+
+
+@pytest.mark.parametrize("saturation", [{}, {"tt": (math.nan, "x")}, {"tt": ("74.8", "x")}])
+def test_least_margin_refuses(saturation):
+    with pytest.raises(sizing.SizingError):
+        sizing.least_margin(saturation)
+
+
+@pytest.mark.parametrize("n_low, n_high, kept", [
+    (1.05 * BASE * (1.0 + 1e-9), 100.0, True),
+    (1.05 * BASE * (1.0 - 1e-9), 100.0, False),
+    (60.0, TOP - 1e-9, True),
+    (60.0, TOP + 1e-9, False),
+    (60.0, TOP, False),
+])
+def test_trim_kept_just_past_each_end(n_low, n_high, kept):
+    assert sizing.trim_kept(n_low, n_high) is kept
+
+
+@pytest.mark.parametrize("n_low, n_high", [(math.nan, 100.0), (60.0, math.inf), (100.0, 60.0), (0.0, 60.0)])
+def test_trim_kept_refuses(n_low, n_high):
+    with pytest.raises(sizing.SizingError):
+        sizing.trim_kept(n_low, n_high)
+
+
+NAMES = ["c_amp_1v000", "c_s_1v000"]
+
+
+@pytest.mark.parametrize("log", [
+    "c_amp_1v000 = 2.165e+02\n",
+    "c_amp_1v000 = 2.165e+02\nc_s_1v000 = 2.214e+02\nc_s_1v000 = 2.214e+02\n",
+    "c_amp_1v000 = 2.165e+02\nc_s_1v000 = garbled\n",
+    "c_amp_1v000 = 2.165e+02\nc_s_1v000 = nan\n",
+    "c_amp_1v000 = -2.165e+02\nc_s_1v000 = 2.214e+02\n",
+    "",
+])
+def test_printed_refuses(log):
+    with pytest.raises(sizing.SizingError):
+        sizing.printed(log, NAMES)
+
+
+def test_printed_reads():
+    log = "Circuit: S\nc_amp_1v000 = 2.165366e+02\n c_s_1v000 = 2.214025e+02\n"
+    assert sizing.printed(log, NAMES) == {"c_amp_1v000": 216.5366, "c_s_1v000": 221.4025}
+
+
+def test_op_amp_runs_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sizing.SizingError, match="ngspice"):
+        sizing.op_amp_runs(kit.default_kit())
+
+
+def test_op_amp_runs_without_the_switch(tmp_path):
+    with pytest.raises(sizing.SizingError, match="make gds"):
+        sizing.op_amp_runs(kit.default_kit(), build=tmp_path)
+
+
+def test_op_amp_runs_without_the_op_amps(tmp_path):
+    with pytest.raises(sizing.SizingError, match="srlpf4_analog"):
+        sizing.op_amp_runs(kit.default_kit(), analog=tmp_path / "srlpf4_analog.spice")
+
+
+def test_corner_header_without_the_kit_files(tmp_path):
+    class Empty:
+        combined = tmp_path
+
+    with pytest.raises(sizing.SizingError, match="parameters_fet_ss"):
+        sizing.corner_header(Empty(), "ss_hot_rcmin")
+
+
+def test_corner_header_sections():
+    text = sizing.corner_header(kit.default_kit(), "ss_hot_rcmin")
+    for piece in ("parameters_fet_ss.spice", "parameters_res_low.spice", "parameters_cap_low.spice",
+                  "corners/ss.spice", "rescap/res_low__cap_low.spice", ".temp 85", ".param vdd=1.8"):
+        assert piece in text, piece
+    assert "rescap/res_typical__cap_typical.spice" in sizing.corner_header(kit.default_kit(), "tt")
+
+
+def test_run_ngspice_fails_on_an_unknown_subcircuit(tmp_path):
+    deck = "unknown\nx1 a 0 nothing_here\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(sizing.SizingError):
+        sizing.run_ngspice(tmp_path / "run", deck)
+
+
+def test_run_ngspice_wants_a_folder_of_its_own(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    sizing.run_ngspice(tmp_path / "run", deck)
+    with pytest.raises(sizing.SizingError, match="folder of its own"):
+        sizing.run_ngspice(tmp_path / "run", deck)
+
+
+def test_saturation_without_the_netlist(tmp_path):
+    with pytest.raises(sizing.SizingError):
+        sizing.saturation_margins(tmp_path / "run", tmp_path / "header.spice", tmp_path / "none.spice")
+
+
+def test_main_refuses_a_used_work_folder(tmp_path):
+    (tmp_path / "work").mkdir()
+    (tmp_path / "work" / "left").write_text("")
+    with pytest.raises(sizing.SizingError):
+        sizing.main([str(tmp_path / "sizing.md"), "--work", str(tmp_path / "work")])
+    assert not (tmp_path / "sizing.md").exists()
 
 
 # failures

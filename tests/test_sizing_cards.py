@@ -3,11 +3,22 @@ import re
 
 import pytest
 
+from giet_lattice import build
 from giet_lattice.srlpf import kit, sizing, timing
 
 
+@pytest.fixture(scope="module", autouse=True)
+def switch_netlist(tmp_path_factory):
+    # the same generator as make gds, into a folder of its own because the tests run before make gds
+    folder = tmp_path_factory.mktemp("cells")
+    build.build(build.load(sizing.ROOT / "cells" / "primitives.yaml"), folder, [sizing.SELECTOR_SWITCH])
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sizing, "BUILD", folder)
+        yield folder
+
+
 @pytest.fixture(scope="module")
-def figures():
+def figures(switch_netlist):
     return sizing.figures()
 
 
@@ -73,8 +84,8 @@ def test_trim_range_follows_the_wider_card(figures):
     assert steeper["wider"] == "ngspice"
     spread = steeper["cards"]["ngspice"]
     assert spread["width"] > steeper["cards"]["combined"]["width"]
-    assert math.isclose(steeper["n_low"], min(spread["n_spread"]), rel_tol=1e-6)
-    assert math.isclose(steeper["n_high"], max(spread["n_spread"]), rel_tol=1e-6)
+    assert math.isclose(steeper["n_low"], spread["n_scaled_low"], rel_tol=1e-6)
+    assert math.isclose(steeper["n_high"], spread["n_scaled_high"], rel_tol=1e-6)
     assert steeper["n_low"] < figures["n_low"] and steeper["n_high"] > figures["n_high"]
 
 
@@ -98,38 +109,41 @@ def test_cards(figures):
     assert other["rc_low"] > combined["rc_low"] and other["rc_high"] < combined["rc_high"]
 
 
-def test_ngspice_card_short_of_base(figures):
+def test_ngspice_card_clear_of_base(figures):
     other = figures["cards"]["ngspice"]
-    assert other["n_drawn_low"] < timing.BASE < other["n_drawn_high"]
-    assert other["margin_drawn_low"] < 0.0 < other["margin_drawn_high"]
+    assert (1.0 + sizing.BASE_SPARE) * timing.BASE <= other["n_drawn_low"] < other["n_drawn_high"]
+    assert other["margin_drawn_low"] >= sizing.BASE_SPARE and other["margin_drawn_high"] > 0.0
     assert math.isclose(other["margin_drawn_low"], other["n_drawn_low"] / timing.BASE - 1.0)
     hot = [row for row in other["rows"] if row["name"] == "ss_hot_rcmin"][0]
-    assert hot["normal"][0].clamped and hot["normal"][0].code == 0
+    assert not hot["normal"][0].clamped and hot["normal"][0].code > 0
+    assert figures["base_kept"] == {"combined": True, "ngspice": True}
 
 
 def test_report_rows(document, figures):
     assert _row(document, "combined, nom")[:2] == ["2581", "224"]
     assert _row(document, "ngspice, nom")[:5] == ["2000", "588", "-1.470e-03", "2.70e-06", "27"]
     assert _row(document, "libs.tech/ngspice card")[0] == f"{figures['switch_card'][0] / 1e6:.2f}"
-    assert re.search(r"trim range does not cover them\. The short end is [\d.]+% below BASE", document)
+    assert re.search(r"and the trim range covers them\. The short end is [\d.]+% above BASE", document)
     assert "which is the combined card's" in document
 
 
 # calibration over temperature
 
 def test_calibration_spans(document):
-    assert _row(document, "combined, model card") == ["100", "40.00", "6.5 to 46.5", "20 to 33.5", "34.0", "46.2"]
-    assert _row(document, "libs.tech/ngspice") == ["78", "40.07", "-7.5 to 60", "14.5 to 37.5", "36.1", "43.4"]
+    assert _row(document, "combined, model card") == ["92", "39.84", "6.5 to 49.5", "22 to 35.5", "34.3", "45.6"]
+    assert _row(document, "libs.tech/ngspice") == ["72", "40.02", "-9.5 to 63.5", "15.5 to 38", "36.3", "43.1"]
 
 
 @pytest.mark.parametrize("name", kit.CARDS)
 def test_span_ends_just_inside(figures, name):
     source = kit.card(name)
     span = figures["calibration"][name]
+    typical = figures["sharing"][kit.TYPICAL]
 
     def cutoff(temperature):
         r = source.xhigh_po_resistance(sizing.RESISTOR_WIDTH_UM, figures["r_length_um"], temperature)
-        return sizing.zmodel.f3db(sizing._ideal(r, sizing.C_HOLD), span["n"])
+        filt = sizing.zmodel.Filter(r=r, c=(sizing.C_HOLD,) * 4, c_s=typical["s"], c_far=typical["far"])
+        return sizing.zmodel.f3db(filt, span["n"])
 
     low, high = span["span"]
     limits = figures["limits"]

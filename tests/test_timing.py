@@ -3,12 +3,20 @@ import pytest
 from giet_lattice.srlpf import timing
 from giet_lattice.srlpf.timing import FRAME_CLOCKS, calibration_levels, edges, on_clocks, reset_levels, windows
 
+BASE = timing.BASE
+# the code that gives N = 100 and the longest lead that four windows of a code leave in the frame
+CODE_100 = 100 - BASE
+
+
+def _longest_lead(code):
+    return FRAME_CLOCKS // 4 - 2 - (BASE + code)
+
 
 def test_constants():
-    assert (timing.CLOCK_S, FRAME_CLOCKS, timing.BASE, timing.CODE_BITS, timing.LEAD) == (200e-9, 1250, 59, 7, 25)
+    assert (timing.CLOCK_S, FRAME_CLOCKS, timing.BASE, timing.CODE_BITS, timing.LEAD) == (200e-9, 1250, 49, 7, 25)
 
 
-@pytest.mark.parametrize("code, n", [(0, 59), (41, 100), (127, 186)])
+@pytest.mark.parametrize("code, n", [(0, BASE), (CODE_100, 100), (127, BASE + 127)])
 def test_on_clocks(code, n):
     assert on_clocks(code) == n
 
@@ -29,7 +37,7 @@ def test_first_window_layout():
     assert second["sel"][0] == 127
 
 
-@pytest.mark.parametrize("code", [41, 127])
+@pytest.mark.parametrize("code", [CODE_100, 127])
 def test_windows_fit_and_keep_edge_order(code):
     n_on = on_clocks(code)
     layout = windows(n_on)
@@ -49,10 +57,10 @@ def test_windows_fit_and_keep_edge_order(code):
 
 
 @pytest.mark.parametrize("code, lead, fits", [
-    (127, 124, True),
-    (127, 125, False),
-    (41, 210, True),
-    (41, 211, False),
+    (127, _longest_lead(127), True),
+    (127, _longest_lead(127) + 1, False),
+    (CODE_100, _longest_lead(CODE_100), True),
+    (CODE_100, _longest_lead(CODE_100) + 1, False),
 ])
 def test_lead_limit(code, lead, fits):
     if fits:
@@ -72,7 +80,7 @@ def test_bad_window_arguments_fail(n_on, lead):
 
 
 def test_edges_pair_selector_with_cap_switch():
-    signals = edges(41)
+    signals = edges(CODE_100)
     assert list(signals) == ["SEL0", "SEL1", "SEL2", "SEL3", "PH1", "PH2", "PH3", "PH4"]
     for window in windows(100):
         k = window["stage"]

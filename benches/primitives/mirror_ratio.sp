@@ -94,6 +94,120 @@ x_p_r1_1_w1_l3_f4_c1hi in_p_r1_1_w1_l3_f4_c1hi out1_p_r1_1_w1_l3_f4_c1hi vcas_p_
 ecas_p_r1_1_w1_l3_f4_c1hi vcas_p_r1_1_w1_l3_f4_c1hi pcas in_p_r1_1_w1_l3_f4_c1hi 0 1
 vo1_p_r1_1_w1_l3_f4_c1hi phi out1_p_r1_1_w1_l3_f4_c1hi 0
 
+* mirror_n_r2_12_1_1_w1_l4_f4: 0.5 uA into 2 units
+iref_n_r2_12_1_1_w1_l4_f4 vdd in_n_r2_12_1_1_w1_l4_f4 0.5u
+x_n_r2_12_1_1_w1_l4_f4 in_n_r2_12_1_1_w1_l4_f4 out1_n_r2_12_1_1_w1_l4_f4 out2_n_r2_12_1_1_w1_l4_f4 out3_n_r2_12_1_1_w1_l4_f4 vss mirror_n_r2_12_1_1_w1_l4_f4
+efollow_n_r2_12_1_1_w1_l4_f4 follow_n_r2_12_1_1_w1_l4_f4 0 in_n_r2_12_1_1_w1_l4_f4 0 1
+vo1_n_r2_12_1_1_w1_l4_f4 follow_n_r2_12_1_1_w1_l4_f4 out1_n_r2_12_1_1_w1_l4_f4 0
+vo2_n_r2_12_1_1_w1_l4_f4 follow_n_r2_12_1_1_w1_l4_f4 out2_n_r2_12_1_1_w1_l4_f4 0
+vo3_n_r2_12_1_1_w1_l4_f4 follow_n_r2_12_1_1_w1_l4_f4 out3_n_r2_12_1_1_w1_l4_f4 0
+iref_n_r2_12_1_1_w1_l4_f4lo vdd in_n_r2_12_1_1_w1_l4_f4lo 0.5u
+x_n_r2_12_1_1_w1_l4_f4lo in_n_r2_12_1_1_w1_l4_f4lo out1_n_r2_12_1_1_w1_l4_f4lo out2_n_r2_12_1_1_w1_l4_f4lo out3_n_r2_12_1_1_w1_l4_f4lo vss mirror_n_r2_12_1_1_w1_l4_f4
+vo1_n_r2_12_1_1_w1_l4_f4lo nlo out1_n_r2_12_1_1_w1_l4_f4lo 0
+vo2_n_r2_12_1_1_w1_l4_f4lo nlo out2_n_r2_12_1_1_w1_l4_f4lo 0
+vo3_n_r2_12_1_1_w1_l4_f4lo nlo out3_n_r2_12_1_1_w1_l4_f4lo 0
+iref_n_r2_12_1_1_w1_l4_f4hi vdd in_n_r2_12_1_1_w1_l4_f4hi 0.5u
+x_n_r2_12_1_1_w1_l4_f4hi in_n_r2_12_1_1_w1_l4_f4hi out1_n_r2_12_1_1_w1_l4_f4hi out2_n_r2_12_1_1_w1_l4_f4hi out3_n_r2_12_1_1_w1_l4_f4hi vss mirror_n_r2_12_1_1_w1_l4_f4
+vo1_n_r2_12_1_1_w1_l4_f4hi nhi out1_n_r2_12_1_1_w1_l4_f4hi 0
+vo2_n_r2_12_1_1_w1_l4_f4hi nhi out2_n_r2_12_1_1_w1_l4_f4hi 0
+vo3_n_r2_12_1_1_w1_l4_f4hi nhi out3_n_r2_12_1_1_w1_l4_f4hi 0
+
+* mirror_p_r1_8_8_2_w4_l20_f2: 0.25 uA into 1 unit
+iref_p_r1_8_8_2_w4_l20_f2 in_p_r1_8_8_2_w4_l20_f2 0 0.25u
+x_p_r1_8_8_2_w4_l20_f2 in_p_r1_8_8_2_w4_l20_f2 out1_p_r1_8_8_2_w4_l20_f2 out2_p_r1_8_8_2_w4_l20_f2 out3_p_r1_8_8_2_w4_l20_f2 vdd mirror_p_r1_8_8_2_w4_l20_f2
+efollow_p_r1_8_8_2_w4_l20_f2 follow_p_r1_8_8_2_w4_l20_f2 0 in_p_r1_8_8_2_w4_l20_f2 0 1
+vo1_p_r1_8_8_2_w4_l20_f2 follow_p_r1_8_8_2_w4_l20_f2 out1_p_r1_8_8_2_w4_l20_f2 0
+vo2_p_r1_8_8_2_w4_l20_f2 follow_p_r1_8_8_2_w4_l20_f2 out2_p_r1_8_8_2_w4_l20_f2 0
+vo3_p_r1_8_8_2_w4_l20_f2 follow_p_r1_8_8_2_w4_l20_f2 out3_p_r1_8_8_2_w4_l20_f2 0
+iref_p_r1_8_8_2_w4_l20_f2lo in_p_r1_8_8_2_w4_l20_f2lo 0 0.25u
+x_p_r1_8_8_2_w4_l20_f2lo in_p_r1_8_8_2_w4_l20_f2lo out1_p_r1_8_8_2_w4_l20_f2lo out2_p_r1_8_8_2_w4_l20_f2lo out3_p_r1_8_8_2_w4_l20_f2lo vdd mirror_p_r1_8_8_2_w4_l20_f2
+vo1_p_r1_8_8_2_w4_l20_f2lo plo out1_p_r1_8_8_2_w4_l20_f2lo 0
+vo2_p_r1_8_8_2_w4_l20_f2lo plo out2_p_r1_8_8_2_w4_l20_f2lo 0
+vo3_p_r1_8_8_2_w4_l20_f2lo plo out3_p_r1_8_8_2_w4_l20_f2lo 0
+iref_p_r1_8_8_2_w4_l20_f2hi in_p_r1_8_8_2_w4_l20_f2hi 0 0.25u
+x_p_r1_8_8_2_w4_l20_f2hi in_p_r1_8_8_2_w4_l20_f2hi out1_p_r1_8_8_2_w4_l20_f2hi out2_p_r1_8_8_2_w4_l20_f2hi out3_p_r1_8_8_2_w4_l20_f2hi vdd mirror_p_r1_8_8_2_w4_l20_f2
+vo1_p_r1_8_8_2_w4_l20_f2hi phi out1_p_r1_8_8_2_w4_l20_f2hi 0
+vo2_p_r1_8_8_2_w4_l20_f2hi phi out2_p_r1_8_8_2_w4_l20_f2hi 0
+vo3_p_r1_8_8_2_w4_l20_f2hi phi out3_p_r1_8_8_2_w4_l20_f2hi 0
+
+* mirror_n_r1_4_1_1_w1_l4_f4: 0.25 uA into 1 unit
+iref_n_r1_4_1_1_w1_l4_f4 vdd in_n_r1_4_1_1_w1_l4_f4 0.25u
+x_n_r1_4_1_1_w1_l4_f4 in_n_r1_4_1_1_w1_l4_f4 out1_n_r1_4_1_1_w1_l4_f4 out2_n_r1_4_1_1_w1_l4_f4 out3_n_r1_4_1_1_w1_l4_f4 vss mirror_n_r1_4_1_1_w1_l4_f4
+efollow_n_r1_4_1_1_w1_l4_f4 follow_n_r1_4_1_1_w1_l4_f4 0 in_n_r1_4_1_1_w1_l4_f4 0 1
+vo1_n_r1_4_1_1_w1_l4_f4 follow_n_r1_4_1_1_w1_l4_f4 out1_n_r1_4_1_1_w1_l4_f4 0
+vo2_n_r1_4_1_1_w1_l4_f4 follow_n_r1_4_1_1_w1_l4_f4 out2_n_r1_4_1_1_w1_l4_f4 0
+vo3_n_r1_4_1_1_w1_l4_f4 follow_n_r1_4_1_1_w1_l4_f4 out3_n_r1_4_1_1_w1_l4_f4 0
+iref_n_r1_4_1_1_w1_l4_f4lo vdd in_n_r1_4_1_1_w1_l4_f4lo 0.25u
+x_n_r1_4_1_1_w1_l4_f4lo in_n_r1_4_1_1_w1_l4_f4lo out1_n_r1_4_1_1_w1_l4_f4lo out2_n_r1_4_1_1_w1_l4_f4lo out3_n_r1_4_1_1_w1_l4_f4lo vss mirror_n_r1_4_1_1_w1_l4_f4
+vo1_n_r1_4_1_1_w1_l4_f4lo nlo out1_n_r1_4_1_1_w1_l4_f4lo 0
+vo2_n_r1_4_1_1_w1_l4_f4lo nlo out2_n_r1_4_1_1_w1_l4_f4lo 0
+vo3_n_r1_4_1_1_w1_l4_f4lo nlo out3_n_r1_4_1_1_w1_l4_f4lo 0
+iref_n_r1_4_1_1_w1_l4_f4hi vdd in_n_r1_4_1_1_w1_l4_f4hi 0.25u
+x_n_r1_4_1_1_w1_l4_f4hi in_n_r1_4_1_1_w1_l4_f4hi out1_n_r1_4_1_1_w1_l4_f4hi out2_n_r1_4_1_1_w1_l4_f4hi out3_n_r1_4_1_1_w1_l4_f4hi vss mirror_n_r1_4_1_1_w1_l4_f4
+vo1_n_r1_4_1_1_w1_l4_f4hi nhi out1_n_r1_4_1_1_w1_l4_f4hi 0
+vo2_n_r1_4_1_1_w1_l4_f4hi nhi out2_n_r1_4_1_1_w1_l4_f4hi 0
+vo3_n_r1_4_1_1_w1_l4_f4hi nhi out3_n_r1_4_1_1_w1_l4_f4hi 0
+
+* mirror_p_r1_3_3_2_w1_l20_f4: 0.25 uA into 1 unit
+iref_p_r1_3_3_2_w1_l20_f4 in_p_r1_3_3_2_w1_l20_f4 0 0.25u
+x_p_r1_3_3_2_w1_l20_f4 in_p_r1_3_3_2_w1_l20_f4 out1_p_r1_3_3_2_w1_l20_f4 out2_p_r1_3_3_2_w1_l20_f4 out3_p_r1_3_3_2_w1_l20_f4 vdd mirror_p_r1_3_3_2_w1_l20_f4
+efollow_p_r1_3_3_2_w1_l20_f4 follow_p_r1_3_3_2_w1_l20_f4 0 in_p_r1_3_3_2_w1_l20_f4 0 1
+vo1_p_r1_3_3_2_w1_l20_f4 follow_p_r1_3_3_2_w1_l20_f4 out1_p_r1_3_3_2_w1_l20_f4 0
+vo2_p_r1_3_3_2_w1_l20_f4 follow_p_r1_3_3_2_w1_l20_f4 out2_p_r1_3_3_2_w1_l20_f4 0
+vo3_p_r1_3_3_2_w1_l20_f4 follow_p_r1_3_3_2_w1_l20_f4 out3_p_r1_3_3_2_w1_l20_f4 0
+iref_p_r1_3_3_2_w1_l20_f4lo in_p_r1_3_3_2_w1_l20_f4lo 0 0.25u
+x_p_r1_3_3_2_w1_l20_f4lo in_p_r1_3_3_2_w1_l20_f4lo out1_p_r1_3_3_2_w1_l20_f4lo out2_p_r1_3_3_2_w1_l20_f4lo out3_p_r1_3_3_2_w1_l20_f4lo vdd mirror_p_r1_3_3_2_w1_l20_f4
+vo1_p_r1_3_3_2_w1_l20_f4lo plo out1_p_r1_3_3_2_w1_l20_f4lo 0
+vo2_p_r1_3_3_2_w1_l20_f4lo plo out2_p_r1_3_3_2_w1_l20_f4lo 0
+vo3_p_r1_3_3_2_w1_l20_f4lo plo out3_p_r1_3_3_2_w1_l20_f4lo 0
+iref_p_r1_3_3_2_w1_l20_f4hi in_p_r1_3_3_2_w1_l20_f4hi 0 0.25u
+x_p_r1_3_3_2_w1_l20_f4hi in_p_r1_3_3_2_w1_l20_f4hi out1_p_r1_3_3_2_w1_l20_f4hi out2_p_r1_3_3_2_w1_l20_f4hi out3_p_r1_3_3_2_w1_l20_f4hi vdd mirror_p_r1_3_3_2_w1_l20_f4
+vo1_p_r1_3_3_2_w1_l20_f4hi phi out1_p_r1_3_3_2_w1_l20_f4hi 0
+vo2_p_r1_3_3_2_w1_l20_f4hi phi out2_p_r1_3_3_2_w1_l20_f4hi 0
+vo3_p_r1_3_3_2_w1_l20_f4hi phi out3_p_r1_3_3_2_w1_l20_f4hi 0
+
+* mirror_n_r1_1_w0p5_l20_f4_c1: 0.5 uA into 1 unit
+iref_n_r1_1_w0p5_l20_f4_c1 vdd in_n_r1_1_w0p5_l20_f4_c1 0.5u
+x_n_r1_1_w0p5_l20_f4_c1 in_n_r1_1_w0p5_l20_f4_c1 out1_n_r1_1_w0p5_l20_f4_c1 vcas_n_r1_1_w0p5_l20_f4_c1 vss mirror_n_r1_1_w0p5_l20_f4_c1
+ecas_n_r1_1_w0p5_l20_f4_c1 vcas_n_r1_1_w0p5_l20_f4_c1 ncas in_n_r1_1_w0p5_l20_f4_c1 0 1
+efollow_n_r1_1_w0p5_l20_f4_c1 follow_n_r1_1_w0p5_l20_f4_c1 0 in_n_r1_1_w0p5_l20_f4_c1 0 1
+vo1_n_r1_1_w0p5_l20_f4_c1 follow_n_r1_1_w0p5_l20_f4_c1 out1_n_r1_1_w0p5_l20_f4_c1 0
+iref_n_r1_1_w0p5_l20_f4_c1lo vdd in_n_r1_1_w0p5_l20_f4_c1lo 0.5u
+x_n_r1_1_w0p5_l20_f4_c1lo in_n_r1_1_w0p5_l20_f4_c1lo out1_n_r1_1_w0p5_l20_f4_c1lo vcas_n_r1_1_w0p5_l20_f4_c1lo vss mirror_n_r1_1_w0p5_l20_f4_c1
+ecas_n_r1_1_w0p5_l20_f4_c1lo vcas_n_r1_1_w0p5_l20_f4_c1lo ncas in_n_r1_1_w0p5_l20_f4_c1lo 0 1
+vo1_n_r1_1_w0p5_l20_f4_c1lo nlo out1_n_r1_1_w0p5_l20_f4_c1lo 0
+iref_n_r1_1_w0p5_l20_f4_c1hi vdd in_n_r1_1_w0p5_l20_f4_c1hi 0.5u
+x_n_r1_1_w0p5_l20_f4_c1hi in_n_r1_1_w0p5_l20_f4_c1hi out1_n_r1_1_w0p5_l20_f4_c1hi vcas_n_r1_1_w0p5_l20_f4_c1hi vss mirror_n_r1_1_w0p5_l20_f4_c1
+ecas_n_r1_1_w0p5_l20_f4_c1hi vcas_n_r1_1_w0p5_l20_f4_c1hi ncas in_n_r1_1_w0p5_l20_f4_c1hi 0 1
+vo1_n_r1_1_w0p5_l20_f4_c1hi nhi out1_n_r1_1_w0p5_l20_f4_c1hi 0
+
+* mirror_n_r4_1_w2_l4_f2: 1 uA into 4 units
+iref_n_r4_1_w2_l4_f2 vdd in_n_r4_1_w2_l4_f2 1u
+x_n_r4_1_w2_l4_f2 in_n_r4_1_w2_l4_f2 out1_n_r4_1_w2_l4_f2 vss mirror_n_r4_1_w2_l4_f2
+efollow_n_r4_1_w2_l4_f2 follow_n_r4_1_w2_l4_f2 0 in_n_r4_1_w2_l4_f2 0 1
+vo1_n_r4_1_w2_l4_f2 follow_n_r4_1_w2_l4_f2 out1_n_r4_1_w2_l4_f2 0
+iref_n_r4_1_w2_l4_f2lo vdd in_n_r4_1_w2_l4_f2lo 1u
+x_n_r4_1_w2_l4_f2lo in_n_r4_1_w2_l4_f2lo out1_n_r4_1_w2_l4_f2lo vss mirror_n_r4_1_w2_l4_f2
+vo1_n_r4_1_w2_l4_f2lo nlo out1_n_r4_1_w2_l4_f2lo 0
+iref_n_r4_1_w2_l4_f2hi vdd in_n_r4_1_w2_l4_f2hi 1u
+x_n_r4_1_w2_l4_f2hi in_n_r4_1_w2_l4_f2hi out1_n_r4_1_w2_l4_f2hi vss mirror_n_r4_1_w2_l4_f2
+vo1_n_r4_1_w2_l4_f2hi nhi out1_n_r4_1_w2_l4_f2hi 0
+
+* mirror_p_r1_2_1_w1_l20_f4: 0.25 uA into 1 unit
+iref_p_r1_2_1_w1_l20_f4 in_p_r1_2_1_w1_l20_f4 0 0.25u
+x_p_r1_2_1_w1_l20_f4 in_p_r1_2_1_w1_l20_f4 out1_p_r1_2_1_w1_l20_f4 out2_p_r1_2_1_w1_l20_f4 vdd mirror_p_r1_2_1_w1_l20_f4
+efollow_p_r1_2_1_w1_l20_f4 follow_p_r1_2_1_w1_l20_f4 0 in_p_r1_2_1_w1_l20_f4 0 1
+vo1_p_r1_2_1_w1_l20_f4 follow_p_r1_2_1_w1_l20_f4 out1_p_r1_2_1_w1_l20_f4 0
+vo2_p_r1_2_1_w1_l20_f4 follow_p_r1_2_1_w1_l20_f4 out2_p_r1_2_1_w1_l20_f4 0
+iref_p_r1_2_1_w1_l20_f4lo in_p_r1_2_1_w1_l20_f4lo 0 0.25u
+x_p_r1_2_1_w1_l20_f4lo in_p_r1_2_1_w1_l20_f4lo out1_p_r1_2_1_w1_l20_f4lo out2_p_r1_2_1_w1_l20_f4lo vdd mirror_p_r1_2_1_w1_l20_f4
+vo1_p_r1_2_1_w1_l20_f4lo plo out1_p_r1_2_1_w1_l20_f4lo 0
+vo2_p_r1_2_1_w1_l20_f4lo plo out2_p_r1_2_1_w1_l20_f4lo 0
+iref_p_r1_2_1_w1_l20_f4hi in_p_r1_2_1_w1_l20_f4hi 0 0.25u
+x_p_r1_2_1_w1_l20_f4hi in_p_r1_2_1_w1_l20_f4hi out1_p_r1_2_1_w1_l20_f4hi out2_p_r1_2_1_w1_l20_f4hi vdd mirror_p_r1_2_1_w1_l20_f4
+vo1_p_r1_2_1_w1_l20_f4hi phi out1_p_r1_2_1_w1_l20_f4hi 0
+vo2_p_r1_2_1_w1_l20_f4hi phi out2_p_r1_2_1_w1_l20_f4hi 0
+
 .control
 set num_threads=1
 op
@@ -139,6 +253,102 @@ let error_lo_pct_p_r1_1_w1_l3_f4_c1_out1 = 100*(-i(vo1_p_r1_1_w1_l3_f4_c1lo)/(2e
 echo "error_lo_pct_p_r1_1_w1_l3_f4_c1_out1 = $&error_lo_pct_p_r1_1_w1_l3_f4_c1_out1"
 let error_hi_pct_p_r1_1_w1_l3_f4_c1_out1 = 100*(-i(vo1_p_r1_1_w1_l3_f4_c1hi)/(2e-6*1/1) - 1)
 echo "error_hi_pct_p_r1_1_w1_l3_f4_c1_out1 = $&error_hi_pct_p_r1_1_w1_l3_f4_c1_out1"
+let error_pct_n_r2_12_1_1_w1_l4_f4_out1 = 100*(i(vo1_n_r2_12_1_1_w1_l4_f4)/(5e-7*12/2) - 1)
+echo "error_pct_n_r2_12_1_1_w1_l4_f4_out1 = $&error_pct_n_r2_12_1_1_w1_l4_f4_out1"
+let error_lo_pct_n_r2_12_1_1_w1_l4_f4_out1 = 100*(i(vo1_n_r2_12_1_1_w1_l4_f4lo)/(5e-7*12/2) - 1)
+echo "error_lo_pct_n_r2_12_1_1_w1_l4_f4_out1 = $&error_lo_pct_n_r2_12_1_1_w1_l4_f4_out1"
+let error_hi_pct_n_r2_12_1_1_w1_l4_f4_out1 = 100*(i(vo1_n_r2_12_1_1_w1_l4_f4hi)/(5e-7*12/2) - 1)
+echo "error_hi_pct_n_r2_12_1_1_w1_l4_f4_out1 = $&error_hi_pct_n_r2_12_1_1_w1_l4_f4_out1"
+let error_pct_n_r2_12_1_1_w1_l4_f4_out2 = 100*(i(vo2_n_r2_12_1_1_w1_l4_f4)/(5e-7*1/2) - 1)
+echo "error_pct_n_r2_12_1_1_w1_l4_f4_out2 = $&error_pct_n_r2_12_1_1_w1_l4_f4_out2"
+let error_lo_pct_n_r2_12_1_1_w1_l4_f4_out2 = 100*(i(vo2_n_r2_12_1_1_w1_l4_f4lo)/(5e-7*1/2) - 1)
+echo "error_lo_pct_n_r2_12_1_1_w1_l4_f4_out2 = $&error_lo_pct_n_r2_12_1_1_w1_l4_f4_out2"
+let error_hi_pct_n_r2_12_1_1_w1_l4_f4_out2 = 100*(i(vo2_n_r2_12_1_1_w1_l4_f4hi)/(5e-7*1/2) - 1)
+echo "error_hi_pct_n_r2_12_1_1_w1_l4_f4_out2 = $&error_hi_pct_n_r2_12_1_1_w1_l4_f4_out2"
+let error_pct_n_r2_12_1_1_w1_l4_f4_out3 = 100*(i(vo3_n_r2_12_1_1_w1_l4_f4)/(5e-7*1/2) - 1)
+echo "error_pct_n_r2_12_1_1_w1_l4_f4_out3 = $&error_pct_n_r2_12_1_1_w1_l4_f4_out3"
+let error_lo_pct_n_r2_12_1_1_w1_l4_f4_out3 = 100*(i(vo3_n_r2_12_1_1_w1_l4_f4lo)/(5e-7*1/2) - 1)
+echo "error_lo_pct_n_r2_12_1_1_w1_l4_f4_out3 = $&error_lo_pct_n_r2_12_1_1_w1_l4_f4_out3"
+let error_hi_pct_n_r2_12_1_1_w1_l4_f4_out3 = 100*(i(vo3_n_r2_12_1_1_w1_l4_f4hi)/(5e-7*1/2) - 1)
+echo "error_hi_pct_n_r2_12_1_1_w1_l4_f4_out3 = $&error_hi_pct_n_r2_12_1_1_w1_l4_f4_out3"
+let error_pct_p_r1_8_8_2_w4_l20_f2_out1 = 100*(-i(vo1_p_r1_8_8_2_w4_l20_f2)/(2.5e-7*8/1) - 1)
+echo "error_pct_p_r1_8_8_2_w4_l20_f2_out1 = $&error_pct_p_r1_8_8_2_w4_l20_f2_out1"
+let error_lo_pct_p_r1_8_8_2_w4_l20_f2_out1 = 100*(-i(vo1_p_r1_8_8_2_w4_l20_f2lo)/(2.5e-7*8/1) - 1)
+echo "error_lo_pct_p_r1_8_8_2_w4_l20_f2_out1 = $&error_lo_pct_p_r1_8_8_2_w4_l20_f2_out1"
+let error_hi_pct_p_r1_8_8_2_w4_l20_f2_out1 = 100*(-i(vo1_p_r1_8_8_2_w4_l20_f2hi)/(2.5e-7*8/1) - 1)
+echo "error_hi_pct_p_r1_8_8_2_w4_l20_f2_out1 = $&error_hi_pct_p_r1_8_8_2_w4_l20_f2_out1"
+let error_pct_p_r1_8_8_2_w4_l20_f2_out2 = 100*(-i(vo2_p_r1_8_8_2_w4_l20_f2)/(2.5e-7*8/1) - 1)
+echo "error_pct_p_r1_8_8_2_w4_l20_f2_out2 = $&error_pct_p_r1_8_8_2_w4_l20_f2_out2"
+let error_lo_pct_p_r1_8_8_2_w4_l20_f2_out2 = 100*(-i(vo2_p_r1_8_8_2_w4_l20_f2lo)/(2.5e-7*8/1) - 1)
+echo "error_lo_pct_p_r1_8_8_2_w4_l20_f2_out2 = $&error_lo_pct_p_r1_8_8_2_w4_l20_f2_out2"
+let error_hi_pct_p_r1_8_8_2_w4_l20_f2_out2 = 100*(-i(vo2_p_r1_8_8_2_w4_l20_f2hi)/(2.5e-7*8/1) - 1)
+echo "error_hi_pct_p_r1_8_8_2_w4_l20_f2_out2 = $&error_hi_pct_p_r1_8_8_2_w4_l20_f2_out2"
+let error_pct_p_r1_8_8_2_w4_l20_f2_out3 = 100*(-i(vo3_p_r1_8_8_2_w4_l20_f2)/(2.5e-7*2/1) - 1)
+echo "error_pct_p_r1_8_8_2_w4_l20_f2_out3 = $&error_pct_p_r1_8_8_2_w4_l20_f2_out3"
+let error_lo_pct_p_r1_8_8_2_w4_l20_f2_out3 = 100*(-i(vo3_p_r1_8_8_2_w4_l20_f2lo)/(2.5e-7*2/1) - 1)
+echo "error_lo_pct_p_r1_8_8_2_w4_l20_f2_out3 = $&error_lo_pct_p_r1_8_8_2_w4_l20_f2_out3"
+let error_hi_pct_p_r1_8_8_2_w4_l20_f2_out3 = 100*(-i(vo3_p_r1_8_8_2_w4_l20_f2hi)/(2.5e-7*2/1) - 1)
+echo "error_hi_pct_p_r1_8_8_2_w4_l20_f2_out3 = $&error_hi_pct_p_r1_8_8_2_w4_l20_f2_out3"
+let error_pct_n_r1_4_1_1_w1_l4_f4_out1 = 100*(i(vo1_n_r1_4_1_1_w1_l4_f4)/(2.5e-7*4/1) - 1)
+echo "error_pct_n_r1_4_1_1_w1_l4_f4_out1 = $&error_pct_n_r1_4_1_1_w1_l4_f4_out1"
+let error_lo_pct_n_r1_4_1_1_w1_l4_f4_out1 = 100*(i(vo1_n_r1_4_1_1_w1_l4_f4lo)/(2.5e-7*4/1) - 1)
+echo "error_lo_pct_n_r1_4_1_1_w1_l4_f4_out1 = $&error_lo_pct_n_r1_4_1_1_w1_l4_f4_out1"
+let error_hi_pct_n_r1_4_1_1_w1_l4_f4_out1 = 100*(i(vo1_n_r1_4_1_1_w1_l4_f4hi)/(2.5e-7*4/1) - 1)
+echo "error_hi_pct_n_r1_4_1_1_w1_l4_f4_out1 = $&error_hi_pct_n_r1_4_1_1_w1_l4_f4_out1"
+let error_pct_n_r1_4_1_1_w1_l4_f4_out2 = 100*(i(vo2_n_r1_4_1_1_w1_l4_f4)/(2.5e-7*1/1) - 1)
+echo "error_pct_n_r1_4_1_1_w1_l4_f4_out2 = $&error_pct_n_r1_4_1_1_w1_l4_f4_out2"
+let error_lo_pct_n_r1_4_1_1_w1_l4_f4_out2 = 100*(i(vo2_n_r1_4_1_1_w1_l4_f4lo)/(2.5e-7*1/1) - 1)
+echo "error_lo_pct_n_r1_4_1_1_w1_l4_f4_out2 = $&error_lo_pct_n_r1_4_1_1_w1_l4_f4_out2"
+let error_hi_pct_n_r1_4_1_1_w1_l4_f4_out2 = 100*(i(vo2_n_r1_4_1_1_w1_l4_f4hi)/(2.5e-7*1/1) - 1)
+echo "error_hi_pct_n_r1_4_1_1_w1_l4_f4_out2 = $&error_hi_pct_n_r1_4_1_1_w1_l4_f4_out2"
+let error_pct_n_r1_4_1_1_w1_l4_f4_out3 = 100*(i(vo3_n_r1_4_1_1_w1_l4_f4)/(2.5e-7*1/1) - 1)
+echo "error_pct_n_r1_4_1_1_w1_l4_f4_out3 = $&error_pct_n_r1_4_1_1_w1_l4_f4_out3"
+let error_lo_pct_n_r1_4_1_1_w1_l4_f4_out3 = 100*(i(vo3_n_r1_4_1_1_w1_l4_f4lo)/(2.5e-7*1/1) - 1)
+echo "error_lo_pct_n_r1_4_1_1_w1_l4_f4_out3 = $&error_lo_pct_n_r1_4_1_1_w1_l4_f4_out3"
+let error_hi_pct_n_r1_4_1_1_w1_l4_f4_out3 = 100*(i(vo3_n_r1_4_1_1_w1_l4_f4hi)/(2.5e-7*1/1) - 1)
+echo "error_hi_pct_n_r1_4_1_1_w1_l4_f4_out3 = $&error_hi_pct_n_r1_4_1_1_w1_l4_f4_out3"
+let error_pct_p_r1_3_3_2_w1_l20_f4_out1 = 100*(-i(vo1_p_r1_3_3_2_w1_l20_f4)/(2.5e-7*3/1) - 1)
+echo "error_pct_p_r1_3_3_2_w1_l20_f4_out1 = $&error_pct_p_r1_3_3_2_w1_l20_f4_out1"
+let error_lo_pct_p_r1_3_3_2_w1_l20_f4_out1 = 100*(-i(vo1_p_r1_3_3_2_w1_l20_f4lo)/(2.5e-7*3/1) - 1)
+echo "error_lo_pct_p_r1_3_3_2_w1_l20_f4_out1 = $&error_lo_pct_p_r1_3_3_2_w1_l20_f4_out1"
+let error_hi_pct_p_r1_3_3_2_w1_l20_f4_out1 = 100*(-i(vo1_p_r1_3_3_2_w1_l20_f4hi)/(2.5e-7*3/1) - 1)
+echo "error_hi_pct_p_r1_3_3_2_w1_l20_f4_out1 = $&error_hi_pct_p_r1_3_3_2_w1_l20_f4_out1"
+let error_pct_p_r1_3_3_2_w1_l20_f4_out2 = 100*(-i(vo2_p_r1_3_3_2_w1_l20_f4)/(2.5e-7*3/1) - 1)
+echo "error_pct_p_r1_3_3_2_w1_l20_f4_out2 = $&error_pct_p_r1_3_3_2_w1_l20_f4_out2"
+let error_lo_pct_p_r1_3_3_2_w1_l20_f4_out2 = 100*(-i(vo2_p_r1_3_3_2_w1_l20_f4lo)/(2.5e-7*3/1) - 1)
+echo "error_lo_pct_p_r1_3_3_2_w1_l20_f4_out2 = $&error_lo_pct_p_r1_3_3_2_w1_l20_f4_out2"
+let error_hi_pct_p_r1_3_3_2_w1_l20_f4_out2 = 100*(-i(vo2_p_r1_3_3_2_w1_l20_f4hi)/(2.5e-7*3/1) - 1)
+echo "error_hi_pct_p_r1_3_3_2_w1_l20_f4_out2 = $&error_hi_pct_p_r1_3_3_2_w1_l20_f4_out2"
+let error_pct_p_r1_3_3_2_w1_l20_f4_out3 = 100*(-i(vo3_p_r1_3_3_2_w1_l20_f4)/(2.5e-7*2/1) - 1)
+echo "error_pct_p_r1_3_3_2_w1_l20_f4_out3 = $&error_pct_p_r1_3_3_2_w1_l20_f4_out3"
+let error_lo_pct_p_r1_3_3_2_w1_l20_f4_out3 = 100*(-i(vo3_p_r1_3_3_2_w1_l20_f4lo)/(2.5e-7*2/1) - 1)
+echo "error_lo_pct_p_r1_3_3_2_w1_l20_f4_out3 = $&error_lo_pct_p_r1_3_3_2_w1_l20_f4_out3"
+let error_hi_pct_p_r1_3_3_2_w1_l20_f4_out3 = 100*(-i(vo3_p_r1_3_3_2_w1_l20_f4hi)/(2.5e-7*2/1) - 1)
+echo "error_hi_pct_p_r1_3_3_2_w1_l20_f4_out3 = $&error_hi_pct_p_r1_3_3_2_w1_l20_f4_out3"
+let error_pct_n_r1_1_w0p5_l20_f4_c1_out1 = 100*(i(vo1_n_r1_1_w0p5_l20_f4_c1)/(5e-7*1/1) - 1)
+echo "error_pct_n_r1_1_w0p5_l20_f4_c1_out1 = $&error_pct_n_r1_1_w0p5_l20_f4_c1_out1"
+let error_lo_pct_n_r1_1_w0p5_l20_f4_c1_out1 = 100*(i(vo1_n_r1_1_w0p5_l20_f4_c1lo)/(5e-7*1/1) - 1)
+echo "error_lo_pct_n_r1_1_w0p5_l20_f4_c1_out1 = $&error_lo_pct_n_r1_1_w0p5_l20_f4_c1_out1"
+let error_hi_pct_n_r1_1_w0p5_l20_f4_c1_out1 = 100*(i(vo1_n_r1_1_w0p5_l20_f4_c1hi)/(5e-7*1/1) - 1)
+echo "error_hi_pct_n_r1_1_w0p5_l20_f4_c1_out1 = $&error_hi_pct_n_r1_1_w0p5_l20_f4_c1_out1"
+let error_pct_n_r4_1_w2_l4_f2_out1 = 100*(i(vo1_n_r4_1_w2_l4_f2)/(1e-6*1/4) - 1)
+echo "error_pct_n_r4_1_w2_l4_f2_out1 = $&error_pct_n_r4_1_w2_l4_f2_out1"
+let error_lo_pct_n_r4_1_w2_l4_f2_out1 = 100*(i(vo1_n_r4_1_w2_l4_f2lo)/(1e-6*1/4) - 1)
+echo "error_lo_pct_n_r4_1_w2_l4_f2_out1 = $&error_lo_pct_n_r4_1_w2_l4_f2_out1"
+let error_hi_pct_n_r4_1_w2_l4_f2_out1 = 100*(i(vo1_n_r4_1_w2_l4_f2hi)/(1e-6*1/4) - 1)
+echo "error_hi_pct_n_r4_1_w2_l4_f2_out1 = $&error_hi_pct_n_r4_1_w2_l4_f2_out1"
+let error_pct_p_r1_2_1_w1_l20_f4_out1 = 100*(-i(vo1_p_r1_2_1_w1_l20_f4)/(2.5e-7*2/1) - 1)
+echo "error_pct_p_r1_2_1_w1_l20_f4_out1 = $&error_pct_p_r1_2_1_w1_l20_f4_out1"
+let error_lo_pct_p_r1_2_1_w1_l20_f4_out1 = 100*(-i(vo1_p_r1_2_1_w1_l20_f4lo)/(2.5e-7*2/1) - 1)
+echo "error_lo_pct_p_r1_2_1_w1_l20_f4_out1 = $&error_lo_pct_p_r1_2_1_w1_l20_f4_out1"
+let error_hi_pct_p_r1_2_1_w1_l20_f4_out1 = 100*(-i(vo1_p_r1_2_1_w1_l20_f4hi)/(2.5e-7*2/1) - 1)
+echo "error_hi_pct_p_r1_2_1_w1_l20_f4_out1 = $&error_hi_pct_p_r1_2_1_w1_l20_f4_out1"
+let error_pct_p_r1_2_1_w1_l20_f4_out2 = 100*(-i(vo2_p_r1_2_1_w1_l20_f4)/(2.5e-7*1/1) - 1)
+echo "error_pct_p_r1_2_1_w1_l20_f4_out2 = $&error_pct_p_r1_2_1_w1_l20_f4_out2"
+let error_lo_pct_p_r1_2_1_w1_l20_f4_out2 = 100*(-i(vo2_p_r1_2_1_w1_l20_f4lo)/(2.5e-7*1/1) - 1)
+echo "error_lo_pct_p_r1_2_1_w1_l20_f4_out2 = $&error_lo_pct_p_r1_2_1_w1_l20_f4_out2"
+let error_hi_pct_p_r1_2_1_w1_l20_f4_out2 = 100*(-i(vo2_p_r1_2_1_w1_l20_f4hi)/(2.5e-7*1/1) - 1)
+echo "error_hi_pct_p_r1_2_1_w1_l20_f4_out2 = $&error_hi_pct_p_r1_2_1_w1_l20_f4_out2"
 * gm/Id of each reference from its current 0.5% either side
 dc iref_n_r1_2_w0p5_l4_f2 0.995e-6 1.005e-6 1e-08
 let gm_id_n_r1_2_w0p5_l4_f2 = ln(1.005/0.995)/(v(in_n_r1_2_w0p5_l4_f2)[1] - v(in_n_r1_2_w0p5_l4_f2)[0])
@@ -158,5 +368,26 @@ echo "gm_id_p_r4_2_w1_l3_f1 = $&gm_id_p_r4_2_w1_l3_f1"
 dc iref_p_r1_1_w1_l3_f4_c1 1.99e-6 2.01e-6 2e-08
 let gm_id_p_r1_1_w1_l3_f4_c1 = ln(1.005/0.995)/(v(in_p_r1_1_w1_l3_f4_c1)[0] - v(in_p_r1_1_w1_l3_f4_c1)[1])
 echo "gm_id_p_r1_1_w1_l3_f4_c1 = $&gm_id_p_r1_1_w1_l3_f4_c1"
+dc iref_n_r2_12_1_1_w1_l4_f4 4.975e-7 5.025e-7 5e-9
+let gm_id_n_r2_12_1_1_w1_l4_f4 = ln(1.005/0.995)/(v(in_n_r2_12_1_1_w1_l4_f4)[1] - v(in_n_r2_12_1_1_w1_l4_f4)[0])
+echo "gm_id_n_r2_12_1_1_w1_l4_f4 = $&gm_id_n_r2_12_1_1_w1_l4_f4"
+dc iref_p_r1_8_8_2_w4_l20_f2 2.4875e-7 2.5125e-7 2.5e-9
+let gm_id_p_r1_8_8_2_w4_l20_f2 = ln(1.005/0.995)/(v(in_p_r1_8_8_2_w4_l20_f2)[0] - v(in_p_r1_8_8_2_w4_l20_f2)[1])
+echo "gm_id_p_r1_8_8_2_w4_l20_f2 = $&gm_id_p_r1_8_8_2_w4_l20_f2"
+dc iref_n_r1_4_1_1_w1_l4_f4 2.4875e-7 2.5125e-7 2.5e-9
+let gm_id_n_r1_4_1_1_w1_l4_f4 = ln(1.005/0.995)/(v(in_n_r1_4_1_1_w1_l4_f4)[1] - v(in_n_r1_4_1_1_w1_l4_f4)[0])
+echo "gm_id_n_r1_4_1_1_w1_l4_f4 = $&gm_id_n_r1_4_1_1_w1_l4_f4"
+dc iref_p_r1_3_3_2_w1_l20_f4 2.4875e-7 2.5125e-7 2.5e-9
+let gm_id_p_r1_3_3_2_w1_l20_f4 = ln(1.005/0.995)/(v(in_p_r1_3_3_2_w1_l20_f4)[0] - v(in_p_r1_3_3_2_w1_l20_f4)[1])
+echo "gm_id_p_r1_3_3_2_w1_l20_f4 = $&gm_id_p_r1_3_3_2_w1_l20_f4"
+dc iref_n_r1_1_w0p5_l20_f4_c1 4.975e-7 5.025e-7 5e-9
+let gm_id_n_r1_1_w0p5_l20_f4_c1 = ln(1.005/0.995)/(v(in_n_r1_1_w0p5_l20_f4_c1)[1] - v(in_n_r1_1_w0p5_l20_f4_c1)[0])
+echo "gm_id_n_r1_1_w0p5_l20_f4_c1 = $&gm_id_n_r1_1_w0p5_l20_f4_c1"
+dc iref_n_r4_1_w2_l4_f2 9.95e-7 1.005e-6 1e-8
+let gm_id_n_r4_1_w2_l4_f2 = ln(1.005/0.995)/(v(in_n_r4_1_w2_l4_f2)[1] - v(in_n_r4_1_w2_l4_f2)[0])
+echo "gm_id_n_r4_1_w2_l4_f2 = $&gm_id_n_r4_1_w2_l4_f2"
+dc iref_p_r1_2_1_w1_l20_f4 2.4875e-7 2.5125e-7 2.5e-9
+let gm_id_p_r1_2_1_w1_l20_f4 = ln(1.005/0.995)/(v(in_p_r1_2_1_w1_l20_f4)[0] - v(in_p_r1_2_1_w1_l20_f4)[1])
+echo "gm_id_p_r1_2_1_w1_l20_f4 = $&gm_id_p_r1_2_1_w1_l20_f4"
 .endc
 .end

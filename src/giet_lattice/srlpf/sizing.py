@@ -1,10 +1,18 @@
 import argparse
+import hashlib
+import importlib
 import math
+import os
+import re
+import shutil
+import subprocess
 import sys
+import tempfile
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import calibrate, kit, timing, zmodel
+from . import blockdeck, calibrate, kit, spice, timing, zmodel
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "srlpf4.limits.toml"
@@ -18,7 +26,7 @@ UNIT_SIDES_UM = (7.0, 20.0)
 STAGES = 4
 
 # op amps and switches
-DC_GAIN_DB = 60.0
+DC_GAIN_DB = 70.0
 ONE_OPENING_DB = 0.0027   # the cap switch bench's gain error for one opening
 SETTLE_ERROR = 1e-3
 PHASE_MARGIN_DEG = 60.0
@@ -27,6 +35,24 @@ COMMON_MODE_V = 1.0
 SWITCH_SHARE = 0.005
 SETTLE_CORNER = "ss_hot_rcmin"
 SLOW_CORNER = "ss_cold_rcmax"
+SATURATION_MIN_MV = 50.0
+
+# op amp runs on the schematic
+ANALOG = blockdeck.ANALOG
+BUILD = ROOT / "build"
+BENCHES = ROOT / "benches" / "opamps"
+SELECTOR_SWITCH = blockdeck.CELLS["selector"]
+SELECTOR_SWITCHES = 4
+S_LEVELS_V = (0.75, 0.875, 1.0, 1.125, 1.25)
+S_FREQUENCY_HZ = 1e3
+SUPPLY_V = 1.8
+REFERENCE_A = 1e-6
+BUFFER_LOAD_F = 2e-12
+WORKERS = 2
+RESCAP = {"nom": "typical", "low": "low", "high": "high"}
+
+# the trim range keeps this share below the shortest N needed
+BASE_SPARE = 0.05
 
 # calibration over temperature
 CARD_LABELS = {"combined": "combined, model card", "ngspice": "libs.tech/ngspice"}
@@ -37,6 +63,9 @@ CALIBRATION_STEP_C = 0.5
 # offset
 INPUT_DEVICE = "sky130_fd_pr__nfet_01v8"
 PAIR_AREA_UM2 = 150.0
+BUFFER_PAIR_AREA_UM2 = 45.0   # ccpair_n_w3_l3p75_f4_r1_d1
+# 30-sample sigma of each follower with its loads, signoff run signoff/opamps.toml on 2026-12-24
+FOLLOWER_SIGMA_MV = {"selector": 0.468, "buffer": 0.810}
 WIDTH_CUT = 10.0
 OFFSET_RANDOM_MV = 5.5
 OFFSET_SYSTEMATIC_MV = 2.0
@@ -71,12 +100,13 @@ CI_WORK = [
     ("faults on cutoff, attenuation and offset", 40, 22),
 ]
 NOISE_BAND_HZ = (0.5, 40.0)
-# a 4 ms run took 5,318 points, and 22,588 with a 1 us noise step; a 10 us step adds a tenth of that
-NOISE_POINTS = (5318, 22588)
-NOISE_STEP_RATIO = 10.0
+# blockdeck runs at tt and N = 100 on 2026-12-24, one core each, op amps with the mirror cells' fingers.
+# A 4 ms run took 6,337 points, and 7,616 with a 10 us trnoise step. A 40 ms run took 63,957 points and 247.1 s.
+NOISE_POINTS = (6337, 7616)
+BLOCK_RUN = (63957, 247.1)
+BLOCK_RUN_DATE = "2026-12-24"
 PLAN_EQUIVALENTS = 123
 PLAN_CORE_MINUTES = (41.0, 123.0)
-PROBE_S_PER_EQUIVALENT = 17.0
 CI_CORE_MINUTES = 100.0
 
 
@@ -141,8 +171,54 @@ def widest(widths):
     return max(widths, key=lambda name: widths[name])
 
 
+def trim_kept(n_low, n_high, base=None):
+    """Whether the code range keeps BASE_SPARE below the shortest N needed and reaches past the longest."""
+    base = timing.BASE if base is None else base
+    values = [float(value) for value in (n_low, n_high, base)]
+    if not all(math.isfinite(value) and value > 0.0 for value in values) or n_low > n_high:
+        raise SizingError(f"N needed from {n_low} to {n_high} with BASE {base} cannot be judged")
+    return bool(n_low >= (1.0 + BASE_SPARE) * base and base + 2**timing.CODE_BITS - 1 > n_high)
+
+
+def least_margin(saturation):
+    """Corner of the least saturation margin, from (margin in mV, device) by corner."""
+    if not saturation:
+        raise SizingError("no saturation margin to compare")
+    for name, (margin, _) in saturation.items():
+        if not (isinstance(margin, (int, float)) and math.isfinite(margin)):
+            raise SizingError(f"saturation margin at {name} is {margin!r}")
+    return min(saturation, key=lambda name: saturation[name][0])
+
+
 def _ideal(r, c):
     return zmodel.Filter(r=r, c=(c,) * STAGES)
+
+
+def _shared(r, c, c_s, c_far):
+    return zmodel.Filter(r=r, c=(c,) * STAGES, c_s=c_s, c_far=c_far)
+
+
+def n_for_cutoff(filt, f_target, steps=30):
+    """On-time in clocks for f_target by the secant method; the cutoff is close to proportional to N."""
+    top = filt.frame_clocks / 4.0 - filt.lead - 2.0
+
+    def error(n):
+        return zmodel.f3db(filt, n) / f_target - 1.0
+
+    low, high = 0.25 * top, 0.3 * top
+    e_low, e_high = error(low), error(high)
+    for _ in range(steps):
+        if e_high == e_low:
+            break
+        n = high - e_high * (high - low) / (e_high - e_low)
+        if not 1.0 <= n <= top:
+            raise SizingError(f"{f_target} Hz needs N = {n:.1f}, outside 1 to {top:g}")
+        low, e_low, high, e_high = high, e_high, n, error(n)
+        if abs(e_high) < 1e-12:
+            return high
+    if abs(e_high) > 1e-9:
+        raise SizingError(f"no on-time for {f_target} Hz after {steps} steps")
+    return high
 
 
 def _calibrated(filt, x, limits):
@@ -172,17 +248,19 @@ def _edge(inside, start, end, step):
     return point(good)
 
 
-def calibration_span(resistance, x, limits, f_target, spare_pct, t_cal=CALIBRATION_C):
+def calibration_span(resistance, x, limits, f_target, spare_pct, t_cal=CALIBRATION_C, design=None):
     """Temperatures over which a code taken at t_cal holds the cutoff, R(t) from resistance.
 
+    design(r) gives the filter for a resistance, four equal ideal stages of C_HOLD unless given.
     The MIM is flat over temperature. The ends are the outermost temperatures on a grid of
     CALIBRATION_STEP_C from t_cal at which the cutoff is still inside.
     """
-    tau = zmodel.calibration_tau(_ideal(resistance(t_cal), C_HOLD))
+    design = design or (lambda r: _ideal(r, C_HOLD))
+    tau = zmodel.calibration_tau(design(resistance(t_cal)))
     taken = calibrate.calibrate(tau, x)
 
     def cutoff(temperature):
-        return zmodel.f3db(_ideal(resistance(temperature), C_HOLD), taken.n)
+        return zmodel.f3db(design(resistance(temperature)), taken.n)
 
     low, high = TEMPERATURE_RANGE_C
     if not cutoff(low) < cutoff(t_cal) < cutoff(high):
@@ -201,9 +279,178 @@ def calibration_span(resistance, x, limits, f_target, spare_pct, t_cal=CALIBRATI
                 cold=cutoff(low), hot=cutoff(high))
 
 
+# op amps on the schematic
+
+def corner_header(the_kit, name):
+    """Model lines of one corner from the combined library, with its temperature and supply."""
+    corner = kit.CORNERS[name]
+    rescap = f"rescap/res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}"
+    parts = [f"continuous/parameters_fet_{corner.transistors}.spice",
+             f"continuous/parameters_res_{corner.res}.spice",
+             f"continuous/parameters_cap_{corner.cap}.spice"]
+    parts += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    parts += [f"corners/{corner.transistors}.spice", f"corners/{corner.transistors}/specialized_cells.spice",
+              f"{rescap}.spice", f"{rescap}__lin.spice"]
+    missing = [part for part in parts if not (the_kit.combined / part).is_file()]
+    if missing:
+        raise SizingError(f"the kit has no {', '.join(missing)} for corner {name}")
+    lines = [f".param {parameter}" for parameter in
+             ("mc_mm_switch=0", "mc_pr_switch=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")]
+    lines += [f".include {the_kit.combined / part}" for part in parts]
+    lines += [f".temp {corner.temperature_c:g}", f".param vdd={SUPPLY_V:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def _tag(volts):
+    return f"{volts:.3f}".replace(".", "v")
+
+
+def s_deck(header, analog, switch):
+    """AC deck of the selector follower at S, alone and with the off selector switches, over S_LEVELS_V."""
+    lines = ["selector follower input and the off selector switches at S",
+             f".include {header}", f".include {analog}", f".include {switch}",
+             ".subckt selector_copy in vdd vss",
+             f"iref vdd ibias {REFERENCE_A:g}",
+             "xbias ibias ibsel ibbuf vdd vss srlpf4_bias",
+             "xsel in out out ibsel vdd vss srlpf4_selector",
+             f"vbuffer bin vss {COMMON_MODE_V:g}",
+             "xbuf bin bout bout ibbuf vdd vss srlpf4_buffer",
+             f"cbuf bout vss {BUFFER_LOAD_F:g}",
+             ".ends",
+             "vvdd vdd 0 {vdd}",
+             "vvss vss 0 0"]
+    names = []
+    for level in S_LEVELS_V:
+        tag = _tag(level)
+        lines += [f"vamp_{tag} amp_{tag} vss dc {level:g} ac 1", f"xamp_{tag} amp_{tag} vdd vss selector_copy"]
+
+        # the switches' far sides sit on hold capacitors, which are AC ground here
+        lines += [f"vs_{tag} s_{tag} vss dc {level:g} ac 1", f"xs_{tag} s_{tag} vdd vss selector_copy",
+                  f"vhold_{tag} hold_{tag} vss {level:g}"]
+        lines += [f"xsel{k}_{tag} s_{tag} hold_{tag} vss vdd vss {Path(switch).stem}"
+                  for k in range(SELECTOR_SWITCHES)]
+        names += [f"amp_{tag}", f"s_{tag}"]
+
+    lines += [".control", "set num_threads=1", "set numdgt=10",
+              f"ac lin 1 {S_FREQUENCY_HZ:g} {S_FREQUENCY_HZ:g}"]
+    for name in names:
+        lines += [f"let c_{name} = 1e15*imag(-i(v{name}))/(2*pi*real(frequency))", f"print c_{name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", [f"c_{name}" for name in names]
+
+
+def run_ngspice(folder, text):
+    """Run a deck with its own .control block in a folder of its own and return the log."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SizingError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if (folder / spice.DECK).exists():
+        raise SizingError(f"{folder} already holds a run, every run needs a folder of its own")
+    (folder / spice.DECK).write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run([program, "-b", spice.DECK], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / spice.LOG).write_text(log)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice exited with {result.returncode} in {folder}:\n{log[-2000:]}")
+    faults = [line.strip() for line in log.splitlines() if spice.FAULTS.search(line)]
+    if faults:
+        raise SizingError(f"ngspice reported in {folder}:\n" + "\n".join(faults[:20]))
+    return log
+
+
+def printed(log, names):
+    """Values that ngspice printed as "name = number", each exactly once, finite and positive."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in values:
+            raise SizingError(f"{name} was printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SizingError(f"{name} is not a number: {match.group(2)}") from None
+        if not (math.isfinite(value) and value > 0.0):
+            raise SizingError(f"{name} is {value}, not a positive value")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SizingError(f"ngspice printed no {', '.join(missing)}")
+    return values
+
+
+def _saturation_bench():
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    return importlib.import_module("saturation")
+
+
+def saturation_margins(folder, header, analog):
+    """Least |Vds| - |Vdsat| in mV and its device, from the saturation bench's own functions."""
+    bench = _saturation_bench()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        found, least = bench.measure(folder, header, analog)
+    except (bench.TableError, OSError) as error:
+        raise SizingError(f"saturation in {folder}: {error}") from None
+    return found["margin_mv"], least
+
+
+def _corner_run(the_kit, name, folder, analog, switch):
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corner_header(the_kit, name))
+    text, names = s_deck(header, analog, switch)
+    values = printed(run_ngspice(folder / "input", text), names)
+    follower = {level: values[f"c_amp_{_tag(level)}"] for level in S_LEVELS_V}
+    s = {level: values[f"c_s_{_tag(level)}"] for level in S_LEVELS_V}
+    margin, device = saturation_margins(folder / "saturation", header, analog)
+    return dict(follower=follower, s=s, saturation_mv=margin, saturation_device=device)
+
+
+_measured = {}
+
+
+def op_amp_runs(the_kit, folder=None, build=None, analog=None):
+    """S and the least saturation margin at every corner. Results are kept for equal inputs."""
+    analog = Path(analog or ANALOG).resolve()
+    switch = (Path(build or BUILD) / "spice" / f"{SELECTOR_SWITCH}.spice").resolve()
+    for path, source in ((analog, "python -m giet_lattice.srlpf.opamps"), (switch, "make gds")):
+        if not path.is_file():
+            raise SizingError(f"subcircuit file {path} is missing ({source} writes it)")
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH")
+
+    digest = hashlib.sha256()
+    for path in (analog, switch, BENCHES / "saturation.py"):
+        digest.update(path.read_bytes())
+    digest.update(repr((str(the_kit.combined), kit.CORNERS, S_LEVELS_V)).encode())
+    key = digest.hexdigest()
+    if key in _measured:
+        return _measured[key]
+
+    _saturation_bench()
+    with tempfile.TemporaryDirectory(prefix="sizing_") as scratch:
+        where = Path(folder if folder is not None else scratch).resolve()
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = {name: pool.submit(_corner_run, the_kit, name, where, analog, switch) for name in kit.CORNERS}
+            runs = {name: job.result() for name, job in jobs.items()}
+    _measured[key] = runs
+    return runs
+
+
 # figures
 
-def figures(limits_path=LIMITS, the_kit=None, the_card=None):
+def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
     limits = read_limits(limits_path)
     the_kit = the_kit or kit.default_kit()
     the_card = the_card or kit.default_card()
@@ -242,7 +489,6 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
     length = _bisect(lambda l: the_kit.xhigh_po_resistance(RESISTOR_WIDTH_UM, l, 27.0), r, 1.0, 1e5)
     resistor = (RESISTOR_WIDTH_UM, length)
     result["r_length_um"] = length
-    typical = kit.CORNERS[kit.TYPICAL]
 
     def resistance(name, ngspice=False):
         corner = kit.CORNERS[name]
@@ -262,18 +508,48 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
                       for side in UNIT_SIDES_UM}
     wide = min(UNIT_SIDES_UM, key=lambda side: min(spread[side].values()) / max(spread[side].values()))
 
+    # charge sharing at S and at R's far end
+    runs = runs or op_amp_runs(the_kit)
+    if set(runs) != set(kit.CORNERS):
+        raise SizingError(f"op amp runs cover {sorted(runs)}, not the corners {sorted(kit.CORNERS)}")
+    sharing = {}
+    for name in kit.CORNERS:
+        s = {level: value * 1e-15 for level, value in runs[name]["s"].items()}
+        if COMMON_MODE_V not in s:
+            raise SizingError(f"S at {name} was not simulated at {COMMON_MODE_V:g} V")
+        sharing[name] = dict(s=s[COMMON_MODE_V], s_low=min(s.values()), s_high=max(s.values()),
+                             far=ends(name)["r1"])
+    typical = sharing[kit.TYPICAL]
+    design = _shared(r, C_HOLD, typical["s"], typical["far"])
+    n_tt = n_for_cutoff(design, f_target)
+    x_shared = n_tt * clock / zmodel.calibration_tau(design)
+    result.update(runs=runs, sharing=sharing, n_tt=n_tt, x_shared=x_shared,
+                  cutoff_shared=zmodel.f3db(design, N_TYPICAL))
+
+    def needed(r_corner, c_corner, name, s_key="s"):
+        return n_for_cutoff(_shared(r_corner, c_corner, sharing[name][s_key], sharing[name]["far"]), f_target)
+
+    def both_ends(r_of, c_of):
+        """N needed over both unit sizes and every corner, with the largest and the smallest S."""
+        values = [needed(r_of(name), c_of(name, side), name, key)
+                  for side in UNIT_SIDES_UM for name in kit.CORNERS for key in ("s_high", "s_low")]
+        return min(values), max(values)
+
+    def c_ratio(name, side):
+        return unit(name, side) / unit(kit.TYPICAL, side)
+
     corners = []
     for name in kit.CORNERS:
         r_ratio = resistance(name) / r_typical
-        c_ratio = unit(name, wide) / unit(kit.TYPICAL, wide)
-        filt = _ideal(r * r_ratio, C_HOLD * c_ratio)
-        normal = _calibrated(filt, x, limits)
-        half = _calibrated(_ideal(0.5 * r * r_ratio, C_HOLD * c_ratio), x, limits)
-        corners.append(dict(name=name, r_ratio=r_ratio, c_ratio=c_ratio,
+        c_hold = C_HOLD * c_ratio(name, wide)
+        share = sharing[name]
+        filt = _shared(r * r_ratio, c_hold, share["s"], share["far"])
+        normal = _calibrated(filt, x_shared, limits)
+        half = _calibrated(_shared(0.5 * r * r_ratio, c_hold, share["s"], share["far"]), x_shared, limits)
+        corners.append(dict(name=name, r_ratio=r_ratio, c_ratio=c_ratio(name, wide),
                             rc={side: spread[side][name] for side in UNIT_SIDES_UM},
                             rc_ngspice=spread_ngspice[wide][name],
-                            n_needed=x * r * r_ratio * C_HOLD * c_ratio / clock,
-                            normal=normal, half=half))
+                            n_needed=n_for_cutoff(filt, f_target), normal=normal, half=half))
     result.update(
         kit=the_kit, corners=corners, wide=wide, spread=spread,
         mim={name: the_kit.mim(name) for name in ("low", "nom", "high")},
@@ -290,14 +566,13 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
                                                      setting.transistors)
                   for corner, setting in kit.CORNERS.items()}
         values = [spreads[side][corner] for side in UNIT_SIDES_UM for corner in kit.CORNERS]
-        drawn = [x * r_card[kit.TYPICAL] * C_HOLD * value / clock for value in values]
         rows = []
         for corner in kit.CORNERS:
-            c_ratio = unit(corner, wide) / unit(kit.TYPICAL, wide)
+            c_hold = C_HOLD * c_ratio(corner, wide)
+            filt = _shared(r_card[corner], c_hold, sharing[corner]["s"], sharing[corner]["far"])
             rows.append(dict(name=corner, r_ratio=r_card[corner] / r_card[kit.TYPICAL],
                              rc={side: spreads[side][corner] for side in UNIT_SIDES_UM},
-                             n_needed=x * r_card[corner] * C_HOLD * c_ratio / clock,
-                             normal=_calibrated(_ideal(r_card[corner], C_HOLD * c_ratio), x, limits)))
+                             n_needed=n_for_cutoff(filt, f_target), normal=_calibrated(filt, x_shared, limits)))
         parameters, body, end = {}, {}, {}
         for corner in ("low", "nom", "high"):
             card = source.xhigh_po(corner) if other is None else other.xhigh_po(RESISTOR_WIDTH_UM, corner)
@@ -305,23 +580,28 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
             parameters[corner] = card
             body[corner] = parts[kit.BODY] * resistor[0] / resistor[1]
             end[corner] = sum(value for part, value in parts.items() if part != kit.BODY)
+
+        # as drawn, and with R scaled to the sized value at tt so that the two spreads compare
+        drawn = both_ends(lambda corner: r_card[corner], lambda corner, side: C_HOLD * c_ratio(corner, side))
+        scaled = both_ends(lambda corner: r * r_card[corner] / r_card[kit.TYPICAL],
+                           lambda corner, side: C_HOLD * c_ratio(corner, side))
         cards[name] = dict(
             parameters=parameters, body_per_square=body, ends=end,
             width_effective=parameters["nom"].sheet_ohm * resistor[0] / body["nom"],
             spread=spreads, rows=rows, r_typical=r_card[kit.TYPICAL], r_slow=r_card[SLOW_CORNER],
             width=max(values) / min(values), rc_low=min(values), rc_high=max(values),
-            n_spread=[N_TYPICAL * value for value in values], n_drawn=drawn,
-            n_drawn_low=min(drawn), n_drawn_high=max(drawn),
-            margin_drawn_low=min(drawn) / timing.BASE - 1.0, margin_drawn_high=top / max(drawn) - 1.0,
+            n_scaled_low=scaled[0], n_scaled_high=scaled[1],
+            n_drawn_low=drawn[0], n_drawn_high=drawn[1],
+            margin_drawn_low=drawn[0] / timing.BASE - 1.0, margin_drawn_high=top / drawn[1] - 1.0,
         )
     wider = widest({name: card["width"] for name, card in cards.items()})
-    n_needed = [x * rc * value / clock for value in
-                (cards[wider]["spread"][side][name] for side in UNIT_SIDES_UM for name in kit.CORNERS)]
+    n_low, n_high = cards[wider]["n_scaled_low"], cards[wider]["n_scaled_high"]
     result.update(
         card=the_card, cards=cards, wider=wider, r_flat=resistance(kit.TYPICAL, ngspice=True),
-        n_low=min(n_needed), n_high=max(n_needed),
-        margin_low=min(n_needed) / timing.BASE - 1.0, margin_high=top / max(n_needed) - 1.0,
+        n_low=n_low, n_high=n_high, margin_low=n_low / timing.BASE - 1.0, margin_high=top / n_high - 1.0,
     )
+    result["base_kept"] = {name: trim_kept(card["n_drawn_low"], card["n_drawn_high"])
+                           for name, card in cards.items()}
 
     # quantisation at the shortest on-time
     shortest = _ideal(timing.BASE * clock / x / C_HOLD, C_HOLD)
@@ -334,6 +614,8 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
     tau_settle = lead_s / math.log(1.0 / SETTLE_ERROR)
     rcmin, rcmax = SETTLE_CORNER, SLOW_CORNER
     far = {name: ends(name) for name in (rcmin, rcmax)}
+    saturation = {name: (run["saturation_mv"], run["saturation_device"]) for name, run in runs.items()}
+    least = least_margin(saturation)
     tau_far = resistance(rcmax) * far[rcmax]["r1"]
     result.update(
         gain_error_db=passes * 20.0 * math.log10(gain / (1.0 + gain)), passes=passes,
@@ -341,7 +623,7 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
         lead_s=lead_s, tau_settle=tau_settle, unity_gain_hz=1.0 / (2.0 * math.pi * tau_settle),
         shortest_on_s=timing.BASE * clock, rcmin=rcmin, rcmax=rcmax,
         r_min=resistance(rcmin), r_max=resistance(rcmax), far=far, tau_far=tau_far,
-        far_residual=math.exp(-lead_s / tau_far),
+        far_residual=math.exp(-lead_s / tau_far), saturation=saturation, saturation_least=least,
     )
 
     # cap switch
@@ -359,7 +641,8 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
                                   - sum(share for _, share in CUTOFF_BUDGET_PCT))
     result["calibration"] = {
         name: calibration_span(lambda t, source=source: source.xhigh_po_resistance(*resistor, t, "nom"),
-                               x, limits, f_target, round(result["cutoff_spare_pct"], 2))
+                               x_shared, limits, f_target, round(result["cutoff_spare_pct"], 2),
+                               design=lambda r: _shared(r, C_HOLD, typical["s"], typical["far"]))
         for name, source in (("combined", the_kit), ("ngspice", the_card))}
 
     # offset
@@ -369,7 +652,7 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
         return constant_mv_um * math.sqrt(2.0 / area)
 
     s_select = pair(PAIR_AREA_UM2)
-    s_buffer = pair(PAIR_AREA_UM2)
+    s_buffer = pair(BUFFER_PAIR_AREA_UM2)
     room = (OFFSET_RANDOM_MV / 3.0) ** 2 - STAGES**2 * s_select**2
     s_cut = pair(PAIR_AREA_UM2 / WIDTH_CUT)
     result.update(
@@ -377,6 +660,7 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
         chain_3sigma=3.0 * math.hypot(STAGES * s_select, s_buffer),
         buffer_area_min=2.0 * constant_mv_um**2 / room if room > 0.0 else math.inf,
         s_cut=s_cut, cut_3sigma=3.0 * math.hypot(STAGES * s_cut, s_buffer),
+        chain_loaded_3sigma=3.0 * math.hypot(STAGES * FOLLOWER_SIGMA_MV["selector"], FOLLOWER_SIGMA_MV["buffer"]),
     )
 
     # area of the hold capacitor plates
@@ -387,17 +671,17 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None):
     result["plates"] = plates
 
     # ci count
-    noise_factor = 1.0 + (NOISE_POINTS[1] - NOISE_POINTS[0]) / NOISE_POINTS[0] / NOISE_STEP_RATIO
+    noise_factor = NOISE_POINTS[1] / NOISE_POINTS[0]
     noise_equivalents = (1.0 / NOISE_BAND_HZ[0]) / EQUIVALENT_S * noise_factor
     work = CI_WORK + [("noise, its record at full length with the 10 us step", 1, noise_equivalents)]
     total = sum(row[2] for row in work)
+    rate = BLOCK_RUN[1]
     result.update(
         ci_work=work, ci_total=total, noise_equivalents=noise_equivalents, noise_factor=noise_factor,
-        ci_core_minutes=total * PROBE_S_PER_EQUIVALENT / 60.0,
+        ci_rate=rate, ci_core_minutes=total * rate / 60.0,
         ci_rate_limit=CI_CORE_MINUTES * 60.0 / total,
         plan_rate_high=PLAN_CORE_MINUTES[1] * 60.0 / PLAN_EQUIVALENTS,
     )
-    result["ci_core_minutes_high"] = total * result["plan_rate_high"] / 60.0
     return result
 
 
@@ -421,12 +705,14 @@ def report(f):
 
     lines += [
         f"The four stages share one xhigh_po resistor of {f['r'] / 1e6:.2f} MOhm and have hold capacitors "
-        f"of {C_HOLD * 1e12:g} pF each, so RC is {f['rc'] * 1e6:.1f} us. At the typical on-time of "
-        f"{N_TYPICAL} clocks ({N_TYPICAL * timing.CLOCK_S * 1e6:g} us) the filter's cutoff is "
-        f"{f['f_target']:g} Hz. Every figure below is computed by `python -m giet_lattice.srlpf.sizing` "
-        "from the z-domain model (`zmodel.py`), the limits in `signoff/srlpf4.limits.toml` and the kit's "
-        "model files under `$PDK_ROOT/sky130A/libs.tech/combined` (SHA-256 of the files read begins "
-        f"{f['kit'].fingerprint()}).",
+        f"of {C_HOLD * 1e12:g} pF each, so RC is {f['rc'] * 1e6:.1f} us. R is sized so that the typical "
+        f"on-time of {N_TYPICAL} clocks ({N_TYPICAL * timing.CLOCK_S * 1e6:g} us) gives a cutoff of "
+        f"{f['f_target']:g} Hz without charge sharing. Every figure below is computed by "
+        "`python -m giet_lattice.srlpf.sizing` from the z-domain model (`zmodel.py`), the limits in "
+        "`signoff/srlpf4.limits.toml`, the kit's model files under `$PDK_ROOT/sky130A/libs.tech/combined` "
+        f"(SHA-256 of the files read begins {f['kit'].fingerprint()}) and ngspice runs of the op amps on "
+        f"the schematic (`cells/srlpf4_analog.spice`) with the selector switch `{SELECTOR_SWITCH}` as "
+        "`make gds` writes it.",
         "",
         "The inputs are the specification's (clock, frame, code width, limits) and the plan's first "
         "choices below.",
@@ -470,6 +756,42 @@ def report(f):
         "",
     ]
 
+    # charge sharing
+    runs, sharing = f["runs"], f["sharing"]
+    shown = (INPUT_RANGE_V[0], COMMON_MODE_V, INPUT_RANGE_V[1])
+    rows = []
+    for name in kit.CORNERS:
+        rows.append([name] + [f"{runs[name]['follower'][level]:.1f}" for level in shown]
+                    + [f"{runs[name]['s'][level]:.1f}" for level in shown]
+                    + [f"{sharing[name]['far'] * 1e15:.1f}"])
+    s_all = [value for run in runs.values() for value in run["s"].values()]
+    lines += [
+        "## Charge sharing",
+        "",
+        "The selector op amp's input and the four off selector switches form node S. S still holds the "
+        "previous window's input when SEL(k-1) closes and shares it with C(k-1). R's far end is charged to "
+        "the stage input during the lead and adds its charge to Ck. The z-domain model carries both as "
+        "states.",
+        "",
+        f"S is read from an AC run at {S_FREQUENCY_HZ / 1e3:g} kHz of the selector follower, with "
+        f"srlpf4_bias on {REFERENCE_A * 1e6:g} uA and the output buffer present, once alone and once with "
+        f"{SELECTOR_SWITCHES} off `{SELECTOR_SWITCH}` switches on its input (gate low, far side held). Each "
+        "corner takes its transistor, resistor and capacitor sections and its temperature from the combined "
+        f"library. The input is set to {len(S_LEVELS_V)} levels from {S_LEVELS_V[0]:g} to "
+        f"{S_LEVELS_V[-1]:g} V, and three are listed. The far end is the kit's capacitance at each end of R "
+        "as sized.",
+        "",
+        _table(["Corner"] + [f"op amp, {level:g} V (fF)" for level in shown]
+               + [f"S, {level:g} V (fF)" for level in shown] + ["far end (fF)"], rows),
+        "",
+        f"S spans {min(s_all):.1f} to {max(s_all):.1f} fF over the corners and the input range. The model "
+        f"takes S at the {COMMON_MODE_V:g} V common mode. With the charge sharing at tt, N = {N_TYPICAL} "
+        f"gives {f['cutoff_shared']:.2f} Hz and {f['f_target']:g} Hz needs N = {f['n_tt']:.1f}, so "
+        f"calibration uses x = {f['x_shared']:.4f} against the ideal {f['x']:.4f}. The trim range is judged "
+        "with the largest S of each corner at its short end and the smallest at its long end.",
+        "",
+    ]
+
     # spread
     xp = f["xhigh_po"]
     mim = f["mim"]
@@ -493,7 +815,8 @@ def report(f):
         "over temperature. Sign-off loads this library, so the column for ngspice gives the spread that "
         "the benches see. The trim range is sized for the wider of the model card's spread and that of "
         f"the libs.tech/ngspice card below, which is the {f['wider']} card's. N needed and the calibrated "
-        f"code are for {f['wide']:g} um units, whose spread is the wider.",
+        f"code are for {f['wide']:g} um units, whose spread is the wider, with the charge sharing at each "
+        "corner.",
         "",
     ]
     sides = UNIT_SIDES_UM
@@ -510,14 +833,20 @@ def report(f):
         "",
     ]
     covered = f["margin_low"] > 0.0 and f["margin_high"] > 0.0
+    kept = f["base_kept"]
+    cards = f["cards"]
     lines += [
-        f"BASE = {timing.BASE} is {timing.BASE / N_TYPICAL:.2f} N_typ, and the code range reaches "
-        f"N = {f['top']}, {f['top'] / N_TYPICAL:.2f} N_typ. Over both unit sizes the corners need N from "
-        f"{f['n_low']:.1f} to {f['n_high']:.1f}, so the trim range "
+        f"BASE = {timing.BASE} is {timing.BASE / f['n_tt']:.2f} of the N that tt needs with charge sharing, "
+        f"and the code range reaches N = {f['top']}. Over both unit sizes, every corner and both ends of "
+        f"S the corners need N from {f['n_low']:.1f} to {f['n_high']:.1f}, so the trim range "
         + ("covers" if covered else "does not cover")
         + f" the spread with {f['margin_low'] * 100:.1f}% to spare at the short end and "
-        f"{f['margin_high'] * 100:.1f}% at the long end. Half a code at N = {timing.BASE} moves the cutoff "
-        f"by {f['half_code_share'] * 100:.2f}%.",
+        f"{f['margin_high'] * 100:.1f}% at the long end. The shortest N needed must stay "
+        f"{BASE_SPARE * 100:g}% above BASE on both cards. It is "
+        f"{cards['combined']['margin_drawn_low'] * 100:.1f}% above on the model card and "
+        f"{cards['ngspice']['margin_drawn_low'] * 100:.1f}% on the libs.tech/ngspice card, so the choice "
+        + ("holds" if all(kept.values()) else "does not hold")
+        + f". Half a code at N = {timing.BASE} moves the cutoff by {f['half_code_share'] * 100:.2f}%.",
         "",
     ]
 
@@ -525,7 +854,7 @@ def report(f):
     rows = []
     for c in f["corners"]:
         result, cutoff, inside = c["half"]
-        rows.append([c["name"], f"{result.n_exact:.1f}", f"{result.n_exact / N_TYPICAL:.2f}",
+        rows.append([c["name"], f"{result.n_exact:.1f}", f"{result.n_exact / f['n_tt']:.2f}",
                      "yes" if result.clamped else "no", result.n, f"{cutoff:.1f}",
                      "passes" if inside else "fails"])
     lines += [
@@ -535,7 +864,7 @@ def report(f):
         "code clamps at 0 and the cutoff is too high, so the cutoff row catches the fault. Where it stays "
         "inside the trim range calibration corrects it.",
         "",
-        _table(["Corner", "N needed", "of N_typ", "clamped", "N", "cutoff (Hz)", "cutoff row"], rows),
+        _table(["Corner", "N needed", "of N at tt", "clamped", "N", "cutoff (Hz)", "cutoff row"], rows),
         "",
     ]
 
@@ -585,15 +914,15 @@ def report(f):
     covered = other["margin_drawn_low"] > 0.0 and other["margin_drawn_high"] > 0.0
     lines += [
         f"On the ngspice card the corners give the following. N needed, the code and the cutoff are for R "
-        f"as drawn and {f['wide']:g} um units.",
+        f"as drawn, {f['wide']:g} um units and the charge sharing of each corner.",
         "",
         _table(["Corner", "R"] + [f"RC, {side:g} um units" for side in sides]
                + ["N needed", "code", "cutoff (Hz)"], rows),
         "",
         f"The ngspice card's RC spreads from {other['rc_low']:.3f} to {other['rc_high']:.3f}, against "
         f"{combined['rc_low']:.3f} to {combined['rc_high']:.3f} on the model card. R as drawn is lower on "
-        f"this card, though, so over both unit sizes its corners need N from {other['n_drawn_low']:.1f} to "
-        f"{other['n_drawn_high']:.1f}, and the trim range "
+        f"this card, though, so over both unit sizes and both ends of S its corners need N from "
+        f"{other['n_drawn_low']:.1f} to {other['n_drawn_high']:.1f}, and the trim range "
         + ("covers" if covered else "does not cover")
         + " them. The short end is "
         + (f"{other['margin_drawn_low'] * 100:.1f}% above" if other["margin_drawn_low"] > 0.0
@@ -615,8 +944,8 @@ def report(f):
         f"A code taken at {CALIBRATION_C:g} C holds the cutoff only near that temperature, because R moves "
         "and the MIM does not. The table gives the span in which the code keeps the cutoff within the "
         f"limits and within the budget's {f['cutoff_spare_pct']:.2f}% spare below, with R as drawn at "
-        f"tt on each card and the ends rounded inwards to {CALIBRATION_STEP_C:g} C. The combined card as "
-        "ngspice runs it is flat, so no simulation on that library shows the drift.",
+        f"tt on each card, the charge sharing at tt and the ends rounded inwards to {CALIBRATION_STEP_C:g} C. "
+        "The combined card as ngspice runs it is flat, so no simulation on that library shows the drift.",
         "",
         _table(["Card", f"N at {CALIBRATION_C:g} C", f"cutoff at {CALIBRATION_C:g} C (Hz)",
                 f"{limits['cutoff_min']:g} to {limits['cutoff_max']:g} Hz (C)",
@@ -649,13 +978,28 @@ def report(f):
              f"({f['rcmax']}) with {far[f['rcmin']]['r0'] * 1e15:.1f} to "
              f"{far[f['rcmax']]['r0'] * 1e15:.1f} fF at each end"],
             ["input range", f"{INPUT_RANGE_V[0]:g} to {INPUT_RANGE_V[1]:g} V",
-             f"common mode {COMMON_MODE_V:g} V, with headroom for the tail and saturation margin for "
-             "every device at both cold corners"],
+             f"common mode {COMMON_MODE_V:g} V, with headroom for the tail and at least "
+             f"{SATURATION_MIN_MV:g} mV of saturation margin for every device at all five corners"],
         ]),
         "",
         f"R's far end charges through R during the lead. At {f['rcmax']} its time constant is "
         f"{f['tau_far'] * 1e9:.0f} ns, so {f['lead_s'] / f['tau_far']:.0f} time constants fit in the lead "
         f"and {f['far_residual']:.1e} of the step is left.",
+        "",
+    ]
+    saturation = f["saturation"]
+    least = f["saturation_least"]
+    lines += [
+        "The saturation margin is |Vds| - |Vdsat| of every transistor of both followers and the bias, "
+        f"with the followers' inputs at {INPUT_RANGE_V[0]:g} and {INPUT_RANGE_V[1]:g} V, as the saturation "
+        "bench (`benches/opamps/saturation.py`) computes it. Devices whose drain is their source are left "
+        "out. The least margin of each corner is listed with its device.",
+        "",
+        _table(["Corner", "least margin (mV)", "device", f"at least {SATURATION_MIN_MV:g} mV"],
+               [[name, f"{margin:.1f}", device, "yes" if margin >= SATURATION_MIN_MV else "no"]
+                for name, (margin, device) in saturation.items()]),
+        "",
+        f"The least of all is {saturation[least][0]:.1f} mV at {least}.",
         "",
     ]
 
@@ -683,16 +1027,22 @@ def report(f):
         "",
         f"A pair's offset is s = A sqrt(2 / WL). The kit's A for {INPUT_DEVICE} is "
         f"{f['mismatch_mv_um']:.3f} mV um. The selector's offset passes once for each stage, so the "
-        "chain's random offset is 3 sqrt(16 s_sel^2 + s_buf^2). The output buffer's pair is taken to be "
-        "the same size as the selector's, and the load's share (gm_load / gm_in) is not yet included "
-        "because the loads are not sized.",
+        "chain's random offset is 3 sqrt(16 s_sel^2 + s_buf^2). The pairs are the drawn common-centroid "
+        "cells, and the loads add their share (gm_load / gm_in) to each follower's sigma. The op amps' "
+        "30-sample rows measure that sigma with the loads, and the last chain figure takes it from the run "
+        "of `signoff/opamps.toml` on 2026-12-24.",
         "",
         _table(["Quantity", "Value"], [
-            ["pair area, each device", f"{PAIR_AREA_UM2:g} um2"],
-            ["s_sel = s_buf", f"{f['s_select']:.3f} mV"],
-            ["chain, 3 sigma", f"{f['chain_3sigma']:.2f} mV"],
+            ["selector pair area, each device", f"{PAIR_AREA_UM2:g} um2"],
+            ["buffer pair area, each device", f"{BUFFER_PAIR_AREA_UM2:g} um2"],
+            ["s_sel, pair alone", f"{f['s_select']:.3f} mV"],
+            ["s_buf, pair alone", f"{f['s_buffer']:.3f} mV"],
+            ["chain of the pairs alone, 3 sigma", f"{f['chain_3sigma']:.2f} mV"],
+            ["smallest buffer pair within the budget, pairs alone", f"{f['buffer_area_min']:.0f} um2 a device"],
+            ["s_sel with the loads, 30 samples", f"{FOLLOWER_SIGMA_MV['selector']:.3f} mV"],
+            ["s_buf with the loads, 30 samples", f"{FOLLOWER_SIGMA_MV['buffer']:.3f} mV"],
+            ["chain with the loads, 3 sigma", f"{f['chain_loaded_3sigma']:.2f} mV"],
             ["random budget, 3 sigma", f"{OFFSET_RANDOM_MV:g} mV"],
-            ["smallest buffer pair within the budget", f"{f['buffer_area_min']:.0f} um2 a device"],
             [f"selector pair with its width cut {WIDTH_CUT:g} times, s_sel", f"{f['s_cut']:.3f} mV"],
             ["chain with the cut pair, 3 sigma", f"{f['cut_3sigma']:.1f} mV"],
             ["offset limit", f"{limits['offset_max']:g} mV"],
@@ -701,7 +1051,11 @@ def report(f):
         f"With the systematic {OFFSET_SYSTEMATIC_MV:g} mV the planted width fault gives "
         f"{f['cut_3sigma'] + OFFSET_SYSTEMATIC_MV:.1f} mV, so it "
         + ("fails" if f["cut_3sigma"] + OFFSET_SYSTEMATIC_MV > limits["offset_max"] else "does not fail")
-        + " the offset row (DR3).",
+        + " the offset row (DR3). With the loads the chain is "
+        f"{f['chain_loaded_3sigma']:.2f} mV at 3 sigma, "
+        + (f"{f['chain_loaded_3sigma'] - OFFSET_RANDOM_MV:.2f} mV over the random budget, which the "
+           "budget's spare must take."
+           if f["chain_loaded_3sigma"] > OFFSET_RANDOM_MV else "within the random budget."),
         "",
     ]
 
@@ -732,6 +1086,7 @@ def report(f):
     ]
 
     # ci
+    points, seconds = BLOCK_RUN
     lines += [
         "## CI simulation count",
         "",
@@ -744,14 +1099,22 @@ def report(f):
                [[n, runs, f"{eq:.4g}"] for n, runs, eq in f["ci_work"]]
                + [["total", "", f"{f['ci_total']:.4g}"]]),
         "",
-        f"At the probe's {PROBE_S_PER_EQUIVALENT:g} s an equivalent on one core the total is "
-        f"{f['ci_core_minutes']:.0f} core-minutes against about {CI_CORE_MINUTES:g}. That allows "
-        f"{f['ci_rate_limit']:.0f} s an equivalent. At {f['plan_rate_high']:.0f} s an equivalent, the high "
-        f"end of the first count's estimate, it reaches {f['ci_core_minutes_high']:.0f} core-minutes"
-        + (", which is more than CI has. " if f["ci_core_minutes_high"] > CI_CORE_MINUTES else ". ")
-        + "The count is redone when the first extracted netlist has been timed.",
+        f"The rate and the noise factor were measured with `python -m giet_lattice.srlpf.blockdeck` at tt "
+        f"and N = {N_TYPICAL} on {BLOCK_RUN_DATE}, one core a run. A {EQUIVALENT_S * 1e3:g} ms run of the "
+        f"four stages with the op amps and switches on the schematic took {_thousands(points)} points and "
+        f"{seconds:g} s. A 4 ms run took {_thousands(NOISE_POINTS[0])} points without noise and "
+        f"{_thousands(NOISE_POINTS[1])} with the 10 us trnoise step.",
+        "",
+        f"At {f['ci_rate']:.0f} s an equivalent on one core the total is {f['ci_core_minutes']:.0f} "
+        f"core-minutes against about {CI_CORE_MINUTES:g}"
+        + (", which is more than CI has. " if f["ci_core_minutes"] > CI_CORE_MINUTES else ". ")
+        + f"That allows {f['ci_rate_limit']:.0f} s an equivalent. The measured rate is "
+        f"{f['ci_rate'] / f['plan_rate_high']:.1f} times the {f['plan_rate_high']:.0f} s an equivalent at "
+        "the high end of the first count's estimate. The count is redone when the first extracted netlist "
+        "has been timed.",
         "",
     ]
+
     return "\n".join(lines)
 
 
@@ -759,8 +1122,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m giet_lattice.srlpf.sizing")
     parser.add_argument("output", type=Path)
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--work", type=Path, default=None,
+                        help="folder for the op amp runs, absent or empty; a temporary one by default")
     arguments = parser.parse_args(argv)
-    text = report(figures(arguments.limits))
+    limits = read_limits(arguments.limits)
+    if arguments.work is not None and arguments.work.exists() and any(arguments.work.iterdir()):
+        raise SizingError(f"{arguments.work} is not empty, every run needs a folder of its own")
+    the_kit = kit.default_kit()
+    runs = op_amp_runs(the_kit, arguments.work)
+    text = report(figures(arguments.limits, the_kit, runs=runs))
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     arguments.output.write_text(text)
     return 0

@@ -2,7 +2,7 @@ from numbers import Integral
 
 CLOCK_S = 200e-9
 FRAME_CLOCKS = 1250
-BASE = 59
+BASE = 49
 CODE_BITS = 7
 LEAD = 25
 

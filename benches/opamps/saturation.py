@@ -1,0 +1,234 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from opamp_data import TableError
+
+CELLS = {
+    "srlpf4_selector": ["INP", "INN", "OUT", "IBN", "VDD", "VSS"],
+    "srlpf4_buffer": ["INP", "INN", "OUT", "IBN", "VDD", "VSS"],
+    "srlpf4_bias": ["IBIAS", "IBSEL", "IBBUF", "VDD", "VSS"],
+}
+LEVELS = {"0v75": 0.75, "1v25": 1.25}
+# the kit's transistors are subcircuits around one BSIM4 instance named m plus the model
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
+KIT = re.compile(r"sky130_fd_pr__\w+", re.IGNORECASE)
+DECK = "saturation.sp"
+LOG = "saturation.log"
+# ngspice goes on after some faults, so its log is searched as well as its exit code
+FAULTS = re.compile(r"\berror\b|\bfatal\b|not a valid|can't find|unknown|singular matrix|no such vector"
+                    r"|aborted", re.IGNORECASE)
+PRINTED = re.compile(r"^(@m\.[\w.]+\[(vds|vdsat)\]) = (\S+)$", re.IGNORECASE)
+
+
+# netlist
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise TableError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line.split("$")[0].split(";")[0]).strip() for line in lines]
+
+
+def subcircuits(text):
+    """Ports and element lines of every .subckt in a netlist, by lower-case name.
+
+    signoff writes each cell with the subcircuits it uses, so a shared one can come twice; the copies
+    must then be equal.
+    """
+    found, current = {}, None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise TableError(f"subcircuit {current[0]} has no .ends")
+            if len(fields) < 2:
+                raise TableError("a .subckt line without a name")
+            current = (fields[1].lower(), [field for field in fields[2:] if "=" not in field], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise TableError(".ends outside a subcircuit")
+            name, ports, elements = current
+            if name in found and found[name] != (ports, elements):
+                raise TableError(f"subcircuit {name} is defined twice, differently")
+            found[name] = (ports, elements)
+            current = None
+        elif current is not None:
+            current[2].append(fields)
+        elif not keyword.startswith("."):
+            raise TableError(f"an element outside a subcircuit: {line[:60]}")
+    if current is not None:
+        raise TableError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def transistors(netlist, cell, path=()):
+    """Instance path, model and whether drain and source are one net, for every kit transistor in cell."""
+    if cell not in netlist:
+        raise TableError(f"the netlist has no subcircuit {cell}")
+    devices = []
+    for fields in netlist[cell][1]:
+        kind = fields[0][0].lower()
+        if kind in "rc":
+            continue
+        if kind != "x":
+            raise TableError(f"{cell} holds an element that the margins cannot judge: {' '.join(fields)[:60]}")
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if len(nodes) < 2:
+            raise TableError(f"instance {fields[0]} in {cell} has no subcircuit")
+        model, nodes = nodes[-1].lower(), [node.lower() for node in nodes[:-1]]
+        name = fields[0].lower()
+        if model in netlist:
+            devices += transistors(netlist, model, path + (name,))
+        elif TRANSISTOR.fullmatch(model):
+            if len(nodes) != 4:
+                raise TableError(f"transistor {fields[0]} in {cell} has {len(nodes)} nodes")
+            devices.append((path + (name,), model, nodes[0] == nodes[2]))
+        elif not KIT.fullmatch(model):
+            raise TableError(f"instance {fields[0]} in {cell} uses {model}, which is neither defined nor the kit's")
+    return devices
+
+
+def check_ports(netlist):
+    for cell, ports in CELLS.items():
+        if cell not in netlist:
+            raise TableError(f"the netlist has no subcircuit {cell}")
+        found = [port.upper() for port in netlist[cell][0]]
+        if found != ports:
+            raise TableError(f"{cell} has the ports {' '.join(found)}, not {' '.join(ports)}")
+
+
+# deck
+
+def probe(top, path, model, quantity):
+    return f"@m.{'.'.join((top,) + path)}.m{model}[{quantity}]"
+
+
+def deck(header, cells, devices):
+    lines = ["saturation margins of every transistor at both ends of the input range",
+             f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}", "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    for level, volts in LEVELS.items():
+        lines += [f"iref_{level} vdd ibias_{level} 1u",
+                  f"xbias_{level} ibias_{level} ibsel_{level} ibbuf_{level} vdd vss srlpf4_bias",
+                  f"vin_{level} in_{level} vss {volts}",
+                  f"xselector_{level} in_{level} sout_{level} sout_{level} ibsel_{level} vdd vss srlpf4_selector",
+                  f"xbuffer_{level} in_{level} bout_{level} bout_{level} ibbuf_{level} vdd vss srlpf4_buffer"]
+    lines += [".control", "set num_threads=1", "op"]
+    for top, path, model, _ in devices:
+        lines.append(f"print {probe(top, path, model, 'vds')} {probe(top, path, model, 'vdsat')}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text):
+    program = shutil.which("ngspice")
+    if program is None:
+        raise TableError("ngspice is not on PATH")
+    (folder / DECK).write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run([program, "-b", DECK], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / LOG).write_text(log)
+    if result.returncode != 0:
+        raise TableError(f"ngspice exited with {result.returncode}, see {LOG}")
+    faults = [line.strip() for line in log.splitlines() if FAULTS.search(line)]
+    if faults:
+        raise TableError(f"ngspice reported: {faults[0][:120]}")
+    return log
+
+
+def printed_values(log):
+    values = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        name = match.group(1).lower()
+        if name in values:
+            raise TableError(f"{name} was printed twice")
+        try:
+            values[name] = float(match.group(3))
+        except ValueError:
+            raise TableError(f"{name} is not a number: {match.group(3)}") from None
+    return values
+
+
+# margins
+
+def margins(devices, values):
+    """Drain-source voltage past the knee in mV, by level and device; shorted devices are left out."""
+    found = {}
+    for top, path, model, shorted in devices:
+        if shorted:
+            continue
+        vds, vdsat = (values.get(probe(top, path, model, quantity)) for quantity in ("vds", "vdsat"))
+        if vds is None or vdsat is None:
+            raise TableError(f"no operating point was printed for {'.'.join((top,) + path)}")
+        found[(top, path)] = (abs(vds) - abs(vdsat)) * 1e3
+    if not found:
+        raise TableError("no transistor to judge")
+    return found
+
+
+def figures(found):
+    named = {}
+    for (top, path), margin in found.items():
+        cell, level = top[1:].split("_", 1)
+        name = "_".join(["margin_mv", cell] + [part.replace(".", "_") for part in path] + [level])
+        if name in named:
+            raise TableError(f"two transistors give the figure {name}")
+        named[name] = margin
+    least = min(found, key=lambda key: found[key])
+    return {"margin_mv": found[least], **named}, ".".join((least[0],) + least[1])
+
+
+def measure(folder, header, cells):
+    netlist = subcircuits(Path(cells).read_text())
+    check_ports(netlist)
+    devices = []
+    for level in LEVELS:
+        for top, cell in (("xbias", "srlpf4_bias"), ("xselector", "srlpf4_selector"),
+                          ("xbuffer", "srlpf4_buffer")):
+            devices += [(f"{top}_{level}", path, model, shorted)
+                        for path, model, shorted in transistors(netlist, cell)]
+    log = simulate(folder, deck(header, cells, devices))
+    return figures(margins(devices, printed_values(log)))
+
+
+def main(arguments):
+    if arguments:
+        print("usage: saturation.py, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
+        return 2
+    try:
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise TableError(f"{', '.join(missing)} not set")
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(os.environ[name]).is_file():
+                raise TableError(f"{name} names no file: {os.environ[name]}")
+        found, least = measure(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"])
+    except TableError as error:
+        print(f"saturation.py: {error}", file=sys.stderr)
+        return 1
+    print(f"saturation.py: least margin {found['margin_mv']:.1f} mV in {least}", file=sys.stderr)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,76 @@
+import sys
+
+from opamp_data import TableError, print_figures, read_table, run_folder, worst
+
+CURRENTS = ["selector", "buffer"]
+STARTUP_FILE = "startup.dat"
+
+# the window at the record's end in which the started copy is compared with the steady one
+WINDOW_S = 20e-6
+# the steady copy may move by this share over the record, and the supply must be up by this share
+STEADY_SHARE = 1e-3
+SUPPLY_SHARE = 0.999
+LEAST_CURRENT_A = 1e-9
+# a current counts as started once it stays within this share of the steady copy's
+STARTED_SHARE = 0.01
+
+
+def current_columns(copy):
+    return [f"i(v.xcopy_{copy}.vsense_{name})" for name in CURRENTS]
+
+
+def steady_current(name, values):
+    if min(values) < LEAST_CURRENT_A:
+        raise TableError(f"the steady copy's {name} current falls to {min(values):.3g} A")
+    if max(values) - min(values) > STEADY_SHARE * max(values):
+        raise TableError(f"the steady copy's {name} current moves by {max(values) - min(values):.3g} A")
+    return sum(values) / len(values)
+
+
+def supply_up(time, ramp, steady):
+    """Index of the first point at which the ramped supply has reached the steady one."""
+    target = SUPPLY_SHARE * min(steady)
+    up = [index for index, value in enumerate(ramp) if value >= target]
+    if not up or ramp[0] > 0.1 * target:
+        raise TableError("the ramped supply does not rise from zero to the steady one")
+    if time[-1] - time[up[0]] < 2 * WINDOW_S:
+        raise TableError(f"the record ends {(time[-1] - time[up[0]]) * 1e6:.3g} us after the supply is up")
+    return up[0]
+
+
+def measure(folder):
+    columns = ["v(vdd_ramp)", "v(vdd_steady)"] + current_columns("ramp") + current_columns("steady")
+    table = read_table(folder / STARTUP_FILE, "time", columns)
+    time = table["time"]
+    up = supply_up(time, table["v(vdd_ramp)"], table["v(vdd_steady)"])
+    window = [index for index, moment in enumerate(time) if moment >= time[-1] - WINDOW_S]
+
+    errors, figures = {}, {}
+    for name, started, steady in zip(CURRENTS, current_columns("ramp"), current_columns("steady")):
+        reference = steady_current(name, table[steady])
+        error = [abs(table[started][index] / reference - 1) for index in range(len(time))]
+        errors[name] = max(error[index] for index in window) * 100
+        figures[f"{name}_ua"] = reference * 1e6
+        figures[f"{name}_error_pct"] = errors[name]
+        outside = [index for index in range(up, len(time)) if error[index] > STARTED_SHARE]
+        if not outside:
+            figures[f"{name}_startup_us"] = 0.0
+        elif outside[-1] < len(time) - 1:
+            figures[f"{name}_startup_us"] = (time[outside[-1] + 1] - time[up]) * 1e6
+    return {"startup_error_pct": worst(errors, max)[1], **figures}
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        print("usage: startup_post.py [FOLDER]", file=sys.stderr)
+        return 2
+    try:
+        print_figures(measure(run_folder(arguments, "startup_post.py")))
+    except TableError as error:
+        print(f"startup_post.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

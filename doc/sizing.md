@@ -2,7 +2,7 @@
 
 # srlpf4 sizing
 
-The four stages share one xhigh_po resistor of 8.66 MOhm and have hold capacitors of 16 pF each, so RC is 138.6 us. At the typical on-time of 100 clocks (20 us) the filter's cutoff is 40 Hz. Every figure below is computed by `python -m giet_lattice.srlpf.sizing` from the z-domain model (`zmodel.py`), the limits in `signoff/srlpf4.limits.toml` and the kit's model files under `$PDK_ROOT/sky130A/libs.tech/combined` (SHA-256 of the files read begins 5feafce2d546).
+The four stages share one xhigh_po resistor of 8.66 MOhm and have hold capacitors of 16 pF each, so RC is 138.6 us. R is sized so that the typical on-time of 100 clocks (20 us) gives a cutoff of 40 Hz without charge sharing. Every figure below is computed by `python -m giet_lattice.srlpf.sizing` from the z-domain model (`zmodel.py`), the limits in `signoff/srlpf4.limits.toml`, the kit's model files under `$PDK_ROOT/sky130A/libs.tech/combined` (SHA-256 of the files read begins 5feafce2d546) and ngspice runs of the op amps on the schematic (`cells/srlpf4_analog.spice`) with the selector switch `tgate_n2_p2_l0p15_f2_inv` as `make gds` writes it.
 
 The inputs are the specification's (clock, frame, code width, limits) and the plan's first choices below.
 
@@ -10,7 +10,7 @@ The inputs are the specification's (clock, frame, code width, limits) and the pl
 |---|---|
 | clock | 5 MHz |
 | frame | 1250 clocks (250 us) |
-| code | 7 bits, N = BASE + code, BASE = 59 |
+| code | 7 bits, N = BASE + code, BASE = 49 |
 | lead | 25 clocks |
 | cutoff | 38 to 42 Hz |
 | typical on-time N_typ | 100 clocks |
@@ -35,12 +35,28 @@ The cutoff is close to proportional to the on-time. The table holds RC at 138.6 
 
 | code | N | on-time (us) | cutoff (Hz) | cutoff / N, relative |
 |---|---|---|---|---|
-| 0 | 59 | 11.8 | 23.58 | 0.9993 |
-| 32 | 91 | 18.2 | 36.39 | 0.9998 |
-| 41 | 100 | 20.0 | 40.00 | 1.0000 |
-| 64 | 123 | 24.6 | 49.23 | 1.0005 |
-| 96 | 155 | 31.0 | 62.09 | 1.0014 |
-| 127 | 186 | 37.2 | 74.59 | 1.0025 |
+| 0 | 49 | 9.8 | 19.58 | 0.9992 |
+| 32 | 81 | 16.2 | 32.39 | 0.9996 |
+| 51 | 100 | 20.0 | 40.00 | 1.0000 |
+| 64 | 113 | 22.6 | 45.21 | 1.0003 |
+| 96 | 145 | 29.0 | 58.07 | 1.0011 |
+| 127 | 176 | 35.2 | 70.55 | 1.0022 |
+
+## Charge sharing
+
+The selector op amp's input and the four off selector switches form node S. S still holds the previous window's input when SEL(k-1) closes and shares it with C(k-1). R's far end is charged to the stage input during the lead and adds its charge to Ck. The z-domain model carries both as states.
+
+S is read from an AC run at 1 kHz of the selector follower, with srlpf4_bias on 1 uA and the output buffer present, once alone and once with 4 off `tgate_n2_p2_l0p15_f2_inv` switches on its input (gate low, far side held). Each corner takes its transistor, resistor and capacitor sections and its temperature from the combined library. The input is set to 5 levels from 0.75 to 1.25 V, and three are listed. The far end is the kit's capacitance at each end of R as sized.
+
+| Corner | op amp, 0.75 V (fF) | op amp, 1 V (fF) | op amp, 1.25 V (fF) | S, 0.75 V (fF) | S, 1 V (fF) | S, 1.25 V (fF) | far end (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | 233.8 | 216.5 | 203.6 | 238.7 | 221.4 | 208.5 | 18.4 |
+| ss_hot_rcmin | 229.3 | 212.9 | 200.5 | 234.4 | 217.9 | 205.6 | 14.9 |
+| ss_cold_rcmax | 243.4 | 222.4 | 208.4 | 248.5 | 227.4 | 213.5 | 21.9 |
+| ff_hot_rcmin | 227.8 | 212.2 | 200.1 | 232.5 | 216.9 | 204.8 | 14.9 |
+| ff_cold_rcmax | 240.3 | 221.5 | 207.9 | 244.9 | 226.2 | 212.6 | 21.9 |
+
+S spans 204.8 to 248.5 fF over the corners and the input range. The model takes S at the 1 V common mode. With the charge sharing at tt, N = 100 gives 43.05 Hz and 40 Hz needs N = 92.4, so calibration uses x = 0.1332 against the ideal 0.1443. The trim range is judged with the largest S of each corner at its short end and the smallest at its long end.
 
 ## RC spread and trim range
 
@@ -52,29 +68,29 @@ R is drawn 0.35 um wide and 1180 um long, which gives 8.66 MOhm at tt and 27 C. 
 | nom | 2000 | -2.470e-03 | 2.70e-06 | 25 | 2.000 | 0.150 | 0.1500 |
 | high | 2300 | -2.620e-03 | 2.70e-06 | 25 | 2.230 | 0.245 | 0.2732 |
 
-ngspice applies no tc1 or tc2 to this card's body, because the body's value is an expression of node voltages and its coefficients stand in a model card, so the simulated resistor is flat over temperature. Sign-off loads this library, so the column for ngspice gives the spread that the benches see. The trim range is sized for the wider of the model card's spread and that of the libs.tech/ngspice card below, which is the combined card's. N needed and the calibrated code are for 7 um units, whose spread is the wider.
+ngspice applies no tc1 or tc2 to this card's body, because the body's value is an expression of node voltages and its coefficients stand in a model card, so the simulated resistor is flat over temperature. Sign-off loads this library, so the column for ngspice gives the spread that the benches see. The trim range is sized for the wider of the model card's spread and that of the libs.tech/ngspice card below, which is the combined card's. N needed and the calibrated code are for 7 um units, whose spread is the wider, with the charge sharing at each corner.
 
 | Corner | Setting | R | C | RC, 7 um units | RC, 20 um units | RC in ngspice | N needed | code | cutoff (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 27 C, res nom, cap nom | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 100.0 | 41 | 40.00 |
-| ss_hot_rcmin | ss, 85 C, res low, cap low | 0.744 | 0.867 | 0.644 | 0.656 | 0.737 | 64.4 | 5 | 39.73 |
-| ss_cold_rcmax | ss, -40 C, res high, cap high | 1.366 | 1.145 | 1.563 | 1.537 | 1.317 | 156.3 | 97 | 39.91 |
-| ff_hot_rcmin | ff, 85 C, res low, cap low | 0.744 | 0.867 | 0.644 | 0.656 | 0.737 | 64.4 | 5 | 39.73 |
-| ff_cold_rcmax | ff, -40 C, res high, cap high | 1.366 | 1.145 | 1.563 | 1.537 | 1.317 | 156.3 | 97 | 39.91 |
+| tt | tt, 27 C, res nom, cap nom | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 92.4 | 43 | 39.84 |
+| ss_hot_rcmin | ss, 85 C, res low, cap low | 0.744 | 0.867 | 0.644 | 0.656 | 0.737 | 59.0 | 11 | 40.63 |
+| ss_cold_rcmax | ss, -40 C, res high, cap high | 1.366 | 1.145 | 1.563 | 1.537 | 1.317 | 145.5 | 95 | 39.62 |
+| ff_hot_rcmin | ff, 85 C, res low, cap low | 0.744 | 0.867 | 0.644 | 0.656 | 0.737 | 59.0 | 11 | 40.61 |
+| ff_cold_rcmax | ff, -40 C, res high, cap high | 1.366 | 1.145 | 1.563 | 1.537 | 1.317 | 145.6 | 95 | 39.60 |
 
-BASE = 59 is 0.59 N_typ, and the code range reaches N = 186, 1.86 N_typ. Over both unit sizes the corners need N from 64.4 to 156.3, so the trim range covers the spread with 9.2% to spare at the short end and 19.0% at the long end. Half a code at N = 59 moves the cutoff by 0.85%.
+BASE = 49 is 0.53 of the N that tt needs with charge sharing, and the code range reaches N = 176. Over both unit sizes, every corner and both ends of S the corners need N from 58.6 to 146.1, so the trim range covers the spread with 19.7% to spare at the short end and 20.5% at the long end. The shortest N needed must stay 5% above BASE on both cards. It is 19.7% above on the model card and 6.0% on the libs.tech/ngspice card, so the choice holds. Half a code at N = 49 moves the cutoff by 1.02%.
 
 ### Half of R shorted
 
 With half of R shorted calibration asks for half the on-time. Where that lies below BASE the code clamps at 0 and the cutoff is too high, so the cutoff row catches the fault. Where it stays inside the trim range calibration corrects it.
 
-| Corner | N needed | of N_typ | clamped | N | cutoff (Hz) | cutoff row |
+| Corner | N needed | of N at tt | clamped | N | cutoff (Hz) | cutoff row |
 |---|---|---|---|---|---|---|
-| tt | 50.0 | 0.50 | yes | 59 | 47.2 | fails |
-| ss_hot_rcmin | 32.2 | 0.32 | yes | 59 | 73.4 | fails |
-| ss_cold_rcmax | 78.2 | 0.78 | no | 78 | 39.9 | passes |
-| ff_hot_rcmin | 32.2 | 0.32 | yes | 59 | 73.4 | fails |
-| ff_cold_rcmax | 78.2 | 0.78 | no | 78 | 39.9 | passes |
+| tt | 46.2 | 0.50 | yes | 49 | 42.2 | fails |
+| ss_hot_rcmin | 29.8 | 0.32 | yes | 49 | 64.3 | fails |
+| ss_cold_rcmax | 72.2 | 0.78 | no | 72 | 39.6 | passes |
+| ff_hot_rcmin | 29.8 | 0.32 | yes | 49 | 64.3 | fails |
+| ff_cold_rcmax | 72.2 | 0.78 | no | 72 | 39.6 | passes |
 
 ### The libs.tech/ngspice card
 
@@ -91,26 +107,26 @@ The kit's second library, under `$PDK_ROOT/sky130A/libs.tech/ngspice`, has an xh
 
 Both cards take a sheet resistance of 2000 ohm/sq. The combined card divides it by an effective width of 0.271 um (the drawn width less 0.056 um and a current-crowding term below 0.69 um), whereas the ngspice card divides it by the drawn 0.350 um. The ends differ as well, two heads of 112 ohm on the combined card against one end of 588 ohm. So R as sized reads 6.75 MOhm at tt and 27 C on the ngspice card, 22.5% below the 8.71 MOhm of the combined card as ngspice runs it.
 
-On the ngspice card the corners give the following. N needed, the code and the cutoff are for R as drawn and 7 um units.
+On the ngspice card the corners give the following. N needed, the code and the cutoff are for R as drawn, 7 um units and the charge sharing of each corner.
 
 | Corner | R | RC, 7 um units | RC, 20 um units | N needed | code | cutoff (Hz) |
 |---|---|---|---|---|---|---|
-| tt | 1.000 | 1.000 | 1.000 | 77.9 | 19 | 40.07 |
-| ss_hot_rcmin | 0.846 | 0.733 | 0.746 | 57.1 | 0 (clamped) | 41.33 |
-| ss_cold_rcmax | 1.204 | 1.378 | 1.355 | 107.3 | 48 | 39.89 |
-| ff_hot_rcmin | 0.846 | 0.733 | 0.746 | 57.1 | 0 (clamped) | 41.33 |
-| ff_cold_rcmax | 1.204 | 1.378 | 1.355 | 107.3 | 48 | 39.89 |
+| tt | 1.000 | 1.000 | 1.000 | 72.0 | 23 | 40.02 |
+| ss_hot_rcmin | 0.846 | 0.733 | 0.746 | 52.3 | 4 | 40.51 |
+| ss_cold_rcmax | 1.204 | 1.378 | 1.355 | 99.9 | 50 | 39.68 |
+| ff_hot_rcmin | 0.846 | 0.733 | 0.746 | 52.3 | 4 | 40.49 |
+| ff_cold_rcmax | 1.204 | 1.378 | 1.355 | 99.9 | 50 | 39.67 |
 
-The ngspice card's RC spreads from 0.733 to 1.378, against 0.644 to 1.563 on the model card. R as drawn is lower on this card, though, so over both unit sizes its corners need N from 57.1 to 107.3, and the trim range does not cover them. The short end is 3.2% below BASE and the long end has 73.3% to spare.
+The ngspice card's RC spreads from 0.733 to 1.378, against 0.644 to 1.563 on the model card. R as drawn is lower on this card, though, so over both unit sizes and both ends of S its corners need N from 52.0 to 100.3, and the trim range covers them. The short end is 6.0% above BASE and the long end has 75.5% to spare.
 
 ### Calibration over temperature
 
-A code taken at 27 C holds the cutoff only near that temperature, because R moves and the MIM does not. The table gives the span in which the code keeps the cutoff within the limits and within the budget's 1.75% spare below, with R as drawn at tt on each card and the ends rounded inwards to 0.5 C. The combined card as ngspice runs it is flat, so no simulation on that library shows the drift.
+A code taken at 27 C holds the cutoff only near that temperature, because R moves and the MIM does not. The table gives the span in which the code keeps the cutoff within the limits and within the budget's 1.58% spare below, with R as drawn at tt on each card, the charge sharing at tt and the ends rounded inwards to 0.5 C. The combined card as ngspice runs it is flat, so no simulation on that library shows the drift.
 
-| Card | N at 27 C | cutoff at 27 C (Hz) | 38 to 42 Hz (C) | within 1.75% (C) | cutoff at -40 C (Hz) | cutoff at 85 C (Hz) |
+| Card | N at 27 C | cutoff at 27 C (Hz) | 38 to 42 Hz (C) | within 1.58% (C) | cutoff at -40 C (Hz) | cutoff at 85 C (Hz) |
 |---|---|---|---|---|---|---|
-| combined, model card | 100 | 40.00 | 6.5 to 46.5 | 20 to 33.5 | 34.0 | 46.2 |
-| libs.tech/ngspice | 78 | 40.07 | -7.5 to 60 | 14.5 to 37.5 | 36.1 | 43.4 |
+| combined, model card | 92 | 39.84 | 6.5 to 49.5 | 22 to 35.5 | 34.3 | 45.6 |
+| libs.tech/ngspice | 72 | 40.02 | -9.5 to 63.5 | 15.5 to 38 | 36.3 | 43.1 |
 
 ## Op amps
 
@@ -118,13 +134,25 @@ The selector op amp is a folded cascode with an nfet_01v8 input pair, and it is 
 
 | Requirement | Value | Basis |
 |---|---|---|
-| DC gain | at least 60 dB | 5 follower passes cost 0.043 dB, with charge injection 0.124 dB of the 0.2 dB limit |
-| settling | to 0.1% within 5 us | the lead of 25 clocks at ss_hot_rcmin, before the shortest on-time of 11.8 us |
+| DC gain | at least 70 dB | 5 follower passes cost 0.014 dB, with charge injection 0.094 dB of the 0.2 dB limit |
+| settling | to 0.1% within 5 us | the lead of 25 clocks at ss_hot_rcmin, before the shortest on-time of 9.8 us |
 | closed-loop time constant | at most 724 ns | unity-gain frequency at least 220 kHz for a one-pole follower |
 | phase margin | at least 60 degrees | load R from 6.44 MOhm (ss_hot_rcmin) to 11.83 MOhm (ss_cold_rcmax) with 14.9 to 21.9 fF at each end |
-| input range | 0.75 to 1.25 V | common mode 1 V, with headroom for the tail and saturation margin for every device at both cold corners |
+| input range | 0.75 to 1.25 V | common mode 1 V, with headroom for the tail and at least 50 mV of saturation margin for every device at all five corners |
 
 R's far end charges through R during the lead. At ss_cold_rcmax its time constant is 259 ns, so 19 time constants fit in the lead and 4.2e-09 of the step is left.
+
+The saturation margin is |Vds| - |Vdsat| of every transistor of both followers and the bias, with the followers' inputs at 0.75 and 1.25 V, as the saturation bench (`benches/opamps/saturation.py`) computes it. Devices whose drain is their source are left out. The least margin of each corner is listed with its device.
+
+| Corner | least margin (mV) | device | at least 50 mV |
+|---|---|---|---|
+| tt | 99.9 | xbuffer_0v75.xsrcb0 | yes |
+| ss_hot_rcmin | 107.3 | xbuffer_0v75.xsrcb0 | yes |
+| ss_cold_rcmax | 69.7 | xbuffer_0v75.xtail0 | yes |
+| ff_hot_rcmin | 113.3 | xbuffer_0v75.xsrcb0 | yes |
+| ff_cold_rcmax | 85.6 | xbuffer_0v75.xsrcb0 | yes |
+
+The least of all is 69.7 mV at ss_cold_rcmax.
 
 ## Cap switches
 
@@ -138,32 +166,37 @@ Each cap switch is in series with R, and its on-resistance must stay below 0.5% 
 
 ## Offset
 
-A pair's offset is s = A sqrt(2 / WL). The kit's A for sky130_fd_pr__nfet_01v8 is 3.356 mV um. The selector's offset passes once for each stage, so the chain's random offset is 3 sqrt(16 s_sel^2 + s_buf^2). The output buffer's pair is taken to be the same size as the selector's, and the load's share (gm_load / gm_in) is not yet included because the loads are not sized.
+A pair's offset is s = A sqrt(2 / WL). The kit's A for sky130_fd_pr__nfet_01v8 is 3.356 mV um. The selector's offset passes once for each stage, so the chain's random offset is 3 sqrt(16 s_sel^2 + s_buf^2). The pairs are the drawn common-centroid cells, and the loads add their share (gm_load / gm_in) to each follower's sigma. The op amps' 30-sample rows measure that sigma with the loads, and the last chain figure takes it from the run of `signoff/opamps.toml` on 2026-12-24.
 
 | Quantity | Value |
 |---|---|
-| pair area, each device | 150 um2 |
-| s_sel = s_buf | 0.388 mV |
-| chain, 3 sigma | 4.79 mV |
+| selector pair area, each device | 150 um2 |
+| buffer pair area, each device | 45 um2 |
+| s_sel, pair alone | 0.388 mV |
+| s_buf, pair alone | 0.708 mV |
+| chain of the pairs alone, 3 sigma | 5.11 mV |
+| smallest buffer pair within the budget, pairs alone | 24 um2 a device |
+| s_sel with the loads, 30 samples | 0.468 mV |
+| s_buf with the loads, 30 samples | 0.810 mV |
+| chain with the loads, 3 sigma | 6.12 mV |
 | random budget, 3 sigma | 5.5 mV |
-| smallest buffer pair within the budget | 24 um2 a device |
 | selector pair with its width cut 10 times, s_sel | 1.225 mV |
-| chain with the cut pair, 3 sigma | 14.8 mV |
+| chain with the cut pair, 3 sigma | 14.9 mV |
 | offset limit | 10 mV |
 
-With the systematic 2 mV the planted width fault gives 16.8 mV, so it fails the offset row (DR3).
+With the systematic 2 mV the planted width fault gives 16.9 mV, so it fails the offset row (DR3). With the loads the chain is 6.12 mV at 3 sigma, 0.62 mV over the random budget, which the budget's spare must take.
 
 ## Budgets
 
 | Cutoff share | % |
 |---|---|
-| quantisation | 0.85 |
+| quantisation | 1.02 |
 | 63.2% point | 0.3 |
 | C mismatch between stages | 0.3 |
 | calibrated stage against the others | 0.3 |
 | charge sharing left after the model | 1 |
 | op amp settling | 0.5 |
-| spare | 1.75 |
+| spare | 1.58 |
 | limit | 5 |
 
 | Area | um2 |
@@ -192,7 +225,7 @@ The MIM plates of C1 to C4 alone take the following, before the dummy ring and s
 
 ## CI simulation count
 
-Work is counted in equivalents of 40 ms of frames. The noise row needs 2 s of frames to resolve 0.5 Hz, and its 10 us noise step adds time points (1.32 times those of a run without it), so it counts 66 equivalents.
+Work is counted in equivalents of 40 ms of frames. The noise row needs 2 s of frames to resolve 0.5 Hz, and its 10 us noise step adds time points (1.20 times those of a run without it), so it counts 60 equivalents.
 
 | Work | Runs | Equivalents |
 |---|---|---|
@@ -202,7 +235,9 @@ Work is counted in equivalents of 40 ms of frames. The noise row needs 2 s of fr
 | offset and offset_nominal | 35 | 10 |
 | thd | 1 | 10 |
 | faults on cutoff, attenuation and offset | 40 | 22 |
-| noise, its record at full length with the 10 us step | 1 | 66.24 |
-| total |  | 120.2 |
+| noise, its record at full length with the 10 us step | 1 | 60.09 |
+| total |  | 114.1 |
 
-At the probe's 17 s an equivalent on one core the total is 34 core-minutes against about 100. That allows 50 s an equivalent. At 60 s an equivalent, the high end of the first count's estimate, it reaches 120 core-minutes, which is more than CI has. The count is redone when the first extracted netlist has been timed.
+The rate and the noise factor were measured with `python -m giet_lattice.srlpf.blockdeck` at tt and N = 100 on 2026-12-24, one core a run. A 40 ms run of the four stages with the op amps and switches on the schematic took 63,957 points and 247.1 s. A 4 ms run took 6,337 points without noise and 7,616 with the 10 us trnoise step.
+
+At 247 s an equivalent on one core the total is 470 core-minutes against about 100, which is more than CI has. That allows 53 s an equivalent. The measured rate is 4.1 times the 60 s an equivalent at the high end of the first count's estimate. The count is redone when the first extracted netlist has been timed.

@@ -221,6 +221,15 @@ pair's finger moved, were caught by `make check-geometry`.
 | mirror_p_r1_2_2_w1_l3_f2 | 220 | 50.1 |
 | mirror_p_r4_2_w1_l3_f1 | 152 | 29.9 |
 | mirror_p_r1_1_w1_l3_f4_c1 | 284 | 65.9 |
+| mirror_n_r2_12_1_1_w1_l4_f4 | 1,555 | 183 |
+| mirror_p_r1_8_8_2_w4_l20_f2 | 6,886 | 1,362 |
+| mirror_n_r1_4_1_1_w1_l4_f4 | 717 | 81.8 |
+| mirror_p_r1_3_3_2_w1_l20_f4 | 3,999 | 986 |
+| mirror_n_r1_1_w0p5_l20_f4_c1 | 1,122 | 113 |
+| mirror_n_r4_1_w2_l4_f2 | 352 | 21.6 |
+| mirror_p_r1_2_1_w1_l20_f4 | 1,731 | 399 |
+
+The last seven mirrors carry the units of srlpf4's op amps and bias (`doc/opamps.md`). The mirror generator draws one row, so the long-channel pfet mirrors are 376 to 832 um long, and their wiring reaches 1.36 pF in the selector's folding-source mirror. The block's layout must fold them into several rows.
 
 Moving every cell onto the track grids, with edge pins and strapped rings, cost 10 to 25% of area in the
 small cells. The shields of the MIM array raised each hold capacitor's wiring from about 178 fF to about
@@ -320,10 +329,17 @@ current-factor mismatch (`sw_mm_tox_lv` is used only in comments), and a test fa
 | mirror_p_r1_2_2_w1_l3_f2, OUT1 and OUT2 | 2.55% | 2.38% and 2.09% | yes |
 | mirror_p_r4_2_w1_l3_f1 | 3.30% | 3.11% | yes |
 | mirror_p_r1_1_w1_l3_f4_c1 | 2.07% | 1.88% | yes |
+| mirror_n_r2_12_1_1_w1_l4_f4, OUT1 to OUT3 | 1.68%, 2.69%, 2.69% | 1.69%, 3.10%, 2.62% | yes |
+| mirror_p_r1_8_8_2_w4_l20_f2, OUT1 to OUT3 | 0.594%, 0.594%, 0.686% | 0.583%, 0.538%, 0.701% | yes |
+| mirror_n_r1_4_1_1_w1_l4_f4, OUT1 to OUT3 | 2.46%, 3.11%, 3.11% | 2.94%, 2.84%, 2.59% | yes |
+| mirror_p_r1_3_3_2_w1_l20_f4, OUT1 to OUT3 | 0.700%, 0.700%, 0.742% | 0.609%, 0.626%, 0.583% | yes |
+| mirror_n_r1_1_w0p5_l20_f4_c1 | 0.936% | 1.017% | yes |
+| mirror_n_r4_1_w2_l4_f2 | 2.23% | 2.65% | yes |
+| mirror_p_r1_2_1_w1_l20_f4, OUT1 and OUT2 | 0.742%, 0.857% | 0.724%, 0.968% | yes |
 
 ## Turnaround
 
-Measured on 2026-12-24 on this machine (8 cores), with the 23 cells listed now. A turnaround is from a
+Measured on 2026-12-24 on this machine (8 cores), with the 30 cells listed now. A turnaround is from a
 changed parameter in `cells/primitives.yaml` to that cell drawn and the run
 `signoff run signoff/primitives.toml --only drc,lvs,pex` passing for every cell. The first release's
 figures, with six and then thirteen cells on the 5 nm grid, are kept for comparison.
@@ -331,10 +347,10 @@ figures, with six and then thirteen cells on the 5 nm grid, are kept for compari
 | Step | Now | First release |
 |---|---|---|
 | `wn` of `tgate_n2_p2_l0p15_f2` changed, with fourteen cells | 6.3 s | 4.7 s (drc only, six cells) |
-| `w` of the selector pair `ccpair_n_w5_l3p75_f8_r2_d1` changed, drc, lvs and pex | 9.9 s | |
-| the same, drc only | 8.0 s | |
-| whole `signoff run signoff/primitives.toml`, 8 cores | 36.4 s | 9.3 s |
-| the same, held to 2 cores with `taskset -c 0,1` | 90.9 s | 19.6 s |
+| `w` of the selector pair `ccpair_n_w5_l3p75_f8_r2_d1` changed, every cell drawn again, drc, lvs and pex | 33.3 s | |
+| whole `signoff run signoff/primitives.toml`, 8 cores | 82.7 s | 9.3 s |
+| the same, held to 2 cores with `taskset -c 0,1` | 197.8 s | 19.6 s |
 
-The whole run takes longer mainly because of the mismatch samples of the pair and mirror rows (30 at tt for
-each of ten rows) and the MIM coupling testbench.
+With 23 cells the pair's turnaround was 9.9 s and the whole run 36.4 s on 8 cores and 90.9 s on 2. The seven
+mirror cells of the op amps added 64 rows, 16 of them with 30 mismatch samples. Most of the whole run goes to
+the mismatch samples of the pair and mirror rows (30 at tt for each of 26 rows) and the MIM coupling testbench.
