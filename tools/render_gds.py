@@ -24,9 +24,12 @@ def render(gds, png, cell=None, width=1200, height=500):
         if found is None:
             raise KeyError(f"{gds} has no cell {cell}")
         view.cellview(index).cell = found
-    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES
-    if properties.is_file():
-        view.load_layer_props(str(properties))
+    if not os.environ.get("PDK_ROOT"):
+        raise KeyError("PDK_ROOT is not set")
+    properties = Path(os.environ["PDK_ROOT"]) / LAYER_PROPERTIES
+    if not properties.is_file():
+        raise FileNotFoundError(f"{properties} is missing")
+    view.load_layer_props(str(properties))
     view.add_missing_layers()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

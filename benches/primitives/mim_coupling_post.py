@@ -5,70 +5,19 @@
 
 import math
 import os
-import re
 import sys
 from itertools import combinations
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from giet_lattice.srlpf import kit  # noqa: E402
+from mim_post import (DRIVE_V, IN_PHASE_SHARE, SCHEMATIC, MeasureError, cap_corner,  # noqa: E402
+                      expected, units)
 
 DATA = "mim_coupling.dat"
-SCHEMATIC = "build/spice/{cell}.spice"
-DRIVE_V = 1.0
-MODEL = "sky130_fd_pr__cap_mim_m3_1"
-DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+" + MODEL + r"\s+w=(\S+)\s+l=(\S+)\s*$")
-
-# a capacitor's current leads its voltage by 90 degrees; more in phase than this is not a capacitor
-IN_PHASE_SHARE = 1e-3
-
-# signoff's name for the cap corner, and the kit's
-CAP_CORNERS = {"typ": "nom", "nom": "nom", "low": "low", "high": "high"}
-
-
-class MeasureError(ValueError):
-    pass
-
-
-def units(schematic_text):
-    """The (w, l) of every unit of each group, from the array's subcircuit; dummies on VSS are left out."""
-    ports, groups = None, {}
-    for line in schematic_text.splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            ports = words[2:]
-            if len(ports) < 2 or ports[-1] != "VSS":
-                raise MeasureError(f"unexpected ports of the array: {' '.join(ports)}")
-            groups = {port: [] for port in ports[:-1]}
-            continue
-        if words[0].lower() == ".ends":
-            continue
-        if ports is None:
-            raise MeasureError(f"no .subckt line before: {line.strip()}")
-        match = DEVICE.match(line.strip())
-        if not match:
-            raise MeasureError(f"unparsed schematic line: {line.strip()}")
-        top, bottom, w, l = match.groups()
-        if bottom != "VSS" or (top not in groups and top != "VSS"):
-            raise MeasureError(f"unit between {top} and {bottom} is not part of a group: {line.strip()}")
-        try:
-            size = (float(w), float(l))
-        except ValueError:
-            raise MeasureError(f"unit size is not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) and value > 0 for value in size):
-            raise MeasureError(f"unit size is not a positive length: {line.strip()}")
-        if top != "VSS":
-            groups[top].append(size)
-    if ports is None:
-        raise MeasureError("the schematic holds no .subckt line")
-    empty = [port for port, sizes in groups.items() if not sizes]
-    if empty:
-        raise MeasureError(f"no unit in group {', '.join(empty)}")
-    return groups
 
 
 def sources(ports):
@@ -109,11 +58,6 @@ def capacitance(frequency, current, name):
     if current.imag == 0 or abs(current.real) > IN_PHASE_SHARE * abs(current.imag):
         raise MeasureError(f"current of {name} ({current:.4g} A) is not that of a capacitor")
     return abs(current) / (2 * math.pi * frequency * DRIVE_V)
-
-
-def expected(groups, cap):
-    """Each group's capacitance from the kit's area and perimeter terms at the cap corner."""
-    return {port: sum(kit.mim_capacitance(w, l, cap) for w, l in sizes) for port, sizes in groups.items()}
 
 
 def coupling(frequency, current_by_name, reference):
@@ -158,15 +102,6 @@ def cover(frequency, current_by_name, ports):
         added.append(covered - bare)
     result["cover_ff"] = max(added, key=abs) * 1e15
     return result
-
-
-def cap_corner(environment):
-    name = environment.get("SIGNOFF_CAP")
-    if not name:
-        raise MeasureError("SIGNOFF_CAP is not set")
-    if name not in CAP_CORNERS:
-        raise MeasureError(f"unknown cap corner {name!r}")
-    return CAP_CORNERS[name]
 
 
 def read(path, what):
