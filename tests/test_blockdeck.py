@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from giet_lattice import build
-from giet_lattice.srlpf import blockdeck, kit, timing, windows
+from giet_lattice.sim import kit
+from giet_lattice.srlpf import blockdeck, timing, windows
 
 CELLS = Path(__file__).resolve().parents[1] / "cells" / "primitives.yaml"
 CODE = 100 - timing.BASE

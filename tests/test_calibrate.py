@@ -92,7 +92,8 @@ def test_bad_input_fails(tau, x):
 
 
 def test_retarget_carries_a_code_to_another_temperature():
-    from giet_lattice.srlpf import kit, zmodel
+    from giet_lattice.sim import kit
+    from giet_lattice.srlpf import zmodel
 
     resistor = kit.xhigh_po()
     length = 1180.0

@@ -1,5 +1,4 @@
 import csv
-import importlib.util
 import math
 import os
 import re
@@ -7,14 +6,14 @@ from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
-import laygo2.object as lobj
 import pytest
+from conftest import assert_on_tracks, edge_pin, load_script, pins, top_cell
 
 from giet_lattice import build
 from giet_lattice.geometry import check_gds
 from giet_lattice.primitives import ccpair
-from giet_lattice.srlpf import kit
-from giet_lattice.tech.layers import DRAWING, LABEL, PIN
+from giet_lattice.sim import kit
+from giet_lattice.tech.layers import DRAWING
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "primitives"
@@ -32,14 +31,7 @@ def parameters(name):
     return params
 
 
-def load_post():
-    spec = importlib.util.spec_from_file_location("pair_post", BENCHES / "pair_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = load_post()
+post = load_script("benches/primitives/pair_post.py")
 
 
 # parameters
@@ -138,12 +130,6 @@ def built(tmp_path_factory):
     return {name: (folder / "gds" / f"{name}.gds", folder / "spice" / f"{name}.spice") for name in CELLS}
 
 
-def top_cell(gds_path):
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    return layout, layout.top_cell()
-
-
 def regions(gds_path, *names):
     """The layout, which must outlive the regions, and a flat region of each named layer."""
     layout, top = top_cell(gds_path)
@@ -166,20 +152,6 @@ def test_listed_pairs_pass_the_geometry_check(built, name):
 
 
 # boundary, pins and grids
-
-def pins(gds_path):
-    """Pin boxes by net, each as (layer name, box), from the label inside it."""
-    layout, top = top_cell(gds_path)
-    found = {}
-    for name in ("met1", "met2"):
-        boxes = [box.bbox() for box in kdb.Region(top.begin_shapes_rec(layout.layer(*PIN[name]))).each()]
-        for shape in top.begin_shapes_rec(layout.layer(*LABEL[name])).each():
-            if shape.shape().is_text():
-                text = shape.shape().text.transformed(shape.trans())
-                inside = [box for box in boxes if box.contains(kdb.Point(text.x, text.y))]
-                found.setdefault(text.string, []).extend((name, box) for box in inside)
-    return found
-
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_boundary_starts_at_the_origin_and_holds_the_cell(built, name):
@@ -205,14 +177,8 @@ def test_pins_are_on_the_edges_on_tracks_and_take_the_next_via(built, name):
     for net, sides_expected in expected.items():
         touched = []
         for layer, box in found[net]:
-            edges = {"left": box.left == 0, "right": box.right == width,
-                     "bottom": box.bottom == 0, "top": box.top == height}
-            assert sum(edges.values()) == 1, (net, box)
-            side = next(side for side, touches in edges.items() if touches)
+            side, depth, across = edge_pin(box, width, height, TRACK)
             touched.append(side)
-            along = box.center().y if side in ("left", "right") else box.center().x
-            depth, across = (box.width(), box.height()) if side in ("left", "right") else (box.height(), box.width())
-            assert along % TRACK == 0, (net, box)
             if net == ring:
                 assert layer == "met1" and across >= 260 and depth >= 320, (net, box)  # via1 on met1
             else:
@@ -224,22 +190,7 @@ def test_pins_are_on_the_edges_on_tracks_and_take_the_next_via(built, name):
 def test_pair_places_and_routes_on_the_grids(rows):
     designs, _ = ccpair.generate("n", 2, 1, 4, rows=rows, name="ccpair_t")
     assert [design.name for design in designs[:1]] == ["guardring_ptap_ccpair_t"]
-    for element in designs[-1].elements.values():
-        if isinstance(element, (lobj.Instance, lobj.VirtualInstance)):
-            assert all(value % TRACK == 0 for value in element.xy), element.name
-        elif isinstance(element, lobj.Pin):
-            continue
-        elif isinstance(element, lobj.Rect):
-            layer = element.layer[0]
-            (x0, y0), (x1, y1) = element.xy
-            if layer == "prBoundary":
-                assert (x0, y0) == (0, 0)
-                continue
-            assert layer in ("met1", "met2"), layer
-            assert (x0 == x1) if layer == "met1" else (y0 == y1)
-            assert all(value % TRACK == 0 for value in (x0, y0, x1, y1)), element.xy
-        else:
-            raise AssertionError(f"unexpected {type(element).__name__} {element.name}")
+    assert_on_tracks(designs[-1], TRACK)
 
 
 # netlist
@@ -355,7 +306,7 @@ def test_offset_table_must_be_whole(tmp_path):
     with pytest.raises(post.MeasureError, match="not numeric"):
         post.read_table(path, "v-sweep", post.offset_columns("t"))
     path.write_text(offset_table([0, 0], [1, 2], [2, 1]))
-    with pytest.raises(post.MeasureError, match="does not rise"):
+    with pytest.raises(post.MeasureError, match="standing still"):
         post.read_table(path, "v-sweep", post.offset_columns("t"))
     path.write_text(offset_table([0, 1e-3], [1, float("nan")], [2, 1]))
     with pytest.raises(post.MeasureError, match="NaN"):

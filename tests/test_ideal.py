@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from giet_lattice.srlpf import measure, spice, windows, zmodel
+from giet_lattice.sim import ngspice
+from giet_lattice.srlpf import measure, windows, zmodel
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches" / "ideal"
 TOLERANCE = 0.01
@@ -49,7 +50,7 @@ def switch_schedule(text, params):
 
 
 def switched_run(text, folder, vectors):
-    record = spice.run(text, folder, list(vectors) + ["v(ctl)"])
+    record = ngspice.run(text, folder, list(vectors) + ["v(ctl)"])
     windows.check(record["time"], record["v(ctl)"], switch_schedule(text, deck_params(text)),
                   switch_threshold(text), name="v(ctl)")
     return record
@@ -62,7 +63,7 @@ def measure_case(name, folder):
     if "frame" in params:
         record = switched_run(text, folder, ["v(out)"])
     else:
-        record = spice.run(text, folder, ["v(out)"])
+        record = ngspice.run(text, folder, ["v(out)"])
     t, v = record["time"], record["v(out)"]
 
     # always on: sample from the middle of the step edge, so on_time == frame
@@ -98,7 +99,7 @@ def test_resistor_off_by_more_than_tolerance_fails(scale, tmp_path):
     shifted = text.replace(".param r=2.6meg", f".param r={2.6 * scale:.6g}meg")
     assert shifted != text
     params = deck_params(text)
-    record = spice.run(shifted, tmp_path, ["v(out)"])
+    record = ngspice.run(shifted, tmp_path, ["v(out)"])
     measured = measure.tau_632(record["time"], record["v(out)"], params["tstep"], CASES[name][2])
     exact = zmodel.single_pole_tau(params["r"], params["c"], 10e-6, 10e-6)
     assert TOLERANCE < abs(measured / exact - 1) < 1.5 * TOLERANCE
@@ -124,8 +125,8 @@ def test_input_step_outlasts_any_record(tmp_path):
                 if line.lower().startswith((".param", "vin ", "ebuf "))]
         assert len(kept) >= 3, name
         deck = "\n".join([f"input of {name}"] + kept + ["rload buf 0 1k", ".end"]) + "\n"
-        deck = deck.replace(".end", spice.control_block(["v(buf)"], tran="10m 20 0 10m") + ".end")
-        record = spice.run(deck, tmp_path / name, ["v(buf)"])
+        deck = deck.replace(".end", ngspice.control_block(["v(buf)"], tran="10m 20 0 10m") + ".end")
+        record = ngspice.run(deck, tmp_path / name, ["v(buf)"])
         params = deck_params(text)
         before = record["time"] < params["tstep"]
         assert record["v(buf)"][before] == pytest.approx(0.0, abs=1e-12), name
@@ -145,59 +146,59 @@ def test_garbled_element_fails(tmp_path):
     text = (BENCHES / "rc_2meg_320p.sp").read_text()
     garbled = text.replace("r1 buf out {r}", "r1 buf")
     assert garbled != text
-    with pytest.raises(spice.SimulationError, match="not a valid"):
-        spice.run(garbled, tmp_path, ["v(out)"])
+    with pytest.raises(ngspice.SimulationError, match="not a valid"):
+        ngspice.run(garbled, tmp_path, ["v(out)"])
 
 
 def test_garbled_value_fails(tmp_path):
     text = (BENCHES / "rc_2meg_320p.sp").read_text()
     garbled = text.replace("c1 out 0 {c}", "c1 out 0 {c")
     assert garbled != text
-    with pytest.raises(spice.SimulationError, match="exited"):
-        spice.run(garbled, tmp_path, ["v(out)"])
+    with pytest.raises(ngspice.SimulationError, match="exited"):
+        ngspice.run(garbled, tmp_path, ["v(out)"])
 
 
 def test_missing_vector_fails(tmp_path):
     text = (BENCHES / "rc_2meg_320p.sp").read_text()
-    with pytest.raises(spice.SimulationError, match="no such vector"):
-        spice.run(text, tmp_path, ["v(out)", "v(nothere)"])
+    with pytest.raises(ngspice.SimulationError, match="no such vector"):
+        ngspice.run(text, tmp_path, ["v(out)", "v(nothere)"])
 
 
 def test_vector_not_written_fails(tmp_path):
-    text = (BENCHES / "rc_2meg_320p.sp").read_text().replace(".end", spice.control_block(["v(out)"]) + ".end")
-    with pytest.raises(spice.SimulationError, match="absent"):
-        spice.run(text, tmp_path, ["v(in)"])
+    text = (BENCHES / "rc_2meg_320p.sp").read_text().replace(".end", ngspice.control_block(["v(out)"]) + ".end")
+    with pytest.raises(ngspice.SimulationError, match="absent"):
+        ngspice.run(text, tmp_path, ["v(in)"])
 
 
 def test_deck_without_end_fails(tmp_path):
     text = (BENCHES / "rc_2meg_320p.sp").read_text().replace(".end", "")
-    with pytest.raises(spice.SimulationError, match="neither"):
-        spice.run(text, tmp_path, ["v(out)"])
+    with pytest.raises(ngspice.SimulationError, match="neither"):
+        ngspice.run(text, tmp_path, ["v(out)"])
 
 
 def test_empty_output_fails(tmp_path):
-    path = tmp_path / spice.OUTPUT
+    path = tmp_path / ngspice.OUTPUT
     path.write_text(" time v(out)\n")
-    with pytest.raises(spice.SimulationError, match="no data rows"):
-        spice._read(path, ["v(out)"])
+    with pytest.raises(ngspice.SimulationError, match="no data rows"):
+        ngspice._read(path, ["v(out)"])
 
 
 def test_nan_output_fails(tmp_path):
-    path = tmp_path / spice.OUTPUT
+    path = tmp_path / ngspice.OUTPUT
     path.write_text(" time v(out)\n 0 0\n 1e-6 nan\n")
-    with pytest.raises(spice.SimulationError, match="NaN"):
-        spice._read(path, ["v(out)"])
+    with pytest.raises(ngspice.SimulationError, match="NaN"):
+        ngspice._read(path, ["v(out)"])
 
 
 def test_reused_folder_fails(tmp_path):
     text = (BENCHES / "rc_2meg_320p.sp").read_text()
-    spice.run(text, tmp_path, ["v(out)"])
-    with pytest.raises(spice.SimulationError, match="already holds"):
-        spice.run(text, tmp_path, ["v(out)"])
+    ngspice.run(text, tmp_path, ["v(out)"])
+    with pytest.raises(ngspice.SimulationError, match="already holds"):
+        ngspice.run(text, tmp_path, ["v(out)"])
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     text = (BENCHES / "rc_2meg_320p.sp").read_text()
-    with pytest.raises(spice.SimulationError, match="not on PATH"):
-        spice.run(text, tmp_path, ["v(out)"])
+    with pytest.raises(ngspice.SimulationError, match="not on PATH"):
+        ngspice.run(text, tmp_path, ["v(out)"])

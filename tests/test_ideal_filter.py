@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from giet_lattice.srlpf import calibrate, idealdeck, measure, spice, timing, windows, zmodel
+from giet_lattice.sim import ngspice
+from giet_lattice.srlpf import calibrate, idealdeck, measure, timing, windows, zmodel
 
 FRAME = timing.FRAME_CLOCKS * timing.CLOCK_S
 NOMINAL = zmodel.Filter(r=8.66e6, c=(16e-12,) * 4, c_s=100e-15, c_far=20e-15)
@@ -96,7 +97,7 @@ def test_gate_windows_are_checked_against_the_schedule(tmp_path):
 
     # the same run against the schedule of a code two clocks longer
     text = idealdeck.deck(NOMINAL, t_stop=t_stop, code=CODE_100, preset=PRESET)
-    record = spice.run(text, tmp_path / "again", ["v(gph2)"])
+    record = ngspice.run(text, tmp_path / "again", ["v(gph2)"])
     right = idealdeck.schedule(NOMINAL, t_stop, code=CODE_100, preset=PRESET)["v(gph2)"]
     wrong = idealdeck.schedule(NOMINAL, t_stop, code=CODE_100 + 2, preset=PRESET)["v(gph2)"]
     assert len(windows.check(record["time"], record["v(gph2)"], right, idealdeck.THRESHOLD)) == 6

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from giet_lattice.srlpf import kit, spice
+from giet_lattice.sim import corners, kit, ngspice
 
 RESISTOR = (0.35, 20.0)
 CAPACITOR = (10.0, 10.0)
@@ -39,8 +39,8 @@ def _deck(section, temperature_c):
 @pytest.fixture(scope="module", params=sorted(SECTIONS))
 def simulated(request, tmp_path_factory):
     corner = request.param
-    setting = kit.CORNERS[corner]
-    result = spice.run(_deck(SECTIONS[corner], setting.temperature_c),
+    setting = corners.CORNERS[corner]
+    result = ngspice.run(_deck(SECTIONS[corner], setting.temperature_c),
                        tmp_path_factory.mktemp(corner), ["v(a)", "i(vc)"])
     resistance = result["v(a)"][-1] / CURRENT
     capacitance = -result["i(vc)"][-1] * RAMP[0] / RAMP[1]

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import re
@@ -8,9 +7,10 @@ from itertools import combinations
 from pathlib import Path
 
 import pytest
+from conftest import load_script
 
 from giet_lattice import build
-from giet_lattice.srlpf import kit
+from giet_lattice.sim import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "primitives"
@@ -18,14 +18,7 @@ PORTS = ["C1", "C2", "C3", "C4"]
 FREQUENCY = 1e4
 
 
-def load_post():
-    spec = importlib.util.spec_from_file_location("mim_coupling_post", BENCHES / "mim_coupling_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = load_post()
+post = load_script("benches/primitives/mim_coupling_post.py")
 
 
 def current(capacitance):

@@ -1,4 +1,3 @@
-import importlib.util
 import os
 from fractions import Fraction
 from pathlib import Path
@@ -6,10 +5,11 @@ from pathlib import Path
 import klayout.db as kdb
 import laygo2.object as lobj
 import pytest
+from conftest import edge_pin, load_script, pins
 
 from giet_lattice import build
 from giet_lattice.primitives import mimarray
-from giet_lattice.srlpf import kit, spice
+from giet_lattice.sim import kit, ngspice
 from giet_lattice.tech import rules as r
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,21 +26,11 @@ MET5 = (72, 20)
 BOUNDARY = (235, 4)
 MET3_LABEL = (70, 5)
 MET4_LABEL = (71, 5)
-MET3_PIN = (70, 16)
-MET4_PIN = (71, 16)
 PLACEMENT = 460
 TRACK = 680
 
 
-def load_post():
-    path = ROOT / "benches" / "primitives" / "mim_post.py"
-    spec = importlib.util.spec_from_file_location("mim_post", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = load_post()
+post = load_script("benches/primitives/mim_post.py")
 
 
 # parameters
@@ -287,19 +277,6 @@ def load(gds_path):
     return top, lambda key: kdb.Region(top.begin_shapes_rec(layout.layer(*key)))
 
 
-def labelled_pins(gds_path):
-    """Pin boxes by net, each as (layer, box), from the label inside it."""
-    top, region = load(gds_path)
-    found = {}
-    for pin, label, name in ((MET3_PIN, MET3_LABEL, "met3"), (MET4_PIN, MET4_LABEL, "met4")):
-        boxes = [polygon.bbox() for polygon in region(pin).each()]
-        for shape in top.shapes(top.layout().layer(*label)).each():
-            if shape.is_text():
-                inside = [box for box in boxes if box.contains(kdb.Point(shape.text.x, shape.text.y))]
-                found.setdefault(shape.text.string, []).extend((name, box) for box in inside)
-    return found
-
-
 @pytest.mark.parametrize("name", MIM_CELLS)
 def test_boundary_starts_at_the_origin_and_holds_the_cell(listed, name):
     top, region = load(listed[name])
@@ -326,21 +303,14 @@ def test_plates_sit_on_the_placement_grid_at_one_pitch(listed, name):
 def test_ports_are_on_the_edges_on_tracks_and_take_the_next_via(listed, name):
     top, _ = load(listed[name])
     width, height = top.bbox().width(), top.bbox().height()
-    found = labelled_pins(listed[name])
+    found = pins(listed[name], ("met3", "met4"))
     groups = CELLS[name].get("groups", 1)
     assert sorted(found) == sorted(mimarray.ports(groups) + ["VSS"])
     for net, boxes in found.items():
         sides = []
         for layer, box in boxes:
-            edges = {"left": box.left == 0, "right": box.right == width,
-                     "bottom": box.bottom == 0, "top": box.top == height}
-            assert sum(edges.values()) == 1, (net, box)
-            side = next(side for side, touches in edges.items() if touches)
+            side, depth, across = edge_pin(box, width, height, TRACK)
             sides.append(side)
-            along = box.center().y if side in ("left", "right") else box.center().x
-            horizontal = side in ("left", "right")
-            depth, across = (box.width(), box.height()) if horizontal else (box.height(), box.width())
-            assert along % TRACK == 0, (net, box)
             if layer == "met4":
                 # via4 with its met4 enclosure
                 assert min(depth, across) >= r.VIA4 + 2 * r.MET4_ENCLOSE_VIA4, (net, box)
@@ -482,7 +452,7 @@ def test_cover_sits_over_every_plate_on_vss_and_is_all_that_the_open_twin_lacks(
     strips += kdb.Region(kdb.Box(0, 0, width, mimarray.COVER_BOTTOM))
     assert (covered(CAPM) - cover - strips).is_empty()
     # joined through via4 to the VSS spine, whose pin is at the bottom edge
-    found = labelled_pins(listed["mim_8x10_g4"])
+    found = pins(listed["mim_8x10_g4"], ("met3", "met4"))
     vss = [box for layer, box in found["VSS"] if layer == "met4"][0]
     spine = covered(MET4).merged().interacting(kdb.Region(vss))
     assert covered(VIA4).count() >= 2 and (covered(VIA4) - spine).is_empty()
@@ -553,7 +523,7 @@ def test_group_capacitance_in_ngspice_matches_the_hand_calculation(tmp_path):
         "xa n1 0 0 0 0 mim_hold\n"
         ".tran 10n 1u\n"
         ".end\n")
-    result = spice.run(deck, tmp_path / "run", ["i(vramp)"])
+    result = ngspice.run(deck, tmp_path / "run", ["i(vramp)"])
     window = (result["time"] > 0.2e-6) & (result["time"] < 0.8e-6)
     assert window.sum() >= 10
     capacitance = abs(result["i(vramp)"][window].mean()) / 1e6

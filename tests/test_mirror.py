@@ -7,12 +7,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from conftest import edge_pin, pins, regions
 
 from giet_lattice import build
 from giet_lattice.geometry import check_gds
 from giet_lattice.primitives import mirror
-from giet_lattice.srlpf import kit
-from giet_lattice.tech.layers import DRAWING, LABEL, PIN
+from giet_lattice.sim import kit
+from giet_lattice.tech.layers import DRAWING
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -128,29 +129,6 @@ def cells(tmp_path_factory):
     return {name: (folder / "gds" / f"{name}.gds", folder / "spice" / f"{name}.spice") for name in CELLS}
 
 
-def regions(gds_path):
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
-    return top, lambda name: kdb.Region(top.begin_shapes_rec(layout.layer(*DRAWING[name])))
-
-
-def pins(gds_path):
-    """Pin boxes by net, each as (layer name, box), from the label inside it."""
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
-    found = {}
-    for name in ("met1", "met2"):
-        boxes = [box.bbox() for box in kdb.Region(top.begin_shapes_rec(layout.layer(*PIN[name]))).each()]
-        for shape in top.begin_shapes_rec(layout.layer(*LABEL[name])).each():
-            if shape.shape().is_text():
-                text = shape.shape().text.transformed(shape.trans())
-                inside = [box for box in boxes if box.contains(kdb.Point(text.x, text.y))]
-                found.setdefault(text.string, []).extend((name, box) for box in inside)
-    return found
-
-
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_mirror_passes_the_geometry_check(cells, name):
     assert check_gds(cells[name][0]) == []
@@ -184,14 +162,8 @@ def test_mirror_ports_are_on_the_edges_on_tracks_and_take_the_next_via(cells, na
     for net, expected in sides.items():
         touched = []
         for layer, box in found[net]:
-            edges = {"left": box.left == 0, "right": box.right == width,
-                     "bottom": box.bottom == 0, "top": box.top == height}
-            assert sum(edges.values()) == 1, (net, box)
-            side = next(side for side, touches in edges.items() if touches)
+            side, depth, across = edge_pin(box, width, height, TRACK)
             touched.append(side)
-            along = box.center().y if side in ("left", "right") else box.center().x
-            depth, across = (box.width(), box.height()) if side in ("left", "right") else (box.height(), box.width())
-            assert along % TRACK == 0, (net, box)
             if net == rail:
                 assert layer == "met1" and across >= 260 and depth >= 320, (net, box)   # via1 on met1
             else:

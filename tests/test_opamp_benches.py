@@ -9,8 +9,10 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import changed, figures, refused, run_command
 
-from giet_lattice.srlpf import kit, sizing, spice
+from giet_lattice.sim import corners, kit, ngspice
+from giet_lattice.sim.post import PostError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "opamps"
@@ -24,7 +26,6 @@ BENCH = {bench["name"]: bench for bench in CONFIG["bench"]}
 sys.path.insert(0, str(BENCHES))
 import loop_post  # noqa: E402
 import noise_post  # noqa: E402
-import opamp_data  # noqa: E402
 import saturation  # noqa: E402
 import settle_post  # noqa: E402
 import startup_post  # noqa: E402
@@ -32,7 +33,7 @@ import startup_post  # noqa: E402
 VDD = 1.8
 TEMPERATURE_K = 300.15
 BOLTZMANN = 1.380649e-23
-FAILS = opamp_data.TableError
+FAILS = PostError
 
 
 # simulation as signoff runs it
@@ -44,16 +45,7 @@ def header(section="tt", seed=1):
 
 def run_deck(text, folder):
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    assert result.returncode == 0, log[-2000:]
-    faults = [line.strip() for line in log.splitlines() if spice.FAULTS.search(line)]
-    assert not faults, faults[:5]
-    return log
+    return ngspice.run_log(folder, text)
 
 
 def bench_deck(name, cells, parameters=""):
@@ -69,29 +61,7 @@ def printed(log, name):
 def post(name, folder, changes=None):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["SIGNOFF_DIR"] = str(folder)
-    for key, value in (changes or {}).items():
-        if value is None:
-            environment.pop(key, None)
-        else:
-            environment[key] = value
-    return subprocess.run(["bash", "-e", "-o", "pipefail", "-c", BENCH[name]["post"]], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        assert name not in found
-        found[name] = float(value)
-    return found
-
-
-def refused(result, word):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert word in result.stderr
+    return run_command(BENCH[name]["post"], changed(environment, changes))
 
 
 # ideal cells with figures known in closed form
@@ -715,7 +685,7 @@ def test_saturation_margins_agree_with_shown_operating_points(tmp_path):
     assert found["margin_mv_selector_xtriode_0v75"] < 0 < found["margin_mv_selector_xd_0v75"]
 
     # the same circuit through show, whose names are cut to 21 characters but stay apart here
-    deck = (tmp_path / "command" / saturation.DECK).read_text()
+    deck = (tmp_path / "command" / saturation.RUN / ngspice.DECK).read_text()
     control = "\n".join([".control", "op", "show m : vds vdsat", ".endc", ".end"])
     deck = deck[:deck.index(".control")] + control + "\n"
     values = shown(run_deck(deck, tmp_path / "show"))
@@ -827,10 +797,10 @@ def design_loops(tmp_path_factory):
     for opamp in ("selector", "buffer"):
         folder = tmp_path_factory.mktemp(f"{opamp}_loop") / "run"
         run_deck(bench_deck(f"{opamp}_loop", DESIGN), folder)
-        voltages = opamp_data.read_table(folder / loop_post.VOLTAGE_FILE, "frequency",
+        voltages = read_table(folder / loop_post.VOLTAGE_FILE, "frequency",
                                          [f"v({node}_{tag})" for tag in loop_post.COPIES[opamp]
                                           for node in ("out", "inn")])
-        currents = opamp_data.read_table(folder / loop_post.CURRENT_FILE, "frequency",
+        currents = read_table(folder / loop_post.CURRENT_FILE, "frequency",
                                          [f"i(vprobe_{tag})" for tag in loop_post.COPIES[opamp]])
         for tag in loop_post.COPIES[opamp]:
             gain = [loop_post.loop_gain(*point) for point in
@@ -874,7 +844,7 @@ def test_phase_margin_matches_the_closed_loop_response(tmp_path, design_loops, o
                       ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
                       "ac dec 20 0.1 1g", "wrdata closed.dat v(out)", ".endc", ".end"])
     run_deck(deck, tmp_path / "run")
-    closed = opamp_data.read_table(tmp_path / "run" / "closed.dat", "frequency", ["v(out)"])
+    closed = read_table(tmp_path / "run" / "closed.dat", "frequency", ["v(out)"])
     frequency, gain, (gain_db, crossings) = design_loops[(opamp, tag)]
     assert closed["frequency"] == pytest.approx(frequency, rel=1e-9)
 
@@ -1066,7 +1036,7 @@ def test_settle_measure_needs_the_output_settled_within_the_record(tmp_path, set
         found = measured_settling(step_deck(time_constant_s), {"rise": "1v25"}, tmp_path / "run")
         assert found["rise"] == pytest.approx(settled_us, abs=0.01)
     else:
-        with pytest.raises(AssertionError, match="out of interval"):
+        with pytest.raises(ngspice.SimulationError, match="out of interval"):
             measured_settling(step_deck(time_constant_s), {"rise": "1v25"}, tmp_path / "run")
 
 
@@ -1075,7 +1045,7 @@ def design_settling(tmp_path_factory):
     assert DESIGN.is_file(), f"{DESIGN} is missing"
     corner, = SETTLE_ROW["corners"]
     title, body = (ROOT / BENCH["selector_step"]["deck"]).read_text().split("\n", 1)
-    deck = "\n".join([title, sizing.corner_header(kit.Kit.from_environment(), corner), f".include {DESIGN}", body])
+    deck = "\n".join([title, corners.header(kit.Kit.from_environment().combined, corner), f".include {DESIGN}", body])
     folder = tmp_path_factory.mktemp("settling") / "run"
     measured = measured_settling(deck, SETTLE_FINALS, folder)
     return figures(post("selector_step", folder)), measured
@@ -1137,7 +1107,7 @@ def drain_noise(tmp_path_factory, design_points):
     for device in transistors:
         gm = printed(log, f"@m.x_{device['label']}.m{device['model']}[gm]")
         assert len(gm) == 1 and gm[0] == pytest.approx(device["gm"], rel=1e-3), device["label"]
-        table = opamp_data.read_table(folder / f"{device['label']}.dat", "frequency", ["onoise_spectrum"])
+        table = read_table(folder / f"{device['label']}.dat", "frequency", ["onoise_spectrum"])
         device["noise"] = {point: noise_post.density_at(table["frequency"], table["onoise_spectrum"], frequency) ** 2
                            for point, frequency in NOISE_POINTS.items()}
     return transistors

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import changed, figures, refused, run_command
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "post"
@@ -113,31 +114,8 @@ def mim_schematic(root):
 
 
 def run_post(root, bench, corner=TYPICAL, changes=None):
-    folder = root / "run"
-    environment = signoff_environment(corner, folder)
-    for name, value in (changes or {}).items():
-        if value is None:
-            environment.pop(name)
-        else:
-            environment[name] = value
-    return subprocess.run(["bash", "-e", "-o", "pipefail", "-c", BENCHES[bench]["post"]], cwd=root,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        assert name not in found
-        found[name] = float(value)
-    return found
-
-
-def refused(result, word):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert word in result.stderr
+    environment = changed(signoff_environment(corner, root / "run"), changes)
+    return run_command(BENCHES[bench]["post"], environment, root)
 
 
 # serpentine_post.py

@@ -3,13 +3,13 @@ import sys
 from pathlib import Path
 
 import klayout.db as kdb
-import laygo2.object as lobj
 import pytest
+from conftest import assert_on_tracks, edge_pin, pins, regions
 
 from giet_lattice import build
 from giet_lattice.geometry import check_gds
 from giet_lattice.primitives import guardring, tgate
-from giet_lattice.tech.layers import DRAWING, LABEL, PIN
+from giet_lattice.tech.layers import DRAWING
 
 ROOT = Path(__file__).resolve().parents[1]
 TRACK = 460
@@ -84,30 +84,6 @@ def gates(tmp_path_factory):
     return {name: folder / "gds" / f"{name}.gds" for name in GATES}
 
 
-def regions(gds_path):
-    """Top cell and a flat region getter by layer name."""
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
-    return top, lambda name: kdb.Region(top.begin_shapes_rec(layout.layer(*DRAWING[name])))
-
-
-def pins(gds_path):
-    """Pin boxes by net, each as (layer name, box), from the label inside it."""
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
-    found = {}
-    for name in ("met1", "met2"):
-        boxes = [box.bbox() for box in kdb.Region(top.begin_shapes_rec(layout.layer(*PIN[name]))).each()]
-        for shape in top.begin_shapes_rec(layout.layer(*LABEL[name])).each():
-            if shape.shape().is_text():
-                text = shape.shape().text.transformed(shape.trans())
-                inside = [box for box in boxes if box.contains(kdb.Point(text.x, text.y))]
-                found.setdefault(text.string, []).extend((name, box) for box in inside)
-    return found
-
-
 @pytest.mark.parametrize("name", sorted(GATES))
 def test_tgate_boundary_starts_at_the_origin_and_holds_the_cell(gates, name):
     top, _ = regions(gates[name])
@@ -133,14 +109,8 @@ def test_tgate_ports_are_on_the_edges_on_tracks_and_take_the_next_via(gates, nam
     for net, expected in sides.items():
         touched = []
         for layer, box in found[net]:
-            edges = {"left": box.left == 0, "right": box.right == width,
-                     "bottom": box.bottom == 0, "top": box.top == height}
-            assert sum(edges.values()) == 1, (net, box)
-            side = next(side for side, touches in edges.items() if touches)
+            side, depth, across = edge_pin(box, width, height, TRACK)
             touched.append(side)
-            along = box.center().y if side in ("left", "right") else box.center().x
-            depth, across = (box.width(), box.height()) if side in ("left", "right") else (box.height(), box.width())
-            assert along % TRACK == 0, (net, box)
             if layer == "met1":
                 assert across >= 260 and depth >= 320, (net, box)    # via1 with its met1 enclosure
             else:
@@ -202,23 +172,7 @@ def test_tgate_places_and_routes_on_the_grids(inverter):
     designs, _ = tgate.generate(wn=2, wp=3, l=0.15, nf=2, inverter=inverter, name="tg")
     top = designs[-1]
     assert [design.name for design in designs[:2]] == ["guardring_ptap_tg", "guardring_ntap_tg"]
-    for element in top.elements.values():
-        if isinstance(element, (lobj.Instance, lobj.VirtualInstance)):
-            assert all(value % TRACK == 0 for value in element.xy), element.name
-        elif isinstance(element, lobj.Pin):
-            continue
-        elif isinstance(element, lobj.Rect):
-            layer = element.layer[0]
-            (x0, y0), (x1, y1) = element.xy
-            if layer == "prBoundary":
-                assert (x0, y0) == (0, 0)
-                continue
-            # met1 runs vertically and met2 horizontally, from track point to track point
-            assert layer in ("met1", "met2"), layer
-            assert (x0 == x1) if layer == "met1" else (y0 == y1)
-            assert all(value % TRACK == 0 for value in (x0, y0, x1, y1)), element.xy
-        else:
-            raise AssertionError(f"unexpected {type(element).__name__} {element.name}")
+    assert_on_tracks(top, TRACK)
 
 
 @pytest.mark.parametrize("params,word", [

@@ -1,14 +1,14 @@
-import importlib.util
 import os
 import re
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+from conftest import load_script, pins
 
 from giet_lattice.geometry import check_gds
 from giet_lattice.primitives import serpentine
-from giet_lattice.srlpf import spice
+from giet_lattice.sim import ngspice
 from giet_lattice.tech.templates import via1_shapes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,19 +27,10 @@ MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
 BOUNDARY = (235, 4)
-PIN_LAYERS = {"met1": ((68, 16), (68, 5)), "met2": ((69, 16), (69, 5))}
 TOLERANCE_PCT = 2.0
 
 
-def load_post():
-    path = ROOT / "benches" / "primitives" / "serpentine_post.py"
-    module_spec = importlib.util.spec_from_file_location("serpentine_post", path)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return module
-
-
-post = load_post()
+post = load_script("benches/primitives/serpentine_post.py")
 
 
 def devices(spice_path):
@@ -154,25 +145,6 @@ def regions(gds_path):
     layout.read(str(gds_path))
     top = layout.top_cell()
     return top, lambda key: kdb.Region(top.begin_shapes_rec(layout.layer(*key)))
-
-
-def pins(gds_path):
-    """Pin boxes by net, each as (layer name, box) from the label inside it."""
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
-    found = {}
-    for name, (pin_key, label_key) in PIN_LAYERS.items():
-        boxes = list(kdb.Region(top.begin_shapes_rec(layout.layer(*pin_key))).each())
-        for shape in top.begin_shapes_rec(layout.layer(*label_key)).each():
-            if not shape.shape().is_text():
-                continue
-            text = shape.shape().text.transformed(shape.trans())
-            point = kdb.Point(text.x, text.y)
-            for box in boxes:
-                if box.bbox().contains(point):
-                    found.setdefault(text.string, []).append((name, box.bbox()))
-    return found
 
 
 @pytest.mark.parametrize("width_nm", [350, 690, 1410, 2850, 5730])
@@ -292,7 +264,7 @@ def test_bench_figure_agrees_with_the_hand_calculation_at_tt(built, tmp_path, mo
     includes = "\n".join(f".include {paths[name][1]}" for name in cells)
     deck = f"{title}\n.lib {library} tt\n.temp 27\n{includes}\n{body}\n.tran 1n 10n\n.end\n"
     vectors = [name for source, node in sources for name in (f"i({source})", f"v({node})")]
-    result = spice.run(deck, tmp_path / "run", vectors)
+    result = ngspice.run(deck, tmp_path / "run", vectors)
 
     log = []
     for (source, node), name in zip(sources, cells):

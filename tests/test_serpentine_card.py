@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from giet_lattice import build
-from giet_lattice.srlpf import kit, spice
+from giet_lattice.sim import kit, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells" / "primitives.yaml"
@@ -68,7 +68,7 @@ def _deck(section, temperatures, netlists):
 
 
 def _read(log, temperatures, cells):
-    faults = [line for line in log.splitlines() if spice.FAULTS.search(line)]
+    faults = [line for line in log.splitlines() if ngspice.FAULTS.search(line)]
     assert not faults, faults
     figures = {}
     for line in log.splitlines():
@@ -106,9 +106,9 @@ def simulated(netlists, tmp_path_factory):
     running = {}
     for corner, temperatures in RUNS.items():
         folder = tmp_path_factory.mktemp(corner)
-        (folder / spice.DECK).write_text(_deck(kit.NGSPICE_SECTIONS[corner], temperatures, netlists))
+        (folder / ngspice.DECK).write_text(_deck(kit.NGSPICE_SECTIONS[corner], temperatures, netlists))
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-        running[corner] = subprocess.Popen([program, "-b", spice.DECK], cwd=folder,
+        running[corner] = subprocess.Popen([program, "-b", ngspice.DECK], cwd=folder,
                                            env=dict(os.environ, OMP_NUM_THREADS="1"),
                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     figures = {}

@@ -8,8 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from giet_lattice import build
-from giet_lattice.srlpf import kit, sizing, timing
+from giet_lattice.sim import corners, kit, ngspice
+from giet_lattice.srlpf import sizing, timing
+
+# every sizing run reads the selector switch as make gds draws it
+pytestmark = pytest.mark.usefixtures("selector_switch")
 
 # specification and plan
 CLOCK = 200e-9
@@ -208,18 +211,8 @@ def _shared_n(r, c, c_s, c_far, f_target=F_TARGET):
 
 # report
 
-@pytest.fixture(scope="module", autouse=True)
-def switch_netlist(tmp_path_factory):
-    # the same generator as make gds, into a folder of its own because the tests run before make gds
-    folder = tmp_path_factory.mktemp("cells")
-    build.build(build.load(sizing.ROOT / "cells" / "primitives.yaml"), folder, [sizing.SELECTOR_SWITCH])
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(sizing, "BUILD", folder)
-        yield folder
-
-
 @pytest.fixture(scope="module")
-def document(switch_netlist, tmp_path_factory):
+def document(selector_switch, tmp_path_factory):
     path = tmp_path_factory.mktemp("sizing") / "sizing.md"
     assert sizing.main([str(path)]) == 0
     return path.read_text()
@@ -892,7 +885,7 @@ def _corner_lines(name, folder):
     if name == "tt":
         return [f".lib {Path(os.environ['PDK_ROOT'], LIBRARY)} tt", ".temp 27", ".param vdd=1.8"]
     header = folder / "header.spice"
-    header.write_text(sizing.corner_header(kit.default_kit(), name))
+    header.write_text(corners.header(kit.default_kit().combined, name))
     return [f".include {header}"]
 
 
@@ -909,8 +902,8 @@ def test_op_amp_and_switches_against_the_input_c_bench(sharing, tmp_path, name):
             + [f".include {sizing.ANALOG}", f".include {sizing.BUILD / 'spice' / (SWITCH + '.spice')}"]
             + lines[1:control] + switches + lines[control:close] + share + lines[close:])
     names = {0.75: "cin_ff_0v75", 1.0: "cin_ff_1v00", 1.25: "cin_ff_1v25"}
-    bench = sizing.printed(sizing.run_ngspice(tmp_path / "input_c", "\n".join(deck) + "\n"),
-                           list(names.values()) + ["c_switches"])
+    bench = ngspice.printed(ngspice.run_log(tmp_path / "input_c", "\n".join(deck) + "\n"),
+                            list(names.values()) + ["c_switches"])
     for level, figure in names.items():
         assert sharing[name]["amp"][level] * 1e15 == pytest.approx(bench[figure], rel=INPUT_C_TOLERANCE), level
 
@@ -953,7 +946,7 @@ def test_saturation_against_the_bench_script(document, tmp_path, name):
 
 
 @pytest.fixture(scope="module")
-def figures(switch_netlist):
+def figures(selector_switch):
     return sizing.figures()
 
 
@@ -994,27 +987,6 @@ def test_trim_kept_refuses(n_low, n_high):
         sizing.trim_kept(n_low, n_high)
 
 
-NAMES = ["c_amp_1v000", "c_s_1v000"]
-
-
-@pytest.mark.parametrize("log", [
-    "c_amp_1v000 = 2.165e+02\n",
-    "c_amp_1v000 = 2.165e+02\nc_s_1v000 = 2.214e+02\nc_s_1v000 = 2.214e+02\n",
-    "c_amp_1v000 = 2.165e+02\nc_s_1v000 = garbled\n",
-    "c_amp_1v000 = 2.165e+02\nc_s_1v000 = nan\n",
-    "c_amp_1v000 = -2.165e+02\nc_s_1v000 = 2.214e+02\n",
-    "",
-])
-def test_printed_refuses(log):
-    with pytest.raises(sizing.SizingError):
-        sizing.printed(log, NAMES)
-
-
-def test_printed_reads():
-    log = "Circuit: S\nc_amp_1v000 = 2.165366e+02\n c_s_1v000 = 2.214025e+02\n"
-    assert sizing.printed(log, NAMES) == {"c_amp_1v000": 216.5366, "c_s_1v000": 221.4025}
-
-
 def test_op_amp_runs_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(sizing.SizingError, match="ngspice"):
@@ -1029,35 +1001,6 @@ def test_op_amp_runs_without_the_switch(tmp_path):
 def test_op_amp_runs_without_the_op_amps(tmp_path):
     with pytest.raises(sizing.SizingError, match="srlpf4_analog"):
         sizing.op_amp_runs(kit.default_kit(), analog=tmp_path / "srlpf4_analog.spice")
-
-
-def test_corner_header_without_the_kit_files(tmp_path):
-    class Empty:
-        combined = tmp_path
-
-    with pytest.raises(sizing.SizingError, match="parameters_fet_ss"):
-        sizing.corner_header(Empty(), "ss_hot_rcmin")
-
-
-def test_corner_header_sections():
-    text = sizing.corner_header(kit.default_kit(), "ss_hot_rcmin")
-    for piece in ("parameters_fet_ss.spice", "parameters_res_low.spice", "parameters_cap_low.spice",
-                  "corners/ss.spice", "rescap/res_low__cap_low.spice", ".temp 85", ".param vdd=1.8"):
-        assert piece in text, piece
-    assert "rescap/res_typical__cap_typical.spice" in sizing.corner_header(kit.default_kit(), "tt")
-
-
-def test_run_ngspice_fails_on_an_unknown_subcircuit(tmp_path):
-    deck = "unknown\nx1 a 0 nothing_here\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(sizing.SizingError):
-        sizing.run_ngspice(tmp_path / "run", deck)
-
-
-def test_run_ngspice_wants_a_folder_of_its_own(tmp_path):
-    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
-    sizing.run_ngspice(tmp_path / "run", deck)
-    with pytest.raises(sizing.SizingError, match="folder of its own"):
-        sizing.run_ngspice(tmp_path / "run", deck)
 
 
 def test_saturation_without_the_netlist(tmp_path):

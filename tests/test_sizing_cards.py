@@ -3,22 +3,15 @@ import re
 
 import pytest
 
-from giet_lattice import build
-from giet_lattice.srlpf import kit, sizing, timing
+from giet_lattice.sim import corners, kit
+from giet_lattice.srlpf import sizing, timing
 
-
-@pytest.fixture(scope="module", autouse=True)
-def switch_netlist(tmp_path_factory):
-    # the same generator as make gds, into a folder of its own because the tests run before make gds
-    folder = tmp_path_factory.mktemp("cells")
-    build.build(build.load(sizing.ROOT / "cells" / "primitives.yaml"), folder, [sizing.SELECTOR_SWITCH])
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(sizing, "BUILD", folder)
-        yield folder
+# every sizing run reads the selector switch as make gds draws it
+pytestmark = pytest.mark.usefixtures("selector_switch")
 
 
 @pytest.fixture(scope="module")
-def figures(switch_netlist):
+def figures(selector_switch):
     return sizing.figures()
 
 
@@ -138,7 +131,7 @@ def test_calibration_spans(document):
 def test_span_ends_just_inside(figures, name):
     source = kit.card(name)
     span = figures["calibration"][name]
-    typical = figures["sharing"][kit.TYPICAL]
+    typical = figures["sharing"][corners.TYPICAL]
 
     def cutoff(temperature):
         r = source.xhigh_po_resistance(sizing.RESISTOR_WIDTH_UM, figures["r_length_um"], temperature)

@@ -1,13 +1,13 @@
-import importlib.util
 import math
 import os
 import re
 from pathlib import Path
 
 import pytest
+from conftest import load_script
 
 from giet_lattice import build
-from giet_lattice.srlpf import kit, spice
+from giet_lattice.sim import kit, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "primitives"
@@ -15,14 +15,7 @@ VDD = 1.8
 TOLERANCE = 0.01
 
 
-def _module():
-    spec = importlib.util.spec_from_file_location("tgate_measure", BENCHES / "tgate_measure.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-measure = _module()
+measure = load_script("benches/primitives/tgate_measure.py")
 CELLS = {tag: f"tgate_{tag}" for tag in measure.GATES}
 
 
@@ -58,7 +51,7 @@ def _bench_deck(schematics):
 def bench(schematics, tmp_path_factory):
     columns = ["v(sig)"] + [name for tag in measure.GATES + [measure.RESISTOR]
                             for name in measure.ron_columns(tag)]
-    result = spice.run(_bench_deck(schematics), _folder(tmp_path_factory.mktemp("ron") / "run"), columns)
+    result = ngspice.run(_bench_deck(schematics), _folder(tmp_path_factory.mktemp("ron") / "run"), columns)
     return measure.on_resistance({name: list(result[name]) for name in ["time"] + columns})
 
 
@@ -90,7 +83,7 @@ def devices(schematics, tmp_path_factory):
                       f"x{copy}{index} a{copy}{index} {gate} b{copy}{index} {body} {model} w={width} l={length}"]
     lines += [".tran 1n 10n", ".end"]
     columns = [f"i(va{copy}{index})" for index in range(len(sizes)) for copy in "pm"]
-    result = spice.run("\n".join(lines) + "\n", _folder(tmp_path_factory.mktemp("devices") / "run"), columns)
+    result = ngspice.run("\n".join(lines) + "\n", _folder(tmp_path_factory.mktemp("devices") / "run"), columns)
     return {size: measure.resistance([result[f"i(vap{index})"][-1]], [result[f"i(vam{index})"][-1]])[0]
             for index, size in enumerate(sizes)}
 

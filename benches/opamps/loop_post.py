@@ -1,8 +1,13 @@
 import cmath
 import math
 import sys
+from pathlib import Path
 
-from opamp_data import TableError, print_figures, read_table, run_folder, worst
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from giet_lattice.sim import post  # noqa: E402
+from giet_lattice.sim.post import PostError, read_table, worst  # noqa: E402
 
 LEVELS = ["0v75", "1v00", "1v25"]
 COPIES = {
@@ -29,7 +34,7 @@ def loop_gain(out, inn, probe_current):
     # multiplied through by into_inn, so that a probe that takes no current into INN gives T_v
     denominator = 1 + into_inn * (t_v + 1)
     if denominator == 0:
-        raise TableError("the two injections give no loop gain")
+        raise PostError("the two injections give no loop gain")
     return (t_v * (1 - into_inn) - into_inn) / denominator
 
 
@@ -46,13 +51,13 @@ def unwrapped_degrees(values):
 def margins(frequency, gain):
     """DC gain in dB, and the phase margin and frequency at every crossing of unity gain."""
     if frequency[0] > LOWEST_HZ:
-        raise TableError(f"the sweep starts at {frequency[0]:.3g} Hz, above {LOWEST_HZ:g} Hz")
+        raise PostError(f"the sweep starts at {frequency[0]:.3g} Hz, above {LOWEST_HZ:g} Hz")
     magnitude = [abs(value) for value in gain]
     if magnitude[0] <= 1:
-        raise TableError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz")
+        raise PostError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz")
     phase = unwrapped_degrees(gain)
     if abs(phase[0]) > FLAT_DEG:
-        raise TableError(f"the loop gain's phase is {phase[0]:.3g} degrees at {frequency[0]:.3g} Hz, "
+        raise PostError(f"the loop gain's phase is {phase[0]:.3g} degrees at {frequency[0]:.3g} Hz, "
                          "so the loop is not negative feedback there")
 
     crossings = []
@@ -65,7 +70,7 @@ def margins(frequency, gain):
         at = phase[index - 1] + share * (phase[index] - phase[index - 1])
         crossings.append((math.exp(log_f), 180.0 + at))
     if not crossings:
-        raise TableError(f"the loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
+        raise PostError(f"the loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
     return 20 * math.log10(magnitude[0]), crossings
 
 
@@ -75,13 +80,13 @@ def measure(opamp, folder):
                           [f"v({node}_{tag})" for tag in tags for node in ("out", "inn")])
     currents = read_table(folder / CURRENT_FILE, "frequency", [f"i(vprobe_{tag})" for tag in tags])
     if voltages["frequency"] != currents["frequency"]:
-        raise TableError("the two injections were not swept over the same frequencies")
+        raise PostError("the two injections were not swept over the same frequencies")
 
     gains, phases, figures = {}, {}, {}
     for tag in tags:
         columns = [voltages[f"v(out_{tag})"], voltages[f"v(inn_{tag})"], currents[f"i(vprobe_{tag})"]]
         if not all(isinstance(value, complex) for column in columns for value in column):
-            raise TableError(f"the copy {tag} was written without its imaginary parts")
+            raise PostError(f"the copy {tag} was written without its imaginary parts")
         gain = [loop_gain(*point) for point in zip(*columns)]
         gain_db, crossings = margins(voltages["frequency"], gain)
         frequency, margin = min(crossings, key=lambda crossing: crossing[1])
@@ -95,15 +100,7 @@ def measure(opamp, folder):
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2) or arguments[0] not in COPIES:
-        print(f"usage: loop_post.py {'|'.join(COPIES)} [FOLDER]", file=sys.stderr)
-        return 2
-    try:
-        print_figures(measure(arguments[0], run_folder(arguments[1:], "loop_post.py")))
-    except TableError as error:
-        print(f"loop_post.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.main("loop_post.py", arguments, measure, f"{'|'.join(COPIES)} [FOLDER]", count=1, choices=COPIES)
 
 
 if __name__ == "__main__":

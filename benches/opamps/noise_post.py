@@ -1,6 +1,11 @@
 import sys
+from pathlib import Path
 
-from opamp_data import TableError, print_figures, read_table, run_folder
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from giet_lattice.sim import post  # noqa: E402
+from giet_lattice.sim.post import PostError, read_table  # noqa: E402
 
 OPAMPS = ["selector", "buffer"]
 POINTS = {"1hz": 1.0, "10hz": 10.0, "1khz": 1e3, "100khz": 1e5}
@@ -11,10 +16,10 @@ FREQUENCY_SHARE = 1e-6
 def density_at(frequency, density, target):
     matches = [index for index, value in enumerate(frequency) if abs(value / target - 1) <= FREQUENCY_SHARE]
     if len(matches) != 1:
-        raise TableError(f"the sweep holds {len(matches)} points at {target:g} Hz")
+        raise PostError(f"the sweep holds {len(matches)} points at {target:g} Hz")
     value = density[matches[0]]
     if not value > 0:
-        raise TableError(f"the noise density at {target:g} Hz is {value:.3g}")
+        raise PostError(f"the noise density at {target:g} Hz is {value:.3g}")
     return value
 
 
@@ -24,22 +29,14 @@ def measure(folder):
         table = read_table(folder / f"noise_{opamp}.dat", "frequency", ["inoise_spectrum"])
         density = table["inoise_spectrum"]
         if any(isinstance(value, complex) for value in density):
-            raise TableError(f"noise_{opamp}.dat holds a complex spectrum")
+            raise PostError(f"noise_{opamp}.dat holds a complex spectrum")
         for name, target in POINTS.items():
             figures[f"{opamp}_nv_{name}"] = density_at(table["frequency"], density, target) * 1e9
     return figures
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: noise_post.py [FOLDER]", file=sys.stderr)
-        return 2
-    try:
-        print_figures(measure(run_folder(arguments, "noise_post.py")))
-    except TableError as error:
-        print(f"noise_post.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.main("noise_post.py", arguments, measure, "[FOLDER]")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,13 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from opamp_data import TableError
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from giet_lattice.sim import ngspice, post  # noqa: E402
+from giet_lattice.sim.post import PostError  # noqa: E402
 
 CELLS = {
     "srlpf4_selector": ["INP", "INN", "OUT", "IBN", "VDD", "VSS"],
@@ -16,11 +18,7 @@ LEVELS = {"0v75": 0.75, "1v25": 1.25}
 # the kit's transistors are subcircuits around one BSIM4 instance named m plus the model
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
 KIT = re.compile(r"sky130_fd_pr__\w+", re.IGNORECASE)
-DECK = "saturation.sp"
-LOG = "saturation.log"
-# ngspice goes on after some faults, so its log is searched as well as its exit code
-FAULTS = re.compile(r"\berror\b|\bfatal\b|not a valid|can't find|unknown|singular matrix|no such vector"
-                    r"|aborted", re.IGNORECASE)
+RUN = "saturation"
 PRINTED = re.compile(r"^(@m\.[\w.]+\[(vds|vdsat)\]) = (\S+)$", re.IGNORECASE)
 
 
@@ -34,7 +32,7 @@ def logical_lines(text):
             continue
         if line.startswith("+"):
             if not lines:
-                raise TableError("the netlist starts with a continuation line")
+                raise PostError("the netlist starts with a continuation line")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
@@ -53,61 +51,61 @@ def subcircuits(text):
         keyword = fields[0].lower()
         if keyword == ".subckt":
             if current is not None:
-                raise TableError(f"subcircuit {current[0]} has no .ends")
+                raise PostError(f"subcircuit {current[0]} has no .ends")
             if len(fields) < 2:
-                raise TableError("a .subckt line without a name")
+                raise PostError("a .subckt line without a name")
             current = (fields[1].lower(), [field for field in fields[2:] if "=" not in field], [])
         elif keyword == ".ends":
             if current is None:
-                raise TableError(".ends outside a subcircuit")
+                raise PostError(".ends outside a subcircuit")
             name, ports, elements = current
             if name in found and found[name] != (ports, elements):
-                raise TableError(f"subcircuit {name} is defined twice, differently")
+                raise PostError(f"subcircuit {name} is defined twice, differently")
             found[name] = (ports, elements)
             current = None
         elif current is not None:
             current[2].append(fields)
         elif not keyword.startswith("."):
-            raise TableError(f"an element outside a subcircuit: {line[:60]}")
+            raise PostError(f"an element outside a subcircuit: {line[:60]}")
     if current is not None:
-        raise TableError(f"subcircuit {current[0]} has no .ends")
+        raise PostError(f"subcircuit {current[0]} has no .ends")
     return found
 
 
 def transistors(netlist, cell, path=()):
     """Instance path, model and whether drain and source are one net, for every kit transistor in cell."""
     if cell not in netlist:
-        raise TableError(f"the netlist has no subcircuit {cell}")
+        raise PostError(f"the netlist has no subcircuit {cell}")
     devices = []
     for fields in netlist[cell][1]:
         kind = fields[0][0].lower()
         if kind in "rc":
             continue
         if kind != "x":
-            raise TableError(f"{cell} holds an element that the margins cannot judge: {' '.join(fields)[:60]}")
+            raise PostError(f"{cell} holds an element that the margins cannot judge: {' '.join(fields)[:60]}")
         nodes = [field for field in fields[1:] if "=" not in field]
         if len(nodes) < 2:
-            raise TableError(f"instance {fields[0]} in {cell} has no subcircuit")
+            raise PostError(f"instance {fields[0]} in {cell} has no subcircuit")
         model, nodes = nodes[-1].lower(), [node.lower() for node in nodes[:-1]]
         name = fields[0].lower()
         if model in netlist:
             devices += transistors(netlist, model, path + (name,))
         elif TRANSISTOR.fullmatch(model):
             if len(nodes) != 4:
-                raise TableError(f"transistor {fields[0]} in {cell} has {len(nodes)} nodes")
+                raise PostError(f"transistor {fields[0]} in {cell} has {len(nodes)} nodes")
             devices.append((path + (name,), model, nodes[0] == nodes[2]))
         elif not KIT.fullmatch(model):
-            raise TableError(f"instance {fields[0]} in {cell} uses {model}, which is neither defined nor the kit's")
+            raise PostError(f"instance {fields[0]} in {cell} uses {model}, which is neither defined nor the kit's")
     return devices
 
 
 def check_ports(netlist):
     for cell, ports in CELLS.items():
         if cell not in netlist:
-            raise TableError(f"the netlist has no subcircuit {cell}")
+            raise PostError(f"the netlist has no subcircuit {cell}")
         found = [port.upper() for port in netlist[cell][0]]
         if found != ports:
-            raise TableError(f"{cell} has the ports {' '.join(found)}, not {' '.join(ports)}")
+            raise PostError(f"{cell} has the ports {' '.join(found)}, not {' '.join(ports)}")
 
 
 # deck
@@ -132,24 +130,6 @@ def deck(header, cells, devices):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
-    program = shutil.which("ngspice")
-    if program is None:
-        raise TableError("ngspice is not on PATH")
-    (folder / DECK).write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run([program, "-b", DECK], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / LOG).write_text(log)
-    if result.returncode != 0:
-        raise TableError(f"ngspice exited with {result.returncode}, see {LOG}")
-    faults = [line.strip() for line in log.splitlines() if FAULTS.search(line)]
-    if faults:
-        raise TableError(f"ngspice reported: {faults[0][:120]}")
-    return log
-
-
 def printed_values(log):
     values = {}
     for line in log.splitlines():
@@ -158,11 +138,11 @@ def printed_values(log):
             continue
         name = match.group(1).lower()
         if name in values:
-            raise TableError(f"{name} was printed twice")
+            raise PostError(f"{name} was printed twice")
         try:
             values[name] = float(match.group(3))
         except ValueError:
-            raise TableError(f"{name} is not a number: {match.group(3)}") from None
+            raise PostError(f"{name} is not a number: {match.group(3)}") from None
     return values
 
 
@@ -176,10 +156,10 @@ def margins(devices, values):
             continue
         vds, vdsat = (values.get(probe(top, path, model, quantity)) for quantity in ("vds", "vdsat"))
         if vds is None or vdsat is None:
-            raise TableError(f"no operating point was printed for {'.'.join((top,) + path)}")
+            raise PostError(f"no operating point was printed for {'.'.join((top,) + path)}")
         found[(top, path)] = (abs(vds) - abs(vdsat)) * 1e3
     if not found:
-        raise TableError("no transistor to judge")
+        raise PostError("no transistor to judge")
     return found
 
 
@@ -189,7 +169,7 @@ def figures(found):
         cell, level = top[1:].split("_", 1)
         name = "_".join(["margin_mv", cell] + [part.replace(".", "_") for part in path] + [level])
         if name in named:
-            raise TableError(f"two transistors give the figure {name}")
+            raise PostError(f"two transistors give the figure {name}")
         named[name] = margin
     least = min(found, key=lambda key: found[key])
     return {"margin_mv": found[least], **named}, ".".join((least[0],) + least[1])
@@ -204,30 +184,24 @@ def measure(folder, header, cells):
                           ("xbuffer", "srlpf4_buffer")):
             devices += [(f"{top}_{level}", path, model, shorted)
                         for path, model, shorted in transistors(netlist, cell)]
-    log = simulate(folder, deck(header, cells, devices))
+    log = ngspice.run_log(Path(folder) / RUN, deck(header, cells, devices))
     return figures(margins(devices, printed_values(log)))
 
 
-def main(arguments):
-    if arguments:
-        print("usage: saturation.py, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set", file=sys.stderr)
-        return 2
-    try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-        if missing:
-            raise TableError(f"{', '.join(missing)} not set")
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(os.environ[name]).is_file():
-                raise TableError(f"{name} names no file: {os.environ[name]}")
-        found, least = measure(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
-                               os.environ["SIGNOFF_NETLIST"])
-    except TableError as error:
-        print(f"saturation.py: {error}", file=sys.stderr)
-        return 1
+def from_environment(folder):
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    paths = [Path(post.setting(os.environ, name)) for name in names]
+    for name, path in zip(names, paths):
+        if not path.is_file():
+            raise PostError(f"{name} names no file: {path}")
+    found, least = measure(folder, *paths)
     print(f"saturation.py: least margin {found['margin_mv']:.1f} mV in {least}", file=sys.stderr)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return found
+
+
+def main(arguments):
+    return post.main("saturation.py", arguments, from_environment,
+                     "[FOLDER], with SIGNOFF_HEADER and SIGNOFF_NETLIST set", errors=(ngspice.SimulationError,))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,11 @@
 import sys
+from pathlib import Path
 
-from opamp_data import TableError, print_figures, read_table, run_folder, worst
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from giet_lattice.sim import post  # noqa: E402
+from giet_lattice.sim.post import PostError, read_table, worst  # noqa: E402
 
 # each stepped copy and the held copies at its first and last level
 STEPS = {
@@ -23,7 +28,7 @@ LEAST_STEP_V = 1e-3
 def held_value(name, values, band):
     spread = max(values) - min(values)
     if spread > HOLD_SHARE * band:
-        raise TableError(f"the held copy {name} wanders by {spread * 1e3:.3g} mV")
+        raise PostError(f"the held copy {name} wanders by {spread * 1e3:.3g} mV")
     return sum(values) / len(values)
 
 
@@ -31,7 +36,7 @@ def step_start(signal):
     first, last = signal[0], signal[-1]
     step = last - first
     if abs(step) < LEAST_STEP_V:
-        raise TableError(f"the input steps by {step * 1e3:.3g} mV")
+        raise PostError(f"the input steps by {step * 1e3:.3g} mV")
     index = next(index for index, value in enumerate(signal) if abs(value - first) > START_SHARE * abs(step))
     return index - 1, step
 
@@ -41,19 +46,19 @@ def settling_time(time, signal, output, initial, final):
     start, step = step_start(signal)
     band = SETTLED_SHARE * abs(step)
     if abs(output[start] - initial) > band:
-        raise TableError(f"the output is {(output[start] - initial) * 1e3:.3g} mV off its held value "
+        raise PostError(f"the output is {(output[start] - initial) * 1e3:.3g} mV off its held value "
                          "before the step")
     if (final - initial) * step <= 0:
-        raise TableError("the output does not move with the input")
+        raise PostError("the output does not move with the input")
 
     outside = [index for index in range(start, len(time)) if abs(output[index] - final) > band]
     last = outside[-1]
     if last == len(time) - 1:
-        raise TableError(f"the output is still {(output[-1] - final) * 1e3:.3g} mV off at the record's end")
+        raise PostError(f"the output is still {(output[-1] - final) * 1e3:.3g} mV off at the record's end")
     before, after = abs(output[last] - final) - band, abs(output[last + 1] - final) - band
     crossing = time[last] + (time[last + 1] - time[last]) * before / (before - after)
     if time[-1] - crossing < GUARD_SHARE * (time[-1] - time[start]):
-        raise TableError(f"the output settles {(time[-1] - crossing) * 1e6:.3g} us before the record's end")
+        raise PostError(f"the output settles {(time[-1] - crossing) * 1e6:.3g} us before the record's end")
     return crossing - time[start]
 
 
@@ -78,15 +83,7 @@ def measure(opamp, folder):
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2) or arguments[0] not in STEPS:
-        print(f"usage: settle_post.py {'|'.join(STEPS)} [FOLDER]", file=sys.stderr)
-        return 2
-    try:
-        print_figures(measure(arguments[0], run_folder(arguments[1:], "settle_post.py")))
-    except TableError as error:
-        print(f"settle_post.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.main("settle_post.py", arguments, measure, f"{'|'.join(STEPS)} [FOLDER]", count=1, choices=STEPS)
 
 
 if __name__ == "__main__":

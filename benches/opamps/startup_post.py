@@ -1,6 +1,11 @@
 import sys
+from pathlib import Path
 
-from opamp_data import TableError, print_figures, read_table, run_folder, worst
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from giet_lattice.sim import post  # noqa: E402
+from giet_lattice.sim.post import PostError, read_table, worst  # noqa: E402
 
 CURRENTS = ["selector", "buffer"]
 STARTUP_FILE = "startup.dat"
@@ -21,9 +26,9 @@ def current_columns(copy):
 
 def steady_current(name, values):
     if min(values) < LEAST_CURRENT_A:
-        raise TableError(f"the steady copy's {name} current falls to {min(values):.3g} A")
+        raise PostError(f"the steady copy's {name} current falls to {min(values):.3g} A")
     if max(values) - min(values) > STEADY_SHARE * max(values):
-        raise TableError(f"the steady copy's {name} current moves by {max(values) - min(values):.3g} A")
+        raise PostError(f"the steady copy's {name} current moves by {max(values) - min(values):.3g} A")
     return sum(values) / len(values)
 
 
@@ -32,9 +37,9 @@ def supply_up(time, ramp, steady):
     target = SUPPLY_SHARE * min(steady)
     up = [index for index, value in enumerate(ramp) if value >= target]
     if not up or ramp[0] > 0.1 * target:
-        raise TableError("the ramped supply does not rise from zero to the steady one")
+        raise PostError("the ramped supply does not rise from zero to the steady one")
     if time[-1] - time[up[0]] < 2 * WINDOW_S:
-        raise TableError(f"the record ends {(time[-1] - time[up[0]]) * 1e6:.3g} us after the supply is up")
+        raise PostError(f"the record ends {(time[-1] - time[up[0]]) * 1e6:.3g} us after the supply is up")
     return up[0]
 
 
@@ -61,15 +66,7 @@ def measure(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: startup_post.py [FOLDER]", file=sys.stderr)
-        return 2
-    try:
-        print_figures(measure(run_folder(arguments, "startup_post.py")))
-    except TableError as error:
-        print(f"startup_post.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.main("startup_post.py", arguments, measure, "[FOLDER]")
 
 
 if __name__ == "__main__":

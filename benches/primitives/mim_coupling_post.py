@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from giet_lattice.srlpf import kit  # noqa: E402
+from giet_lattice.sim import kit, post  # noqa: E402
 from mim_post import (DRIVE_V, IN_PHASE_SHARE, SCHEMATIC, MeasureError, cap_corner,  # noqa: E402
                       expected, units)
 
@@ -122,22 +122,13 @@ def measure(schematic, open_schematic, folder, environment):
     return result
 
 
-def main(argv):
-    if len(argv) != 2:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        schematics = [ROOT / SCHEMATIC.format(cell=cell) for cell in argv]
-        result = measure(*schematics, folder, os.environ)
-    except (MeasureError, kit.KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main(arguments):
+    def run(cell, open_cell, folder):
+        schematics = [ROOT / SCHEMATIC.format(cell=name) for name in (cell, open_cell)]
+        return measure(*schematics, folder, os.environ)
+
+    return post.main("mim_coupling_post.py", arguments, run, "CELL OPEN_CELL [FOLDER]", count=2,
+                     errors=(kit.KitError,))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
-from giet_lattice.srlpf import kit  # noqa: E402
+from giet_lattice.sim import kit, post  # noqa: E402
+from giet_lattice.sim.post import PostError as MeasureError  # noqa: E402
 
 DATA = "mim_c.dat"
 SCHEMATIC = "build/spice/{cell}.spice"
@@ -22,13 +23,6 @@ DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+" + MODEL + r"\s+w=(\S+)\s+l=(\S+)
 
 # a capacitor's current leads its voltage by 90 degrees; more in phase than this is not a capacitor
 IN_PHASE_SHARE = 1e-3
-
-# signoff's name for the cap corner, and the kit's
-CAP_CORNERS = {"typ": "nom", "nom": "nom", "low": "low", "high": "high"}
-
-
-class MeasureError(ValueError):
-    pass
 
 
 def units(schematic_text):
@@ -126,12 +120,7 @@ def figures(measured, reference):
 
 
 def cap_corner(environment):
-    name = environment.get("SIGNOFF_CAP")
-    if not name:
-        raise MeasureError("SIGNOFF_CAP is not set")
-    if name not in CAP_CORNERS:
-        raise MeasureError(f"unknown cap corner {name!r}")
-    return CAP_CORNERS[name]
+    return post.level(environment, "SIGNOFF_CAP")
 
 
 def measure(schematic, folder, environment):
@@ -146,21 +135,11 @@ def measure(schematic, folder, environment):
     return figures(capacitances(frequency, current_by_port), expected(groups, cap_corner(environment)))
 
 
-def main(argv):
-    if len(argv) != 1:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        result = measure(ROOT / SCHEMATIC.format(cell=argv[0]), folder, os.environ)
-    except (MeasureError, kit.KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def main(arguments):
+    def run(cell, folder):
+        return measure(ROOT / SCHEMATIC.format(cell=cell), folder, os.environ)
+
+    return post.main("mim_post.py", arguments, run, "CELL [FOLDER]", count=1, errors=(kit.KitError,))
 
 
 if __name__ == "__main__":

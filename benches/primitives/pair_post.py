@@ -1,7 +1,12 @@
-import math
-import os
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from giet_lattice.sim import post  # noqa: E402
+from giet_lattice.sim.post import PostError as MeasureError  # noqa: E402
+from giet_lattice.sim.post import interpolate, read_table  # noqa: E402
 
 PAIRS = ["n_w5_l3p75_f8_r2_d1", "n_w3_l3p75_f4_r1_d1", "p_w4_l2_f4_r2_d2"]
 FOLLOWERS = ["n_w5_l3p75_f8_r2_d1", "n_w3_l3p75_f4_r1_d1"]
@@ -10,53 +15,6 @@ CGATE_FILE = "pair_cgate.dat"
 LEAST_CURRENT_A = 1e-9
 RANGE_V = (0.75, 1.25)
 STEP_V = 0.05
-
-
-class MeasureError(ValueError):
-    pass
-
-
-def read_table(path, scale, columns):
-    """Columns of a wrdata file whose first column is the scale; the scale must rise."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} was not written")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    header = [name.lower() for name in lines[0].split()]
-    if header[0] != scale:
-        raise MeasureError(f"{path} does not start with a {scale} column")
-    missing = [name for name in columns if name.lower() not in header]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two rows")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields for {len(header)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number} holds NaN or inf")
-        rows.append(values)
-    table = {name: [row[index] for row in rows] for index, name in enumerate(header)}
-    if any(later <= earlier for earlier, later in zip(table[scale], table[scale][1:])):
-        raise MeasureError(f"{path}: {scale} does not rise")
-    return {name: table[name.lower()] for name in [scale] + list(columns)}
-
-
-def interpolate(xs, ys, x):
-    for index in range(len(xs) - 1):
-        low, high = xs[index], xs[index + 1]
-        if low <= x <= high:
-            return ys[index] + (ys[index + 1] - ys[index]) * (x - low) / (high - low)
-    raise MeasureError(f"{x} lies outside {xs[0]} to {xs[-1]}")
 
 
 # offset
@@ -134,21 +92,8 @@ def measure(kind, folder):
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2) or arguments[0] not in ("offset", "cgate"):
-        print("usage: pair_post.py offset|cgate [FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("pair_post.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(arguments[0], folder)
-    except MeasureError as error:
-        print(f"pair_post.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("pair_post.py", arguments, measure, "offset|cgate [FOLDER]", count=1,
+                     choices=("offset", "cgate"))
 
 
 if __name__ == "__main__":

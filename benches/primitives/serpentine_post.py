@@ -7,7 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
-from giet_lattice.srlpf import kit  # noqa: E402
+from giet_lattice.sim import kit, post  # noqa: E402
+from giet_lattice.sim.post import PostError as MeasureError  # noqa: E402
 
 LOG = "run.log"
 DECK = "benches/primitives/serpentine_r.sp"
@@ -16,13 +17,6 @@ PREFIX = "r_ohm_"
 FIGURE = re.compile(r"^\s*r_ohm_(\w+)\s*=\s*(\S+)\s*$")
 INSTANCE = re.compile(r"^x\S*\s.*\sserpentine_(\w+)\s*$", re.IGNORECASE)
 DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+VSS\s+sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)\s+l=(\S+)\s*$")
-
-# signoff's name for the res corner, and the kit's
-RES_CORNERS = {"typ": "nom", "nom": "nom", "low": "low", "high": "high"}
-
-
-class MeasureError(ValueError):
-    pass
 
 
 def resistances(text):
@@ -82,18 +76,9 @@ def expected_ohm(parts, temperature_c, res, process):
     return sum(kit.xhigh_po_resistance(width, length, temperature_c, res, process) for width, length in parts)
 
 
-def corner():
-    missing = [name for name in ("SIGNOFF_TEMP", "SIGNOFF_RES", "SIGNOFF_PROCESS") if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set")
-    try:
-        temperature_c = float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
-    res = os.environ["SIGNOFF_RES"]
-    if res not in RES_CORNERS:
-        raise MeasureError(f"unknown res corner {res!r}")
-    return temperature_c, RES_CORNERS[res], os.environ["SIGNOFF_PROCESS"]
+def corner(environment=os.environ):
+    return (post.temperature(environment), post.level(environment, "SIGNOFF_RES"),
+            post.setting(environment, "SIGNOFF_PROCESS"))
 
 
 def measure(folder, root=ROOT, cells=None):
@@ -123,23 +108,15 @@ def measure(folder, root=ROOT, cells=None):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("serpentine_post.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
+def main(arguments):
+    def run(folder):
         deck = ROOT / DECK
         if not deck.is_file():
             raise MeasureError(f"{deck} is missing")
-        figures = measure(folder, cells=deck_cells(deck.read_text()))
-    except MeasureError as error:
-        print(f"serpentine_post.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return measure(folder, cells=deck_cells(deck.read_text()))
+
+    return post.main("serpentine_post.py", arguments, run, "[FOLDER]")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,7 +1,13 @@
 import math
-import os
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from giet_lattice.sim import post  # noqa: E402
+from giet_lattice.sim.post import PostError as MeasureError  # noqa: E402
+from giet_lattice.sim.post import interpolate, read_table  # noqa: E402
 
 GATES = ["n0p42_p0p42_l0p15_f1", "n2_p2_l0p15_f2", "n2_p2_l0p15_f2_inv", "n1_p2_l0p5_f1", "n5_p5_l0p15_f2"]
 RESISTOR = "r"
@@ -18,62 +24,12 @@ SETTLE_S = 20e-9
 CHARGE_FILE = "tgate_charge.dat"
 
 
-class MeasureError(ValueError):
-    pass
-
-
-# wrdata tables
-
-def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} was not written")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    header = [name.lower() for name in lines[0].split()]
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path} does not start with a time column")
-    missing = [name for name in columns if name.lower() not in header]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two rows")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields for {len(header)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number} holds NaN or inf")
-        rows.append(values)
-
-    table = {name: [row[index] for row in rows] for index, name in enumerate(header)}
-    time = table["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path} has time standing still or going backwards")
-    return {name: table[name.lower()] for name in ["time"] + list(columns)}
-
-
 def largest(values):
     """Index and value of the greatest entry."""
     if not values:
         raise MeasureError("no values to pick from")
     index = max(range(len(values)), key=lambda i: values[i])
     return index, values[index]
-
-
-def interpolate(xs, ys, x):
-    for index in range(len(xs) - 1):
-        low, high = xs[index], xs[index + 1]
-        if low <= x <= high:
-            return ys[index] + (ys[index + 1] - ys[index]) * (x - low) / (high - low)
-    raise MeasureError(f"{x} lies outside {xs[0]} to {xs[-1]}")
 
 
 # on-resistance
@@ -197,29 +153,16 @@ def measure(kind, folder):
     folder = Path(folder)
     if kind == "ron":
         columns = ["v(sig)"] + [name for tag in GATES + [RESISTOR] for name in ron_columns(tag)]
-        return on_resistance(read_table(folder / RON_FILE, columns))
+        return on_resistance(read_table(folder / RON_FILE, "time", columns))
     if kind == "charge":
         columns = ["v(en)", "v(enb)"] + [name for level in LEVELS for name in charge_columns(level)]
-        return charge_injection(read_table(folder / CHARGE_FILE, columns))
+        return charge_injection(read_table(folder / CHARGE_FILE, "time", columns))
     raise MeasureError(f"unknown measurement {kind}")
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2) or arguments[0] not in ("ron", "charge"):
-        print("usage: tgate_measure.py ron|charge [FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("tgate_measure.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(arguments[0], folder)
-    except MeasureError as error:
-        print(f"tgate_measure.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("tgate_measure.py", arguments, measure, "ron|charge [FOLDER]", count=1,
+                     choices=("ron", "charge"))
 
 
 if __name__ == "__main__":

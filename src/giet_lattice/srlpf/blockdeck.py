@@ -4,7 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import spice, timing, windows
+from ..sim import ngspice
+from . import timing, windows
 
 ROOT = Path(__file__).resolve().parents[3]
 ANALOG = ROOT / "cells" / "srlpf4_analog.spice"
@@ -105,7 +106,7 @@ def simulate(code, t_stop, folder, vectors=("v(vout)",), **options):
     planned = schedule(code, t_stop)
     wanted = list(vectors) + [v for v in planned if v not in vectors]
     start = time.monotonic()
-    record = spice.run(deck(code, t_stop, **options), folder, wanted)
+    record = ngspice.run(deck(code, t_stop, **options), folder, wanted)
     seconds = time.monotonic() - start
     for vector, expected in planned.items():
         windows.check(record["time"], record[vector], expected, THRESHOLD, name=vector)

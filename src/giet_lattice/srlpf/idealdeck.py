@@ -7,7 +7,8 @@ their on-resistance, and the output buffer's input capacitance sits on C4. The
 output is the top plate of C4 (an ideal output buffer).
 """
 
-from . import spice, timing, windows
+from ..sim import ngspice
+from . import timing, windows
 from .zmodel import Filter
 
 SWITCHES = ("SEL0", "SEL1", "SEL2", "SEL3", "PH1", "PH2", "PH3", "PH4")
@@ -124,7 +125,7 @@ def simulate(filt: Filter, folder, vectors, t_stop, **options):
     selected = {name: options[name] for name in ("code", "mode", "preset") if name in options}
     planned = schedule(filt, t_stop, **selected)
     vectors = list(vectors)
-    record = spice.run(deck(filt, t_stop, **options), folder, vectors + [v for v in planned if v not in vectors])
+    record = ngspice.run(deck(filt, t_stop, **options), folder, vectors + [v for v in planned if v not in vectors])
     for vector, expected in planned.items():
         windows.check(record["time"], record[vector], expected, THRESHOLD, name=vector)
     return {name: record[name] for name in ["time"] + vectors}

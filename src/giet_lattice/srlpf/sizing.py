@@ -2,17 +2,15 @@ import argparse
 import hashlib
 import importlib
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import blockdeck, calibrate, kit, spice, timing, zmodel
+from ..sim import corners, kit, ngspice
+from . import blockdeck, calibrate, timing, zmodel
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "srlpf4.limits.toml"
@@ -49,7 +47,6 @@ SUPPLY_V = 1.8
 REFERENCE_A = 1e-6
 BUFFER_LOAD_F = 2e-12
 WORKERS = 2
-RESCAP = {"nom": "typical", "low": "low", "high": "high"}
 
 # the trim range keeps this share below the shortest N needed
 BASE_SPARE = 0.05
@@ -137,15 +134,15 @@ def read_limits(path=LIMITS):
                 raise SizingError(f"{path}: spec row {name} has no {key}")
             limits[f"{name}_{key}"] = float(rows[name][key])
 
-    corners = {}
+    found = {}
     for row in table.get("corner", []):
         try:
-            corners[row["name"]] = kit.Corner(row["process"], float(row["temp"]),
+            found[row["name"]] = corners.Corner(row["process"], float(row["temp"]),
                                               row.get("res", "nom"), row.get("cap", "nom"))
         except (KeyError, TypeError, ValueError):
             raise SizingError(f"{path}: unreadable corner {row}") from None
-    if corners != kit.CORNERS:
-        raise SizingError(f"corners of {path} differ from kit.CORNERS")
+    if found != corners.CORNERS:
+        raise SizingError(f"corners of {path} differ from corners.CORNERS")
     return limits
 
 
@@ -281,27 +278,6 @@ def calibration_span(resistance, x, limits, f_target, spare_pct, t_cal=CALIBRATI
 
 # op amps on the schematic
 
-def corner_header(the_kit, name):
-    """Model lines of one corner from the combined library, with its temperature and supply."""
-    corner = kit.CORNERS[name]
-    rescap = f"rescap/res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}"
-    parts = [f"continuous/parameters_fet_{corner.transistors}.spice",
-             f"continuous/parameters_res_{corner.res}.spice",
-             f"continuous/parameters_cap_{corner.cap}.spice"]
-    parts += [f"continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    parts += [f"corners/{corner.transistors}.spice", f"corners/{corner.transistors}/specialized_cells.spice",
-              f"{rescap}.spice", f"{rescap}__lin.spice"]
-    missing = [part for part in parts if not (the_kit.combined / part).is_file()]
-    if missing:
-        raise SizingError(f"the kit has no {', '.join(missing)} for corner {name}")
-    lines = [f".param {parameter}" for parameter in
-             ("mc_mm_switch=0", "mc_pr_switch=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")]
-    lines += [f".include {the_kit.combined / part}" for part in parts]
-    lines += [f".temp {corner.temperature_c:g}", f".param vdd={SUPPLY_V:g}"]
-    return "\n".join(lines) + "\n"
-
-
 def _tag(volts):
     return f"{volts:.3f}".replace(".", "v")
 
@@ -340,52 +316,6 @@ def s_deck(header, analog, switch):
     return "\n".join(lines) + "\n", [f"c_{name}" for name in names]
 
 
-def run_ngspice(folder, text):
-    """Run a deck with its own .control block in a folder of its own and return the log."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise SizingError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if (folder / spice.DECK).exists():
-        raise SizingError(f"{folder} already holds a run, every run needs a folder of its own")
-    (folder / spice.DECK).write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run([program, "-b", spice.DECK], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / spice.LOG).write_text(log)
-    if result.returncode != 0:
-        raise SizingError(f"ngspice exited with {result.returncode} in {folder}:\n{log[-2000:]}")
-    faults = [line.strip() for line in log.splitlines() if spice.FAULTS.search(line)]
-    if faults:
-        raise SizingError(f"ngspice reported in {folder}:\n" + "\n".join(faults[:20]))
-    return log
-
-
-def printed(log, names):
-    """Values that ngspice printed as "name = number", each exactly once, finite and positive."""
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in values:
-            raise SizingError(f"{name} was printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SizingError(f"{name} is not a number: {match.group(2)}") from None
-        if not (math.isfinite(value) and value > 0.0):
-            raise SizingError(f"{name} is {value}, not a positive value")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SizingError(f"ngspice printed no {', '.join(missing)}")
-    return values
-
-
 def _saturation_bench():
     if str(BENCHES) not in sys.path:
         sys.path.insert(0, str(BENCHES))
@@ -399,7 +329,7 @@ def saturation_margins(folder, header, analog):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         found, least = bench.measure(folder, header, analog)
-    except (bench.TableError, OSError) as error:
+    except (bench.PostError, ngspice.SimulationError, OSError) as error:
         raise SizingError(f"saturation in {folder}: {error}") from None
     return found["margin_mv"], least
 
@@ -408,9 +338,9 @@ def _corner_run(the_kit, name, folder, analog, switch):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(corner_header(the_kit, name))
+    header.write_text(corners.header(the_kit.combined, name, SUPPLY_V))
     text, names = s_deck(header, analog, switch)
-    values = printed(run_ngspice(folder / "input", text), names)
+    values = ngspice.printed(ngspice.run_log(folder / "input", text), names)
     follower = {level: values[f"c_amp_{_tag(level)}"] for level in S_LEVELS_V}
     s = {level: values[f"c_s_{_tag(level)}"] for level in S_LEVELS_V}
     margin, device = saturation_margins(folder / "saturation", header, analog)
@@ -433,7 +363,7 @@ def op_amp_runs(the_kit, folder=None, build=None, analog=None):
     digest = hashlib.sha256()
     for path in (analog, switch, BENCHES / "saturation.py"):
         digest.update(path.read_bytes())
-    digest.update(repr((str(the_kit.combined), kit.CORNERS, S_LEVELS_V)).encode())
+    digest.update(repr((str(the_kit.combined), corners.CORNERS, S_LEVELS_V)).encode())
     key = digest.hexdigest()
     if key in _measured:
         return _measured[key]
@@ -442,7 +372,7 @@ def op_amp_runs(the_kit, folder=None, build=None, analog=None):
     with tempfile.TemporaryDirectory(prefix="sizing_") as scratch:
         where = Path(folder if folder is not None else scratch).resolve()
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {name: pool.submit(_corner_run, the_kit, name, where, analog, switch) for name in kit.CORNERS}
+            jobs = {name: pool.submit(_corner_run, the_kit, name, where, analog, switch) for name in corners.CORNERS}
             runs = {name: job.result() for name, job in jobs.items()}
     _measured[key] = runs
     return runs
@@ -491,18 +421,18 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
     result["r_length_um"] = length
 
     def resistance(name, ngspice=False):
-        corner = kit.CORNERS[name]
+        corner = corners.CORNERS[name]
         return the_kit.xhigh_po_resistance(*resistor, corner.temperature_c, corner.res,
                                            corner.transistors, ngspice)
 
     def unit(name, side):
-        return the_kit.mim_capacitance(side, side, kit.CORNERS[name].cap)
+        return the_kit.mim_capacitance(side, side, corners.CORNERS[name].cap)
 
     def ends(name):
-        corner = kit.CORNERS[name]
+        corner = corners.CORNERS[name]
         return the_kit.xhigh_po_end_capacitance(*resistor, corner.res, corner.cap, corner.transistors)
 
-    r_typical = resistance(kit.TYPICAL)
+    r_typical = resistance(corners.TYPICAL)
     spread = {side: the_kit.rc_spread(resistor, (side, side)) for side in UNIT_SIDES_UM}
     spread_ngspice = {side: the_kit.rc_spread(resistor, (side, side), ngspice=True)
                       for side in UNIT_SIDES_UM}
@@ -510,16 +440,16 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
 
     # charge sharing at S and at R's far end
     runs = runs or op_amp_runs(the_kit)
-    if set(runs) != set(kit.CORNERS):
-        raise SizingError(f"op amp runs cover {sorted(runs)}, not the corners {sorted(kit.CORNERS)}")
+    if set(runs) != set(corners.CORNERS):
+        raise SizingError(f"op amp runs cover {sorted(runs)}, not the corners {sorted(corners.CORNERS)}")
     sharing = {}
-    for name in kit.CORNERS:
+    for name in corners.CORNERS:
         s = {level: value * 1e-15 for level, value in runs[name]["s"].items()}
         if COMMON_MODE_V not in s:
             raise SizingError(f"S at {name} was not simulated at {COMMON_MODE_V:g} V")
         sharing[name] = dict(s=s[COMMON_MODE_V], s_low=min(s.values()), s_high=max(s.values()),
                              far=ends(name)["r1"])
-    typical = sharing[kit.TYPICAL]
+    typical = sharing[corners.TYPICAL]
     design = _shared(r, C_HOLD, typical["s"], typical["far"])
     n_tt = n_for_cutoff(design, f_target)
     x_shared = n_tt * clock / zmodel.calibration_tau(design)
@@ -532,26 +462,26 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
     def both_ends(r_of, c_of):
         """N needed over both unit sizes and every corner, with the largest and the smallest S."""
         values = [needed(r_of(name), c_of(name, side), name, key)
-                  for side in UNIT_SIDES_UM for name in kit.CORNERS for key in ("s_high", "s_low")]
+                  for side in UNIT_SIDES_UM for name in corners.CORNERS for key in ("s_high", "s_low")]
         return min(values), max(values)
 
     def c_ratio(name, side):
-        return unit(name, side) / unit(kit.TYPICAL, side)
+        return unit(name, side) / unit(corners.TYPICAL, side)
 
-    corners = []
-    for name in kit.CORNERS:
+    rows = []
+    for name in corners.CORNERS:
         r_ratio = resistance(name) / r_typical
         c_hold = C_HOLD * c_ratio(name, wide)
         share = sharing[name]
         filt = _shared(r * r_ratio, c_hold, share["s"], share["far"])
         normal = _calibrated(filt, x_shared, limits)
         half = _calibrated(_shared(0.5 * r * r_ratio, c_hold, share["s"], share["far"]), x_shared, limits)
-        corners.append(dict(name=name, r_ratio=r_ratio, c_ratio=c_ratio(name, wide),
-                            rc={side: spread[side][name] for side in UNIT_SIDES_UM},
-                            rc_ngspice=spread_ngspice[wide][name],
-                            n_needed=n_for_cutoff(filt, f_target), normal=normal, half=half))
+        rows.append(dict(name=name, r_ratio=r_ratio, c_ratio=c_ratio(name, wide),
+                         rc={side: spread[side][name] for side in UNIT_SIDES_UM},
+                         rc_ngspice=spread_ngspice[wide][name],
+                         n_needed=n_for_cutoff(filt, f_target), normal=normal, half=half))
     result.update(
-        kit=the_kit, corners=corners, wide=wide, spread=spread,
+        kit=the_kit, corners=rows, wide=wide, spread=spread,
         mim={name: the_kit.mim(name) for name in ("low", "nom", "high")},
         xhigh_po={name: the_kit.xhigh_po(name) for name in ("low", "nom", "high")},
     )
@@ -564,13 +494,13 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
         spreads = {side: the_kit.rc_spread(resistor, (side, side), card=other) for side in UNIT_SIDES_UM}
         r_card = {corner: source.xhigh_po_resistance(*resistor, setting.temperature_c, setting.res,
                                                      setting.transistors)
-                  for corner, setting in kit.CORNERS.items()}
-        values = [spreads[side][corner] for side in UNIT_SIDES_UM for corner in kit.CORNERS]
+                  for corner, setting in corners.CORNERS.items()}
+        values = [spreads[side][corner] for side in UNIT_SIDES_UM for corner in corners.CORNERS]
         rows = []
-        for corner in kit.CORNERS:
+        for corner in corners.CORNERS:
             c_hold = C_HOLD * c_ratio(corner, wide)
             filt = _shared(r_card[corner], c_hold, sharing[corner]["s"], sharing[corner]["far"])
-            rows.append(dict(name=corner, r_ratio=r_card[corner] / r_card[kit.TYPICAL],
+            rows.append(dict(name=corner, r_ratio=r_card[corner] / r_card[corners.TYPICAL],
                              rc={side: spreads[side][corner] for side in UNIT_SIDES_UM},
                              n_needed=n_for_cutoff(filt, f_target), normal=_calibrated(filt, x_shared, limits)))
         parameters, body, end = {}, {}, {}
@@ -583,12 +513,12 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
 
         # as drawn, and with R scaled to the sized value at tt so that the two spreads compare
         drawn = both_ends(lambda corner: r_card[corner], lambda corner, side: C_HOLD * c_ratio(corner, side))
-        scaled = both_ends(lambda corner: r * r_card[corner] / r_card[kit.TYPICAL],
+        scaled = both_ends(lambda corner: r * r_card[corner] / r_card[corners.TYPICAL],
                            lambda corner, side: C_HOLD * c_ratio(corner, side))
         cards[name] = dict(
             parameters=parameters, body_per_square=body, ends=end,
             width_effective=parameters["nom"].sheet_ohm * resistor[0] / body["nom"],
-            spread=spreads, rows=rows, r_typical=r_card[kit.TYPICAL], r_slow=r_card[SLOW_CORNER],
+            spread=spreads, rows=rows, r_typical=r_card[corners.TYPICAL], r_slow=r_card[SLOW_CORNER],
             width=max(values) / min(values), rc_low=min(values), rc_high=max(values),
             n_scaled_low=scaled[0], n_scaled_high=scaled[1],
             n_drawn_low=drawn[0], n_drawn_high=drawn[1],
@@ -597,7 +527,7 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
     wider = widest({name: card["width"] for name, card in cards.items()})
     n_low, n_high = cards[wider]["n_scaled_low"], cards[wider]["n_scaled_high"]
     result.update(
-        card=the_card, cards=cards, wider=wider, r_flat=resistance(kit.TYPICAL, ngspice=True),
+        card=the_card, cards=cards, wider=wider, r_flat=resistance(corners.TYPICAL, ngspice=True),
         n_low=n_low, n_high=n_high, margin_low=n_low / timing.BASE - 1.0, margin_high=top / n_high - 1.0,
     )
     result["base_kept"] = {name: trim_kept(card["n_drawn_low"], card["n_drawn_high"])
@@ -628,9 +558,9 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
 
     # cap switch
     switch = []
-    for ngspice in (False, True):
-        value = resistance(SLOW_CORNER, ngspice)
-        switch.append((ngspice, value, SWITCH_SHARE * value))
+    for simulated in (False, True):
+        value = resistance(SLOW_CORNER, simulated)
+        switch.append((simulated, value, SWITCH_SHARE * value))
     result["switch"] = switch
     value = result["cards"]["ngspice"]["r_slow"]
     result["switch_card"] = (value, SWITCH_SHARE * value)
@@ -666,7 +596,7 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
     # area of the hold capacitor plates
     plates = []
     for side in UNIT_SIDES_UM:
-        units = C_HOLD / unit(kit.TYPICAL, side)
+        units = C_HOLD / unit(corners.TYPICAL, side)
         plates.append((side, units, STAGES * units * side**2))
     result["plates"] = plates
 
@@ -701,7 +631,7 @@ def report(f):
     limits = f["limits"]
     lines = [HEADER, "", "# srlpf4 sizing", ""]
     corner_text = {name: f"{c.transistors}, {c.temperature_c:g} C, res {c.res}, cap {c.cap}"
-                   for name, c in kit.CORNERS.items()}
+                   for name, c in corners.CORNERS.items()}
 
     lines += [
         f"The four stages share one xhigh_po resistor of {f['r'] / 1e6:.2f} MOhm and have hold capacitors "
@@ -760,7 +690,7 @@ def report(f):
     runs, sharing = f["runs"], f["sharing"]
     shown = (INPUT_RANGE_V[0], COMMON_MODE_V, INPUT_RANGE_V[1])
     rows = []
-    for name in kit.CORNERS:
+    for name in corners.CORNERS:
         rows.append([name] + [f"{runs[name]['follower'][level]:.1f}" for level in shown]
                     + [f"{runs[name]['s'][level]:.1f}" for level in shown]
                     + [f"{sharing[name]['far'] * 1e15:.1f}"])

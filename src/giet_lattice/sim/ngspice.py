@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -79,23 +80,23 @@ def _read(path, vectors):
     return result
 
 
-def run(deck_text, folder, vectors):
-    """Run ngspice on deck_text in its own folder and return time and vectors as numpy arrays."""
-    vectors = list(vectors)
-    if not vectors:
-        raise SimulationError("no vectors requested")
+def _program():
     program = shutil.which("ngspice")
     if program is None:
         raise SimulationError("ngspice is not on PATH")
+    return program
 
+
+def _execute(program, folder, text):
+    """Write the deck into a folder of its own, run it with one thread and return the checked log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if (folder / DECK).exists():
         raise SimulationError(f"{folder} already holds a run, every run needs a folder of its own")
-    (folder / DECK).write_text(_with_control(deck_text, vectors))
+    (folder / DECK).write_text(text)
 
     # the kit's compatibility mode, as signoff runs it; without it a switch at ss and -40 C reads 5% low
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([program, "-b", DECK], cwd=folder, env=environment,
@@ -108,4 +109,42 @@ def run(deck_text, folder, vectors):
     faults = [line.strip() for line in log.splitlines() if FAULTS.search(line)]
     if faults:
         raise SimulationError(f"ngspice reported in {folder}:\n" + "\n".join(faults[:20]))
-    return _read(folder / OUTPUT, vectors)
+    return log
+
+
+def run(deck_text, folder, vectors):
+    """Run ngspice on deck_text in its own folder and return time and vectors as numpy arrays."""
+    vectors = list(vectors)
+    if not vectors:
+        raise SimulationError("no vectors requested")
+    program = _program()
+    _execute(program, folder, _with_control(deck_text, vectors))
+    return _read(Path(folder) / OUTPUT, vectors)
+
+
+def run_log(folder, deck_text):
+    """Run a deck with its own .control block in a folder of its own and return the log."""
+    return _execute(_program(), folder, deck_text)
+
+
+def printed(log, names):
+    """Values that ngspice printed as "name = number", each exactly once, finite and positive."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in values:
+            raise SimulationError(f"{name} was printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"{name} is not a number: {match.group(2)}") from None
+        if not (math.isfinite(value) and value > 0.0):
+            raise SimulationError(f"{name} is {value}, not a positive value")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"ngspice printed no {', '.join(missing)}")
+    return values

@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .corners import CORNERS, TYPICAL
+
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
@@ -33,24 +35,6 @@ CARDS = ("combined", "ngspice")
 
 class KitError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    transistors: str
-    temperature_c: float
-    res: str
-    cap: str
-
-
-CORNERS = {
-    "tt": Corner("tt", 27.0, "nom", "nom"),
-    "ss_hot_rcmin": Corner("ss", 85.0, "low", "low"),
-    "ss_cold_rcmax": Corner("ss", -40.0, "high", "high"),
-    "ff_hot_rcmin": Corner("ff", 85.0, "low", "low"),
-    "ff_cold_rcmax": Corner("ff", -40.0, "high", "high"),
-}
-TYPICAL = "tt"
 
 
 @dataclass(frozen=True)

@@ -34,7 +34,8 @@ Items not met yet are listed, each with its reason, in `signoff/pending`.
 | `src/giet_lattice/tech/` | layers, rules, device and contact templates, grids |
 | `src/giet_lattice/primitives/` | one generator a primitive |
 | `src/giet_lattice/geometry.py` | guard-ring and centroid check on built GDS |
-| `src/giet_lattice/srlpf/` | measurement code, switch-window check, z-domain model, calibration, switch timing, kit reader, sizing, the op amp netlist writer and the four-stage deck on the schematic |
+| `src/giet_lattice/sim/` | the ngspice runner, the kit's model reader, the corner table and the post scripts' shared entry and table reader |
+| `src/giet_lattice/srlpf/` | measurement code, switch-window check, z-domain model, calibration, switch timing, sizing, the op amp netlist writer and the four-stage deck on the schematic |
 | `benches/ideal/` | ngspice decks of one switched RC with ideal parts |
 | `benches/primitives/` | the primitives' testbenches and their post scripts, run by signoff |
 | `benches/opamps/` | the op amps' and bias's testbenches and their post scripts, run by signoff |

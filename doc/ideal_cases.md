@@ -39,7 +39,7 @@ The 30% case shows the largest error because the 63.2% crossing of the staircase
 
 ## Runner
 
-`giet_lattice.srlpf.spice.run` writes the deck to `deck.sp` in a folder of its own, runs `ngspice -b`
+`giet_lattice.sim.ngspice.run` writes the deck to `deck.sp` in a folder of its own, runs `ngspice -b`
 there with one thread, and reads the vectors that the control block writes to `vectors.dat`. A deck
 without a control block gets one from `spice.control_block`, inserted before `.end`. `SimulationError`
 is raised when ngspice is missing or exits non-zero, when its log reports an error or a dropped line
