@@ -118,3 +118,20 @@ def test_retarget_is_the_identity_at_the_calibration_temperature_and_refuses_bad
             retarget(*bad, -2.47e-3, 2.7e-6)
     with pytest.raises(ValueError):
         retarget(1e-4, 27.0, 500.0, -2.47e-3, 0.0)
+
+
+# tc1 of -1/64 per kelvin takes R to exactly zero 64 K above tnom, and below zero past it
+@pytest.mark.parametrize("hot", [89.0, 100.0])
+@pytest.mark.parametrize("where", ["t_cal", "t_op"])
+def test_retarget_refuses_temperatures_where_r_vanishes(where, hot):
+    temperatures = {"t_cal": 27.0, "t_op": 27.0, where: hot}
+    with pytest.raises(ValueError, match=f"no resistance at {hot}"):
+        retarget(1e-4, temperatures["t_cal"], temperatures["t_op"], -1 / 64, 0.0)
+
+
+def test_retarget_refuses_a_second_order_term_that_takes_r_to_zero():
+    # tc2 of -1/4096 per square kelvin cancels the one 64 K below tnom
+    with pytest.raises(ValueError, match="no resistance at -39"):
+        retarget(1e-4, 27.0, -39.0, 0.0, -1 / 4096)
+    with pytest.raises(ValueError, match="no resistance at -39"):
+        retarget(1e-4, -39.0, 27.0, 0.0, -1 / 4096)

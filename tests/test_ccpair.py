@@ -393,6 +393,14 @@ def test_gate_capacitance_refuses_a_falling_ramp_or_returned_charge():
         post.gate_capacitance(ramp_table(0.7, 1.3, lambda v: 2e-13 if v < 1.1 else -1e-14), ["t"])
 
 
+# a 50 mV step whose current is zero throughout, and a gate that draws nothing over the whole ramp
+@pytest.mark.parametrize("capacitance, step", [(lambda v: 0.0 if 0.995 <= v <= 1.055 else 2e-13, "1 V"),
+                                               (lambda v: 0.0, "0.75 V")])
+def test_gate_capacitance_refuses_a_step_that_draws_no_charge(capacitance, step):
+    with pytest.raises(post.MeasureError, match=f"draws no charge as its voltage rises from {step}"):
+        post.gate_capacitance(ramp_table(0.7, 1.3, capacitance), ["t"])
+
+
 def test_post_script_fails_without_a_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["offset"]) == 1

@@ -386,6 +386,14 @@ def test_thd_needs_a_harmonic_and_a_fundamental():
         thd_db(t, np.full(t.size, 0.9), 10.0, 0.05, 4)
 
 
+def test_thd_counts_a_distortion_found_only_in_its_last_harmonic():
+    t = jittered_time(0.5, 50e-6)
+    phase = 2 * np.pi * 10 * t
+    v = 0.9 + 0.25 * (np.sin(phase) + 1e-3 * np.sin(5 * phase + 0.7))
+    assert thd_db(t, v, 10.0, 0.05, 4, harmonics=5) == pytest.approx(-60.0, abs=0.01)
+    assert thd_db(t, v, 10.0, 0.05, 4, harmonics=4) < -100
+
+
 @pytest.mark.parametrize("amplitude, fails", [(1.1e-9 * 0.9, False), (0.9e-9 * 0.9, True)])
 def test_thd_fundamental_floor(amplitude, fails):
     t = jittered_time(0.5, 50e-6)
@@ -454,6 +462,21 @@ def test_ramp_past_tolerance_is_not_settled(movement):
     assert not settled(t, v, t_step, 1e-3, 1e-3)
     with pytest.raises(MeasureError, match="1.01 mV"):
         require_settled(t, v, t_step, 1e-3, 1e-3)
+
+
+# a movement of 0.25 V against a tolerance of 0.25 V, both exact in binary
+@pytest.mark.parametrize("tolerance, passes", [(0.25, False), (np.nextafter(0.25, 1.0), True)])
+@pytest.mark.parametrize("level", [0.75, 0.25])
+def test_movement_equal_to_the_tolerance_is_not_settled(level, tolerance, passes):
+    t = np.arange(11) * 0.125
+    v = np.full(t.size, 0.5)
+    v[6] = level
+    assert settled(t, v, 1.0, 0.5, tolerance) is passes
+    if passes:
+        assert require_settled(t, v, 1.0, 0.5, tolerance) == 0.25
+    else:
+        with pytest.raises(MeasureError, match="moves 250 mV"):
+            require_settled(t, v, 1.0, 0.5, tolerance)
 
 
 @pytest.mark.parametrize("t_step, window, tolerance", [(5e-3, 6e-3, 1e-3), (21e-3, 1e-3, 1e-3),

@@ -323,6 +323,46 @@ def test_loop_post_takes_the_worst_of_several_crossings(tmp_path, lead_deg, wors
     assert found["crossings_2p_1v00"] == 3
 
 
+def three_crossings(margins_deg, crossings_hz=(2e5, 2e6, 2e7)):
+    """A loop gain through unity at three frequencies, falling, rising and falling again.
+
+    Its phase is flat within a quarter decade of each crossing, so the margin there is exact, and it
+    need not obey the Bode relations, since the post script reads the table as it stands.
+    """
+    roots = [math.log10(f) for f in crossings_hz]
+
+    def gain(f):
+        x = math.log10(f)
+        magnitude = 10 ** (-0.02 * (x - roots[0]) * (x - roots[1]) * (x - roots[2]))
+        corners, phases = [roots[0] - 0.75], [0.0]
+        for root, margin in zip(roots, margins_deg):
+            corners += [root - 0.25, root + 0.25]
+            phases += [margin - 180.0] * 2
+        phase = phases[-1]
+        for left, right, low, high in zip(corners, corners[1:], phases, phases[1:]):
+            if x < left:
+                phase = phases[0]
+                break
+            if x <= right:
+                phase = low + (high - low) * (x - left) / (right - left)
+                break
+        return magnitude * cmath.exp(1j * math.radians(phase))
+
+    return gain
+
+
+@pytest.mark.parametrize("margins_deg", [(70, 40, 55), (40, 70, 55), (70, 55, 40), (55, 70, 40)])
+def test_loop_post_takes_the_least_margin_and_the_first_unity_crossing(tmp_path, margins_deg):
+    # the least, the first and the last crossing's margins all differ in the first case
+    gains = buffer_gains(**{"2p_1v25": three_crossings(margins_deg)})
+    write_loop(tmp_path, gains)
+    found = figures(post("buffer_loop", tmp_path))
+    assert found["crossings_2p_1v25"] == 3
+    assert found["phase_margin_deg_2p_1v25"] == pytest.approx(min(margins_deg), abs=1e-9)
+    assert found["phase_margin_deg"] == pytest.approx(min(margins_deg), abs=1e-9)
+    assert found["unity_mhz_2p_1v25"] == pytest.approx(0.2, rel=0.01)
+
+
 @pytest.mark.parametrize("start_hz,passes", [(1.0, True), (1.001, False)])
 def test_loop_post_needs_a_sweep_from_1_hz(tmp_path, start_hz, passes):
     write_loop(tmp_path, buffer_gains(), frequency=[start_hz * 10 ** (index / 20) for index in range(200)])
@@ -551,6 +591,20 @@ def test_noise_post_refuses_a_density_of_no_noise(tmp_path, density, word):
     refused(post("noise", tmp_path), word)
 
 
+@pytest.mark.parametrize("repeated", [10, 15])
+def test_noise_post_refuses_two_sweep_points_in_one_place(tmp_path, repeated):
+    # the 10 Hz point itself, and a point between decades
+    frequency = [10 ** (index / 10) for index in range(51)]
+    write_noise(tmp_path, frequency=sorted(frequency + [frequency[repeated]]))
+    refused(post("noise", tmp_path), "frequency standing still")
+
+
+def test_noise_post_refuses_two_points_at_one_decade(tmp_path):
+    frequency = [10 ** (index / 10) for index in range(51)]
+    write_noise(tmp_path, frequency=sorted(frequency + [10.0 * (1 + 0.5e-6)]))
+    refused(post("noise", tmp_path), "2 points at 10 Hz")
+
+
 def test_noise_post_refuses_garbled_or_missing_tables(tmp_path):
     refused(post("noise", tmp_path), "not written")
     write_noise(tmp_path, frequency=[10 ** (index / 10) for index in range(41)])
@@ -566,12 +620,15 @@ def test_noise_post_refuses_garbled_or_missing_tables(tmp_path):
 # startup_post.py
 
 def write_startup(folder, lag_s=None, steady_a=(0.5e-6, 0.25e-6), wander=0.0, supply_share=1.0, stop=200e-6,
-                  points=2000):
-    """A ramped copy whose currents follow the supply through an RC of lag_s, and a steady copy."""
+                  points=2000, supply_from=0.0):
+    """A ramped copy whose currents follow the supply through an RC of lag_s, and a steady copy.
+
+    The ramped supply starts at supply_from times its final level.
+    """
     lag_s = lag_s or {name: 10e-6 for name in startup_post.CURRENTS}
     ramp = 10e-6
     time = [stop * index / points for index in range(points + 1)]
-    supply = [VDD * supply_share * min(moment / ramp, 1.0) for moment in time]
+    supply = [VDD * supply_share * (supply_from + (1 - supply_from) * min(moment / ramp, 1.0)) for moment in time]
     columns = {"v(vdd_ramp)": supply, "v(vdd_steady)": [VDD] * len(time)}
     started = {}
     for name, steady in zip(startup_post.CURRENTS, steady_a):
@@ -649,6 +706,14 @@ def test_startup_post_needs_the_supply_up(tmp_path, share, passes):
         figures(result)
     else:
         refused(result, "does not rise")
+
+
+# with the supply up at time zero, ngspice starts both copies from the same operating point, so the
+# row would read the steady copy against itself
+@pytest.mark.parametrize("supply_from", [1.0, 0.5])
+def test_startup_post_refuses_a_supply_up_at_time_zero(tmp_path, supply_from):
+    write_startup(tmp_path, supply_from=supply_from)
+    refused(post("startup", tmp_path), "does not rise from zero")
 
 
 @pytest.mark.parametrize("stop,passes", [(51e-6, True), (49e-6, False)])

@@ -225,3 +225,120 @@ def test_pulse_schedule_stops_at_the_record_end():
 def test_garbled_pulse_fails(arguments):
     with pytest.raises(WindowError):
         pulse_schedule(*arguments)
+
+
+# edges of the check
+
+def moved_edges(windows, index, on_fraction, off_fraction):
+    result = list(windows)
+    on, off = result[index]
+    width = off - on
+    result[index] = (on + on_fraction * width, off + off_fraction * width)
+    return result
+
+
+@pytest.mark.parametrize("on_fraction, off_fraction", [(0.006, 0.012), (0.012, 0.006), (-0.006, -0.012),
+                                                       (-0.012, -0.006)])
+def test_one_edge_past_the_tolerance_fails_when_the_width_is_within(on_fraction, off_fraction):
+    windows = schedule()
+    t, v = record(moved_edges(windows, 4, on_fraction, off_fraction))
+    with pytest.raises(WindowError, match="1 with an edge moved"):
+        check(t, v, windows, THRESHOLD)
+
+
+@pytest.mark.parametrize("on_fraction, off_fraction", [(0.006, 0.009), (-0.009, -0.006)])
+def test_both_edges_within_the_tolerance_pass(on_fraction, off_fraction):
+    windows = schedule()
+    t, v = record(moved_edges(windows, 4, on_fraction, off_fraction))
+    assert len(check(t, v, windows, THRESHOLD)) == 10
+
+
+# the first window opens on the record's first point and the last closes on its last, either at the
+# threshold (halfway along an edge) or already past it
+@pytest.mark.parametrize("first, last", [(0.5, 0.5), (1.0, 1.0), (0.5, 1.0), (1.0, 0.5)])
+def test_windows_that_touch_the_record_ends_pass(first, last):
+    windows = [(0.0, 2e-6), (5e-6, 8e-6), (9e-6, 10e-6)]
+    t = np.array([0.0, EDGE / 2, 2e-6 - EDGE / 2, 2e-6 + EDGE / 2, 5e-6 - EDGE / 2, 5e-6 + EDGE / 2,
+                  8e-6 - EDGE / 2, 8e-6 + EDGE / 2, 9e-6 - EDGE / 2, 9e-6 + EDGE / 2, 10e-6 - EDGE / 2, 10e-6])
+    v = np.array([first, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, last])
+    found = check(t, v, windows, THRESHOLD)
+    assert np.ravel(found) == pytest.approx(np.ravel(windows), abs=1e-15)
+
+
+@pytest.mark.parametrize("outside", [(-1e-6, 0.0), (10e-6, 11e-6)])
+def test_window_that_only_touches_the_record_fails(outside):
+    windows = sorted([(2e-6, 4e-6), outside])
+    t, v = record([(2e-6, 4e-6)], t_stop=10e-6)
+    with pytest.raises(WindowError, match="outside the record"):
+        check(t, v, windows, THRESHOLD)
+
+
+# a point exactly at the threshold is off
+
+def test_control_that_reaches_the_threshold_opens_no_window():
+    t = np.arange(9) * 1e-6
+    assert resolved(t, [0, 0.5, 0, 0.5, 0.5, 0.5, 0, 0, 0], THRESHOLD) == []
+    assert check(t, [0, 0.5, 0, 0.5, 0.5, 0.5, 0, 0, 0], [], THRESHOLD) == []
+    assert resolved(t, np.full(9, THRESHOLD), THRESHOLD) == []
+
+
+def test_control_held_at_the_threshold_is_off_until_it_leaves():
+    t = np.arange(11) * 1e-6
+    v = [0, 0.5, 0.5, 0.5, 1, 1, 0.5, 0.5, 0.5, 0, 0]
+    assert resolved(t, v, THRESHOLD) == [(3e-6, 6e-6)]
+    assert check(t, v, [(3e-6, 6e-6)], THRESHOLD) == [(3e-6, 6e-6)]
+    with pytest.raises(WindowError, match="off in width"):
+        check(t, v, [(1e-6, 8e-6)], THRESHOLD)
+
+
+def test_control_that_falls_to_the_threshold_splits_its_window():
+    t = np.arange(7) * 1e-6
+    v = [0, 1, 1, 0.5, 1, 1, 0]
+    assert resolved(t, v, THRESHOLD) == [(0.5e-6, 3e-6), (3e-6, 5.5e-6)]
+    with pytest.raises(WindowError, match="1 split"):
+        check(t, v, [(0.5e-6, 5.5e-6)], THRESHOLD)
+
+
+# windows that abut
+
+def test_schedule_with_abutting_windows_fails():
+    windows = [(1e-6, 2e-6), (2e-6, 3e-6), (5e-6, 6e-6)]
+    t, v = record([(1e-6, 3e-6), (5e-6, 6e-6)], t_stop=10e-6)
+    with pytest.raises(WindowError, match="starts where window 0 ends"):
+        check(t, v, windows, THRESHOLD)
+    t = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    with pytest.raises(WindowError, match="starts where window 0 ends"):
+        check(t, [0, 1, 0.5, 1, 0], [(0.5e-6, 2e-6), (2e-6, 3.5e-6)], THRESHOLD)
+
+
+def test_pulse_that_never_falls_between_periods_fails():
+    with pytest.raises(WindowError, match="stays above"):
+        pulse_schedule(0, 1, 1e-6, 0, 0, 4e-6, 4e-6, 20e-6, 0.5)
+    assert len(pulse_schedule(0, 1, 1e-6, 0, 0, 4e-6, 4e-6, 4.5e-6, 0.5)) == 1
+
+
+# thresholds away from half the swing
+
+def pulse_record(low, high, delay, rise, fall, width, period, t_stop, points=401):
+    """A PULSE source as ngspice writes it, every corner a time point, on top of a coarse grid."""
+    corners = np.array([0.0, rise, rise + width, rise + width + fall])
+    starts = delay + period * np.arange(math.ceil(t_stop / period) + 1)
+    t = np.unique(np.concatenate([np.linspace(0.0, t_stop, points)] + [start + corners for start in starts]))
+    t = t[t <= t_stop]
+    phase = np.where(t < delay, period - fall, (t - delay) % period)
+    v = np.interp(phase, corners, [low, high, high, low], right=low)
+    return t, v
+
+
+@pytest.mark.parametrize("share", [0.3, 0.7])
+def test_schedule_and_record_agree_away_from_half_the_swing(share):
+    # the fall takes 40% of the width, so 20% of the swing moves the off edge by 8% of the width
+    pulse = (0.0, 1.8, 1e-6, 10e-9, 0.8e-6, 2e-6, 5e-6, 20e-6)
+    threshold = share * 1.8
+    t, v = pulse_record(*pulse)
+    windows = pulse_schedule(*pulse, threshold)
+    assert len(windows) == 4
+    assert np.ravel(resolved(t, v, threshold)) == pytest.approx(np.ravel(windows), abs=1e-15)
+    assert len(check(t, v, windows, threshold)) == 4
+    with pytest.raises(WindowError, match="4 off in width"):
+        check(t, v, pulse_schedule(*pulse, 0.9), threshold)

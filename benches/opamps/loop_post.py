@@ -44,7 +44,7 @@ def unwrapped_degrees(values):
 
 
 def margins(frequency, gain):
-    """DC gain in dB, and the phase margin and frequency at every crossing of unity gain."""
+    """DC gain in dB, and the frequency and phase margin at every crossing of unity gain, lowest first."""
     if frequency[0] > LOWEST_HZ:
         raise TableError(f"the sweep starts at {frequency[0]:.3g} Hz, above {LOWEST_HZ:g} Hz")
     magnitude = [abs(value) for value in gain]
@@ -70,6 +70,12 @@ def margins(frequency, gain):
 
 
 def measure(opamp, folder):
+    """Figures of every copy of the op amp.
+
+    A copy's phase margin is the least over its unity crossings, because a later crossing with less
+    margin brings the loop as close to oscillation as the first one. Its unity frequency is the first
+    (lowest) crossing.
+    """
     tags = COPIES[opamp]
     voltages = read_table(folder / VOLTAGE_FILE, "frequency",
                           [f"v({node}_{tag})" for tag in tags for node in ("out", "inn")])

@@ -28,7 +28,11 @@ def steady_current(name, values):
 
 
 def supply_up(time, ramp, steady):
-    """Index of the first point at which the ramped supply has reached the steady one."""
+    """Index of the first point at which the ramped supply has reached the steady one.
+
+    The ramped supply must start below a tenth of the steady one. A supply already up at time zero
+    gives both copies the same operating point, so the ramp was never simulated.
+    """
     target = SUPPLY_SHARE * min(steady)
     up = [index for index, value in enumerate(ramp) if value >= target]
     if not up or ramp[0] > 0.1 * target:

@@ -99,7 +99,10 @@ def charge(time, current):
 
 
 def gate_capacitance(table, tags=FOLLOWERS):
-    """Charge drawn by G1 per volt over the range, and over each 50 mV step of it, in fF."""
+    """Charge drawn by G1 per volt over the range, and over each 50 mV step of it, in fF.
+
+    Every step must draw charge, so a gate that draws none over a step fails rather than reads 0 fF.
+    """
     time, level = table["time"], table["v(in)"]
     if any(later <= earlier for earlier, later in zip(level, level[1:])):
         raise MeasureError("the gate ramp does not rise")
@@ -112,8 +115,11 @@ def gate_capacitance(table, tags=FOLLOWERS):
         held = charge(time, table[f"i(vg1_{tag})"])
         at = [interpolate(level, held, edge) for edge in edges]
         local = [(later - earlier) / STEP_V * 1e15 for earlier, later in zip(at, at[1:])]
-        if min(local) <= 0:
-            raise MeasureError(f"{tag}: G1 gives back charge as its voltage rises")
+        for edge, value in zip(edges, local):
+            if value < 0:
+                raise MeasureError(f"{tag}: G1 gives back charge as its voltage rises from {edge:.3g} V")
+            if value == 0:
+                raise MeasureError(f"{tag}: G1 draws no charge as its voltage rises from {edge:.3g} V")
         figures[f"cgate_ff_{tag}"] = (at[-1] - at[0]) / (RANGE_V[1] - RANGE_V[0]) * 1e15
         figures[f"cgate_min_ff_{tag}"] = min(local)
         figures[f"cgate_max_ff_{tag}"] = max(local)

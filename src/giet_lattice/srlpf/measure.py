@@ -326,11 +326,16 @@ def _movement(t, v, t_step, window):
 
 
 def settled(t, v, t_step, window, tolerance):
+    """True when v moves (peak to peak) by less than tolerance over the window before t_step.
+
+    A movement exactly equal to the tolerance is not settled.
+    """
     tolerance = _positive("tolerance", tolerance)
     return _movement(t, v, t_step, window) < tolerance
 
 
 def require_settled(t, v, t_step, window, tolerance):
+    """The movement of v over the window before t_step, or MeasureError when it reaches tolerance."""
     tolerance = _positive("tolerance", tolerance)
     movement = _movement(t, v, t_step, window)
     if movement >= tolerance:

@@ -63,6 +63,12 @@ def _schedule(expected):
     if np.any(table[1:, 0] < table[:-1, 1]):
         index = int(np.argmax(table[1:, 0] < table[:-1, 1])) + 1
         raise WindowError(f"scheduled window {index} starts before the one ahead of it ends")
+
+    # the control never falls between abutting windows, so a record can only show them as one
+    if np.any(table[1:, 0] == table[:-1, 1]):
+        index = int(np.argmax(table[1:, 0] == table[:-1, 1])) + 1
+        raise WindowError(f"scheduled window {index} starts where window {index - 1} ends "
+                          f"({table[index, 0]:.9g} s), so no record can resolve the two apart")
     return table
 
 
@@ -85,6 +91,9 @@ def pulse_schedule(low, high, delay, rise, fall, width, period, t_stop, threshol
     on = delay + fraction * rise
     off = delay + rise + width + (1 - fraction) * fall
     count = max(0, math.ceil((t_stop - on) / period))
+    if count > 1 and on + period <= off:
+        raise WindowError(f"the pulse stays above {threshold:g} from one period into the next, "
+                          "so its windows cannot be told apart")
     starts = period * np.arange(count)
     return [(float(on + start), float(off + start)) for start in starts]
 
@@ -99,7 +108,10 @@ def _crossing(time, control, index, threshold):
 def resolved(time, control, threshold):
     """On-windows of a control record as (on, off) threshold crossings, linear between points.
 
-    A window that is open at either end of the record is closed there.
+    A point exactly at the threshold counts as off, so a window is the time the control spends above
+    the threshold. A control held at the threshold opens its window only when it leaves it upwards, and
+    one that falls to the threshold inside a window splits it there. A window that is open at either
+    end of the record is closed there.
     """
     time, control = _record(time, control)
     threshold = _number("threshold", threshold)
@@ -126,7 +138,8 @@ def check(time, control, expected, threshold, tolerance=TOLERANCE, name="control
     Raises WindowError when a scheduled window is missing or split, when an extra or merged window
     appears, or when a window's width or either edge is off by more than tolerance times the scheduled
     width. The schedule must lie within the record, except that the record may cut its first and last
-    windows. Returns the resolved windows.
+    windows, and a scheduled window that only touches the record's first or last point is refused.
+    Scheduled windows must not abut. Returns the resolved windows.
     """
     time, control = _record(time, control)
     schedule = _schedule(expected)
