@@ -122,16 +122,16 @@ def assert_on_tracks(design, track):
             raise AssertionError(f"unexpected {type(element).__name__} {element.name}")
 
 
-# the sizing code's switch
+# the cells that the sizing runs read
 
 @pytest.fixture(scope="module")
-def selector_switch(tmp_path_factory):
+def sizing_cells(tmp_path_factory):
     # the same generator as make gds, into a folder of its own because the tests run before make gds
-    from giet_lattice.srlpf import sizing
+    from giet_lattice.srlpf import blockdeck, sizing
 
     folder = tmp_path_factory.mktemp("cells")
-    build.build(build.load(ROOT / "cells" / "primitives.yaml"), folder, [sizing.SELECTOR_SWITCH])
+    names = [sizing.SELECTOR_SWITCH, sizing.CAP_SWITCH, blockdeck.CELLS["resistor"], blockdeck.CELLS["hold"]]
+    build.build(build.load(ROOT / "cells" / "primitives.yaml"), folder, names)
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(sizing, "BUILD", folder)
         yield folder
-

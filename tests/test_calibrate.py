@@ -11,9 +11,10 @@ R = 8.66e6
 C = 16e-12
 BASE = timing.BASE
 TOP = BASE + 127
-# S and R's far end at tt and 1 V, as the sizing report gives them
+# S, R's far end with the cap switches and the buffer's input at tt and 1 V, as the sizing report gives them
 C_S = 221.4e-15
-C_FAR = 18.4e-15
+C_FAR = 30.6e-15
+C_OUT = 65.5e-15
 
 
 def with_n(n_exact):
@@ -64,12 +65,12 @@ def test_typical_part():
 
 
 def test_half_r_clamps_near_42hz():
-    # with the charge shared at S and R's far end, tt needs about 92 clocks and half of R about 46
-    design = Filter(r=R, c=(C, C, C, C), c_s=C_S, c_far=C_FAR)
-    result = calibrate(R / 2 * (C + C_FAR), x_for_cutoff(design))
+    # with the charge shared at S, R's far end and C4, tt needs about 92 clocks and half of R about 46
+    design = Filter(r=R, c=(C, C, C, C), c_s=C_S, c_far=C_FAR, c_out=C_OUT)
+    result = calibrate(R / 2 * (C + C_FAR + C_OUT), x_for_cutoff(design))
     assert (result.n, result.code, result.clamped) == (BASE, 0, True)
-    cutoff = f3db(Filter(r=R / 2, c=(C, C, C, C), c_s=C_S, c_far=C_FAR), result.n)
-    assert cutoff == pytest.approx(42.2, abs=0.1) and cutoff > 42.0
+    cutoff = f3db(Filter(r=R / 2, c=(C, C, C, C), c_s=C_S, c_far=C_FAR, c_out=C_OUT), result.n)
+    assert cutoff == pytest.approx(42.4, abs=0.1) and cutoff > 42.0
 
 
 def test_other_base():
@@ -136,3 +137,26 @@ def test_retarget_refuses_a_second_order_term_that_takes_r_to_zero():
         retarget(1e-4, 27.0, -39.0, 0.0, -1 / 4096)
     with pytest.raises(ValueError, match="no resistance at -39"):
         retarget(1e-4, -39.0, 27.0, 0.0, -1 / 4096)
+
+
+# the followers' lag
+
+def test_lag_is_taken_off_before_n_is_solved():
+    # 100 clocks of tau behind 0.6 us of lag, which alone is three clocks
+    lagged = calibrate(100.2 * CLOCK + 0.6e-6, 1.0, lag=0.6e-6)
+    assert lagged.n_exact == pytest.approx(100.2, rel=1e-12)
+    assert lagged.tau == pytest.approx(100.2 * CLOCK, rel=1e-12)
+    assert (lagged.n, lagged.clamped) == (100, False)
+    assert calibrate(100.2 * CLOCK + 0.6e-6, 1.0).n == 103
+
+
+def test_lag_just_short_of_tau_is_taken():
+    result = calibrate(60 * CLOCK, 1.0, lag=60 * CLOCK * (1 - 1e-9))
+    assert result.n_exact == pytest.approx(60e-9, rel=1e-3)
+    assert result.clamped and result.code == 0
+
+
+@pytest.mark.parametrize("lag", [20e-6, 25e-6, -1e-9, math.nan, math.inf, "0.6u"])
+def test_lag_that_leaves_no_tau_or_is_garbled_fails(lag):
+    with pytest.raises(ValueError):
+        calibrate(20e-6, 1.0, lag=lag)

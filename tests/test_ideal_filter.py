@@ -15,8 +15,10 @@ RECORD = 170
 TERMS_TOLERANCE = 0.002
 # the code that gives N = 100
 CODE_100 = 100 - timing.BASE
-# S and R's far end at tt and 1 V, as the sizing report gives them
-DESIGN = dataclasses.replace(NOMINAL, c_s=221.4e-15, c_far=18.4e-15)
+# S, R's far end with the cap switches and the buffer's input at tt and 1 V, as the sizing report gives them
+DESIGN = dataclasses.replace(NOMINAL, c_s=221.4e-15, c_far=30.6e-15, c_out=65.5e-15)
+OFFSET_V = 1e-3
+OFFSET_FRAMES = 120
 
 
 def scaled(filt, factor):
@@ -191,3 +193,19 @@ def test_input_near_4_khz_aliases_into_the_band(tmp_path):
     print(f"\nalias of 4,010 Hz at 10 Hz: {gain_db:.3f} dB, model at 10 Hz {20 * math.log10(abs(model)):.3f} dB")
     assert gain_db > -1.0
     assert gain_db == pytest.approx(20 * math.log10(abs(model)), abs=0.3)
+
+
+def test_selector_offset_reaches_c4_as_the_model_counts_it(tmp_path):
+    # from the preset every hold node starts at VIN, and the offset builds up stage by stage
+    code = 92 - timing.BASE
+    t_stop = PRESET + OFFSET_FRAMES * FRAME
+    out = idealdeck.simulate(DESIGN, tmp_path / "run", ["v(h4)"], t_stop=t_stop, code=code, vin=1.0,
+                             preset=PRESET, offset=OFFSET_V)
+    t, v = out["time"], out["v(h4)"]
+    measure.require_settled(t, v, t_stop, 4 * FRAME, 1e-3 * OFFSET_V)
+    held = (v[-1] - 1.0) / OFFSET_V
+    model = zmodel.offset_passes(DESIGN, timing.on_clocks(code))
+    print(f"\nselector offsets on C4: simulated {held:.4f}, model {model:.4f}")
+    assert held == pytest.approx(model, rel=0.005)
+    # four passes without charge sharing would be 8% off
+    assert abs(held - 4.0) > 0.05 * 4.0

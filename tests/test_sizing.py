@@ -9,10 +9,10 @@ import numpy as np
 import pytest
 
 from giet_lattice.sim import corners, kit, ngspice
-from giet_lattice.srlpf import sizing, timing
+from giet_lattice.srlpf import measure, sizing, timing
 
-# every sizing run reads the selector switch as make gds draws it
-pytestmark = pytest.mark.usefixtures("selector_switch")
+# every sizing run reads the switches, R and the hold array as make gds draws them
+pytestmark = pytest.mark.usefixtures("sizing_cells")
 
 # specification and plan
 CLOCK = 200e-9
@@ -151,58 +151,66 @@ def _corner_cutoff(n, rc):
     return _cutoff(math.exp(-n * CLOCK / rc))
 
 
-# four stages with S and R's far end, written out from the switching sequence
+# four stages with S, R's far end and the buffer on C4, written out from the switching sequence
 
-def _frame_rows(n, r, c, c_s, c_far):
-    """Each node of a frame's end as a row over H1 to H4, S and F at its start and VIN last."""
-    rows = np.eye(7)
-    s, f, vin = 4, 5, 6
+def _frame_rows(n, r, c, c_s, c_far, c_out):
+    """Each node of a frame's end as a row over H1 to H4, S and F at its start, VIN and the selector's offset."""
+    rows = np.eye(8)
+    s, f, vin, offset = 4, 5, 6, 7
 
     def average(first, second, c_first, c_second):
         mean = (c_first * rows[first] + c_second * rows[second]) / (c_first + c_second)
         rows[first] = rows[second] = mean
 
-    def towards(node, target, factor):
-        rows[node] = rows[target] + (rows[node] - rows[target]) * factor
+    def follow(node, factor):
+        # towards the selector's output, S plus its offset
+        target = rows[s] + rows[offset]
+        rows[node] = target + (rows[node] - target) * factor
 
     lead = math.exp(-LEAD * CLOCK / (r * c_far))
-    on = math.exp(-n * CLOCK / (r * (c + c_far)))
     for k in range(STAGES):
+        c_k = c + (c_out if k == STAGES - 1 else 0.0)
+        on = math.exp(-n * CLOCK / (r * (c_k + c_far)))
         if k == 0:
             rows[s] = rows[vin]
         else:
             average(s, k - 1, c_s, c)
-        towards(f, s, lead)
-        average(f, k, c_far, c)
-        towards(f, s, on)
-        towards(k, s, on)
+        follow(f, lead)
+        average(f, k, c_far, c_k)
+        follow(f, on)
+        follow(k, on)
     return rows
 
 
-def _shared_gain(n, r, c, c_s, c_far, f):
-    rows = _frame_rows(n, r, c, c_s, c_far)
+def _shared_gain(n, r, c, c_s, c_far, c_out, f):
+    rows = _frame_rows(n, r, c, c_s, c_far, c_out)
     z = np.exp(2j * math.pi * f * FRAME)
     states = np.linalg.solve(z * np.eye(6) - rows[:6, :6], rows[:6, 6])
     return abs(states[3])
 
 
-def _shared_cutoff(n, r, c, c_s, c_far):
-    dc = _shared_gain(n, r, c, c_s, c_far, 0.0)
+def _offset_passes(n, r, c, c_s, c_far, c_out):
+    rows = _frame_rows(n, r, c, c_s, c_far, c_out)
+    return np.linalg.solve(np.eye(6) - rows[:6, :6], rows[:6, 7])[3]
+
+
+def _shared_cutoff(n, r, c, c_s, c_far, c_out):
+    dc = _shared_gain(n, r, c, c_s, c_far, c_out, 0.0)
     low, high = 0.0, 0.5 / FRAME
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if _shared_gain(n, r, c, c_s, c_far, middle) / dc > 1.0 / math.sqrt(2.0):
+        if _shared_gain(n, r, c, c_s, c_far, c_out, middle) / dc > 1.0 / math.sqrt(2.0):
             low = middle
         else:
             high = middle
     return 0.5 * (low + high)
 
 
-def _shared_n(r, c, c_s, c_far, f_target=F_TARGET):
+def _shared_n(r, c, c_s, c_far, c_out, f_target=F_TARGET):
     low, high = 1.0, FRAME_CLOCKS / 4.0 - LEAD - 2.0
     for _ in range(50):
         middle = 0.5 * (low + high)
-        if _shared_cutoff(middle, r, c, c_s, c_far) < f_target:
+        if _shared_cutoff(middle, r, c, c_s, c_far, c_out) < f_target:
             low = middle
         else:
             high = middle
@@ -212,7 +220,7 @@ def _shared_n(r, c, c_s, c_far, f_target=F_TARGET):
 # report
 
 @pytest.fixture(scope="module")
-def document(selector_switch, tmp_path_factory):
+def document(sizing_cells, tmp_path_factory):
     path = tmp_path_factory.mktemp("sizing") / "sizing.md"
     assert sizing.main([str(path)]) == 0
     return path.read_text()
@@ -410,28 +418,43 @@ COMMON_MODE = 1.0
 def _sharing(document):
     _, rows = _table(_section(document, "Charge sharing"), "far end (fF)")
     assert set(rows) == set(CORNERS)
+    lags = _table(_section(document, "Followers' lag in calibration"), "lag (us)")[1]
     return {name: dict(amp={v: _value(row[f"op amp, {v:g} V (fF)"]) * 1e-15 for v in LISTED_V},
                        s={v: _value(row[f"S, {v:g} V (fF)"]) * 1e-15 for v in LISTED_V},
-                       far=_value(row["far end (fF)"]) * 1e-15)
+                       end=_value(row["R's end (fF)"]) * 1e-15,
+                       switches=_value(row["cap switches (fF)"]) * 1e-15,
+                       far=_value(row["far end (fF)"]) * 1e-15,
+                       out=_value(row["buffer input (fF)"]) * 1e-15,
+                       lag=_value(lags[name]["lag (us)"]) * 1e-6)
             for name, row in rows.items()}
 
 
 def _corner_filter(sharing, name, side=7.0, r_factor=1.0, s=COMMON_MODE):
-    return (R * _r_ratio(name) * r_factor, C_HOLD * _c_ratio(name, side), sharing[name]["s"][s],
-            sharing[name]["far"])
+    share = sharing[name]
+    return (R * _r_ratio(name) * r_factor, C_HOLD * _c_ratio(name, side), share["s"][s], share["far"],
+            share["out"])
+
+
+def _tau(r, c, c_far, c_out):
+    return r * (c + c_far + c_out)
+
+
+def _typical(sharing):
+    tt = sharing["tt"]
+    return R, C_HOLD, tt["s"][COMMON_MODE], tt["far"], tt["out"]
 
 
 def _x_shared(sharing):
-    tt = sharing["tt"]
-    return _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"]) * CLOCK / (R * (C_HOLD + tt["far"]))
+    r, c, _, c_far, c_out = _typical(sharing)
+    return _shared_n(*_typical(sharing)) * CLOCK / _tau(r, c, c_far, c_out)
 
 
 def _shared_calibration(sharing, name, r_factor=1.0):
     """N needed, then N, code and clamp as the part calibrates, and the cutoff it lands on."""
-    r, c, c_s, c_far = _corner_filter(sharing, name, r_factor=r_factor)
-    n_exact = _x_shared(sharing) * r * (c + c_far) / CLOCK
+    r, c, c_s, c_far, c_out = _corner_filter(sharing, name, r_factor=r_factor)
+    n_exact = _x_shared(sharing) * _tau(r, c, c_far, c_out) / CLOCK
     n, code, clamped = _calibrated(n_exact)
-    return n_exact, n, code, clamped, _shared_cutoff(n, r, c, c_s, c_far)
+    return n_exact, n, code, clamped, _shared_cutoff(n, r, c, c_s, c_far, c_out)
 
 
 @pytest.fixture(scope="module")
@@ -442,7 +465,19 @@ def sharing(document):
 @pytest.mark.parametrize("name", list(CORNERS))
 def test_far_end_by_hand(sharing, name):
     level = CORNERS[name][2]
-    assert sharing[name]["far"] == pytest.approx(_end_capacitance(LENGTH, level), abs=0.05e-15, rel=1e-3)
+    share = sharing[name]
+    assert share["end"] == pytest.approx(_end_capacitance(LENGTH, level), abs=0.05e-15, rel=1e-3)
+    # three figures each rounded to 0.1 fF
+    assert share["far"] == pytest.approx(share["end"] + share["switches"], abs=0.15e-15)
+    # four off gates of 2 x 2.5 um a device, each side a few fF
+    assert 4 * 1e-15 < share["switches"] < 4 * 6e-15
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_buffer_input_by_hand(sharing, name):
+    # both followers are the same circuit, and the buffer's pair has 45 against 150 um2 a device
+    ratio = sharing[name]["out"] / sharing[name]["amp"][COMMON_MODE]
+    assert ratio == pytest.approx(45.0 / 150.0, rel=0.1)
 
 
 @pytest.mark.parametrize("name", list(CORNERS))
@@ -464,11 +499,10 @@ def test_charge_sharing_at_tt(document, sharing):
     clocks, cutoff, target, n_tt, x, x_ideal = _sentence(
         text, r"With the charge sharing at tt, N = (\d+) gives ([\d.]+) Hz and ([\d.]+) Hz needs "
               r"N = ([\d.]+), so calibration uses x = ([\d.]+) against the ideal ([\d.]+)\.")
-    tt = sharing["tt"]
     assert int(clocks) == N_TYPICAL
-    _close(cutoff, _shared_cutoff(N_TYPICAL, R, C_HOLD, tt["s"][COMMON_MODE], tt["far"]))
+    _close(cutoff, _shared_cutoff(N_TYPICAL, *_typical(sharing)))
     _close(target, F_TARGET)
-    _close(n_tt, _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"]))
+    _close(n_tt, _shared_n(*_typical(sharing)))
     _close(x, _x_shared(sharing))
     _close(x_ideal, X)
 
@@ -496,9 +530,9 @@ def _needed_over_the_range(sharing, r_of=None):
     """Least N needed with the largest S and greatest with the smallest, over both units and every corner."""
     r_of = r_of or (lambda name: R * _r_ratio(name))
     short = [_shared_n(r_of(name), C_HOLD * _c_ratio(name, side), max(sharing[name]["s"].values()),
-                       sharing[name]["far"]) for name in CORNERS for side in SIDES]
+                       sharing[name]["far"], sharing[name]["out"]) for name in CORNERS for side in SIDES]
     long = [_shared_n(r_of(name), C_HOLD * _c_ratio(name, side), min(sharing[name]["s"].values()),
-                      sharing[name]["far"]) for name in CORNERS for side in SIDES]
+                      sharing[name]["far"], sharing[name]["out"]) for name in CORNERS for side in SIDES]
     return min(short), max(long)
 
 
@@ -515,8 +549,7 @@ def test_trim_range(document, sharing, needed):
                   r"([\d.]+)% to spare at the short end and ([\d.]+)% at the long end\. The shortest N needed "
                   r"must stay (\d+)% above BASE on both cards\. It is ([\d.]+)% above on the model card and "
                   r"([\d.]+)% on the libs.tech/ngspice card, so the choice (holds|does not hold)")
-    tt = sharing["tt"]
-    n_tt = _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"])
+    n_tt = _shared_n(*_typical(sharing))
     least, greatest = needed
     assert int(base) == BASE and int(top) == TOP
     _close(base_share, BASE / n_tt)
@@ -532,14 +565,21 @@ def test_trim_range(document, sharing, needed):
 
 def test_base_choice(sharing, needed):
     # about half of what tt needs, with the short end of both cards kept clear and the top past the long end
-    tt = sharing["tt"]
-    n_tt = _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"])
+    n_tt = _shared_n(*_typical(sharing))
     assert 0.45 <= BASE / n_tt <= 0.6
     assert needed[0] >= (1.0 + BASE_SPARE) * BASE and needed[1] < TOP
     assert 4 * (TOP + LEAD + 2) <= FRAME_CLOCKS
     # half of R at tt clamps and leaves the cutoff row
     n_exact, n, code, clamped, cutoff = _shared_calibration(sharing, "tt", r_factor=0.5)
     assert clamped and n == BASE and cutoff > CUTOFF[1]
+
+
+def test_base_is_the_largest_that_keeps_both_short_ends(document, sharing, needed):
+    rows = _card_rows(document)
+    card_low, _ = _needed_over_the_range(sharing, lambda name: _card_r_typical() * _value(rows[name]["R"]))
+    shortest = min(needed[0], card_low)
+    largest, = _sentence(document, r"The largest BASE that keeps both cards' short ends 5% above it is (\d+)\.")
+    assert int(largest) == math.floor(shortest / (1.0 + BASE_SPARE)) == BASE
 
 
 def _half_code_share():
@@ -558,14 +598,126 @@ def test_half_r(document, sharing, name):
     _, rows = _table(_section(document, "Half of R shorted"), "N needed")
     row = rows[name]
     n_needed, n, _, clamped, cutoff = _shared_calibration(sharing, name, r_factor=0.5)
-    tt = sharing["tt"]
 
     _close(row["N needed"], n_needed)
-    _close(row["of N at tt"], n_needed / _shared_n(R, C_HOLD, tt["s"][COMMON_MODE], tt["far"]))
+    _close(row["of N at tt"], n_needed / _shared_n(*_typical(sharing)))
     assert row["clamped"] == ("yes" if clamped else "no")
     assert int(row["N"]) == n
     _close(row["cutoff (Hz)"], cutoff)
     assert row["cutoff row"] == ("passes" if CUTOFF[0] <= cutoff <= CUTOFF[1] else "fails")
+
+
+# the followers' lag
+
+def _lag_rows(document):
+    return _table(_section(document, "Followers' lag in calibration"), "lag (us)")[1]
+
+
+@pytest.mark.parametrize("name", list(CORNERS))
+def test_lag_table_by_hand(document, sharing, name):
+    row = _lag_rows(document)[name]
+    r, c, c_s, c_far, c_out = _corner_filter(sharing, name)
+    tau = _tau(r, c, c_far, c_out)
+    x = _x_shared(sharing)
+    lag, typical = sharing[name]["lag"], sharing["tt"]["lag"]
+    exact = _shared_cutoff(x * tau / CLOCK, r, c, c_s, c_far, c_out)
+
+    def shift(taken):
+        return 100.0 * (_shared_cutoff(x * taken / CLOCK, r, c, c_s, c_far, c_out) / exact - 1.0)
+
+    tau_ideal = _value(row["tau, ideal followers (us)"]) * 1e-6
+    _close(row["lag of tau (%)"], 100.0 * lag / tau_ideal)
+    _close(row["cutoff with the lag left in (%)"], shift(tau + lag))
+    # both lags are listed to 0.5 ns, which moves the last column by up to 0.001%
+    assert abs(_value(row["cutoff with tt's lag taken off (%)"]) - shift(tau + lag - typical)) <= 0.002
+    # a lag left in lengthens N, so it always raises the cutoff
+    assert _value(row["cutoff with the lag left in (%)"]) > 0.0 and lag > 0.0
+
+    # the 63.2% time through the op amps is the lag plus the slower tau, within the slew's departure from one
+    # exponential, and the ideal copy's tau is R C of the cells within the array's wiring share
+    t632 = _value(row["63.2% time, op amps (us)"]) * 1e-6
+    share = _value(row["selector's share of R (%)"]) / 100.0
+    assert t632 == pytest.approx(lag + tau_ideal * (1.0 + share), abs=0.05 * lag + 0.01e-6)
+    assert tau_ideal == pytest.approx(_tau(R * _r_ratio(name, ngspice=True), c, c_far, c_out), rel=0.03)
+
+
+def test_lag_sentence(document, sharing):
+    text = _section(document, "Followers' lag in calibration")
+    rows = _lag_rows(document)
+    low, high, kept, typical, residual, budget = _sentence(
+        text, r"adds ([\d.]+) to ([\d.]+)% to R\. .* by up to ([\d.]+)%\. A part that takes off tt's ([\d.]+) us at "
+              r"every corner keeps at most ([\d.]+)% of the cutoff, against the ([\d.]+)%")
+    shares = [_value(row["selector's share of R (%)"]) for row in rows.values()]
+    _close(low, min(shares))
+    _close(high, max(shares))
+    _close(kept, max(abs(_value(row["cutoff with the lag left in (%)"])) for row in rows.values()))
+    _close(typical, sharing["tt"]["lag"] * 1e6)
+    _close(residual, max(abs(_value(row["cutoff with tt's lag taken off (%)"])) for row in rows.values()))
+    assert float(residual) < float(budget) == 0.3
+
+
+# second simulations at tt
+
+RAMP = (0.95, 1.05, 20e-6)
+RAMP_TOLERANCE = 0.03
+
+
+def _tt_lines():
+    return [f".lib {Path(os.environ['PDK_ROOT'], LIBRARY)} tt", ".temp 27", ".param vdd=1.8",
+            f".include {sizing.ANALOG}"]
+
+
+def test_far_end_and_buffer_input_against_a_ramp(sharing, tmp_path):
+    # charge drawn over a slow ramp through 1 V, against the AC run of the report
+    low, high, duration = RAMP
+    ramp = f"PWL(0 {low} 2u {low} {2e-6 + duration:.9g} {high})"
+    cells = sizing.BUILD / "spice"
+    deck = ["charge into the off cap switches and the buffer's input on a ramp"] + _tt_lines() + [
+        f".include {cells / (sizing.CAP_SWITCH + '.spice')}",
+        "vvdd vdd 0 1.8", "vvss vss 0 0", "vhold hold 0 1.0",
+        f"vfar far 0 {ramp}"] + [f"xcap{k} far hold vss vdd vdd vss {sizing.CAP_SWITCH}" for k in range(4)] + [
+        "iref vdd ibias 1u", "xbias ibias ibsel ibbuf vdd vss srlpf4_bias", "rsel ibsel vss 1meg",
+        f"vbuf in 0 {ramp}", "xbuf in out out ibbuf vdd vss srlpf4_buffer", "cload out vss 2p",
+        ".options reltol=1e-5", ".control", "set num_threads=1", "tran 10n 24u 0 50n",
+        "meas tran i_far avg i(vfar) from=7u to=17u", "meas tran i_buf avg i(vbuf) from=7u to=17u",
+        f"let c_far = -1e15*i_far/{(high - low) / duration:.9g}", f"let c_buf = -1e15*i_buf/{(high - low) / duration:.9g}",
+        "print c_far c_buf", ".endc", ".end"]
+    found = ngspice.printed(ngspice.run_log(tmp_path / "ramp", "\n".join(deck) + "\n"), ["c_far", "c_buf"])
+    assert found["c_far"] * 1e-15 == pytest.approx(sharing["tt"]["switches"], rel=RAMP_TOLERANCE)
+    assert found["c_buf"] * 1e-15 == pytest.approx(sharing["tt"]["out"], rel=RAMP_TOLERANCE)
+
+
+LAG_TOLERANCE = 0.03
+
+
+def test_lag_against_each_followers_own_delay(sharing, tmp_path):
+    # the selector's charge deficit after the step with R's far end open, where no current through R
+    # drops across its output resistance, and the buffer's delay behind an RC of the calibration's tau
+    low, high = sizing.CALIBRATION_STEP_V
+    step = 20e-6
+    cells = sizing.BUILD / "spice"
+    resistor = sizing.blockdeck.CELLS["resistor"]
+    deck = ["each follower's delay alone"] + _tt_lines() + [
+        f".include {cells / (resistor + '.spice')}",
+        "vvdd vdd 0 1.8", "vvss vss 0 0",
+        f"vin in vss PWL(0 {low} {step:.9g} {low} {step + 1e-9:.9g} {high})",
+        "iref vdd ibias 1u", "xbias ibias ibsel ibbuf vdd vss srlpf4_bias",
+        "xsel in b b ibsel vdd vss srlpf4_selector", f"xr b far vss {resistor}", "cfar far vss 30f",
+        "iref2 vdd ibias2 1u", "xbias2 ibias2 ibsel2 ibbuf2 vdd vss srlpf4_bias", "rsel ibsel2 vss 1meg",
+        f"rc in h {R:.9g}", f"ch h vss {C_HOLD:g}",
+        "xbuf h out out ibbuf2 vdd vss srlpf4_buffer", "cload out vss 2p",
+        ".options reltol=1e-4", f".tran 10n {step + 12 * R * C_HOLD:.9g} 0 1u", ".end"]
+    record = ngspice.run("\n".join(deck) + "\n", tmp_path / "delays", ["v(in)", "v(b)", "v(h)", "v(out)"])
+    t = record["time"]
+    error = record["v(in)"] - record["v(b)"]
+    baseline = np.mean(error[(t > step - 10e-6) & (t < step)])
+    settle = (t >= step) & (t <= step + 30e-6)
+    selector = np.trapezoid(error[settle] - baseline, t[settle]) / (high - low)
+    buffer = (measure.tau_632(t, record["v(out)"], step, 10e-6) - measure.tau_632(t, record["v(h)"], step, 10e-6))
+    print(f"\nselector {selector * 1e9:.0f} ns, buffer {buffer * 1e9:.0f} ns, sum {(selector + buffer) * 1e9:.0f} ns, "
+          f"listed {sharing['tt']['lag'] * 1e9:.0f} ns")
+    assert selector > 0.0 and buffer > 0.0
+    assert selector + buffer == pytest.approx(sharing["tt"]["lag"], rel=LAG_TOLERANCE)
 
 
 # the libs.tech/ngspice card, R as drawn from its sheet over the drawn width and its one end
@@ -583,11 +735,12 @@ def _card_rows(document):
 def test_card_corner_by_hand(document, sharing, name):
     row = _card_rows(document)[name]
     r = _card_r_typical() * _value(row["R"])
-    c, c_s, c_far = C_HOLD * _c_ratio(name), sharing[name]["s"][COMMON_MODE], sharing[name]["far"]
-    n, code, clamped = _calibrated(_x_shared(sharing) * r * (c + c_far) / CLOCK)
-    _close(row["N needed"], _shared_n(r, c, c_s, c_far))
+    c, c_s = C_HOLD * _c_ratio(name), sharing[name]["s"][COMMON_MODE]
+    c_far, c_out = sharing[name]["far"], sharing[name]["out"]
+    n, code, clamped = _calibrated(_x_shared(sharing) * _tau(r, c, c_far, c_out) / CLOCK)
+    _close(row["N needed"], _shared_n(r, c, c_s, c_far, c_out))
     assert row["code"] == f"{code}" + (" (clamped)" if clamped else "")
-    _close(row["cutoff (Hz)"], _shared_cutoff(n, r, c, c_s, c_far))
+    _close(row["cutoff (Hz)"], _shared_cutoff(n, r, c, c_s, c_far, c_out))
 
 
 def test_card_short_end_by_hand(document, sharing):
@@ -684,11 +837,12 @@ def test_far_end(document):
     corner, tau_ns, count, residual = _sentence(
         document, r"At (\w+) its time constant is (\d+) ns, so (\d+) time constants fit in the lead and "
                   r"([\d.e+-]+) of the step is left")
-    tau = _resistance(LENGTH, -40.0, "high") * _end_capacitance(LENGTH, "high")
+    tau = _resistance(LENGTH, -40.0, "high") * _sharing(document)["ss_cold_rcmax"]["far"]
     assert corner == "ss_cold_rcmax"
     _close(tau_ns, tau * 1e9)
     _close(count, LEAD * CLOCK / tau)
-    _close(residual, math.exp(-LEAD * CLOCK / tau))
+    # the far end is listed to 0.1 fF of 34 fF, which the exponent of 12 time constants turns into 2%
+    assert float(residual) == pytest.approx(math.exp(-LEAD * CLOCK / tau), rel=0.03)
 
 
 # cap switches
@@ -712,7 +866,7 @@ def _pair_mv(area):
     return MISMATCH_MV_UM * math.sqrt(2.0 / area)
 
 
-def test_offset(document):
+def test_offset(document, sharing):
     text = _section(document, "Offset")
     device, constant = _sentence(text, r"The kit's A for (\S+) is ([\d.]+) mV um")
     assert device == "sky130_fd_pr__nfet_01v8"
@@ -722,21 +876,24 @@ def test_offset(document):
     value = {name: row["Value"] for name, row in rows.items()}
     area, buffer_area, budget, cut = 150.0, 45.0, 5.5, 10.0
     pair, buffer_pair = _pair_mv(area), _pair_mv(buffer_area)
-    # one selector op amp serves every stage, so its offset adds four times in step
-    room = (budget / 3.0) ** 2 - (STAGES * pair) ** 2
+    # one selector op amp serves every stage, so its offset adds in step, a little under four times
+    passes = _offset_passes(_shared_n(*_typical(sharing)), *_typical(sharing))
+    assert 3.5 < passes < 3.9
+    _close(value["selector offsets on C4, p"], passes)
+    room = (budget / 3.0) ** 2 - (passes * pair) ** 2
     _close(value["selector pair area, each device"], area)
     _close(value["buffer pair area, each device"], buffer_area)
     _close(value["s_sel, pair alone"], pair)
     _close(value["s_buf, pair alone"], buffer_pair)
-    _close(value["chain of the pairs alone, 3 sigma"], 3.0 * math.sqrt((STAGES * pair) ** 2 + buffer_pair**2))
+    _close(value["chain of the pairs alone, 3 sigma"], 3.0 * math.sqrt((passes * pair) ** 2 + buffer_pair**2))
     _close(value["random budget, 3 sigma"], budget)
     _close(value["smallest buffer pair within the budget, pairs alone"], 2.0 * MISMATCH_MV_UM**2 / room)
     loaded = (_value(value["s_sel with the loads, 30 samples"]), _value(value["s_buf with the loads, 30 samples"]))
-    _close(value["chain with the loads, 3 sigma"], 3.0 * math.sqrt((STAGES * loaded[0]) ** 2 + loaded[1] ** 2))
+    _close(value["chain with the loads, 3 sigma"], 3.0 * math.sqrt((passes * loaded[0]) ** 2 + loaded[1] ** 2))
     # the loads only add to the pairs' own sigma
     assert loaded[0] > pair and loaded[1] > buffer_pair
     _close(value["selector pair with its width cut 10 times, s_sel"], _pair_mv(area / cut))
-    cut_chain = 3.0 * math.sqrt((STAGES * _pair_mv(area / cut)) ** 2 + buffer_pair**2)
+    cut_chain = 3.0 * math.sqrt((passes * _pair_mv(area / cut)) ** 2 + buffer_pair**2)
     _close(value["chain with the cut pair, 3 sigma"], cut_chain)
     _close(value["offset limit"], OFFSET_MAX)
 
@@ -946,7 +1103,7 @@ def test_saturation_against_the_bench_script(document, tmp_path, name):
 
 
 @pytest.fixture(scope="module")
-def figures(selector_switch):
+def figures(sizing_cells):
     return sizing.figures()
 
 

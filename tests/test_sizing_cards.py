@@ -6,12 +6,12 @@ import pytest
 from giet_lattice.sim import corners, kit
 from giet_lattice.srlpf import sizing, timing
 
-# every sizing run reads the selector switch as make gds draws it
-pytestmark = pytest.mark.usefixtures("selector_switch")
+# every sizing run reads the switches, R and the hold array as make gds draws them
+pytestmark = pytest.mark.usefixtures("sizing_cells")
 
 
 @pytest.fixture(scope="module")
-def figures(selector_switch):
+def figures(sizing_cells):
     return sizing.figures()
 
 
@@ -123,8 +123,8 @@ def test_report_rows(document, figures):
 # calibration over temperature
 
 def test_calibration_spans(document):
-    assert _row(document, "combined, model card") == ["92", "39.84", "6.5 to 49.5", "22 to 35.5", "34.3", "45.6"]
-    assert _row(document, "libs.tech/ngspice") == ["72", "40.02", "-9.5 to 63.5", "15.5 to 38", "36.3", "43.1"]
+    assert _row(document, "combined, model card") == ["92", "39.97", "5 to 48.5", "20.5 to 34", "34.4", "45.7"]
+    assert _row(document, "libs.tech/ngspice") == ["72", "40.16", "-12 to 61", "12.5 to 35.5", "36.5", "43.2"]
 
 
 @pytest.mark.parametrize("name", kit.CARDS)
@@ -135,7 +135,8 @@ def test_span_ends_just_inside(figures, name):
 
     def cutoff(temperature):
         r = source.xhigh_po_resistance(sizing.RESISTOR_WIDTH_UM, figures["r_length_um"], temperature)
-        filt = sizing.zmodel.Filter(r=r, c=(sizing.C_HOLD,) * 4, c_s=typical["s"], c_far=typical["far"])
+        filt = sizing.zmodel.Filter(r=r, c=(sizing.C_HOLD,) * 4, c_s=typical["s"], c_far=typical["far"],
+                                    c_out=typical["out"])
         return sizing.zmodel.f3db(filt, span["n"])
 
     low, high = span["span"]

@@ -5,7 +5,7 @@ import pytest
 
 from giet_lattice.srlpf.measure import f3db_from_step
 from giet_lattice.srlpf.zmodel import (
-    Filter, attenuation_db, calibration_tau, dc_gain, f3db, frame_matrices, n_for_cutoff, response,
+    Filter, attenuation_db, calibration_tau, dc_gain, f3db, frame_matrices, n_for_cutoff, offset_passes, response,
     single_pole_f3db, single_pole_tau, x_for_cutoff,
 )
 
@@ -233,3 +233,26 @@ def test_single_pole_3db_point_near_half_frame_rate(a, reaches):
         with pytest.raises(ValueError):
             single_pole_f3db(1e6, rc / 1e6, on_time, frame)
 
+
+
+# the selector's offset at C4
+
+def test_offset_passes_four_times_without_charge_sharing():
+    plain = Filter(r=8.66e6, c=(16e-12,) * 4)
+    assert offset_passes(plain, 100) == pytest.approx(4.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("c_s, low, high", [(100e-15, 3.80, 3.95), (221.4e-15, 3.6, 3.8)])
+def test_charge_at_s_hands_part_of_each_pass_back(c_s, low, high):
+    shared = Filter(r=8.66e6, c=(16e-12,) * 4, c_s=c_s, c_far=30.6e-15, c_out=65.5e-15)
+    assert low < offset_passes(shared, 92) < high
+
+
+def test_more_charge_at_s_leaves_fewer_passes():
+    passes = [offset_passes(Filter(r=8.66e6, c=(16e-12,) * 4, c_s=c_s), 92) for c_s in (100e-15, 200e-15)]
+    assert passes[0] > passes[1]
+
+
+def test_offset_source_must_be_named():
+    with pytest.raises(ValueError, match="VIN or VOS"):
+        frame_matrices(Filter(r=8.66e6, c=(16e-12,) * 4), 100, source=3)

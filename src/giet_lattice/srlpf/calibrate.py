@@ -13,15 +13,25 @@ class Calibration:
     clamped: bool
 
 
-def calibrate(tau, x, base=timing.BASE, clock=timing.CLOCK_S):
-    tau, x, clock = float(tau), float(x), float(clock)
+def calibrate(tau, x, base=timing.BASE, clock=timing.CLOCK_S, lag=0.0):
+    """On-time code for the 63.2% time tau of one stage, measured through the followers.
+
+    lag is the followers' own delay in that time, measured at the part's corner, and is taken off
+    before N is solved, so tau in the result is R C alone.
+    """
+    tau, x, clock, lag = float(tau), float(x), float(clock), float(lag)
     if not math.isfinite(tau) or tau <= 0.0:
         raise ValueError(f"tau must be positive and finite, got {tau}")
     if not math.isfinite(x) or x <= 0.0:
         raise ValueError(f"x must be positive and finite, got {x}")
     if not math.isfinite(clock) or clock <= 0.0:
         raise ValueError(f"clock must be positive and finite, got {clock}")
+    if not math.isfinite(lag) or lag < 0.0:
+        raise ValueError(f"lag must be finite and not negative, got {lag}")
+    if lag >= tau:
+        raise ValueError(f"lag {lag} leaves nothing of tau {tau}")
 
+    tau -= lag
     n_exact = x * tau / clock
     # a tie goes up, never to even as round() would. Both neighbours of a tie miss
     # the cutoff by the same fraction, and half up does not depend on N's parity.

@@ -46,14 +46,14 @@ def _pulses(filt, code, preset):
 
 
 def deck(filt: Filter, t_stop, code=None, mode="normal", vin=1.0, step=None, tone=None,
-         preset=0.0, start=None, max_step=2e-6, reltol=1e-3):
+         preset=0.0, start=None, max_step=2e-6, reltol=1e-3, offset=0.0):
     """Deck text.
 
     mode is "normal" (schedule of `code`) or "calibration" (SEL0 and PH4 held
     on). A preset of that many seconds holds SEL0 and PH1 to PH4 on before the
     schedule starts. start sets every hold node (and S and F) to that voltage
     at time zero. step is (time, size) and tone is (amplitude, frequency,
-    start time), both on VIN.
+    start time), both on VIN. offset is the selector follower's, in volts.
     """
     frame = filt.frame_clocks * filt.clock
     ron_cap = filt.r_switch if filt.r_switch > 0 else RON
@@ -61,7 +61,8 @@ def deck(filt: Filter, t_stop, code=None, mode="normal", vin=1.0, step=None, ton
              f".model swi sw vt={THRESHOLD} vh=0.01 ron={RON} roff=1e15",
              f".model swcap sw vt={THRESHOLD} vh=0.01 ron={ron_cap:.9g} roff=1e15",
              f"vvin vin 0 {_vin(vin, step, tone)}",
-             "ebuf b 0 s 0 1",
+             "ebuf b os s 0 1",
+             f"vos os 0 {offset:.9g}",
              f"rmain b f {filt.r:.9g}",
              f"cs s 0 {max(filt.c_s, 1e-18):.9g}",
              f"cfar f 0 {max(filt.c_far, 1e-18):.9g}"]

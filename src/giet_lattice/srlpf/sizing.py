@@ -9,8 +9,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from ..sim import corners, kit, ngspice
-from . import blockdeck, calibrate, timing, zmodel
+from . import blockdeck, calibrate, measure, timing, zmodel
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "srlpf4.limits.toml"
@@ -41,11 +43,25 @@ BUILD = ROOT / "build"
 BENCHES = ROOT / "benches" / "opamps"
 SELECTOR_SWITCH = blockdeck.CELLS["selector"]
 SELECTOR_SWITCHES = 4
-S_LEVELS_V = (0.75, 0.875, 1.0, 1.125, 1.25)
+CAP_SWITCHES = 4
+CAP_SWITCH = blockdeck.CELLS["switch"]
+S_LEVELS_V = (0.75, 1.0, 1.25)
 S_FREQUENCY_HZ = 1e3
 SUPPLY_V = 1.8
 REFERENCE_A = 1e-6
 BUFFER_LOAD_F = 2e-12
+
+# calibration path: the step on VIN, and a record of more than 10 tau at rcmax after it
+CALIBRATION_STEP_V = (0.9, 1.1)
+LAG_STEP_S = 20e-6
+LAG_EDGE_S = 1e-9
+LAG_WINDOW_S = 10e-6
+LAG_RECORD_S = 2.4e-3
+LAG_MAX_STEP_S = 2e-6
+LAG_RELTOL = 1e-4
+# the tail that the delay is read from, in tau after the step
+LAG_FIT_TAUS = (0.5, 3.0)
+LAG_FIT_POINTS = 20
 WORKERS = 2
 
 # the trim range keeps this share below the shortest N needed
@@ -191,8 +207,9 @@ def _ideal(r, c):
     return zmodel.Filter(r=r, c=(c,) * STAGES)
 
 
-def _shared(r, c, c_s, c_far):
-    return zmodel.Filter(r=r, c=(c,) * STAGES, c_s=c_s, c_far=c_far)
+def _shared(r, c, share, s_key="s"):
+    """Four equal stages with a corner's charge sharing, S taken from share[s_key]."""
+    return zmodel.Filter(r=r, c=(c,) * STAGES, c_s=share[s_key], c_far=share["far"], c_out=share["out"])
 
 
 def n_for_cutoff(filt, f_target, steps=30):
@@ -218,8 +235,9 @@ def n_for_cutoff(filt, f_target, steps=30):
     return high
 
 
-def _calibrated(filt, x, limits):
-    result = calibrate.calibrate(zmodel.calibration_tau(filt), x)
+def _calibrated(filt, x, limits, lag=0.0):
+    """Code, cutoff and verdict of a part whose 63.2% time holds the followers' lag."""
+    result = calibrate.calibrate(zmodel.calibration_tau(filt) + lag, x, lag=lag)
     cutoff = zmodel.f3db(filt, result.n)
     inside = limits["cutoff_min"] <= cutoff <= limits["cutoff_max"]
     return result, cutoff, inside
@@ -282,10 +300,16 @@ def _tag(volts):
     return f"{volts:.3f}".replace(".", "v")
 
 
-def s_deck(header, analog, switch):
-    """AC deck of the selector follower at S, alone and with the off selector switches, over S_LEVELS_V."""
-    lines = ["selector follower input and the off selector switches at S",
-             f".include {header}", f".include {analog}", f".include {switch}",
+def sharing_deck(header, analog, selector_switch, cap_switch, level):
+    """AC deck of every charge-sharing node at one level.
+
+    S is the selector follower's input, alone and with the off selector switches. The far end takes the
+    A sides of the four off cap switches, and the output buffer's input sits on C4. One deck a level
+    keeps the operating point quick, because ngspice's gmin stepping slows far more than in proportion
+    to the copies in a deck.
+    """
+    lines = ["charge-sharing nodes of the selector, the cap switches and the output buffer",
+             f".include {header}", f".include {analog}", f".include {selector_switch}", f".include {cap_switch}",
              ".subckt selector_copy in vdd vss",
              f"iref vdd ibias {REFERENCE_A:g}",
              "xbias ibias ibsel ibbuf vdd vss srlpf4_bias",
@@ -294,19 +318,32 @@ def s_deck(header, analog, switch):
              "xbuf bin bout bout ibbuf vdd vss srlpf4_buffer",
              f"cbuf bout vss {BUFFER_LOAD_F:g}",
              ".ends",
+             ".subckt buffer_copy in vdd vss",
+             f"iref vdd ibias {REFERENCE_A:g}",
+             "xbias ibias ibsel ibbuf vdd vss srlpf4_bias",
+             f"vselector sin vss {COMMON_MODE_V:g}",
+             "xsel sin sout sout ibsel vdd vss srlpf4_selector",
+             "xbuf in out out ibbuf vdd vss srlpf4_buffer",
+             f"cbuf out vss {BUFFER_LOAD_F:g}",
+             ".ends",
              "vvdd vdd 0 {vdd}",
              "vvss vss 0 0"]
-    names = []
-    for level in S_LEVELS_V:
-        tag = _tag(level)
-        lines += [f"vamp_{tag} amp_{tag} vss dc {level:g} ac 1", f"xamp_{tag} amp_{tag} vdd vss selector_copy"]
+    tag = _tag(level)
+    lines += [f"vamp_{tag} amp_{tag} vss dc {level:g} ac 1", f"xamp_{tag} amp_{tag} vdd vss selector_copy"]
 
-        # the switches' far sides sit on hold capacitors, which are AC ground here
-        lines += [f"vs_{tag} s_{tag} vss dc {level:g} ac 1", f"xs_{tag} s_{tag} vdd vss selector_copy",
-                  f"vhold_{tag} hold_{tag} vss {level:g}"]
-        lines += [f"xsel{k}_{tag} s_{tag} hold_{tag} vss vdd vss {Path(switch).stem}"
-                  for k in range(SELECTOR_SWITCHES)]
-        names += [f"amp_{tag}", f"s_{tag}"]
+    # the switches' far sides sit on hold capacitors, which are AC ground here
+    lines += [f"vs_{tag} s_{tag} vss dc {level:g} ac 1", f"xs_{tag} s_{tag} vdd vss selector_copy",
+              f"vhold_{tag} hold_{tag} vss {level:g}"]
+    lines += [f"xsel{k}_{tag} s_{tag} hold_{tag} vss vdd vss {Path(selector_switch).stem}"
+              for k in range(SELECTOR_SWITCHES)]
+
+    # cap switches off, A on the far end and B on a hold capacitor
+    lines += [f"vfar_{tag} far_{tag} vss dc {level:g} ac 1"]
+    lines += [f"xcap{k}_{tag} far_{tag} hold_{tag} vss vdd vdd vss {Path(cap_switch).stem}"
+              for k in range(CAP_SWITCHES)]
+
+    lines += [f"vbuf_{tag} buf_{tag} vss dc {level:g} ac 1", f"xbuf_{tag} buf_{tag} vdd vss buffer_copy"]
+    names = [f"amp_{tag}", f"s_{tag}", f"far_{tag}", f"buf_{tag}"]
 
     lines += [".control", "set num_threads=1", "set numdgt=10",
               f"ac lin 1 {S_FREQUENCY_HZ:g} {S_FREQUENCY_HZ:g}"]
@@ -314,6 +351,71 @@ def s_deck(header, analog, switch):
         lines += [f"let c_{name} = 1e15*imag(-i(v{name}))/(2*pi*real(frequency))", f"print c_{name}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", [f"c_{name}" for name in names]
+
+
+def lag_deck(header, analog, cells, stop=LAG_STEP_S + LAG_RECORD_S):
+    """The calibration path twice, once with the followers and once with ideal ones, from one VIN step.
+
+    SEL0 and PH4 are on and the other cap switches off. The ideal copy keeps the output buffer on C4 as
+    a load, so both copies hold the same capacitance and differ by the followers' lag alone.
+    """
+    low, high = CALIBRATION_STEP_V
+    step = f"PWL(0 {low:g} {LAG_STEP_S:.9g} {low:g} {LAG_STEP_S + LAG_EDGE_S:.9g} {high:g})"
+    lines = ["calibration path with the op amps and with ideal followers",
+             f".include {header}", f".include {analog}"]
+    lines += [f".include {path}" for path in cells.values()]
+    lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vin in vss {step}"]
+    switch, resistor, hold = (Path(cells[name]).stem for name in ("switch", "resistor", "hold"))
+    for copy, drive in (("real", None), ("ideal", "e")):
+        lines += [f"iref_{copy} vdd ibias_{copy} {REFERENCE_A:g}",
+                  f"xbias_{copy} ibias_{copy} ibsel_{copy} ibbuf_{copy} vdd vss srlpf4_bias"]
+        if drive is None:
+            lines.append(f"xsel_{copy} in b_{copy} b_{copy} ibsel_{copy} vdd vss srlpf4_selector")
+        else:
+            lines.append(f"esel_{copy} b_{copy} vss in vss 1")
+        lines += [f"xr_{copy} b_{copy} f_{copy} vss {resistor}",
+                  f"xhold_{copy} h1_{copy} h2_{copy} h3_{copy} h4_{copy} vss {hold}",
+                  f"xph4_{copy} f_{copy} h4_{copy} vdd vss vdd vss {switch}"]
+        lines += [f"xph{k}_{copy} f_{copy} h{k}_{copy} vss vdd vdd vss {switch}" for k in (1, 2, 3)]
+        lines += [f"xbuf_{copy} h4_{copy} out_{copy} out_{copy} ibbuf_{copy} vdd vss srlpf4_buffer",
+                  f"cload_{copy} out_{copy} vss {BUFFER_LOAD_F:g}"]
+    lines += ["eideal out_ideal_follower vss h4_ideal vss 1",
+              f".options reltol={LAG_RELTOL:g}",
+              f".tran {LAG_MAX_STEP_S:.9g} {stop:.9g} 0 {LAG_MAX_STEP_S:.9g}", ".end"]
+    return "\n".join(lines) + "\n", ["v(out_real)", "v(out_ideal_follower)"]
+
+
+def follower_lag(record, step=LAG_STEP_S, window=LAG_WINDOW_S):
+    """Delay of the followers and the selector's share of R, from the calibration path and its ideal copy.
+
+    Through ideal followers the step at VOUT is a pure exponential, so its 63.2% time is its tau. Through
+    the op amps it comes later and, because the selector's closed-loop output resistance adds to R, a
+    little slower. Over the tail the log of the two remainders' ratio is a line whose slope gives the
+    second and whose intercept the first. Only the delay is the lag that calibration takes off, since
+    normal operation sees the output resistance too.
+    """
+    time = record["time"]
+    remainders = {}
+    try:
+        tau_ideal = measure.tau_632(time, record["v(out_ideal_follower)"], step, window)
+        t632 = measure.tau_632(time, record["v(out_real)"], step, window)
+        for name in ("v(out_real)", "v(out_ideal_follower)"):
+            before, after = measure.step_levels(time, record[name], step, window)
+            remainders[name] = (after - record[name]) / (after - before)
+    except measure.MeasureError as error:
+        raise SizingError(f"calibration path: {error}") from None
+
+    tail = (time > step + LAG_FIT_TAUS[0] * tau_ideal) & (time < step + LAG_FIT_TAUS[1] * tau_ideal)
+    if np.count_nonzero(tail) < LAG_FIT_POINTS:
+        raise SizingError(f"calibration path: {np.count_nonzero(tail)} points in the tail, "
+                          f"at least {LAG_FIT_POINTS} are needed")
+    real, ideal = remainders["v(out_real)"][tail], remainders["v(out_ideal_follower)"][tail]
+    if not (np.all(real > 0.0) and np.all(ideal > 0.0)):
+        raise SizingError("calibration path: a remainder crosses zero in the tail")
+    slope, intercept = np.polyfit(time[tail] - step, np.log(real / ideal), 1)
+    tau_real = 1.0 / (1.0 / tau_ideal - slope)
+    return dict(lag=float(intercept * tau_real), tau_ideal=float(tau_ideal), tau_real=float(tau_real),
+                share=float(tau_real / tau_ideal - 1.0), t632=float(t632))
 
 
 def _saturation_bench():
@@ -334,36 +436,55 @@ def saturation_margins(folder, header, analog):
     return found["margin_mv"], least
 
 
-def _corner_run(the_kit, name, folder, analog, switch):
+def _corner_run(the_kit, name, folder, analog, cells):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(corners.header(the_kit.combined, name, SUPPLY_V))
-    text, names = s_deck(header, analog, switch)
-    values = ngspice.printed(ngspice.run_log(folder / "input", text), names)
-    follower = {level: values[f"c_amp_{_tag(level)}"] for level in S_LEVELS_V}
-    s = {level: values[f"c_s_{_tag(level)}"] for level in S_LEVELS_V}
+    values = {}
+    for level in S_LEVELS_V:
+        text, names = sharing_deck(header, analog, cells["selector"], cells["switch"], level)
+        values.update(ngspice.printed(ngspice.run_log(folder / f"sharing_{_tag(level)}", text), names))
+    found = {key: {level: values[f"c_{key}_{_tag(level)}"] for level in S_LEVELS_V}
+             for key in ("amp", "s", "far", "buf")}
+
+    text, vectors = lag_deck(header, analog, {key: cells[key] for key in ("switch", "resistor", "hold")})
+    try:
+        record = ngspice.run(text, folder / "lag", vectors)
+    except ngspice.SimulationError as error:
+        raise SizingError(str(error)) from None
+    lag = follower_lag(record)
+
     margin, device = saturation_margins(folder / "saturation", header, analog)
-    return dict(follower=follower, s=s, saturation_mv=margin, saturation_device=device)
+    return dict(follower=found["amp"], s=found["s"], switches=found["far"], buffer=found["buf"],
+                lag=lag["lag"], tau_real=lag["tau_real"], tau_ideal=lag["tau_ideal"], output_share=lag["share"],
+                t632=lag["t632"],
+                saturation_mv=margin, saturation_device=device)
 
 
 _measured = {}
 
 
 def op_amp_runs(the_kit, folder=None, build=None, analog=None):
-    """S and the least saturation margin at every corner. Results are kept for equal inputs."""
+    """Charge-sharing capacitances, the followers' lag and the least saturation margin at every corner.
+
+    Results are kept for equal inputs.
+    """
     analog = Path(analog or ANALOG).resolve()
-    switch = (Path(build or BUILD) / "spice" / f"{SELECTOR_SWITCH}.spice").resolve()
-    for path, source in ((analog, "python -m giet_lattice.srlpf.opamps"), (switch, "make gds")):
+    spice = (Path(build or BUILD) / "spice").resolve()
+    cells = {"selector": spice / f"{SELECTOR_SWITCH}.spice", "switch": spice / f"{CAP_SWITCH}.spice",
+             "resistor": spice / f"{blockdeck.CELLS['resistor']}.spice",
+             "hold": spice / f"{blockdeck.CELLS['hold']}.spice"}
+    for path, source in [(analog, "python -m giet_lattice.srlpf.opamps")] + [(path, "make gds") for path in cells.values()]:
         if not path.is_file():
             raise SizingError(f"subcircuit file {path} is missing ({source} writes it)")
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on PATH")
 
     digest = hashlib.sha256()
-    for path in (analog, switch, BENCHES / "saturation.py"):
+    for path in [analog, BENCHES / "saturation.py"] + list(cells.values()):
         digest.update(path.read_bytes())
-    digest.update(repr((str(the_kit.combined), corners.CORNERS, S_LEVELS_V)).encode())
+    digest.update(repr((str(the_kit.combined), corners.CORNERS, S_LEVELS_V, CALIBRATION_STEP_V)).encode())
     key = digest.hexdigest()
     if key in _measured:
         return _measured[key]
@@ -372,7 +493,7 @@ def op_amp_runs(the_kit, folder=None, build=None, analog=None):
     with tempfile.TemporaryDirectory(prefix="sizing_") as scratch:
         where = Path(folder if folder is not None else scratch).resolve()
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = {name: pool.submit(_corner_run, the_kit, name, where, analog, switch) for name in corners.CORNERS}
+            jobs = {name: pool.submit(_corner_run, the_kit, name, where, analog, cells) for name in corners.CORNERS}
             runs = {name: job.result() for name, job in jobs.items()}
     _measured[key] = runs
     return runs
@@ -438,26 +559,32 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
                       for side in UNIT_SIDES_UM}
     wide = min(UNIT_SIDES_UM, key=lambda side: min(spread[side].values()) / max(spread[side].values()))
 
-    # charge sharing at S and at R's far end
+    # charge sharing at S, at R's far end and on C4
     runs = runs or op_amp_runs(the_kit)
     if set(runs) != set(corners.CORNERS):
         raise SizingError(f"op amp runs cover {sorted(runs)}, not the corners {sorted(corners.CORNERS)}")
     sharing = {}
     for name in corners.CORNERS:
-        s = {level: value * 1e-15 for level, value in runs[name]["s"].items()}
-        if COMMON_MODE_V not in s:
-            raise SizingError(f"S at {name} was not simulated at {COMMON_MODE_V:g} V")
+        levels = {key: {level: value * 1e-15 for level, value in runs[name][key].items()}
+                  for key in ("s", "switches", "buffer")}
+        missing = [key for key, values in levels.items() if COMMON_MODE_V not in values]
+        if missing:
+            raise SizingError(f"{', '.join(missing)} at {name} not simulated at {COMMON_MODE_V:g} V")
+        s = levels["s"]
+        end = ends(name)["r1"]
+        switches = levels["switches"][COMMON_MODE_V]
         sharing[name] = dict(s=s[COMMON_MODE_V], s_low=min(s.values()), s_high=max(s.values()),
-                             far=ends(name)["r1"])
+                             end=end, switches=switches, far=end + switches,
+                             out=levels["buffer"][COMMON_MODE_V], lag=runs[name]["lag"])
     typical = sharing[corners.TYPICAL]
-    design = _shared(r, C_HOLD, typical["s"], typical["far"])
+    design = _shared(r, C_HOLD, typical)
     n_tt = n_for_cutoff(design, f_target)
     x_shared = n_tt * clock / zmodel.calibration_tau(design)
     result.update(runs=runs, sharing=sharing, n_tt=n_tt, x_shared=x_shared,
                   cutoff_shared=zmodel.f3db(design, N_TYPICAL))
 
     def needed(r_corner, c_corner, name, s_key="s"):
-        return n_for_cutoff(_shared(r_corner, c_corner, sharing[name][s_key], sharing[name]["far"]), f_target)
+        return n_for_cutoff(_shared(r_corner, c_corner, sharing[name], s_key), f_target)
 
     def both_ends(r_of, c_of):
         """N needed over both unit sizes and every corner, with the largest and the smallest S."""
@@ -473,13 +600,20 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
         r_ratio = resistance(name) / r_typical
         c_hold = C_HOLD * c_ratio(name, wide)
         share = sharing[name]
-        filt = _shared(r * r_ratio, c_hold, share["s"], share["far"])
-        normal = _calibrated(filt, x_shared, limits)
-        half = _calibrated(_shared(0.5 * r * r_ratio, c_hold, share["s"], share["far"]), x_shared, limits)
+        filt = _shared(r * r_ratio, c_hold, share)
+        normal = _calibrated(filt, x_shared, limits, share["lag"])
+        half = _calibrated(_shared(0.5 * r * r_ratio, c_hold, share), x_shared, limits, share["lag"])
+
+        # the lag left in, and tt's lag taken off at every corner, with N unrounded
+        tau = zmodel.calibration_tau(filt)
+        exact = zmodel.f3db(filt, x_shared * tau / clock)
+        lag_kept = zmodel.f3db(filt, x_shared * (tau + share["lag"]) / clock) / exact - 1.0
+        lag_typical = zmodel.f3db(filt, x_shared * (tau + share["lag"] - typical["lag"]) / clock) / exact - 1.0
         rows.append(dict(name=name, r_ratio=r_ratio, c_ratio=c_ratio(name, wide),
                          rc={side: spread[side][name] for side in UNIT_SIDES_UM},
                          rc_ngspice=spread_ngspice[wide][name],
-                         n_needed=n_for_cutoff(filt, f_target), normal=normal, half=half))
+                         n_needed=n_for_cutoff(filt, f_target), normal=normal, half=half,
+                         tau=tau, lag_kept=lag_kept, lag_typical=lag_typical))
     result.update(
         kit=the_kit, corners=rows, wide=wide, spread=spread,
         mim={name: the_kit.mim(name) for name in ("low", "nom", "high")},
@@ -499,10 +633,11 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
         rows = []
         for corner in corners.CORNERS:
             c_hold = C_HOLD * c_ratio(corner, wide)
-            filt = _shared(r_card[corner], c_hold, sharing[corner]["s"], sharing[corner]["far"])
+            filt = _shared(r_card[corner], c_hold, sharing[corner])
             rows.append(dict(name=corner, r_ratio=r_card[corner] / r_card[corners.TYPICAL],
                              rc={side: spreads[side][corner] for side in UNIT_SIDES_UM},
-                             n_needed=n_for_cutoff(filt, f_target), normal=_calibrated(filt, x_shared, limits)))
+                             n_needed=n_for_cutoff(filt, f_target),
+                             normal=_calibrated(filt, x_shared, limits, sharing[corner]["lag"])))
         parameters, body, end = {}, {}, {}
         for corner in ("low", "nom", "high"):
             card = source.xhigh_po(corner) if other is None else other.xhigh_po(RESISTOR_WIDTH_UM, corner)
@@ -532,6 +667,7 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
     )
     result["base_kept"] = {name: trim_kept(card["n_drawn_low"], card["n_drawn_high"])
                            for name, card in cards.items()}
+    result["base_largest"] = math.floor(min(card["n_drawn_low"] for card in cards.values()) / (1.0 + BASE_SPARE))
 
     # quantisation at the shortest on-time
     shortest = _ideal(timing.BASE * clock / x / C_HOLD, C_HOLD)
@@ -546,7 +682,7 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
     far = {name: ends(name) for name in (rcmin, rcmax)}
     saturation = {name: (run["saturation_mv"], run["saturation_device"]) for name, run in runs.items()}
     least = least_margin(saturation)
-    tau_far = resistance(rcmax) * far[rcmax]["r1"]
+    tau_far = resistance(rcmax) * sharing[rcmax]["far"]
     result.update(
         gain_error_db=passes * 20.0 * math.log10(gain / (1.0 + gain)), passes=passes,
         charge_db=STAGES * ONE_OPENING_DB / (1.0 - result["a"]),
@@ -572,7 +708,7 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
     result["calibration"] = {
         name: calibration_span(lambda t, source=source: source.xhigh_po_resistance(*resistor, t, "nom"),
                                x_shared, limits, f_target, round(result["cutoff_spare_pct"], 2),
-                               design=lambda r: _shared(r, C_HOLD, typical["s"], typical["far"]))
+                               design=lambda r: _shared(r, C_HOLD, typical))
         for name, source in (("combined", the_kit), ("ngspice", the_card))}
 
     # offset
@@ -583,14 +719,16 @@ def figures(limits_path=LIMITS, the_kit=None, the_card=None, runs=None):
 
     s_select = pair(PAIR_AREA_UM2)
     s_buffer = pair(BUFFER_PAIR_AREA_UM2)
-    room = (OFFSET_RANDOM_MV / 3.0) ** 2 - STAGES**2 * s_select**2
+    offset_passes = zmodel.offset_passes(design, n_tt)
+    room = (OFFSET_RANDOM_MV / 3.0) ** 2 - offset_passes**2 * s_select**2
     s_cut = pair(PAIR_AREA_UM2 / WIDTH_CUT)
     result.update(
-        mismatch_mv_um=constant_mv_um, s_select=s_select, s_buffer=s_buffer,
-        chain_3sigma=3.0 * math.hypot(STAGES * s_select, s_buffer),
+        mismatch_mv_um=constant_mv_um, s_select=s_select, s_buffer=s_buffer, offset_passes=offset_passes,
+        chain_3sigma=3.0 * math.hypot(offset_passes * s_select, s_buffer),
         buffer_area_min=2.0 * constant_mv_um**2 / room if room > 0.0 else math.inf,
-        s_cut=s_cut, cut_3sigma=3.0 * math.hypot(STAGES * s_cut, s_buffer),
-        chain_loaded_3sigma=3.0 * math.hypot(STAGES * FOLLOWER_SIGMA_MV["selector"], FOLLOWER_SIGMA_MV["buffer"]),
+        s_cut=s_cut, cut_3sigma=3.0 * math.hypot(offset_passes * s_cut, s_buffer),
+        chain_loaded_3sigma=3.0 * math.hypot(offset_passes * FOLLOWER_SIGMA_MV["selector"],
+                                             FOLLOWER_SIGMA_MV["buffer"]),
     )
 
     # area of the hold capacitor plates
@@ -688,37 +826,86 @@ def report(f):
 
     # charge sharing
     runs, sharing = f["runs"], f["sharing"]
-    shown = (INPUT_RANGE_V[0], COMMON_MODE_V, INPUT_RANGE_V[1])
+    shown = S_LEVELS_V
     rows = []
     for name in corners.CORNERS:
+        share = sharing[name]
         rows.append([name] + [f"{runs[name]['follower'][level]:.1f}" for level in shown]
                     + [f"{runs[name]['s'][level]:.1f}" for level in shown]
-                    + [f"{sharing[name]['far'] * 1e15:.1f}"])
+                    + [f"{share[key] * 1e15:.1f}" for key in ("end", "switches", "far", "out")])
     s_all = [value for run in runs.values() for value in run["s"].values()]
+    far_all = [run["switches"][level] for run in runs.values() for level in S_LEVELS_V]
+    out_all = [run["buffer"][level] for run in runs.values() for level in S_LEVELS_V]
     lines += [
         "## Charge sharing",
         "",
         "The selector op amp's input and the four off selector switches form node S. S still holds the "
         "previous window's input when SEL(k-1) closes and shares it with C(k-1). R's far end is charged to "
         "the stage input during the lead and adds its charge to Ck. The z-domain model carries both as "
-        "states.",
+        "states. The output buffer's input sits on C4 at all times, so it adds to C4 in normal operation "
+        "and in calibration alike.",
         "",
-        f"S is read from an AC run at {S_FREQUENCY_HZ / 1e3:g} kHz of the selector follower, with "
-        f"srlpf4_bias on {REFERENCE_A * 1e6:g} uA and the output buffer present, once alone and once with "
-        f"{SELECTOR_SWITCHES} off `{SELECTOR_SWITCH}` switches on its input (gate low, far side held). Each "
-        "corner takes its transistor, resistor and capacitor sections and its temperature from the combined "
-        f"library. The input is set to {len(S_LEVELS_V)} levels from {S_LEVELS_V[0]:g} to "
-        f"{S_LEVELS_V[-1]:g} V, and three are listed. The far end is the kit's capacitance at each end of R "
-        "as sized.",
+        f"Every capacitance is read from an AC run at {S_FREQUENCY_HZ / 1e3:g} kHz. Each corner takes its "
+        "transistor, resistor and capacitor sections and its temperature from the combined library, and the "
+        f"node is set to {len(S_LEVELS_V)} levels from {S_LEVELS_V[0]:g} to {S_LEVELS_V[-1]:g} V. S is the "
+        f"selector follower's input, with srlpf4_bias on {REFERENCE_A * 1e6:g} uA and the output buffer "
+        f"present, once alone and once with {SELECTOR_SWITCHES} off `{SELECTOR_SWITCH}` switches on it (gate "
+        f"low, far side held). The far end is the kit's capacitance at R's end as sized and the A sides of "
+        f"the {CAP_SWITCHES} off `{CAP_SWITCH}` cap switches (gate low, B held). The buffer's input is that "
+        f"of the srlpf4_buffer follower loaded by {BUFFER_LOAD_F * 1e12:g} pF. The table lists S at each "
+        f"level and the rest at the {COMMON_MODE_V:g} V common mode.",
         "",
         _table(["Corner"] + [f"op amp, {level:g} V (fF)" for level in shown]
-               + [f"S, {level:g} V (fF)" for level in shown] + ["far end (fF)"], rows),
+               + [f"S, {level:g} V (fF)" for level in shown]
+               + ["R's end (fF)", "cap switches (fF)", "far end (fF)", "buffer input (fF)"], rows),
         "",
-        f"S spans {min(s_all):.1f} to {max(s_all):.1f} fF over the corners and the input range. The model "
-        f"takes S at the {COMMON_MODE_V:g} V common mode. With the charge sharing at tt, N = {N_TYPICAL} "
-        f"gives {f['cutoff_shared']:.2f} Hz and {f['f_target']:g} Hz needs N = {f['n_tt']:.1f}, so "
-        f"calibration uses x = {f['x_shared']:.4f} against the ideal {f['x']:.4f}. The trim range is judged "
-        "with the largest S of each corner at its short end and the smallest at its long end.",
+        f"S spans {min(s_all):.1f} to {max(s_all):.1f} fF over the corners and the input range, the cap "
+        f"switches {min(far_all):.1f} to {max(far_all):.1f} fF and the buffer's input {min(out_all):.1f} to "
+        f"{max(out_all):.1f} fF. The model takes each at the {COMMON_MODE_V:g} V common mode. With the "
+        f"charge sharing at tt, N = {N_TYPICAL} gives {f['cutoff_shared']:.2f} Hz and {f['f_target']:g} Hz "
+        f"needs N = {f['n_tt']:.1f}, so calibration uses x = {f['x_shared']:.4f} against the ideal "
+        f"{f['x']:.4f}. The trim range is judged with the largest S of each corner at its short end and the "
+        "smallest at its long end.",
+        "",
+    ]
+
+    # lag
+    low, high = CALIBRATION_STEP_V
+    rows = []
+    for c in f["corners"]:
+        run = runs[c["name"]]
+        rows.append([c["name"], f"{run['tau_ideal'] * 1e6:.2f}", f"{run['t632'] * 1e6:.2f}",
+                     f"{run['lag'] * 1e6:.3f}", f"{100.0 * run['lag'] / run['tau_ideal']:.2f}",
+                     f"{100.0 * run['output_share']:.2f}", f"{100.0 * c['lag_kept']:+.2f}",
+                     f"{100.0 * c['lag_typical']:+.3f}"])
+    typical_lag = runs[corners.TYPICAL]["lag"]
+    residual = max(abs(c["lag_typical"]) for c in f["corners"])
+    shares = [run["output_share"] * 100.0 for run in runs.values()]
+    lines += [
+        "### Followers' lag in calibration",
+        "",
+        "In calibration the 63.2% time at VOUT holds the selector's slew and settling after the step and "
+        "the output buffer's delay behind C4. Calibration takes this lag off before it solves N. The lag "
+        "is measured at each corner on the calibration path as drawn (the selector follower, R, the cap "
+        "switches with PH4 on, the hold array and the output buffer with its load) against the same path "
+        "with ideal followers, in which the output buffer stays on C4 as a load. Both copies take one step "
+        f"on VIN from {low:g} to {high:g} V. The ideal copy's step is one exponential. Through the op "
+        "amps it comes later and a little slower, because the selector's closed-loop output resistance adds "
+        f"to R. Over {LAG_FIT_TAUS[0]:g} to {LAG_FIT_TAUS[1]:g} tau after the step the log of the two "
+        "remainders' ratio is a straight line, and its intercept gives the delay and its slope the added "
+        "resistance.",
+        "",
+        _table(["Corner", "tau, ideal followers (us)", "63.2% time, op amps (us)", "lag (us)",
+                "lag of tau (%)", "selector's share of R (%)", "cutoff with the lag left in (%)",
+                "cutoff with tt's lag taken off (%)"], rows),
+        "",
+        f"The selector's output resistance adds {min(shares):.2f} to {max(shares):.2f}% to R. It stays in "
+        "the measured tau, because the selector drives R through the same resistance in every window of "
+        "normal operation. Left in, the lag would lengthen N and raise the cutoff by up to "
+        f"{max(abs(c['lag_kept']) for c in f['corners']) * 100:.2f}%. A part that takes off tt's "
+        f"{typical_lag * 1e6:.3f} us at every corner keeps at most {residual * 100:.3f}% of the cutoff, "
+        f"against the {dict(CUTOFF_BUDGET_PCT)['63.2% point']:g}% that the budget gives the 63.2% point. "
+        "The codes and cutoffs below take off each corner's own lag.",
         "",
     ]
 
@@ -776,7 +963,9 @@ def report(f):
         f"{cards['combined']['margin_drawn_low'] * 100:.1f}% above on the model card and "
         f"{cards['ngspice']['margin_drawn_low'] * 100:.1f}% on the libs.tech/ngspice card, so the choice "
         + ("holds" if all(kept.values()) else "does not hold")
-        + f". Half a code at N = {timing.BASE} moves the cutoff by {f['half_code_share'] * 100:.2f}%.",
+        + f". The largest BASE that keeps both cards' short ends {BASE_SPARE * 100:g}% above it is "
+        f"{f['base_largest']}. Half a code at N = {timing.BASE} moves the cutoff by "
+        f"{f['half_code_share'] * 100:.2f}%.",
         "",
     ]
 
@@ -912,7 +1101,8 @@ def report(f):
              f"{SATURATION_MIN_MV:g} mV of saturation margin for every device at all five corners"],
         ]),
         "",
-        f"R's far end charges through R during the lead. At {f['rcmax']} its time constant is "
+        f"R's far end, with the cap switches' A sides, charges through R during the lead. At "
+        f"{f['rcmax']} its time constant is "
         f"{f['tau_far'] * 1e9:.0f} ns, so {f['lead_s'] / f['tau_far']:.0f} time constants fit in the lead "
         f"and {f['far_residual']:.1e} of the step is left.",
         "",
@@ -956,13 +1146,17 @@ def report(f):
         "## Offset",
         "",
         f"A pair's offset is s = A sqrt(2 / WL). The kit's A for {INPUT_DEVICE} is "
-        f"{f['mismatch_mv_um']:.3f} mV um. The selector's offset passes once for each stage, so the "
-        "chain's random offset is 3 sqrt(16 s_sel^2 + s_buf^2). The pairs are the drawn common-centroid "
+        f"{f['mismatch_mv_um']:.3f} mV um. The selector's offset passes once for each stage, but S hands "
+        "part of each pass back to the stage before when SEL(k-1) closes, so the z-domain model with the "
+        f"design's charge sharing at tt and N = {f['n_tt']:.1f} leaves {f['offset_passes']:.2f} selector "
+        "offsets on C4 (four without charge sharing). The chain's random offset is then "
+        "3 sqrt((p s_sel)^2 + s_buf^2) with p that count. The pairs are the drawn common-centroid "
         "cells, and the loads add their share (gm_load / gm_in) to each follower's sigma. The op amps' "
         "30-sample rows measure that sigma with the loads, and the last chain figure takes it from the run "
         "of `signoff/opamps.toml` on 2026-12-24.",
         "",
         _table(["Quantity", "Value"], [
+            ["selector offsets on C4, p", f"{f['offset_passes']:.2f}"],
             ["selector pair area, each device", f"{PAIR_AREA_UM2:g} um2"],
             ["buffer pair area, each device", f"{BUFFER_PAIR_AREA_UM2:g} um2"],
             ["s_sel, pair alone", f"{f['s_select']:.3f} mV"],

@@ -9,8 +9,9 @@ RESPONSE_3DB = 1.0 / math.sqrt(2.0)
 SCAN_POINTS = 2000
 BISECTIONS = 60
 
-V1, V2, V3, V4, VS, VF, VIN = range(7)
+V1, V2, V3, V4, VS, VF, VIN, VOS = range(8)
 HOLD = (V1, V2, V3, V4)
+NODES = 8
 
 
 @dataclass
@@ -71,8 +72,8 @@ def _share(nodes, weights, target=None):
     if sum(weights) == 0.0:
         weights = [0.0] * (len(nodes) - 1) + [1.0]
     total = sum(weights)
-    step = np.eye(7)
-    row = np.zeros(7)
+    step = np.eye(NODES)
+    row = np.zeros(NODES)
     for node, weight in zip(nodes, weights):
         row[node] += weight / total
     for node in target if target is not None else nodes:
@@ -80,21 +81,24 @@ def _share(nodes, weights, target=None):
     return step
 
 
-def _settle(nodes, source, factor):
-    step = np.eye(7)
+def _settle(nodes, factor):
+    # towards the selector's output, S plus its offset
+    step = np.eye(NODES)
     for node in nodes:
         step[node] = 0.0
         step[node, node] = factor
-        step[node, source] += 1.0 - factor
+        step[node, VS] += 1.0 - factor
+        step[node, VOS] += 1.0 - factor
     return step
 
 
-def frame_matrices(filt, n_on):
+def _frame(filt, n_on):
+    """One frame as a matrix on the node vector, the input and the selector's offset included."""
     _check(filt, n_on)
     resistance = filt.r + filt.r_switch
     lead_factor = _decay(filt.lead * filt.clock, resistance, filt.c_far)
 
-    frame = np.eye(7)
+    frame = np.eye(NODES)
     for k in range(1, 5):
         hold = HOLD[k - 1]
         c_hold = filt.c[k - 1] + (filt.c_out if k == 4 else 0.0)
@@ -106,17 +110,24 @@ def frame_matrices(filt, n_on):
             select = _share([VS, HOLD[k - 2]], [filt.c_s, filt.c[k - 2]])
 
         # lead, far end alone
-        lead = _settle([VF], VS, lead_factor)
+        lead = _settle([VF], lead_factor)
 
         # cap switch on
         join = _share([VF, hold], [filt.c_far, c_hold])
         on_factor = _decay(n_on * filt.clock, resistance, c_hold + filt.c_far)
-        charge = _settle([VF, hold], VS, on_factor)
+        charge = _settle([VF, hold], on_factor)
 
         frame = charge @ join @ lead @ select @ frame
+    return frame
 
+
+def frame_matrices(filt, n_on, source=VIN):
+    """State-space matrices of one frame from VIN, or from the selector's offset with source=VOS."""
+    if source not in (VIN, VOS):
+        raise ValueError("the source is VIN or VOS")
+    frame = _frame(filt, n_on)
     a = frame[:6, :6]
-    b = frame[:6, 6:7]
+    b = frame[:6, source:source + 1]
     c = np.zeros((1, 6))
     c[0, V4] = 1.0
     return a, b, c
@@ -146,6 +157,16 @@ def response(filt, n_on, freqs):
 
 def dc_gain(filt, n_on):
     return float(response(filt, n_on, [0.0])[0].real)
+
+
+def offset_passes(filt, n_on):
+    """Selector offsets that C4 holds at DC, four without charge sharing.
+
+    S keeps the previous stage's input and shares it with C(k-1) when SEL(k-1) closes, which pulls part
+    of each pass back before the next stage takes it.
+    """
+    a, b, c = frame_matrices(filt, n_on, VOS)
+    return float(_transfer(a, b, c, filt.frame, np.zeros(1))[0].real)
 
 
 def f3db(filt, n_on):

@@ -44,19 +44,33 @@ The cutoff is close to proportional to the on-time. The table holds RC at 138.6 
 
 ## Charge sharing
 
-The selector op amp's input and the four off selector switches form node S. S still holds the previous window's input when SEL(k-1) closes and shares it with C(k-1). R's far end is charged to the stage input during the lead and adds its charge to Ck. The z-domain model carries both as states.
+The selector op amp's input and the four off selector switches form node S. S still holds the previous window's input when SEL(k-1) closes and shares it with C(k-1). R's far end is charged to the stage input during the lead and adds its charge to Ck. The z-domain model carries both as states. The output buffer's input sits on C4 at all times, so it adds to C4 in normal operation and in calibration alike.
 
-S is read from an AC run at 1 kHz of the selector follower, with srlpf4_bias on 1 uA and the output buffer present, once alone and once with 4 off `tgate_n2_p2_l0p15_f2_inv` switches on its input (gate low, far side held). Each corner takes its transistor, resistor and capacitor sections and its temperature from the combined library. The input is set to 5 levels from 0.75 to 1.25 V, and three are listed. The far end is the kit's capacitance at each end of R as sized.
+Every capacitance is read from an AC run at 1 kHz. Each corner takes its transistor, resistor and capacitor sections and its temperature from the combined library, and the node is set to 3 levels from 0.75 to 1.25 V. S is the selector follower's input, with srlpf4_bias on 1 uA and the output buffer present, once alone and once with 4 off `tgate_n2_p2_l0p15_f2_inv` switches on it (gate low, far side held). The far end is the kit's capacitance at R's end as sized and the A sides of the 4 off `tgate_n5_p5_l0p15_f2` cap switches (gate low, B held). The buffer's input is that of the srlpf4_buffer follower loaded by 2 pF. The table lists S at each level and the rest at the 1 V common mode.
 
-| Corner | op amp, 0.75 V (fF) | op amp, 1 V (fF) | op amp, 1.25 V (fF) | S, 0.75 V (fF) | S, 1 V (fF) | S, 1.25 V (fF) | far end (fF) |
+| Corner | op amp, 0.75 V (fF) | op amp, 1 V (fF) | op amp, 1.25 V (fF) | S, 0.75 V (fF) | S, 1 V (fF) | S, 1.25 V (fF) | R's end (fF) | cap switches (fF) | far end (fF) | buffer input (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 233.8 | 216.5 | 203.6 | 238.7 | 221.4 | 208.5 | 18.4 | 12.2 | 30.6 | 65.5 |
+| ss_hot_rcmin | 229.3 | 212.9 | 200.5 | 234.4 | 217.9 | 205.6 | 14.9 | 12.5 | 27.5 | 64.4 |
+| ss_cold_rcmax | 243.4 | 222.4 | 208.4 | 248.5 | 227.4 | 213.5 | 21.9 | 12.5 | 34.5 | 67.4 |
+| ff_hot_rcmin | 227.8 | 212.2 | 200.1 | 232.5 | 216.9 | 204.8 | 14.9 | 11.7 | 26.7 | 64.2 |
+| ff_cold_rcmax | 240.3 | 221.5 | 207.9 | 244.9 | 226.2 | 212.6 | 21.9 | 11.7 | 33.7 | 67.0 |
+
+S spans 204.8 to 248.5 fF over the corners and the input range, the cap switches 11.7 to 12.7 fF and the buffer's input 60.5 to 74.0 fF. The model takes each at the 1 V common mode. With the charge sharing at tt, N = 100 gives 43.18 Hz and 40 Hz needs N = 92.1, so calibration uses x = 0.1321 against the ideal 0.1443. The trim range is judged with the largest S of each corner at its short end and the smallest at its long end.
+
+### Followers' lag in calibration
+
+In calibration the 63.2% time at VOUT holds the selector's slew and settling after the step and the output buffer's delay behind C4. Calibration takes this lag off before it solves N. The lag is measured at each corner on the calibration path as drawn (the selector follower, R, the cap switches with PH4 on, the hold array and the output buffer with its load) against the same path with ideal followers, in which the output buffer stays on C4 as a load. Both copies take one step on VIN from 0.9 to 1.1 V. The ideal copy's step is one exponential. Through the op amps it comes later and a little slower, because the selector's closed-loop output resistance adds to R. Over 0.5 to 3 tau after the step the log of the two remainders' ratio is a straight line, and its intercept gives the delay and its slope the added resistance.
+
+| Corner | tau, ideal followers (us) | 63.2% time, op amps (us) | lag (us) | lag of tau (%) | selector's share of R (%) | cutoff with the lag left in (%) | cutoff with tt's lag taken off (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 233.8 | 216.5 | 203.6 | 238.7 | 221.4 | 208.5 | 18.4 |
-| ss_hot_rcmin | 229.3 | 212.9 | 200.5 | 234.4 | 217.9 | 205.6 | 14.9 |
-| ss_cold_rcmax | 243.4 | 222.4 | 208.4 | 248.5 | 227.4 | 213.5 | 21.9 |
-| ff_hot_rcmin | 227.8 | 212.2 | 200.1 | 232.5 | 216.9 | 204.8 | 14.9 |
-| ff_cold_rcmax | 240.3 | 221.5 | 207.9 | 244.9 | 226.2 | 212.6 | 21.9 |
+| tt | 140.17 | 141.25 | 0.618 | 0.44 | 0.33 | +0.41 | +0.000 |
+| ss_hot_rcmin | 105.10 | 106.16 | 0.596 | 0.57 | 0.45 | +0.61 | -0.022 |
+| ss_cold_rcmax | 181.76 | 182.86 | 0.650 | 0.36 | 0.25 | +0.28 | +0.013 |
+| ff_hot_rcmin | 105.07 | 106.12 | 0.587 | 0.56 | 0.44 | +0.60 | -0.032 |
+| ff_cold_rcmax | 181.34 | 182.43 | 0.641 | 0.35 | 0.25 | +0.27 | +0.010 |
 
-S spans 204.8 to 248.5 fF over the corners and the input range. The model takes S at the 1 V common mode. With the charge sharing at tt, N = 100 gives 43.05 Hz and 40 Hz needs N = 92.4, so calibration uses x = 0.1332 against the ideal 0.1443. The trim range is judged with the largest S of each corner at its short end and the smallest at its long end.
+The selector's output resistance adds 0.25 to 0.45% to R. It stays in the measured tau, because the selector drives R through the same resistance in every window of normal operation. Left in, the lag would lengthen N and raise the cutoff by up to 0.61%. A part that takes off tt's 0.618 us at every corner keeps at most 0.032% of the cutoff, against the 0.3% that the budget gives the 63.2% point. The codes and cutoffs below take off each corner's own lag.
 
 ## RC spread and trim range
 
@@ -72,13 +86,13 @@ ngspice applies no tc1 or tc2 to this card's body, because the body's value is a
 
 | Corner | Setting | R | C | RC, 7 um units | RC, 20 um units | RC in ngspice | N needed | code | cutoff (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 27 C, res nom, cap nom | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 92.4 | 43 | 39.84 |
-| ss_hot_rcmin | ss, 85 C, res low, cap low | 0.744 | 0.867 | 0.644 | 0.656 | 0.737 | 59.0 | 11 | 40.63 |
-| ss_cold_rcmax | ss, -40 C, res high, cap high | 1.366 | 1.145 | 1.563 | 1.537 | 1.317 | 145.5 | 95 | 39.62 |
-| ff_hot_rcmin | ff, 85 C, res low, cap low | 0.744 | 0.867 | 0.644 | 0.656 | 0.737 | 59.0 | 11 | 40.61 |
-| ff_cold_rcmax | ff, -40 C, res high, cap high | 1.366 | 1.145 | 1.563 | 1.537 | 1.317 | 145.6 | 95 | 39.60 |
+| tt | tt, 27 C, res nom, cap nom | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 92.1 | 43 | 39.97 |
+| ss_hot_rcmin | ss, 85 C, res low, cap low | 0.744 | 0.867 | 0.644 | 0.656 | 0.737 | 58.7 | 10 | 40.17 |
+| ss_cold_rcmax | ss, -40 C, res high, cap high | 1.366 | 1.145 | 1.563 | 1.537 | 1.317 | 145.0 | 95 | 39.74 |
+| ff_hot_rcmin | ff, 85 C, res low, cap low | 0.744 | 0.867 | 0.644 | 0.656 | 0.737 | 58.8 | 10 | 40.14 |
+| ff_cold_rcmax | ff, -40 C, res high, cap high | 1.366 | 1.145 | 1.563 | 1.537 | 1.317 | 145.1 | 95 | 39.72 |
 
-BASE = 49 is 0.53 of the N that tt needs with charge sharing, and the code range reaches N = 176. Over both unit sizes, every corner and both ends of S the corners need N from 58.6 to 146.1, so the trim range covers the spread with 19.7% to spare at the short end and 20.5% at the long end. The shortest N needed must stay 5% above BASE on both cards. It is 19.7% above on the model card and 6.0% on the libs.tech/ngspice card, so the choice holds. Half a code at N = 49 moves the cutoff by 1.02%.
+BASE = 49 is 0.53 of the N that tt needs with charge sharing, and the code range reaches N = 176. Over both unit sizes, every corner and both ends of S the corners need N from 58.4 to 145.7, so the trim range covers the spread with 19.1% to spare at the short end and 20.8% at the long end. The shortest N needed must stay 5% above BASE on both cards. It is 19.1% above on the model card and 5.6% on the libs.tech/ngspice card, so the choice holds. The largest BASE that keeps both cards' short ends 5% above it is 49. Half a code at N = 49 moves the cutoff by 1.02%.
 
 ### Half of R shorted
 
@@ -86,11 +100,11 @@ With half of R shorted calibration asks for half the on-time. Where that lies be
 
 | Corner | N needed | of N at tt | clamped | N | cutoff (Hz) | cutoff row |
 |---|---|---|---|---|---|---|
-| tt | 46.2 | 0.50 | yes | 49 | 42.2 | fails |
-| ss_hot_rcmin | 29.8 | 0.32 | yes | 49 | 64.3 | fails |
-| ss_cold_rcmax | 72.2 | 0.78 | no | 72 | 39.6 | passes |
-| ff_hot_rcmin | 29.8 | 0.32 | yes | 49 | 64.3 | fails |
-| ff_cold_rcmax | 72.2 | 0.78 | no | 72 | 39.6 | passes |
+| tt | 46.0 | 0.50 | yes | 49 | 42.4 | fails |
+| ss_hot_rcmin | 29.7 | 0.32 | yes | 49 | 64.5 | fails |
+| ss_cold_rcmax | 71.9 | 0.78 | no | 72 | 39.7 | passes |
+| ff_hot_rcmin | 29.7 | 0.32 | yes | 49 | 64.4 | fails |
+| ff_cold_rcmax | 71.9 | 0.78 | no | 72 | 39.7 | passes |
 
 ### The libs.tech/ngspice card
 
@@ -111,13 +125,13 @@ On the ngspice card the corners give the following. N needed, the code and the c
 
 | Corner | R | RC, 7 um units | RC, 20 um units | N needed | code | cutoff (Hz) |
 |---|---|---|---|---|---|---|
-| tt | 1.000 | 1.000 | 1.000 | 72.0 | 23 | 40.02 |
-| ss_hot_rcmin | 0.846 | 0.733 | 0.746 | 52.3 | 4 | 40.51 |
-| ss_cold_rcmax | 1.204 | 1.378 | 1.355 | 99.9 | 50 | 39.68 |
-| ff_hot_rcmin | 0.846 | 0.733 | 0.746 | 52.3 | 4 | 40.49 |
-| ff_cold_rcmax | 1.204 | 1.378 | 1.355 | 99.9 | 50 | 39.67 |
+| tt | 1.000 | 1.000 | 1.000 | 71.7 | 23 | 40.16 |
+| ss_hot_rcmin | 0.846 | 0.733 | 0.746 | 52.0 | 4 | 40.67 |
+| ss_cold_rcmax | 1.204 | 1.378 | 1.355 | 99.5 | 50 | 39.80 |
+| ff_hot_rcmin | 0.846 | 0.733 | 0.746 | 52.1 | 4 | 40.64 |
+| ff_cold_rcmax | 1.204 | 1.378 | 1.355 | 99.6 | 50 | 39.78 |
 
-The ngspice card's RC spreads from 0.733 to 1.378, against 0.644 to 1.563 on the model card. R as drawn is lower on this card, though, so over both unit sizes and both ends of S its corners need N from 52.0 to 100.3, and the trim range covers them. The short end is 6.0% above BASE and the long end has 75.5% to spare.
+The ngspice card's RC spreads from 0.733 to 1.378, against 0.644 to 1.563 on the model card. R as drawn is lower on this card, though, so over both unit sizes and both ends of S its corners need N from 51.7 to 100.0, and the trim range covers them. The short end is 5.6% above BASE and the long end has 76.0% to spare.
 
 ### Calibration over temperature
 
@@ -125,8 +139,8 @@ A code taken at 27 C holds the cutoff only near that temperature, because R move
 
 | Card | N at 27 C | cutoff at 27 C (Hz) | 38 to 42 Hz (C) | within 1.58% (C) | cutoff at -40 C (Hz) | cutoff at 85 C (Hz) |
 |---|---|---|---|---|---|---|
-| combined, model card | 92 | 39.84 | 6.5 to 49.5 | 22 to 35.5 | 34.3 | 45.6 |
-| libs.tech/ngspice | 72 | 40.02 | -9.5 to 63.5 | 15.5 to 38 | 36.3 | 43.1 |
+| combined, model card | 92 | 39.97 | 5 to 48.5 | 20.5 to 34 | 34.4 | 45.7 |
+| libs.tech/ngspice | 72 | 40.16 | -12 to 61 | 12.5 to 35.5 | 36.5 | 43.2 |
 
 ## Op amps
 
@@ -140,7 +154,7 @@ The selector op amp is a folded cascode with an nfet_01v8 input pair, and it is 
 | phase margin | at least 60 degrees | load R from 6.44 MOhm (ss_hot_rcmin) to 11.83 MOhm (ss_cold_rcmax) with 14.9 to 21.9 fF at each end |
 | input range | 0.75 to 1.25 V | common mode 1 V, with headroom for the tail and at least 50 mV of saturation margin for every device at all five corners |
 
-R's far end charges through R during the lead. At ss_cold_rcmax its time constant is 259 ns, so 19 time constants fit in the lead and 4.2e-09 of the step is left.
+R's far end, with the cap switches' A sides, charges through R during the lead. At ss_cold_rcmax its time constant is 408 ns, so 12 time constants fit in the lead and 4.7e-06 of the step is left.
 
 The saturation margin is |Vds| - |Vdsat| of every transistor of both followers and the bias, with the followers' inputs at 0.75 and 1.25 V, as the saturation bench (`benches/opamps/saturation.py`) computes it. Devices whose drain is their source are left out. The least margin of each corner is listed with its device.
 
@@ -166,25 +180,26 @@ Each cap switch is in series with R, and its on-resistance must stay below 0.5% 
 
 ## Offset
 
-A pair's offset is s = A sqrt(2 / WL). The kit's A for sky130_fd_pr__nfet_01v8 is 3.356 mV um. The selector's offset passes once for each stage, so the chain's random offset is 3 sqrt(16 s_sel^2 + s_buf^2). The pairs are the drawn common-centroid cells, and the loads add their share (gm_load / gm_in) to each follower's sigma. The op amps' 30-sample rows measure that sigma with the loads, and the last chain figure takes it from the run of `signoff/opamps.toml` on 2026-12-24.
+A pair's offset is s = A sqrt(2 / WL). The kit's A for sky130_fd_pr__nfet_01v8 is 3.356 mV um. The selector's offset passes once for each stage, but S hands part of each pass back to the stage before when SEL(k-1) closes, so the z-domain model with the design's charge sharing at tt and N = 92.1 leaves 3.70 selector offsets on C4 (four without charge sharing). The chain's random offset is then 3 sqrt((p s_sel)^2 + s_buf^2) with p that count. The pairs are the drawn common-centroid cells, and the loads add their share (gm_load / gm_in) to each follower's sigma. The op amps' 30-sample rows measure that sigma with the loads, and the last chain figure takes it from the run of `signoff/opamps.toml` on 2026-12-24.
 
 | Quantity | Value |
 |---|---|
+| selector offsets on C4, p | 3.70 |
 | selector pair area, each device | 150 um2 |
 | buffer pair area, each device | 45 um2 |
 | s_sel, pair alone | 0.388 mV |
 | s_buf, pair alone | 0.708 mV |
-| chain of the pairs alone, 3 sigma | 5.11 mV |
-| smallest buffer pair within the budget, pairs alone | 24 um2 a device |
+| chain of the pairs alone, 3 sigma | 4.80 mV |
+| smallest buffer pair within the budget, pairs alone | 17 um2 a device |
 | s_sel with the loads, 30 samples | 0.468 mV |
 | s_buf with the loads, 30 samples | 0.810 mV |
-| chain with the loads, 3 sigma | 6.12 mV |
+| chain with the loads, 3 sigma | 5.74 mV |
 | random budget, 3 sigma | 5.5 mV |
 | selector pair with its width cut 10 times, s_sel | 1.225 mV |
-| chain with the cut pair, 3 sigma | 14.9 mV |
+| chain with the cut pair, 3 sigma | 13.8 mV |
 | offset limit | 10 mV |
 
-With the systematic 2 mV the planted width fault gives 16.9 mV, so it fails the offset row (DR3). With the loads the chain is 6.12 mV at 3 sigma, 0.62 mV over the random budget, which the budget's spare must take.
+With the systematic 2 mV the planted width fault gives 15.8 mV, so it fails the offset row (DR3). With the loads the chain is 5.74 mV at 3 sigma, 0.24 mV over the random budget, which the budget's spare must take.
 
 ## Budgets
 

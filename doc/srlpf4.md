@@ -35,8 +35,12 @@ its own wideband noise included, by as much as the channel's error budget asks.
 ## Calibration
 
 In calibration mode SEL0 and PH4 are held on, C4 charges from VIN through R, and the time from a step on
-VIN to the 63.2% point of VOUT gives tau. The routine returns N = round(x tau / 200 ns), with x from the
-z-domain model for 40 Hz with the design's charge sharing, and code = N - 49 clamped to 0 to 127. It reports when it clamps.
+VIN to the 63.2% point of VOUT gives tau once the followers' lag is taken off. The lag is the selector's
+slew and settling after the step and the output buffer's delay behind C4, 0.59 to 0.65 us over the corners
+for a 0.2 V step (0.4 to 0.6% of tau). The routine returns N = round(x tau / 200 ns), with x from the
+z-domain model for 40 Hz with the design's charge sharing, and code = N - 49 clamped to 0 to 127. It
+reports when it clamps. Taking off the typical corner's lag at every corner leaves at most 0.03% of the
+cutoff.
 
 A code holds the cutoff only near the temperature at which it was taken, because R moves with temperature
 and the hold capacitors do not. The kit's two libraries differ here. The model card of the combined library
@@ -45,8 +49,8 @@ A code taken at 27 C keeps the cutoff within the limits over the following spans
 
 | Card | 38 to 42 Hz | within the budget's 1.58% spare | cutoff at -40 C | cutoff at 85 C |
 |---|---|---|---|---|
-| combined, model card | 6.5 to 49.5 C | 22 to 35.5 C | 34.3 Hz | 45.6 Hz |
-| libs.tech/ngspice | -9.5 to 63.5 C | 15.5 to 38 C | 36.3 Hz | 43.1 Hz |
+| combined, model card | 5 to 48.5 C | 20.5 to 34 C | 34.4 Hz | 45.7 Hz |
+| libs.tech/ngspice | -12 to 61 C | 12.5 to 35.5 C | 36.5 Hz | 43.2 Hz |
 
 The narrower span, that of the model card, is the one to state. The system must recalibrate when the die
 temperature moves, or carry tau to the operating temperature with `calibrate.retarget` and the
