@@ -398,17 +398,9 @@ def test_run_values_refuse_a_run_without_mirror_figures(tmp_path):
         run_values(tmp_path / "missing.csv", tmp_path / "run.log")
 
 
-# a 30-sample sigma spreads by about 13%; 300 samples of this cell give 3.06% against 3.01% by hand
-SIGMA_MISSES = {
-    "n_r1_2_w0p5_l4_f2_out1": "30 samples give 3.93% against 3.01% by hand, 31% over",
-}
-
-
 @pytest.mark.parametrize("tag", sorted(
     f"{name[len('mirror_'):]}_out{k}" for name in CELLS for k in range(1, len(CELLS[name]["ratio"]))))
-def test_ratio_sigma_is_the_hand_calculation_within_a_quarter(tag, request):
-    if tag in SIGMA_MISSES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=SIGMA_MISSES[tag]))
+def test_ratio_sigma_is_the_hand_calculation_within_a_quarter(tag):
     sigmas, gm_id = run_values(FIXTURES / "mirror_values.csv", FIXTURES / "mirror_ratio_tt.txt")
     cell, output = tag.rsplit("_out", 1)
     expected = hand_sigma_pct(params_of(f"mirror_{cell}"), int(output), gm_id[cell])

@@ -6,6 +6,7 @@ import statistics
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -889,9 +890,13 @@ def test_phase_margin_matches_the_closed_loop_response(tmp_path, design_loops, o
 
 # the design's random offset against the hand calculation
 
-MISMATCH_SAMPLES = 30
+# 200 samples keep the sampling deviation of the sigma near 5%, a fifth of the window
+MISMATCH_SAMPLES = 200
 MISMATCH_BATCH = 5
 OFFSET_TOLERANCE = 0.25
+
+# at most three decks at once, because each takes about 2.3 GB in ngspice
+MISMATCH_DECKS_AT_ONCE = min(3, len(os.sched_getaffinity(0)))
 
 
 def devices_of(cell, text=None):
@@ -931,9 +936,9 @@ def offset_groups(cell):
 @pytest.fixture(scope="module")
 def design_offsets(tmp_path_factory):
     assert DESIGN.is_file(), f"{DESIGN} is missing"
+
     # every copy draws its own mismatch; small batches keep ngspice's per-instance model cards in memory bounds
-    found = {"selector": [], "buffer": []}
-    for batch in range(MISMATCH_SAMPLES // MISMATCH_BATCH):
+    def batch_deck(batch):
         lines = ["random offset of both followers, one copy a sample", header("tt_mm", seed=7 + batch),
                  f".include {DESIGN}",
                  follower("selector").replace("follower_under_test", "selector_follower"),
@@ -945,7 +950,13 @@ def design_offsets(tmp_path_factory):
         lines += [".control", "set num_threads=1", "op"]
         lines += [f"print v(s{index}) v(b{index})" for index in range(MISMATCH_BATCH)]
         lines += [".endc", ".end"]
-        log = run_deck("\n".join(lines) + "\n", tmp_path_factory.mktemp(f"offsets{batch}") / "run")
+        return run_deck("\n".join(lines) + "\n", tmp_path_factory.mktemp(f"offsets{batch}") / "run")
+
+    with ThreadPoolExecutor(max_workers=MISMATCH_DECKS_AT_ONCE) as pool:
+        logs = list(pool.map(batch_deck, range(MISMATCH_SAMPLES // MISMATCH_BATCH)))
+
+    found = {"selector": [], "buffer": []}
+    for log in logs:
         for opamp, letter in (("selector", "s"), ("buffer", "b")):
             found[opamp] += [1e3 * (printed(log, f"v({letter}{index})")[0] - 1.0) for index in range(MISMATCH_BATCH)]
     return found

@@ -99,14 +99,16 @@ dominates the block's systematic offset.
 
 | Figure | Selector | Buffer |
 |---|---|---|
-| offset sigma, 30 fixed-seed samples at tt (mV) | 0.468 | 0.810 |
+| offset sigma, 200 fixed-seed samples at tt (mV) | 0.449 | 0.880 |
 | pair alone, A sqrt(2 / WL) (mV) | 0.388 | 0.708 |
 | hand, pair and the loads' shares from each device's gm (mV) | 0.431 | 0.803 |
 
-With the loads, the chain of four selector passes and the buffer reaches 6.12 mV at 3 sigma, 0.62 mV over the
-5.5 mV random budget of the plan (the offset limit is 10 mV). The hand calculation scales the folding sources'
-and the output mirror's sigma by gm_load / gm_in. `tests/test_opamp_benches.py` holds it within 25% of its own
-30 samples (0.468 mV and 0.907 mV there, with other seeds).
+The sigmas are from `signoff run signoff/opamps.toml` on 2026-12-24 with 200 samples, where 30 samples had
+given 0.468 mV and 0.810 mV. With the loads, the chain of four selector passes and the buffer reaches 5.99 mV
+at 3 sigma, 0.49 mV over the 5.5 mV random budget of the plan (the offset limit is 10 mV). The hand calculation
+scales the folding sources' and the output mirror's sigma by gm_load / gm_in. `tests/test_opamp_benches.py`
+holds it within 25% of its own 200 samples (0.426 mV and 0.928 mV there, with other seeds), against a
+sampling scatter of about 5% in a sigma of 200 samples.
 
 The selector's input, which is most of S, presents 203.6 to 233.8 fF at tt over 0.75 to 1.25 V, and 200.1 to
 243.4 fF over the five corners (DR13). The sizing report adds the four off selector switches and uses the

@@ -289,7 +289,7 @@ The same run reports each group's bus share, the capacitance of its bus and spin
 on every group at every corner (C1 is 16.2697 pF covered and 16.2277 pF open at tt).
 
 The pair's offset testbench (`benches/primitives/pair_offset.sp`) biases each pair with a 2 uA tail and
-finds the differential input that balances the drain currents, and signoff takes its sigma over 30 fixed-seed mismatch samples at tt. The hand figure is
+finds the differential input that balances the drain currents, and signoff takes its sigma over 210 fixed-seed mismatch samples at tt. The hand figure is
 A sqrt(2 / WL) with the kit's constants (`sw_mm_vth0` in `continuous/models_global.spice`, 3.356 mV um for
 nfet_01v8 and 5.856 mV um for pfet_01v8). The gate-capacitance testbench (`pair_cgate.sp`) moves both gates
 together over 0.75 to 1.25 V with a 2 uA tail, as in a follower, and takes the charge into G1 per volt. Its
@@ -299,43 +299,47 @@ the buffer's pair against 72.7 fF (+2.8%).
 
 | Row | Cell | Limit | Figure | Hand |
 |---|---|---|---|---|
-| offset sigma, 30 samples at tt | ccpair_n_w5_l3p75_f8_r2_d1 | within 20% of hand | 0.366 mV | 0.3875 mV |
-| offset sigma, 30 samples at tt | ccpair_n_w3_l3p75_f4_r1_d1 | within 20% of hand | 0.571 mV | 0.7075 mV |
-| offset sigma, 30 samples at tt | ccpair_p_w4_l2_f4_r2_d2 | within 20% of hand | 1.202 mV | 1.464 mV |
+| offset sigma, 210 samples at tt | ccpair_n_w5_l3p75_f8_r2_d1 | within 20% of hand | 0.406 mV | 0.3875 mV |
+| offset sigma, 210 samples at tt | ccpair_n_w3_l3p75_f4_r1_d1 | within 20% of hand | 0.680 mV | 0.7075 mV |
+| offset sigma, 210 samples at tt | ccpair_p_w4_l2_f4_r2_d2 | within 20% of hand | 1.345 mV | 1.464 mV |
 | G1 capacitance over 0.75 to 1.25 V (reported) | ccpair_n_w5_l3p75_f8_r2_d1 | none | 226.4 to 236.3 fF | 235.2 fF at tt |
 | G1 capacitance over 0.75 to 1.25 V (reported) | ccpair_n_w3_l3p75_f4_r1_d1 | none | 71.3 to 74.7 fF | 70.7 fF at tt |
 
 The selector pair's capacitance is S of design review DR13 (190 to 240 fF in the review), 226.4 fF at
-ff_hot_rcmin, 230.6 fF at tt and 236.3 fF at ss_cold_rcmax, with single 50 mV steps from 215 to 251 fF. A
-30-sample sigma carries about 13% of sampling error of its own, and 300 samples gave +3.5%, -3.3% and -6.3%
-against the hand figures.
+ff_hot_rcmin, 230.6 fF at tt and 236.3 fF at ss_cold_rcmax, with single 50 mV steps from 215 to 251 fF.
+
+The sigma of n samples scatters by about 1 / sqrt(2 (n - 1)) of itself, so a window of half-width w around a
+hand figure holds four of these deviations when n is at least 1 + 8 / w^2. That is 201 samples for the
+pairs' 20% and 129 for the mirrors' 25%, and the rows take 210 and 200. At 30 samples the scatter was about
+13%, and a 25% window failed by chance. The pairs' 210 samples are +4.8%, -4.0% and -8.1% from the hand
+figures.
 
 The mirror's testbench (`benches/primitives/mirror_ratio.sp`) feeds each reference its design current,
 biases each cascode gate 0.3 V beyond IN, and holds every output at the reference's drain voltage, where the ratio error is below 1e-9% at every corner,
 as it must be with identical fingers at equal bias. It also holds the outputs at the two ends of the op
 amps' output range (0.25 V and 1.5 V, or as far below VDD for a PMOS mirror), which are reported: the plain
 mirrors are off by -5.2% to +6.3% there and the cascoded ones by at most 0.09% at the end their cascode
-protects and 4.5% at the other, where the cascode leaves saturation. The ratio's sigma over 30 samples at tt
+protects and 4.5% at the other, where the cascode leaves saturation. The ratio's sigma over 200 samples at tt
 is compared with gm/Id times the threshold shift a finger times sqrt(1 / n_ref + 1 / n_out), where the
 shift comes from the kit's `delvto` expression for the finger's size (3.57 mV for a 0.5 by 4 um nfet_01v8
 finger and 3.38 mV for a 1 by 3 um pfet_01v8 one) and gm/Id from the testbench. The kit applies no
 current-factor mismatch (`sw_mm_tox_lv` is used only in comments), and a test fails if it ever does.
 
-| Cell, output | Hand | 30 samples | Within 25% |
+| Cell, output | Hand | 200 samples | Within 25% |
 |---|---|---|---|
-| mirror_n_r1_2_w0p5_l4_f2 | 3.01% | 3.93% | no (listed; 300 samples give 3.06%) |
-| mirror_n_r4_2_w0p5_l4_f1 | 4.02% | 3.77% | yes |
-| mirror_n_r1_1_w0p5_l4_f4_c1 | 2.42% | 2.72% | yes |
-| mirror_p_r1_2_2_w1_l3_f2, OUT1 and OUT2 | 2.55% | 2.38% and 2.09% | yes |
-| mirror_p_r4_2_w1_l3_f1 | 3.30% | 3.11% | yes |
-| mirror_p_r1_1_w1_l3_f4_c1 | 2.07% | 1.88% | yes |
-| mirror_n_r2_12_1_1_w1_l4_f4, OUT1 to OUT3 | 1.68%, 2.69%, 2.69% | 1.69%, 3.10%, 2.62% | yes |
-| mirror_p_r1_8_8_2_w4_l20_f2, OUT1 to OUT3 | 0.594%, 0.594%, 0.686% | 0.583%, 0.538%, 0.701% | yes |
-| mirror_n_r1_4_1_1_w1_l4_f4, OUT1 to OUT3 | 2.46%, 3.11%, 3.11% | 2.94%, 2.84%, 2.59% | yes |
-| mirror_p_r1_3_3_2_w1_l20_f4, OUT1 to OUT3 | 0.700%, 0.700%, 0.742% | 0.609%, 0.626%, 0.583% | yes |
-| mirror_n_r1_1_w0p5_l20_f4_c1 | 0.936% | 1.017% | yes |
-| mirror_n_r4_1_w2_l4_f2 | 2.23% | 2.65% | yes |
-| mirror_p_r1_2_1_w1_l20_f4, OUT1 and OUT2 | 0.742%, 0.857% | 0.724%, 0.968% | yes |
+| mirror_n_r1_2_w0p5_l4_f2 | 3.01% | 3.04% | yes |
+| mirror_n_r4_2_w0p5_l4_f1 | 4.02% | 3.65% | yes |
+| mirror_n_r1_1_w0p5_l4_f4_c1 | 2.42% | 2.53% | yes |
+| mirror_p_r1_2_2_w1_l3_f2, OUT1 and OUT2 | 2.55% | 2.56% and 2.47% | yes |
+| mirror_p_r4_2_w1_l3_f1 | 3.30% | 3.55% | yes |
+| mirror_p_r1_1_w1_l3_f4_c1 | 2.07% | 2.07% | yes |
+| mirror_n_r2_12_1_1_w1_l4_f4, OUT1 to OUT3 | 1.68%, 2.69%, 2.69% | 1.76%, 2.85%, 2.89% | yes |
+| mirror_p_r1_8_8_2_w4_l20_f2, OUT1 to OUT3 | 0.594%, 0.594%, 0.686% | 0.633%, 0.610%, 0.637% | yes |
+| mirror_n_r1_4_1_1_w1_l4_f4, OUT1 to OUT3 | 2.46%, 3.11%, 3.11% | 2.59%, 3.00%, 3.44% | yes |
+| mirror_p_r1_3_3_2_w1_l20_f4, OUT1 to OUT3 | 0.700%, 0.700%, 0.742% | 0.678%, 0.684%, 0.721% | yes |
+| mirror_n_r1_1_w0p5_l20_f4_c1 | 0.936% | 0.969% | yes |
+| mirror_n_r4_1_w2_l4_f2 | 2.23% | 2.19% | yes |
+| mirror_p_r1_2_1_w1_l20_f4, OUT1 and OUT2 | 0.742%, 0.857% | 0.718%, 0.782% | yes |
 
 ## Turnaround
 
@@ -348,9 +352,12 @@ figures, with six and then thirteen cells on the 5 nm grid, are kept for compari
 |---|---|---|
 | `wn` of `tgate_n2_p2_l0p15_f2` changed, with fourteen cells | 6.3 s | 4.7 s (drc only, six cells) |
 | `w` of the selector pair `ccpair_n_w5_l3p75_f8_r2_d1` changed, every cell drawn again, drc, lvs and pex | 33.3 s | |
-| whole `signoff run signoff/primitives.toml`, 8 cores | 82.7 s | 9.3 s |
-| the same, held to 2 cores with `taskset -c 0,1` | 197.8 s | 19.6 s |
+| whole `signoff run signoff/primitives.toml`, 8 cores | 287.8 s | 9.3 s |
+| the same, held to 2 cores with `taskset -c 0,1` | 1097.6 s | 19.6 s |
 
 With 23 cells the pair's turnaround was 9.9 s and the whole run 36.4 s on 8 cores and 90.9 s on 2. The seven
-mirror cells of the op amps added 64 rows, 16 of them with 30 mismatch samples. Most of the whole run goes to
-the mismatch samples of the pair and mirror rows (30 at tt for each of 26 rows) and the MIM coupling testbench.
+mirror cells of the op amps added 64 rows, 16 of them with mismatch samples. With 30 samples a row the whole
+run took 86.0 s and 497 core-seconds on 8 cores. The 200 samples of the mirror testbench and the 210 of the
+pair testbench, which the 26 sigma rows share, raise it to 2,041 core-seconds on 8 cores and 2,155 held to 2
+cores, and most of the run now goes to the mirror samples. The machine was shared with other runs while
+these were timed.
