@@ -1,4 +1,6 @@
 PYTHON := .venv/bin/python
+# test workers, one a core that this process may use
+JOBS ?= $(shell nproc)
 export PYTHONPATH := src
 
 .PHONY: all setup gds netlists check-geometry sizing test signoff
@@ -21,13 +23,13 @@ netlists: gds
 check-geometry: gds
 	$(PYTHON) -m giet_lattice.geometry build/gds/*.gds
 
-# the sizing runs the op amps with the selector switch that gds writes
+# the sizing runs the op amps with the switches, R and the hold array that gds writes
 sizing: gds
 	rm -rf build/sizing
 	$(PYTHON) -m giet_lattice.srlpf.sizing doc/sizing.md --work build/sizing
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup tests
 
 signoff: gds check-geometry
 	signoff run signoff/primitives.toml

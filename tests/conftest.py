@@ -14,6 +14,21 @@ from giet_lattice import build  # noqa: E402
 from giet_lattice.tech.layers import DRAWING, LABEL, PIN  # noqa: E402
 
 
+# workers
+
+# modules that share the sizing code's runs, which it keeps for equal inputs within one process
+SHARED_GROUPS = {"test_sizing": "sizing", "test_sizing_cards": "sizing"}
+
+
+def pytest_collection_modifyitems(items):
+    # with pytest-xdist's loadgroup a module's tests stay on one worker, so its fixtures are built once,
+    # unless a test names a group of its own
+    for item in items:
+        if item.get_closest_marker("xdist_group") is None:
+            module = item.module.__name__
+            item.add_marker(pytest.mark.xdist_group(SHARED_GROUPS.get(module, module)))
+
+
 # bench scripts
 
 def load_script(relative):

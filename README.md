@@ -14,7 +14,7 @@ with a 1 nm database unit, and a test checks that a 1 um shape is 1000 database 
 | Command | What it does |
 |---|---|
 | `make` | sets up the virtualenv, draws every primitive, runs the geometry check, writes `doc/sizing.md` and signs off the primitives and the op amps |
-| `make test` | runs the tests |
+| `make test` | runs the tests, one pytest-xdist worker a core (`JOBS=N` sets another count), each ngspice run on one thread in a folder of its own |
 
 Other targets are `setup`, `gds` (also writes the netlists), `check-geometry`, `sizing` and `signoff`. Code runs from
 the project root with `PYTHONPATH=src` and is never installed. `.ci/run` is what CI runs.
