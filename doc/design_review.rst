@@ -42,12 +42,14 @@ Findings of the first review
      - The pair's sigma is A sqrt(2 / WL) plus the load's share scaled by gm_load / gm_in. An nfet_01v8
        pair of 150 um2 a device gives about 5.5 mV at 3 sigma for the chain, and the tenfold width cut
        about 15 mV.
-     - In part. ``doc/sizing.md`` computes the chain at 4.79 mV at 3 sigma and 14.8 mV with the width cut,
-       taking A from the kit. Row ``ccpair_selector_offset_sigma`` gives 0.366 mV over 30 samples for the
-       drawn selector pair against 0.3875 mV by hand. With the loads the followers' sigmas are 0.468 mV
-       and 0.810 mV over 30 samples (``signoff/opamps.toml``), and ``tests/test_opamp_benches.py`` holds
-       the hand calculation with the loads' shares within 25% (0.431 mV and 0.803 mV by hand). The chain
-       then reaches 6.12 mV at 3 sigma, over the 5.5 mV random budget (``review:offset_budget``, pending).
+     - In part. ``doc/sizing.md`` computes the chain at 4.80 mV at 3 sigma and 13.8 mV with the width cut,
+       taking A from the kit and 3.70 selector passes from the z-domain model (DR15's lesser point). Row
+       ``ccpair_selector_offset_sigma`` gives 0.406 mV over 210 samples for the drawn selector pair
+       against 0.3875 mV by hand. With the loads the followers' sigmas are 0.457 mV and 0.931 mV over 200
+       samples (``signoff/opamps.toml``), and ``tests/test_opamp_benches.py`` holds the hand calculation
+       with the loads' shares within 25% of 200 samples of its own (0.431 mV and 0.803 mV by hand). The
+       chain then reaches 5.79 mV at 3 sigma, over the 5.5 mV random budget (``review:offset_budget``,
+       pending).
        The planted width fault (``srlpf4:faults:pair_width_cut``, pending) comes with the layout.
    * - DR4
      - critical
@@ -201,9 +203,10 @@ combined models, using ideal followers in place of the op amps.
      - In part. ``doc/sizing.md`` takes S from AC runs of the selector follower with its four off
        selector switches at every corner, 204.8 to 248.5 fF over the input range, compared within 1%
        with the op amps' input capacitance testbench in ``tests/test_sizing.py``. With that charge
-       sharing tt needs N = 92.4, so BASE is 49, and the rcmin corners need 58.6 on the model card (19.7%
-       above BASE) and 52.0 on the libs.tech/ngspice card (6.0% above). S from extraction comes with the
-       layout and the model bench (``srlpf4:spec:model_agreement``, pending).
+       sharing, the cap switches' far side and the buffer's input (DR18) tt needs N = 92.1, so BASE is 49,
+       and the rcmin corners need 58.4 on the model card (19.1% above BASE) and 51.7 on the
+       libs.tech/ngspice card (5.6% above). S from extraction comes with the layout and the model bench
+       (``srlpf4:spec:model_agreement``, pending).
    * - DR14
      - minor
      - A pfet_01v8 load has its knee at 0.30 V at ss -40 C but 0.35 V at ss 85 C, which leaves almost
@@ -275,3 +278,160 @@ The layout review also found that the gate's A side holds both outer diffusion c
 twice as much to EN and ENB as B does. With the buses below the gates the coupling to the enables is now
 within 0.03 fF between the sides, and B stays the side to put on a hold capacitor because its junction is
 the smaller (``doc/technology.md``).
+
+Findings of the third round
+---------------------------
+
+The third round worked the pulse generator, the calibration, filter, tone, offset and model benches and their
+cost in CI against the built op amps, with a per-frame model at tt and small ngspice and d_cosim decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR15
+     - critical
+     - The reset preset leaves every hold node at VIN plus one selector offset and no switch charge. After
+       16 frames C4 holds 77% of the chain's offset and 57% of the switch charge, so the offset reads about
+       1.6 mV low and the planted width fault 11.5 against 14.5 mV.
+     - At least 60 frames of normal operation with the code before the step or the offset reading, or a
+       shorter start that a test holds within 0.05 mV of the 60-frame run at one corner.
+     - Nothing yet. The filter bench (``srlpf4:spec:cutoff``, ``srlpf4:spec:passband_gain_error``) and the
+       offset bench (``srlpf4:spec:offset``, ``srlpf4:spec:offset_nominal``) bring the 60 frames, all
+       pending.
+   * - DR16
+     - critical
+     - The CI-gated benches need 119 core-minutes at 247 s a 40 ms run, plus about 20 s of fixed cost a
+       run, against about 100 core-minutes for the whole CI run.
+     - The budget is counted in core-minutes with each run's fixed cost and measured as a whole ``.ci/run``
+       held to two cores at the close of each step that adds benches. CI runs the short forms and
+       ``make characterise`` the long ones.
+     - In part. ``.ci/run`` is timed held to two cores (``doc/technology.md``), and ``make test`` runs on
+       every core with one ngspice thread a run. The filter benches and their cost come with the block's
+       filter bench (``review:noise_run_cost``, pending).
+   * - DR17
+     - major
+     - d_cosim with Icarus does not survive ``reset`` in ngspice-45, so a calibrated pass after
+       ``alterparam`` and ``reset`` would run with every switch driver dead.
+     - The benches drive the gates from ``timing.edges`` through parameter-driven sources, and
+       ``rtl/pulsegen.v`` is held to ``timing.edges`` in an Icarus testbench and in one single-pass
+       d_cosim run.
+     - Nothing yet. The pulse generator and its testbench come with the calibration bench
+       (``review:pulse_generator``, pending).
+   * - DR18
+     - minor
+     - The model's far end left out the four cap switches' A sides and C4 left out the output buffer's
+       input, so the libs.tech/ngspice card's rcmin need would fall under 5% above BASE = 49.
+     - The sizing model takes both from simulation, and BASE is chosen again so that both cards' short ends
+       keep at least 5% above it.
+     - ``doc/sizing.md`` reads the cap switches' far side (11.7 to 12.7 fF for four) and the buffer's
+       input (60.5 to 74.0 fF) from AC runs at every corner, and ``tests/test_sizing.py`` holds both at tt
+       within 3% of the charge each draws on a slow ramp (``test_far_end_and_buffer_input_against_a_ramp``)
+       and the buffer's input within 10% of the selector's scaled by the pairs' areas. The short ends are
+       19.1% and 5.6% above BASE, and 49 is the largest BASE that keeps both 5% clear
+       (``test_base_is_the_largest_that_keeps_both_short_ends``). The half-R fault fails the cutoff row at
+       tt and both rcmin corners and passes at both rcmax corners.
+   * - DR19
+     - minor
+     - tau from the step edge holds 0.6 to 0.9 us of follower slew and lag, 0.6 to 0.8% of tau at rcmin
+       against the 0.5% allotted to the 63.2% point.
+     - Calibration subtracts the followers' lag measured at each corner, and the residual is kept in the
+       cutoff budget.
+     - ``calibrate.calibrate`` takes the lag off before it solves N (``tests/test_calibrate.py``).
+       ``doc/sizing.md`` measures it at every corner on the calibration path against ideal followers, 0.59
+       to 0.65 us for a 0.2 V step, apart from the selector's output resistance, which adds 0.25 to 0.45% to
+       R in calibration and in normal operation alike. ``tests/test_sizing.py`` holds the lag at tt within
+       3% of the selector's charge deficit plus the buffer's delay, each simulated alone
+       (``test_lag_against_each_followers_own_delay``). Taking off tt's lag at every corner leaves at most
+       0.032% of the cutoff against 0.3% in the budget. The calibration bench that uses it comes with the
+       pulse generator (``srlpf4:spec:cutoff``, pending).
+
+The round's lesser points were taken into the plan: the 400 Hz tone is held within 1 dB of the step-derived
+attenuation, C4 carries about 3.7 selector offsets, which ``doc/sizing.md`` now counts from the z-domain model
+(3.70 at tt, and the ideal filter in ``tests/test_ideal_filter.py`` shows the same 3.70 with a 1 mV offset), and
+the datasheet must state a reset of about 6 to 9 ms.
+
+Op amps checked by a second simulation
+--------------------------------------
+
+The selector and the buffer were simulated again with decks written apart from the project's, with
+Middlebrook's double injection for the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR20
+     - minor
+     - At VDD 1.62 V and VIN 1.25 V the PMOS cascodes lose nearly all of their 203 mV margin at tt, and the
+       tails keep only 70 to 78 mV at 0.75 V and ss -40 C.
+     - The crossing runs at 1.62 V cover both ends of the input range, and a miss there is mended and kept
+       as a row.
+     - Nothing yet. The crossing runs come with ``make characterise`` (``review:crossing_runs``, pending).
+   * - DR21
+     - minor
+     - Neither op amp has an output stage, so a 10 MOhm probe on VOUT leaves about 40 dB of loop gain.
+     - The datasheet states the load, 2 pF and no resistive load.
+     - Nothing yet. The datasheet comes with the signed-off layout (``srlpf4:datasheet``, pending), and
+       ``doc/opamps.md`` already gives the buffer's 2 pF load.
+
+The second simulation also showed that a 30-sample sigma is good only to about 25%. The sigma rows and the op
+amps' offset test now take enough samples that each row's window is at least four sampling deviations.
+
+Findings of the second layout review
+------------------------------------
+
+The signed-off pairs and mirrors were rendered and extracted again in Magic with every coupling capacitance
+kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR6
+     - major
+     - In ``ccpair_n_w5_l3p75_f8_r2_d1`` the sides leave on opposite edges and G2 runs beside D2 for 34.8 um,
+       so D1 to G1 is 3.70 against D2 to G2 6.81 fF, and the other side-to-side pairs differ as much.
+     - Mirrored routing with drain tracks D1, S, D2, a shield between a row's gate buses and the next
+       row's drains, and a row that holds each side-to-side pair within 5%.
+     - Nothing yet. The redrawn pairs come with the pair and mirror redraw
+       (``layout_review:pair_symmetry``, pending).
+   * - LR7
+     - major
+     - ``mirror_p_r1_8_8_2_w4_l20_f2`` is one row 831.7 um long, its OUT1 and OUT2 run side by side with
+       78.3 fF between them, and the op amps' cells take 16,761 um2 against 12,000.
+     - Mirrors fold into several rows with a two-dimensional common centroid, the matched outputs on
+       mirrored tracks with a supply between them.
+     - Nothing yet (``layout_review:mirror_fold`` and ``review:opamp_area``, pending).
+   * - LR8
+     - minor
+     - In ``mirror_n_r2_12_1_1_w1_l4_f4`` the tail couples 23.4 fF into the BP sink over 307 um.
+     - A VSS track between the tail and the sink buses.
+     - Nothing yet (``layout_review:tail_shield``, pending).
+   * - LR9
+     - minor
+     - Every two-finger group of the pairs is its own diffusion island 0.39 um from an STI edge.
+     - Each row drawn as one diffusion from dummy to dummy, sharing source columns.
+     - Nothing yet (``layout_review:pair_diffusion``, pending).
+   * - LR10
+     - minor
+     - The 5 um cap switch's off-state leakage into 16 pF at ff 85 C has not been measured on the cell.
+     - The offset_nominal row at ff_hot_rcmin shows it on the block, and a bench on the cell gives the
+       leakage before its length is frozen.
+     - Nothing yet (``layout_review:capswitch_leakage``, pending, and ``srlpf4:spec:offset_nominal``).
+

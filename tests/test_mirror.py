@@ -1,6 +1,7 @@
 import csv
 import functools
 import math
+import os
 import re
 from fractions import Fraction
 from pathlib import Path
@@ -12,7 +13,7 @@ from conftest import edge_pin, pins, regions
 from giet_lattice import build
 from giet_lattice.geometry import check_gds
 from giet_lattice.primitives import mirror
-from giet_lattice.sim import kit
+from giet_lattice.sim import kit, ngspice
 from giet_lattice.tech.layers import DRAWING
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -377,3 +378,36 @@ def test_ratio_sigma_is_the_hand_calculation_within_a_quarter(tag):
     cell, output = tag.rsplit("_out", 1)
     expected = hand_sigma_pct(params_of(f"mirror_{cell}"), int(output), gm_id[cell])
     assert within(sigmas[tag], expected), (sigmas[tag], expected)
+
+
+# the sigma rows' bench
+
+BENCHES = ROOT / "benches" / "primitives"
+
+
+def deck_lines(name):
+    lines = (BENCHES / name).read_text().splitlines()[1:]
+    return [line for line in lines if line.strip() and not line.startswith("*")]
+
+
+def test_sigma_bench_is_the_ratio_bench_at_in_voltage():
+    ratio, sigma = deck_lines("mirror_ratio.sp"), deck_lines("mirror_sigma.sp")
+    assert all(line in ratio for line in sigma)
+    figures = {line.split()[1] for line in ratio if line.startswith("let error_pct_")}
+    assert figures == {line.split()[1] for line in sigma if line.startswith("let error_pct_")}
+    assert len(figures) == sum(len(cell["ratio"]) - 1 for cell in CELLS.values())
+    assert not [line for line in sigma if line.startswith(("dc ", "let gm_id", "let error_lo", "let error_hi"))]
+
+
+def test_sigma_bench_gives_the_ratio_bench_figures(cells, tmp_path):
+    library = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    header = [f".lib {library} tt", ".temp 27", ".param vdd=1.8"]
+    header += [f".include {spice}" for _, spice in cells.values()]
+    found = {}
+    for name in ("mirror_ratio.sp", "mirror_sigma.sp"):
+        title, body = (BENCHES / name).read_text().split("\n", 1)
+        log = ngspice.run_log(tmp_path / name, "\n".join([title] + header + [body]))
+        found[name] = {match.group(1): float(match.group(2)) for match in
+                       re.finditer(r"^(error_pct_\w+) = (\S+)$", log, re.MULTILINE)}
+    assert found["mirror_sigma.sp"]
+    assert found["mirror_sigma.sp"] == pytest.approx(found["mirror_ratio.sp"], abs=1e-6)

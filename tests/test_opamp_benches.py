@@ -6,7 +6,6 @@ import statistics
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -147,6 +146,24 @@ def test_operating_bench_gives_the_ideal_supply_and_offsets(tmp_path):
     for opamp in ("selector", "buffer"):
         offset = (gain * (1.0 + values[f"vos_{opamp}"])) / (1 + gain) - 1.0
         assert printed(log, f"{opamp}_offset_mv") == pytest.approx([offset * 1e3], abs=1e-6)
+
+
+def test_offset_bench_gives_the_ideal_offsets(tmp_path):
+    values, parameters = ideal(r1=1e10)
+    log = run_deck(bench_deck("offset", IDEAL_CELLS, parameters), tmp_path / "run")
+    gain = values["gm"] * values["r1"]
+    for opamp in ("selector", "buffer"):
+        offset = (gain * (1.0 + values[f"vos_{opamp}"])) / (1 + gain) - 1.0
+        assert printed(log, f"{opamp}_offset_mv") == pytest.approx([offset * 1e3], abs=1e-6)
+
+
+def test_offset_bench_agrees_with_the_operating_bench_on_the_design(tmp_path):
+    # the sigma rows take the offset bench and the systematic rows the operating bench
+    offsets = run_deck(bench_deck("offset", DESIGN), tmp_path / "offset")
+    operating = run_deck(bench_deck("operating", DESIGN), tmp_path / "operating")
+    for opamp in ("selector", "buffer"):
+        assert printed(offsets, f"{opamp}_offset_mv") == pytest.approx(
+            printed(operating, f"{opamp}_offset_mv"), abs=1e-6)
 
 
 def test_input_c_bench_gives_the_ideal_capacitance(tmp_path):
@@ -927,11 +944,8 @@ def test_phase_margin_matches_the_closed_loop_response(tmp_path, design_loops, o
 
 # 200 samples keep the sampling deviation of the sigma near 5%, a fifth of the window
 MISMATCH_SAMPLES = 200
-MISMATCH_BATCH = 5
+MISMATCH_BATCH = 10
 OFFSET_TOLERANCE = 0.25
-
-# at most three decks at once, because each takes about 2.3 GB in ngspice
-MISMATCH_DECKS_AT_ONCE = min(3, len(os.sched_getaffinity(0)))
 
 
 def devices_of(cell, text=None):
@@ -968,32 +982,36 @@ def offset_groups(cell):
     return groups
 
 
-@pytest.fixture(scope="module")
-def design_offsets(tmp_path_factory):
+OFFSET_COPY = """.subckt offset_copy in out vdd vss
+iref vdd ibias 1u
+xbias ibias ibsel ibbuf vdd vss srlpf4_bias
+xdut in out out {bias} vdd vss srlpf4_{opamp}
+rother {other_bias} vss 1meg
+.ends
+"""
+BIASES = {"selector": "ibsel", "buffer": "ibbuf"}
+
+
+def design_offsets(opamp, folder):
+    """Offsets of one follower in mV, one sample a copy.
+
+    The bias's other output only feeds a resistor, because a copy of the other op amp would double the
+    time that ngspice takes to set up each copy's mismatch. Every copy draws its own mismatch, and batches
+    of ten keep ngspice's per-instance model cards in memory bounds.
+    """
     assert DESIGN.is_file(), f"{DESIGN} is missing"
-
-    # every copy draws its own mismatch; small batches keep ngspice's per-instance model cards in memory bounds
-    def batch_deck(batch):
-        lines = ["random offset of both followers, one copy a sample", header("tt_mm", seed=7 + batch),
-                 f".include {DESIGN}",
-                 follower("selector").replace("follower_under_test", "selector_follower"),
-                 follower("buffer").replace("follower_under_test", "buffer_follower"),
-                 "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vin in vss 1.0"]
-        for index in range(MISMATCH_BATCH):
-            lines += [f"xs{index} in s{index} vdd vss selector_follower",
-                      f"xb{index} in b{index} vdd vss buffer_follower"]
+    other = next(name for name in BIASES if name != opamp)
+    copy = OFFSET_COPY.format(opamp=opamp, bias=BIASES[opamp], other_bias=BIASES[other])
+    found = []
+    for batch in range(MISMATCH_SAMPLES // MISMATCH_BATCH):
+        lines = [f"random offset of the {opamp} follower, one copy a sample", header("tt_mm", seed=7 + batch),
+                 f".include {DESIGN}", copy, "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vin in vss 1.0"]
+        lines += [f"xcopy{index} in out{index} vdd vss offset_copy" for index in range(MISMATCH_BATCH)]
         lines += [".control", "set num_threads=1", "op"]
-        lines += [f"print v(s{index}) v(b{index})" for index in range(MISMATCH_BATCH)]
+        lines += [f"print v(out{index})" for index in range(MISMATCH_BATCH)]
         lines += [".endc", ".end"]
-        return run_deck("\n".join(lines) + "\n", tmp_path_factory.mktemp(f"offsets{batch}") / "run")
-
-    with ThreadPoolExecutor(max_workers=MISMATCH_DECKS_AT_ONCE) as pool:
-        logs = list(pool.map(batch_deck, range(MISMATCH_SAMPLES // MISMATCH_BATCH)))
-
-    found = {"selector": [], "buffer": []}
-    for log in logs:
-        for opamp, letter in (("selector", "s"), ("buffer", "b")):
-            found[opamp] += [1e3 * (printed(log, f"v({letter}{index})")[0] - 1.0) for index in range(MISMATCH_BATCH)]
+        log = run_deck("\n".join(lines) + "\n", Path(folder) / f"batch{batch}")
+        found += [1e3 * (printed(log, f"v(out{index})")[0] - 1.0) for index in range(MISMATCH_BATCH)]
     return found
 
 
@@ -1050,10 +1068,13 @@ def hand_offset_mv(opamp, gm):
     return math.sqrt(total)
 
 
-@pytest.mark.parametrize("opamp", ["selector", "buffer"])
-def test_random_offset_matches_the_hand_calculation(design_offsets, design_gm, opamp):
-    simulated = statistics.stdev(design_offsets[opamp])
+# each on a worker of its own under pytest-xdist, because the samples take a good share of the tests' time
+@pytest.mark.parametrize("opamp", [pytest.param(name, marks=pytest.mark.xdist_group(f"offsets_{name}"))
+                                   for name in ("selector", "buffer")])
+def test_random_offset_matches_the_hand_calculation(tmp_path, design_gm, opamp):
+    simulated = statistics.stdev(design_offsets(opamp, tmp_path))
     expected = hand_offset_mv(opamp, design_gm)
+    print(f"\n{opamp} offset sigma, {MISMATCH_SAMPLES} samples: {simulated:.3f} mV, hand {expected:.3f} mV")
     assert simulated == pytest.approx(expected, rel=OFFSET_TOLERANCE)
 
 

@@ -888,7 +888,7 @@ def test_offset(document, sharing):
     _close(value["chain of the pairs alone, 3 sigma"], 3.0 * math.sqrt((passes * pair) ** 2 + buffer_pair**2))
     _close(value["random budget, 3 sigma"], budget)
     _close(value["smallest buffer pair within the budget, pairs alone"], 2.0 * MISMATCH_MV_UM**2 / room)
-    loaded = (_value(value["s_sel with the loads, 30 samples"]), _value(value["s_buf with the loads, 30 samples"]))
+    loaded = (_value(value["s_sel with the loads, 200 samples"]), _value(value["s_buf with the loads, 200 samples"]))
     _close(value["chain with the loads, 3 sigma"], 3.0 * math.sqrt((passes * loaded[0]) ** 2 + loaded[1] ** 2))
     # the loads only add to the pairs' own sigma
     assert loaded[0] > pair and loaded[1] > buffer_pair

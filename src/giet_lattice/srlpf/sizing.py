@@ -77,8 +77,9 @@ CALIBRATION_STEP_C = 0.5
 INPUT_DEVICE = "sky130_fd_pr__nfet_01v8"
 PAIR_AREA_UM2 = 150.0
 BUFFER_PAIR_AREA_UM2 = 45.0   # ccpair_n_w3_l3p75_f4_r1_d1
-# 30-sample sigma of each follower with its loads, signoff run signoff/opamps.toml on 2026-12-24
-FOLLOWER_SIGMA_MV = {"selector": 0.468, "buffer": 0.810}
+# 200-sample sigma of each follower with its loads, signoff run signoff/opamps.toml on 2026-12-24
+FOLLOWER_SAMPLES = 200
+FOLLOWER_SIGMA_MV = {"selector": 0.457, "buffer": 0.931}
 WIDTH_CUT = 10.0
 OFFSET_RANDOM_MV = 5.5
 OFFSET_SYSTEMATIC_MV = 2.0
@@ -1152,8 +1153,8 @@ def report(f):
         "offsets on C4 (four without charge sharing). The chain's random offset is then "
         "3 sqrt((p s_sel)^2 + s_buf^2) with p that count. The pairs are the drawn common-centroid "
         "cells, and the loads add their share (gm_load / gm_in) to each follower's sigma. The op amps' "
-        "30-sample rows measure that sigma with the loads, and the last chain figure takes it from the run "
-        "of `signoff/opamps.toml` on 2026-12-24.",
+        f"{FOLLOWER_SAMPLES}-sample rows measure that sigma with the loads, and the last chain figure takes "
+        "it from the run of `signoff/opamps.toml` on 2026-12-24.",
         "",
         _table(["Quantity", "Value"], [
             ["selector offsets on C4, p", f"{f['offset_passes']:.2f}"],
@@ -1163,8 +1164,8 @@ def report(f):
             ["s_buf, pair alone", f"{f['s_buffer']:.3f} mV"],
             ["chain of the pairs alone, 3 sigma", f"{f['chain_3sigma']:.2f} mV"],
             ["smallest buffer pair within the budget, pairs alone", f"{f['buffer_area_min']:.0f} um2 a device"],
-            ["s_sel with the loads, 30 samples", f"{FOLLOWER_SIGMA_MV['selector']:.3f} mV"],
-            ["s_buf with the loads, 30 samples", f"{FOLLOWER_SIGMA_MV['buffer']:.3f} mV"],
+            [f"s_sel with the loads, {FOLLOWER_SAMPLES} samples", f"{FOLLOWER_SIGMA_MV['selector']:.3f} mV"],
+            [f"s_buf with the loads, {FOLLOWER_SAMPLES} samples", f"{FOLLOWER_SIGMA_MV['buffer']:.3f} mV"],
             ["chain with the loads, 3 sigma", f"{f['chain_loaded_3sigma']:.2f} mV"],
             ["random budget, 3 sigma", f"{OFFSET_RANDOM_MV:g} mV"],
             [f"selector pair with its width cut {WIDTH_CUT:g} times, s_sel", f"{f['s_cut']:.3f} mV"],

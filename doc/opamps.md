@@ -99,16 +99,21 @@ dominates the block's systematic offset.
 
 | Figure | Selector | Buffer |
 |---|---|---|
-| offset sigma, 200 fixed-seed samples at tt (mV) | 0.449 | 0.880 |
+| offset sigma, 200 fixed-seed samples at tt (mV) | 0.457 | 0.931 |
 | pair alone, A sqrt(2 / WL) (mV) | 0.388 | 0.708 |
 | hand, pair and the loads' shares from each device's gm (mV) | 0.431 | 0.803 |
 
-The sigmas are from `signoff run signoff/opamps.toml` on 2026-12-24 with 200 samples, where 30 samples had
-given 0.468 mV and 0.810 mV. With the loads, the chain of four selector passes and the buffer reaches 5.99 mV
-at 3 sigma, 0.49 mV over the 5.5 mV random budget of the plan (the offset limit is 10 mV). The hand calculation
-scales the folding sources' and the output mirror's sigma by gm_load / gm_in. `tests/test_opamp_benches.py`
-holds it within 25% of its own 200 samples (0.426 mV and 0.928 mV there, with other seeds), against a
-sampling scatter of about 5% in a sigma of 200 samples.
+The sigmas are from `signoff run signoff/opamps.toml` on 2026-12-24 with 200 samples of the offset
+testbench (`benches/opamps/offset.sp`, one copy of both followers at 1.0 V), where 30 samples had given
+0.468 mV and 0.810 mV. A sigma of 200 samples scatters by about 5%. The selector lies 6% above its hand
+figure and the buffer 16% above. The buffer lies above in every 200-sample draw so far (0.880 mV on the
+operating testbench and 0.894 mV in the test below, 10% and 11% above), so the hand calculation leaves out
+part of the buffer's load share. C4 carries 3.70
+selector offsets (the z-domain model with the design's charge sharing, four without it), so with the loads the
+chain reaches 5.79 mV at 3 sigma, 0.29 mV over the 5.5 mV random budget of the plan (the offset limit is
+10 mV). The hand calculation scales the folding sources' and the output mirror's sigma by gm_load / gm_in.
+`tests/test_opamp_benches.py` holds it within 25% of 200 samples of its own, drawn with other seeds
+(0.437 mV and 0.894 mV in the run of 2026-12-24).
 
 The selector's input, which is most of S, presents 203.6 to 233.8 fF at tt over 0.75 to 1.25 V, and 200.1 to
 243.4 fF over the five corners (DR13). The sizing report adds the four off selector switches and uses the

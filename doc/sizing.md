@@ -180,7 +180,7 @@ Each cap switch is in series with R, and its on-resistance must stay below 0.5% 
 
 ## Offset
 
-A pair's offset is s = A sqrt(2 / WL). The kit's A for sky130_fd_pr__nfet_01v8 is 3.356 mV um. The selector's offset passes once for each stage, but S hands part of each pass back to the stage before when SEL(k-1) closes, so the z-domain model with the design's charge sharing at tt and N = 92.1 leaves 3.70 selector offsets on C4 (four without charge sharing). The chain's random offset is then 3 sqrt((p s_sel)^2 + s_buf^2) with p that count. The pairs are the drawn common-centroid cells, and the loads add their share (gm_load / gm_in) to each follower's sigma. The op amps' 30-sample rows measure that sigma with the loads, and the last chain figure takes it from the run of `signoff/opamps.toml` on 2026-12-24.
+A pair's offset is s = A sqrt(2 / WL). The kit's A for sky130_fd_pr__nfet_01v8 is 3.356 mV um. The selector's offset passes once for each stage, but S hands part of each pass back to the stage before when SEL(k-1) closes, so the z-domain model with the design's charge sharing at tt and N = 92.1 leaves 3.70 selector offsets on C4 (four without charge sharing). The chain's random offset is then 3 sqrt((p s_sel)^2 + s_buf^2) with p that count. The pairs are the drawn common-centroid cells, and the loads add their share (gm_load / gm_in) to each follower's sigma. The op amps' 200-sample rows measure that sigma with the loads, and the last chain figure takes it from the run of `signoff/opamps.toml` on 2026-12-24.
 
 | Quantity | Value |
 |---|---|
@@ -191,15 +191,15 @@ A pair's offset is s = A sqrt(2 / WL). The kit's A for sky130_fd_pr__nfet_01v8 i
 | s_buf, pair alone | 0.708 mV |
 | chain of the pairs alone, 3 sigma | 4.80 mV |
 | smallest buffer pair within the budget, pairs alone | 17 um2 a device |
-| s_sel with the loads, 30 samples | 0.468 mV |
-| s_buf with the loads, 30 samples | 0.810 mV |
-| chain with the loads, 3 sigma | 5.74 mV |
+| s_sel with the loads, 200 samples | 0.457 mV |
+| s_buf with the loads, 200 samples | 0.931 mV |
+| chain with the loads, 3 sigma | 5.79 mV |
 | random budget, 3 sigma | 5.5 mV |
 | selector pair with its width cut 10 times, s_sel | 1.225 mV |
 | chain with the cut pair, 3 sigma | 13.8 mV |
 | offset limit | 10 mV |
 
-With the systematic 2 mV the planted width fault gives 15.8 mV, so it fails the offset row (DR3). With the loads the chain is 5.74 mV at 3 sigma, 0.24 mV over the random budget, which the budget's spare must take.
+With the systematic 2 mV the planted width fault gives 15.8 mV, so it fails the offset row (DR3). With the loads the chain is 5.79 mV at 3 sigma, 0.29 mV over the random budget, which the budget's spare must take.
 
 ## Budgets
 

@@ -320,7 +320,9 @@ as it must be with identical fingers at equal bias. It also holds the outputs at
 amps' output range (0.25 V and 1.5 V, or as far below VDD for a PMOS mirror), which are reported: the plain
 mirrors are off by -5.2% to +6.3% there and the cascoded ones by at most 0.09% at the end their cascode
 protects and 4.5% at the other, where the cascode leaves saturation. The ratio's sigma over 200 samples at tt
-is compared with gm/Id times the threshold shift a finger times sqrt(1 / n_ref + 1 / n_out), where the
+comes from `benches/primitives/mirror_sigma.sp`, the same mirrors at IN's voltage alone with one operating
+point, which runs in a ninth of the time (`tests/test_mirror.py` holds its figures equal to the ratio
+testbench's). It is compared with gm/Id times the threshold shift a finger times sqrt(1 / n_ref + 1 / n_out), where the
 shift comes from the kit's `delvto` expression for the finger's size (3.57 mV for a 0.5 by 4 um nfet_01v8
 finger and 3.38 mV for a 1 by 3 um pfet_01v8 one) and gm/Id from the testbench. The kit applies no
 current-factor mismatch (`sw_mm_tox_lv` is used only in comments), and a test fails if it ever does.
@@ -328,18 +330,18 @@ current-factor mismatch (`sw_mm_tox_lv` is used only in comments), and a test fa
 | Cell, output | Hand | 200 samples | Within 25% |
 |---|---|---|---|
 | mirror_n_r1_2_w0p5_l4_f2 | 3.01% | 3.04% | yes |
-| mirror_n_r4_2_w0p5_l4_f1 | 4.02% | 3.65% | yes |
-| mirror_n_r1_1_w0p5_l4_f4_c1 | 2.42% | 2.53% | yes |
-| mirror_p_r1_2_2_w1_l3_f2, OUT1 and OUT2 | 2.55% | 2.56% and 2.47% | yes |
-| mirror_p_r4_2_w1_l3_f1 | 3.30% | 3.55% | yes |
-| mirror_p_r1_1_w1_l3_f4_c1 | 2.07% | 2.07% | yes |
-| mirror_n_r2_12_1_1_w1_l4_f4, OUT1 to OUT3 | 1.68%, 2.69%, 2.69% | 1.76%, 2.85%, 2.89% | yes |
-| mirror_p_r1_8_8_2_w4_l20_f2, OUT1 to OUT3 | 0.594%, 0.594%, 0.686% | 0.633%, 0.610%, 0.637% | yes |
-| mirror_n_r1_4_1_1_w1_l4_f4, OUT1 to OUT3 | 2.46%, 3.11%, 3.11% | 2.59%, 3.00%, 3.44% | yes |
-| mirror_p_r1_3_3_2_w1_l20_f4, OUT1 to OUT3 | 0.700%, 0.700%, 0.742% | 0.678%, 0.684%, 0.721% | yes |
-| mirror_n_r1_1_w0p5_l20_f4_c1 | 0.936% | 0.969% | yes |
-| mirror_n_r4_1_w2_l4_f2 | 2.23% | 2.19% | yes |
-| mirror_p_r1_2_1_w1_l20_f4, OUT1 and OUT2 | 0.742%, 0.857% | 0.718%, 0.782% | yes |
+| mirror_n_r4_2_w0p5_l4_f1 | 4.02% | 3.81% | yes |
+| mirror_n_r1_1_w0p5_l4_f4_c1 | 2.42% | 2.44% | yes |
+| mirror_p_r1_2_2_w1_l3_f2, OUT1 and OUT2 | 2.55% | 2.75% and 2.56% | yes |
+| mirror_p_r4_2_w1_l3_f1 | 3.30% | 3.34% | yes |
+| mirror_p_r1_1_w1_l3_f4_c1 | 2.07% | 2.10% | yes |
+| mirror_n_r2_12_1_1_w1_l4_f4, OUT1 to OUT3 | 1.68%, 2.69%, 2.69% | 1.76%, 2.80%, 2.75% | yes |
+| mirror_p_r1_8_8_2_w4_l20_f2, OUT1 to OUT3 | 0.594%, 0.594%, 0.686% | 0.551%, 0.540%, 0.664% | yes |
+| mirror_n_r1_4_1_1_w1_l4_f4, OUT1 to OUT3 | 2.46%, 3.11%, 3.11% | 2.57%, 3.35%, 3.13% | yes |
+| mirror_p_r1_3_3_2_w1_l20_f4, OUT1 to OUT3 | 0.700%, 0.700%, 0.742% | 0.724%, 0.773%, 0.823% | yes |
+| mirror_n_r1_1_w0p5_l20_f4_c1 | 0.936% | 0.909% | yes |
+| mirror_n_r4_1_w2_l4_f2 | 2.23% | 2.43% | yes |
+| mirror_p_r1_2_1_w1_l20_f4, OUT1 and OUT2 | 0.742%, 0.857% | 0.731% and 0.880% | yes |
 
 ## Turnaround
 
