@@ -311,8 +311,8 @@ cost in CI against the built op amps, with a per-frame model at tt and small ngs
      - The budget is counted in core-minutes with each run's fixed cost and measured as a whole ``.ci/run``
        held to two cores at the close of each step that adds benches. CI runs the short forms and
        ``make characterise`` the long ones.
-     - In part. ``.ci/run`` is timed held to two cores (``doc/technology.md``), and ``make test`` runs on
-       every core with one ngspice thread a run. The filter benches and their cost come with the block's
+     - In part. ``.ci/run`` held to two cores took 35.0 minutes on a fresh clone (``doc/technology.md``,
+       CI run), and ``make test`` runs on every core with one ngspice thread a run. The filter benches and their cost come with the block's
        filter bench (``review:noise_run_cost``, pending).
    * - DR17
      - major

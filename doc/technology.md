@@ -354,12 +354,31 @@ figures, with six and then thirteen cells on the 5 nm grid, are kept for compari
 |---|---|---|
 | `wn` of `tgate_n2_p2_l0p15_f2` changed, with fourteen cells | 6.3 s | 4.7 s (drc only, six cells) |
 | `w` of the selector pair `ccpair_n_w5_l3p75_f8_r2_d1` changed, every cell drawn again, drc, lvs and pex | 33.3 s | |
-| whole `signoff run signoff/primitives.toml`, 8 cores | 287.8 s | 9.3 s |
-| the same, held to 2 cores with `taskset -c 0,1` | 1097.6 s | 19.6 s |
+| whole `signoff run signoff/primitives.toml`, 8 cores | 106.7 s | 9.3 s |
+| the same inside `.ci/run`, held to 2 cores with `taskset -c 0,1` | 355 s | 19.6 s |
 
 With 23 cells the pair's turnaround was 9.9 s and the whole run 36.4 s on 8 cores and 90.9 s on 2. The seven
 mirror cells of the op amps added 64 rows, 16 of them with mismatch samples. With 30 samples a row the whole
-run took 86.0 s and 497 core-seconds on 8 cores. The 200 samples of the mirror testbench and the 210 of the
-pair testbench, which the 26 sigma rows share, raise it to 2,041 core-seconds on 8 cores and 2,155 held to 2
-cores, and most of the run now goes to the mirror samples. The machine was shared with other runs while
-these were timed.
+run took 86.0 s and 497 core-seconds on 8 cores. With 200 samples on the full mirror testbench it took 2,041
+core-seconds, because each sample ran every copy and gm/Id sweep of `mirror_ratio.sp`. The sigma rows now
+sample `mirror_sigma.sp`, which runs one operating point, and the whole run takes 612 core-seconds on 8 cores.
+
+## CI run
+
+`.ci/run` on a fresh clone of main at commit d5f7c4c, with HOME empty and held to two cores with
+`taskset -c 0,1`, on 2026-12-24, ended with exit 0. The steps took the following.
+
+| Step | Wall time |
+|---|---|
+| virtualenv and pinned packages | 29 s |
+| `make test`, two pytest-xdist workers (1519 passed, 3 expected failures) | 977 s |
+| `make gds check-geometry` | 12 s |
+| `make sizing` | 97 s |
+| `signoff run signoff/primitives.toml` | 355 s |
+| `signoff run signoff/opamps.toml` | 627 s |
+| whole `.ci/run` | 2,099 s (35.0 min) |
+
+`make test` took 576 s on 8 workers. Its longest items are the op amps' offset test, 312 s for the selector's
+200 samples and 231 s for the buffer's, each on a worker of its own, and the sizing report that the sizing
+tests share, 81 s. Before the tests were spread over the cores and before the 200-sample offset test, the
+suite took 634 s on one worker.
