@@ -267,6 +267,37 @@ schematic check at that corner gave 0.484% for 4 um and 0.387% for 5 um. The one
 `tests/test_tgate_bench.py` compares the testbench's on-resistance at tt and 1.0 V with each device run
 alone at the same bias and combined in parallel, and they agree within 0.005%.
 
+The leakage testbench (`benches/primitives/capswitch_leakage.sp`) holds srlpf4's cap switch off, EN at 0 V
+and ENB at VDD, with A on R's far end and B on the hold node, each side held by a voltage source. The
+current into B is read at an operating point with A at 0.75 V and B at 1.25 V, the reverse, and both sides
+at 0.75 V and at 1.25 V, and a positive current charges the hold node. ngspice puts gmin across every
+junction, and its default of 1e-12 S would add -1.4 pA at 1.25 V and +0.6 pA at 0.75 V on B, so the
+testbench sets gmin to 1e-21 S. The change of the held value is the current times one 250 us frame over
+16 pF. The figures come from `signoff sim` on the extracted cell at commit 0a5af8e.
+
+| Corner | A 0.75, B 1.25 V (pA) | A 1.25, B 0.75 V (pA) | both 0.75 V (pA) | both 1.25 V (pA) | a frame, sides equal (uV) | a frame, largest (uV) |
+|---|---|---|---|---|---|---|
+| tt | -0.0014 | -0.0006 | -0.0006 | -0.0014 | -0.021 | -0.021 |
+| ss_hot_rcmin | -0.589 | -0.589 | -0.589 | -0.589 | -9.21 | -9.21 |
+| ss_cold_rcmax | 0.0000 | +0.0007 | +0.0007 | 0.0000 | +0.011 | +0.011 |
+| ff_hot_rcmin | -0.594 | -0.584 | -0.589 | -0.589 | -9.21 | -9.27 |
+| ff_cold_rcmax | 0.0000 | +0.0008 | +0.0008 | 0.0000 | +0.012 | +0.012 |
+
+At 85 C the leakage is the reverse saturation current of B's junctions. About 0.76 pA leaves through the
+two nfet drains and 0.17 pA enters through the two pfet drains, the same at ss and ff because the kit's
+junction parameters do not follow the process corner. With 0.5 V across the switch the channel adds about
+4 fA, and at 27 and -40 C the pfet's gate-induced drain leakage at 0.75 V is the largest term, under 1 fA.
+A change d in every frame settles into d / (1 - a) in its stage, so with a = 0.8656 and all four stages
+leaking alike the output moves by 0.27 mV (0.30 mV with the charge-sharing x of 0.1321), against the
+10 mV of offset_nominal. The rows hold the change over a frame within 15 uV, which at that share keeps the
+cap switches' part under 0.5 mV at VOUT. `tests/test_capswitch_leakage.py` checks ff_hot_rcmin twice. A
+transient of the switch off on a 16 pF capacitor droops within 0.03% of the testbench's current times
+250 us over 16 pF, and the drawn junctions of B (0.775 um2 and 0.62 um of trench edge a device type), with
+the card's jss and jsws carried to 85 C by BSIM4's temperature law, give -0.589 pA, within 0.2%. The
+schematic shows no junction leakage, because its devices carry no drain areas, so only the extracted cell
+gives these figures. The selector switch also sits on HOLD1 to HOLD3 and adds about 0.2 pA by the same
+hand law, which has no bench yet (`review:hold_leakage`, pending).
+
 The serpentine's hand calculation is the kit's sheet resistance times the effective squares plus two heads,
 with the model card's tc1 and tc2 at the corner's temperature. The cells are 0.49% over it at tt, 14.8% over
 at 85 C and 15.3% under at -40 C, because ngspice applies no temperature coefficient to the xhigh_po body.
