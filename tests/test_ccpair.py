@@ -39,6 +39,9 @@ post = load_script("benches/primitives/pair_post.py")
 @pytest.mark.parametrize("params,word", [
     (dict(kind="n", w=5, l=3.75, fingers=7), "fingers"),
     (dict(kind="n", w=5, l=3.75, fingers=6, rows=2), "fingers"),
+    (dict(kind="n", w=5, l=3.75, fingers=6, rows=1), "fingers"),
+    (dict(kind="n", w=5, l=3.75, fingers=2, rows=1), "fingers"),
+    (dict(kind="n", w=5, l=3.75, fingers=2, rows=2), "fingers"),
     (dict(kind="n", w=5, l=3.75, fingers=0), "fingers"),
     (dict(kind="n", w=5, l=3.75, fingers=8.0), "fingers"),
     (dict(kind="n", w=5, l=3.75, fingers=8, dummies=0), "dummies"),
@@ -60,7 +63,7 @@ def test_pair_refuses_bad_parameters_and_writes_nothing(tmp_path, params, word):
 
 
 def test_pair_at_the_least_parameters_is_accepted(tmp_path):
-    gds_path, spice_path = ccpair.build("ccpair_t", tmp_path, kind="n", w=0.42, l=0.15, fingers=2)
+    gds_path, spice_path = ccpair.build("ccpair_t", tmp_path, kind="n", w=0.42, l=0.15, fingers=4)
     assert check_gds(gds_path) == []
     gds_path, _ = ccpair.build("ccpair_t2", tmp_path, kind="p", w=0.42, l=0.15, fingers=4, rows=2)
     assert check_gds(gds_path) == []
@@ -69,20 +72,45 @@ def test_pair_at_the_least_parameters_is_accepted(tmp_path):
 # order and centroids
 
 def sides(layout):
-    return [[group.side for group in layout.groups if group.row == row] for row in range(layout.rows)]
+    return [layout.fingers_of(row) for row in range(layout.rows)]
 
 
 def test_one_row_is_abba_between_dummies():
     layout = ccpair.plan("n", 5, 3.75, 8, rows=1, dummies=2)
-    assert sides(layout) == [["dummy", "A", "B", "B", "A", "dummy"]]
-    assert [group.fingers for group in layout.groups] == [2, 4, 4, 4, 4, 2]
+    assert sides(layout) == [["dummy"] * 2 + ["A"] * 4 + ["B"] * 8 + ["A"] * 4 + ["dummy"] * 2]
 
 
 def test_two_rows_are_abba_over_baab():
     layout = ccpair.plan("p", 4, 2, 8, rows=2, dummies=1)
-    assert sides(layout) == [["dummy", "A", "B", "B", "A", "dummy"], ["dummy", "B", "A", "A", "B", "dummy"]]
-    assert [group.fingers for group in layout.groups if group.side != "dummy"] == [2] * 8
-    assert all(group.y > 0 for group in layout.groups if group.row == 1)
+    assert sides(layout) == [["dummy", "A", "A", "B", "B", "B", "B", "A", "A", "dummy"],
+                             ["dummy", "B", "B", "A", "A", "A", "A", "B", "B", "dummy"]]
+    assert layout.row_list[1].base > layout.row_list[0].base
+
+
+def test_two_fingers_a_side_a_row_are_ab_over_ba():
+    layout = ccpair.plan("p", 4, 2, 4, rows=2, dummies=2)
+    assert sides(layout) == [["dummy"] * 2 + ["A", "A", "B", "B"] + ["dummy"] * 2,
+                             ["dummy"] * 2 + ["B", "B", "A", "A"] + ["dummy"] * 2]
+    centres = side_centroids(layout.gates())
+    assert centres["G1"] == centres["G2"]
+
+
+@pytest.mark.parametrize("params", [dict(kind="n", w=5, l=3.75, fingers=8, rows=2),
+                                    dict(kind="n", w=2, l=1, fingers=12, rows=1, dummies=3),
+                                    dict(kind="p", w=3, l=0.15, fingers=12, rows=2)])
+def test_groups_share_their_source_columns(params):
+    layout = ccpair.plan(**params)
+    for row in range(layout.rows):
+        nets = layout.columns(row)
+        fingers = layout.fingers_of(row)
+        # a row of n fingers has n + 1 columns, so no group has a source of its own at a boundary
+        assert len(nets) == len(fingers) + 1
+        assert nets[0] == nets[-1] == "S"
+        for k, side in enumerate(fingers):
+            drain = {"A": "D1", "B": "D2", "dummy": "S"}[side]
+            assert sorted([nets[k], nets[k + 1]]) == sorted([drain, "S"])
+            if k and side != fingers[k - 1]:
+                assert nets[k] == "S"
 
 
 def centroid(rectangles):
@@ -97,8 +125,8 @@ def side_centroids(gates):
 
 
 POINTS = [parameters(name) for name in sorted(CELLS)] + [
-    dict(kind="n", w=1, l=0.5, fingers=2),
-    dict(kind="n", w=2, l=1, fingers=6, dummies=3),
+    dict(kind="n", w=1, l=0.5, fingers=4),
+    dict(kind="n", w=2, l=1, fingers=12, dummies=3),
     dict(kind="p", w=3, l=0.15, fingers=12, rows=2),
     dict(kind="p", w=0.42, l=8, fingers=4, rows=2, dummies=2),
 ]
@@ -113,12 +141,10 @@ def test_both_sides_share_one_centroid_exactly(params):
 def test_centroid_sees_a_group_out_of_order():
     # AABB in place of ABBA: the sides move apart by one group pitch, in either order
     layout = ccpair.plan("n", 5, 3.75, 8)
-    actives = [group for group in layout.groups if group.side != "dummy"]
     for order in ("AABB", "BBAA"):
-        for group, side in zip(actives, order):
-            group.side = side
+        layout.groups = [layout.groups[0]] + [(side, 4) for side in order] + [layout.groups[-1]]
         centres = side_centroids(layout.gates())
-        pitch = (actives[1].x - actives[0].x) * TRACK
+        pitch = 4 * layout.pitch * TRACK
         assert abs(centres["G1"][0] - centres["G2"][0]) == 2 * pitch
         assert centres["G1"][1] == centres["G2"][1]
 
@@ -151,6 +177,17 @@ def test_listed_pairs_pass_the_geometry_check(built, name):
     assert check_gds(built[name][0]) == []
 
 
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_each_row_is_one_diffusion(built, name):
+    params = parameters(name)
+    _, (diffusion, poly) = regions(built[name][0], "diff", "poly")
+    islands = list(diffusion.merged().each())
+    assert len(islands) == params["rows"]
+    per_row = 2 * params["fingers"] // params["rows"] + 2 * params["dummies"]
+    for island in islands:
+        assert len(list((poly & kdb.Region(island)).merged().each())) == per_row
+
+
 # boundary, pins and grids
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -170,7 +207,7 @@ def test_pins_are_on_the_edges_on_tracks_and_take_the_next_via(built, name):
     _, top = top_cell(built[name][0])
     width, height = top.bbox().width(), top.bbox().height()
     ring = "VSS" if CELLS[name]["kind"] == "n" else "VDD"
-    expected = {"D1": ["left"], "G1": ["left"], "S": ["left"], "D2": ["right"], "G2": ["right"],
+    expected = {"D1": ["left"], "G1": ["left"], "S": ["left", "right"], "D2": ["right"], "G2": ["right"],
                 ring: ["left", "right"]}
     found = pins(built[name][0])
     assert sorted(found) == sorted(expected)
@@ -184,6 +221,31 @@ def test_pins_are_on_the_edges_on_tracks_and_take_the_next_via(built, name):
             else:
                 assert layer == "met2" and across >= 280 and depth >= 280, (net, box)  # via2 on met2
         assert sorted(touched) == sides_expected, net
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_pins_of_the_two_sides_are_images(built, name):
+    # two rows put both sides' pins at the same heights; one row mirrors the drains about S and the
+    # gates about the shield between them
+    _, top = top_cell(built[name][0])
+    width = top.bbox().width()
+    found = pins(built[name][0])
+    heights = {}
+    for net, side in (("D1", "left"), ("G1", "left"), ("S", "left"), ("D2", "right"), ("G2", "right"),
+                      ("S", "right")):
+        boxes = [box for _, box in found[net] if (box.left == 0) == (side == "left")]
+        assert len(boxes) == 1 and boxes[0].width() == TRACK, (net, side)
+        heights[(net, side)] = boxes[0].center().y
+    drains = heights[("D1", "left")], heights[("D2", "right")]
+    gates = heights[("G1", "left")], heights[("G2", "right")]
+    assert heights[("S", "left")] == heights[("S", "right")]
+    if parameters(name)["rows"] == 2:
+        assert drains[0] == drains[1] and gates[0] == gates[1]
+    else:
+        assert sum(drains) == 2 * heights[("S", "left")]
+        assert gates[1] - gates[0] == 2 * TRACK
+        shields = ccpair.plan(**parameters(name)).row_list[0].shields
+        assert sum(gates) // 2 // TRACK in shields
 
 
 @pytest.mark.parametrize("rows", [1, 2])

@@ -1,50 +1,50 @@
 """Common-centroid differential pair with a common source, in one strapped ring.
 
-Each side is split into groups of equal fingers, every group on its own
-diffusion and in the same orientation. A row holds the groups in the order
-ABBA, and a second row holds BAAB, so both sides' gate centroids coincide.
-Coordinates below are indices of the 460 nm tracks, from the ring's lower left.
+Each row is one diffusion from dummy to dummy. A side's fingers in a row
+form groups of an even number of fingers, each group S D S ... S, so
+neighbouring groups share their source columns. A row holds ABBA and the
+second row BAAB; with two fingers a side a row the rows are AB over BA.
+
+The second row is a copy of the first with the sides' nets swapped, and
+its buses are swapped with them, so each side's wiring is the other's
+image. Coordinates below are indices of the 460 nm tracks, from the
+ring's lower left.
 """
 
-import itertools
 from dataclasses import dataclass
 
-from ..tech import load_grids, load_templates
+from ..tech import load_grids
 from ..tech import rules as r
-from ..tech.templates import finger_pitch, gate_track, mos_shapes
+from ..tech.templates import GATE_CLEARANCE, Shapes, finger_pitch, stack, template
 from . import guardring
 from .common import boundary, edge_pin, new_design, to_nm, um, write
 
 P = r.PLACEMENT_PITCH
-KINDS = {"n": ("nmos", "ptap", "VSS", "sky130_fd_pr__nfet_01v8"),
-         "p": ("pmos", "ntap", "VDD", "sky130_fd_pr__pfet_01v8")}
-ORDER = ("ABBA", "BAAB")
+KINDS = {"n": ("nsdm", "ptap", "VSS", "sky130_fd_pr__nfet_01v8"),
+         "p": ("psdm", "ntap", "VDD", "sky130_fd_pr__pfet_01v8")}
 SIDE = {"A": ("D1", "G1"), "B": ("D2", "G2")}
-GROUP_GAP = 2       # last column of a group to the next group's gate contact
-BUSES_BELOW = 3     # S, D1 and D2 under each row
-BUSES_ABOVE = 2     # G1 and G2 over each row's gate contacts
-FIRST_BUS = 2       # lowest bus, one track inside the ring's bottom side
-EDGE_GATE = 3       # first gate contact of a row without channels, clear of the ring's hole
-FIRST_CHANNEL = 2   # one track inside the ring's left side
-LEFT_CHANNEL = ("S", "D1", "G1")
-RIGHT_CHANNEL = ("D2", "G2")
+SWAP = {"D1": "D2", "D2": "D1", "G1": "G2", "G2": "G1", "A": "B", "B": "A"}
+BAR = r.LICON + 2 * r.LICON_POLY_ENCLOSE
+BAR_REACH = r.LICON // 2 + r.LICON_POLY_ENCLOSE_DIR
 PIN_DEPTH = P
+
+# tracks of a row below its diffusion, from its lowest: the row's shield, drains and source, and the
+# dummies' track, which ties their gates to the ring
+BELOW = ("shield", "D1", "S", "D2", "dummy")
+# above the gate contacts
+ABOVE = {1: ("shield", "G1", "shield", "G2"), 2: ("G1", "G2")}
+# the two-row pair's channels from the ring inwards on the left; the right holds their images
+CHANNELS = ("G1", "S", "D1")
 
 
 @dataclass
-class Group:
-    name: str       # instance name
-    side: str       # "A", "B" or "dummy"
-    row: int        # row index, 0 at the bottom
-    x: int          # track of column 0
-    y: int          # track of the diffusion's bottom
-    fingers: int
-
-    def column(self, k, pitch):
-        return self.x + k * pitch
-
-    def gate(self):
-        return self.x - 1
+class Row:
+    index: int
+    bottom: int         # track of the row's shield
+    base: int           # track of the diffusion's bottom
+    gate: int           # track of the gate contacts
+    tracks: dict        # net -> track, the sides' nets as this row carries them
+    shields: list       # tracks on the ring's net
 
 
 @dataclass
@@ -56,11 +56,12 @@ class Plan:
     rows: int
     dummies: int
     pitch: int          # finger pitch in tracks
-    gate_rows: int      # diffusion bottom to the gate contact, in tracks
-    groups: list
-    buses: dict         # (row, net) -> track
-    channels: dict      # net -> track, two rows only
+    x0: int             # track of each row's first column
+    groups: list        # (side, fingers) along the bottom row; the other row swaps the sides
+    row_list: list
+    channels: dict      # net -> track of the left channel, two rows only
     ring: tuple         # ring columns and rows (centre line)
+    top: int            # track of the topmost shield
 
     @property
     def cell(self):
@@ -70,25 +71,48 @@ class Plan:
     def right(self):
         return self.ring[0] + 1
 
-    def gate_row(self, row):
-        return self.buses[(row, "G1")] - 1
+    @property
+    def last(self):
+        return self.x0 + self.pitch * self.row_fingers()
 
-    def nets(self, group):
-        """Net of each source and drain column of a group; dummies' columns are all on S."""
-        drain = SIDE[group.side][0] if group.side in SIDE else "S"
-        return ["S" if k % 2 == 0 else drain for k in range(group.fingers + 1)]
+    def row_fingers(self):
+        return sum(count for _, count in self.groups)
 
-    def gate_net(self, group):
-        return SIDE[group.side][1] if group.side in SIDE else KINDS[self.kind][2]
+    def sides(self, row):
+        return [(SWAP.get(side, side) if row % 2 else side, count) for side, count in self.groups]
+
+    def fingers_of(self, row):
+        """Side of each finger of a row, left to right."""
+        return [side for side, count in self.sides(row) for _ in range(count)]
+
+    def columns(self, row):
+        """Net of each source and drain column of a row; a group's columns run S D S ... S."""
+        nets = ["S"]
+        for side, count in self.sides(row):
+            drain = SIDE[side][0] if side in SIDE else "S"
+            nets += [drain if k % 2 == 0 else "S" for k in range(count)]
+        return nets
+
+    def contacts(self, row):
+        """Side and column of each group's gate contact, over the group's middle column."""
+        found, column = [], 0
+        for side, count in self.sides(row):
+            if side in SIDE:
+                found.append((side, column + count // 2))
+            column += count
+        return found
+
+    def gate_net(self, side):
+        return SIDE[side][1] if side in SIDE else KINDS[self.kind][2]
 
     def gates(self):
         """Gate areas (poly over diffusion) as (gate net, x0, y0, x1, y1) in nm."""
         sd = self.pitch * P - self.l
         found = []
-        for group in self.groups:
-            for finger in range(group.fingers):
-                x0 = group.x * P + finger * self.pitch * P + sd // 2
-                found.append((self.gate_net(group), x0, group.y * P, x0 + self.l, group.y * P + self.w))
+        for row in self.row_list:
+            for k, side in enumerate(self.fingers_of(row.index)):
+                x = (self.x0 + k * self.pitch) * P + sd // 2
+                found.append((self.gate_net(side), x, row.base * P, x + self.l, row.base * P + self.w))
         return found
 
 
@@ -115,134 +139,281 @@ def check(kind, w, l, fingers, rows, dummies):
     if rows not in (1, 2) or isinstance(rows, bool):
         raise ValueError(f"rows must be 1 or 2, not {rows!r}")
     whole("fingers", fingers, 2)
-    if fingers % (2 * rows):
-        raise ValueError(f"fingers {fingers} a side do not split into {2 * rows} equal groups "
-                         f"for {rows} row{'s' * (rows > 1)} (a multiple of {2 * rows} is needed)")
+    # groups share their source columns, so every group needs an even number of fingers
+    if rows == 1 and fingers % 4:
+        raise ValueError(f"fingers {fingers} a side do not split into two groups of an even number "
+                         f"of fingers for ABBA in one row (a multiple of 4 is needed)")
+    if rows == 2 and fingers % 4:
+        raise ValueError(f"fingers {fingers} a side do not give each of two rows an even number of "
+                         f"fingers a side for ABBA or AB (a multiple of 4 is needed)")
     whole("dummies", dummies, 1)
     return w_nm, l_nm
+
+
+def order(fingers, rows):
+    """Groups of the bottom row as (side, fingers)."""
+    share = fingers // rows
+    if share % 4 == 0:
+        return [("A", share // 2), ("B", share // 2), ("B", share // 2), ("A", share // 2)]
+    return [("A", share), ("B", share)]
+
+
+def gate_height(w):
+    """Diffusion's bottom to the gate contacts, in tracks."""
+    return -(-(w + GATE_CLEARANCE) // P)
 
 
 def plan(kind, w, l, fingers, rows=1, dummies=1):
     w_nm, l_nm = check(kind, w, l, fingers, rows, dummies)
     pitch = finger_pitch(l_nm) // P
-    gate_rows = gate_track(w_nm) // P
-    group_fingers = fingers // (2 * rows)
-    counter = itertools.count()
+    groups = [("dummy", dummies)] + order(fingers, rows) + [("dummy", dummies)]
 
-    # rows from the bottom: buses, diffusion, gate contacts, gate buses
-    buses, groups = {}, []
-    first_gate = EDGE_GATE if rows == 1 else FIRST_CHANNEL + len(LEFT_CHANNEL)
-    bottom = FIRST_BUS
-    last_column = None
-    for row in range(rows):
-        for k, net in enumerate(("D2", "D1", "S")):
-            buses[(row, net)] = bottom + k
-        y = bottom + BUSES_BELOW
-        gate_row = y + gate_rows
-        buses[(row, "G1")] = gate_row + 1
-        buses[(row, "G2")] = gate_row + 2
-        bottom = gate_row + BUSES_ABOVE + 1
-
-        gate = first_gate
-        for side, count in [("dummy", dummies)] + [(letter, group_fingers) for letter in ORDER[row]] + [("dummy", dummies)]:
-            group = Group(f"M{next(counter)}", side, row, gate + 1, y, count)
-            groups.append(group)
-            last_column = group.column(count, pitch)
-            gate = last_column + GROUP_GAP
-
-    # channels join the rows at both ends; the ring clears the last column by two tracks
-    channels = {}
-    right = last_column + 2
-    if rows == 2:
-        channels = {net: FIRST_CHANNEL + k for k, net in enumerate(LEFT_CHANNEL)}
-        channels.update({net: last_column + 2 + k for k, net in enumerate(RIGHT_CHANNEL)})
-        right = last_column + 2 + len(RIGHT_CHANNEL)
+    # rows from the bottom, each a copy of the one below with the sides swapped. One row leaves a track
+    # between the ring and its lowest shield, because D1 would otherwise see more of the ring than D2.
+    row_list = []
+    bottom = 2 if rows == 2 else 3
+    for index in range(rows):
+        tracks = {net: bottom + k for k, net in enumerate(BELOW)}
+        base = bottom + len(BELOW)
+        gate = base + gate_height(w_nm)
+        shields = [tracks.pop("shield"), tracks.pop("dummy")]
+        for k, net in enumerate(ABOVE[rows]):
+            if net == "shield":
+                shields.append(gate + 1 + k)
+            else:
+                tracks[net] = gate + 1 + k
+        if index % 2:
+            tracks = {SWAP.get(net, net): track for net, track in tracks.items()}
+        row_list.append(Row(index, bottom, base, gate, tracks, shields))
+        bottom = gate + 1 + len(ABOVE[rows])
     top = bottom
-    return Plan(kind, w_nm, l_nm, fingers, rows, dummies, pitch, gate_rows, groups, buses, channels,
-                (right - 1, top - 1))
 
+    # the dummies' contacts one track outside the end columns, clear of the ring's hole or the channels
+    channels = {}
+    if rows == 2:
+        channels = {net: 2 + k for k, net in enumerate(CHANNELS)}
+    gap = 2 + len(channels) + (0 if channels else 1)
+    x0 = 1 + gap
+    last = x0 + pitch * sum(count for _, count in groups)
+    return Plan(kind, w_nm, l_nm, fingers, rows, dummies, pitch, x0, groups, row_list, channels,
+                (last + gap - 1, top), top)
+
+
+# row template
+
+def gate_contact(shapes, x, y, met2=False):
+    """Poly contact on a bar at (x, y), up to met1, and up to met2 when asked."""
+    half = r.LICON // 2
+    shapes.add("licon1", x - half, y - half, x + half, y + half)
+    shapes.add("npc", x - half - r.NPC_ENCLOSE, y - half - r.NPC_ENCLOSE, x + half + r.NPC_ENCLOSE,
+               y + half + r.NPC_ENCLOSE)
+    shapes.add("li1", x - half, y - half - 85, x + half, y + half + 85)
+    shapes.add("mcon", x - half, y - half, x + half, y + half)
+    pad = [x - 160, y - 145, x + 160, y + 145]
+    shapes.add("met1", *pad)
+    if met2:
+        shapes.add("via", x - 75, y - 75, x + 75, y + 75)
+        shapes.add("met2", *pad)
+
+
+def column_span(width):
+    """Contact rows and the met1 column's extent of a source or drain column."""
+    licons = stack(width, r.LICON, r.LICON_SPACE, r.LICON_DIFF_ENCLOSE_DIR)
+    if not licons:
+        raise ValueError(f"width {width / 1000} um holds no diffusion contact")
+    low, high = licons[0], licons[-1] + r.LICON
+    mcons = [low + y for y in stack(high - low, r.MCON, r.MCON_SPACE, 0)]
+    bottom = mcons[0] - r.MET1_ENCLOSE_MCON_DIR
+    top = mcons[-1] + r.MCON + r.MET1_ENCLOSE_MCON_DIR
+    short = -(-r.MET1_AREA // r.MET1_TRACK) - (top - bottom)
+    if short > 0:
+        grow = -(-short // (2 * r.GRID)) * r.GRID
+        bottom, top = bottom - grow, top + grow
+    return licons, mcons, low, high, bottom, top
+
+
+def row_shapes(kind, w, l, sides, contacts, dummies):
+    """One row from its first column at x = 0 and its diffusion's bottom at y = 0.
+
+    sides gives each finger's side; contacts the column of each group's gate contact. Dummy gates
+    join in a bar one track below the diffusion, contacted one track outside each end column.
+    """
+    shapes = Shapes()
+    pitch = finger_pitch(l)
+    count = len(sides)
+    sd = pitch - l
+    x_left, x_right = -sd // 2, count * pitch + sd // 2
+
+    # diffusion, implant and well
+    implant = KINDS[kind][0]
+    shapes.add("diff", x_left, 0, x_right, w)
+    shapes.add(implant, x_left - r.IMPLANT_ENCLOSE, -r.IMPLANT_ENCLOSE, x_right + r.IMPLANT_ENCLOSE,
+               w + r.IMPLANT_ENCLOSE)
+    if kind == "p":
+        need = -(-(r.NWELL_WIDTH - w) // 2)
+        grow = max(r.NWELL_ENCLOSE_PDIFF, -(-need // r.GRID) * r.GRID)
+        shapes.add("nwell", x_left - r.NWELL_ENCLOSE_PDIFF, -grow, x_right + r.NWELL_ENCLOSE_PDIFF, w + grow)
+
+    # fingers: the sides' gates up to their bars, dummies' down to theirs
+    top, low = gate_height(w) * P, -P
+    for k, side in enumerate(sides):
+        x = k * pitch + sd // 2
+        if side == "dummy":
+            shapes.add("poly", x, low + BAR // 2, x + l, w + r.POLY_ENDCAP)
+        else:
+            shapes.add("poly", x, -r.POLY_ENDCAP, x + l, top - BAR // 2)
+
+    def bar(x0, x1, y):
+        shapes.add("poly", x0, y - BAR // 2, x1, y + BAR // 2)
+
+    # a bar over each run of one side's fingers, out to its contacts
+    k = 0
+    while k < count:
+        end = k
+        while end < count and sides[end] == sides[k]:
+            end += 1
+        if sides[k] != "dummy":
+            xs = [k * pitch + sd // 2, (end - 1) * pitch + sd // 2 + l]
+            xs += [column * pitch + s * BAR_REACH for column in contacts if k <= column < end for s in (-1, 1)]
+            bar(min(xs), max(xs), top)
+        k = end
+    for column in contacts:
+        gate_contact(shapes, column * pitch, top)
+
+    # dummies' bars, out past the end columns to their contacts
+    for outer, inner in ((-P, dummies * pitch - sd // 2), (count * pitch + P, (count - dummies) * pitch + sd // 2)):
+        bar(min(outer, inner) - (BAR_REACH if outer < inner else 0),
+            max(outer, inner) + (BAR_REACH if outer > inner else 0), low)
+        gate_contact(shapes, outer, low, met2=True)
+
+    # source and drain columns
+    licons, mcons, low_licon, high_licon, column_bottom, column_top = column_span(w)
+    for k in range(count + 1):
+        x = k * pitch
+        x0 = x - r.LICON // 2
+        for y in licons:
+            shapes.add("licon1", x0, y, x0 + r.LICON, y + r.LICON)
+        shapes.add("li1", x0, low_licon - 85, x0 + r.LICON, high_licon + 85)
+        for y in mcons:
+            shapes.add("mcon", x0, y, x0 + r.MCON, y + r.MCON)
+        shapes.add("met1", x - r.MET1_TRACK // 2, column_bottom, x + r.MET1_TRACK // 2, column_top)
+    return shapes
+
+
+# cell
 
 def generate(kind, w, l, fingers, rows=1, dummies=1, name=None):
     """Designs (ring first, then the top cell) and the SPICE subcircuit."""
-    placement = plan(kind, w, l, fingers, rows, dummies)
+    layout = plan(kind, w, l, fingers, rows, dummies)
     name = name or cell_name(kind, w, l, fingers, rows, dummies)
-    template_name, tap, ring_net, _ = KINDS[kind]
-    templates = load_templates()
+    _, tap, ring_net, _ = KINDS[kind]
     grids = load_grids()
     route = grids["met1_met2"]
     design = new_design(name)
-    cell = placement.cell
-    right = placement.right
+    cell = layout.cell
+    right = layout.right
+    edge = right + 1
+    x0, last, pitch = layout.x0, layout.last, layout.pitch
 
-    ring, ports = guardring.ring_design(f"guardring_{tap}_{name}", tap, *placement.ring, netname=ring_net,
+    ring, ports = guardring.ring_design(f"guardring_{tap}_{name}", tap, *layout.ring, netname=ring_net,
                                         ports=("left", "right"))
     guardring.place_ring(design, ring, (0, 0))
     for side, (box, _) in ports.items():
         edge_pin(design, "met1", ring_net, side, (box[0][1] + box[1][1]) // 2, (PIN_DEPTH, r.MET1_TRACK),
                  cell, side)
 
-    for group in placement.groups:
-        instance = templates[template_name].generate(
-            name=group.name, params={"w": placement.w, "l": placement.l, "nf": group.fingers})
-        design.place(inst=instance, grid=grids["placement"], mn=[group.x, group.y])
+    def wire(xa, ya, xb, yb, vias=(False, False)):
+        if (xa, ya) != (xb, yb):
+            design.route(grid=route, mn=[[xa, ya], [xb, yb]], via_tag=list(vias))
 
-    def wire(x0, y0, x1, y1, vias=(False, False)):
-        design.route(grid=route, mn=[[x0, y0], [x1, y1]], via_tag=list(vias))
+    def via(x, y):
+        design.via(grid=route, mn=[x, y])
 
-    column_top = mos_shapes(kind, placement.w, placement.l, 1).pins["SD0"][1][1][1]
-    reach = {}  # (row, net) -> tracks the bus must reach
+    # rows; the sides' nets come from the wiring
+    for row in layout.row_list:
+        shapes = row_shapes(kind, layout.w, layout.l, layout.fingers_of(row.index),
+                            [column for _, column in layout.contacts(row.index)], dummies)
+        row_template = template(f"{kind}mos_pair_row", lambda shapes=shapes: shapes)
+        design.place(inst=row_template.generate(name=f"ROW{row.index}"), grid=grids["placement"],
+                     mn=[x0, row.base])
+    _, _, _, _, _, column_top = column_span(layout.w)
 
-    # source and drain columns down to their buses
-    for group in placement.groups:
-        for k, net in enumerate(placement.nets(group)):
-            x = group.column(k, placement.pitch)
-            bus = placement.buses[(group.row, net)]
-            wire(x, bus, x, group.y + max(1, column_top // P), (True, False))
-            reach.setdefault((group.row, net), []).append(x)
+    # shields across the ring, the dummies' gates on them
+    shields = sorted({track for row in layout.row_list for track in row.shields} | {layout.top})
+    for track in shields:
+        wire(1, track, right, track, (True, True))
 
-    # gates up to their buses; dummy gates along the gate row to the nearer side of the ring
-    leftmost = min(group.x for group in placement.groups)
-    for group in placement.groups:
-        net = placement.gate_net(group)
-        gate_row = placement.gate_row(group.row)
-        if net in ("G1", "G2"):
-            wire(group.gate(), gate_row, group.gate(), placement.buses[(group.row, net)], (False, True))
-            reach.setdefault((group.row, net), []).append(group.gate())
-        elif group.x == leftmost:
-            wire(1, gate_row, group.gate(), gate_row, (True, False))
-        else:
-            wire(group.gate(), gate_row, right, gate_row, (False, True))
+    # every column runs down to its row's shield, and in one row every gate contact up to the shield
+    # above, so each bus is crossed alike by every column; a lower row's gates stop short of the columns
+    # of the row above
+    for row in layout.row_list:
+        lowest = row.bottom
+        inside = row.base + max(1, column_top // P)
+        for k, net in enumerate(layout.columns(row.index)):
+            x = x0 + k * pitch
+            bus = row.tracks[net]
+            wire(x, lowest, x, bus)
+            via(x, bus)
+            wire(x, bus, x, inside)
+        highest = row.gate + len(ABOVE[rows]) + (1 if rows == 1 else 0)
+        for side, column in layout.contacts(row.index):
+            x = x0 + column * pitch
+            bus = row.tracks[SIDE[side][1]]
+            wire(x, row.gate, x, highest)
+            via(x, bus)
 
-    # buses, the rows joined by channels, and the pins on the bottom row's buses
-    for (row, net), xs in reach.items():
-        left_side = net in LEFT_CHANNEL
-        ends = [0 if left_side else right + 1] if row == 0 else []
-        if net in placement.channels:
-            ends.append(placement.channels[net])
-        track = placement.buses[(row, net)]
-        wire(min(xs + ends), track, max(xs + ends), track)
-        if row == 0:
-            edge_pin(design, "met2", net, "left" if left_side else "right", track * P,
-                     (PIN_DEPTH, r.MET2_TRACK), cell)
-    for net, x in placement.channels.items():
-        wire(x, placement.buses[(0, net)], x, placement.buses[(placement.rows - 1, net)], (True, True))
+    # buses the full length of the row, out to the channels or the pins
+    if rows == 1:
+        row = layout.row_list[0]
+        for net in ("D1", "G1", "S"):
+            wire(0, row.tracks[net], last, row.tracks[net])
+            edge_pin(design, "met2", net, "left", row.tracks[net] * P, (PIN_DEPTH, r.MET2_TRACK), cell)
+        for net in ("D2", "G2", "S"):
+            wire(x0, row.tracks[net], edge, row.tracks[net])
+            key = "right" if net == "S" else None
+            edge_pin(design, "met2", net, "right", row.tracks[net] * P, (PIN_DEPTH, r.MET2_TRACK), cell, key)
+    else:
+        mirror = lambda x: right + 1 - x
+        spans = {}
+        for net in CHANNELS:
+            image = SWAP.get(net, net)
+            tracks = [row.tracks[net] for row in layout.row_list] + [row.tracks[image] for row in layout.row_list]
+            spans[net] = (min(tracks), max(tracks))
+        for net, x in layout.channels.items():
+            image = SWAP.get(net, net)
+            low, high = spans[net]
+            for this, at in ((net, x), (image, mirror(x))):
+                wire(at, low, at, high)
+                for row in layout.row_list:
+                    track = row.tracks[this]
+                    wire(min(at, x0), track, max(at, last), track)
+                    via(at, track)
+            # pins at the bottom end of each channel, on both edges
+            wire(0, low, x, low)
+            wire(mirror(x), low, edge, low)
+            if low not in [row.tracks[net] for row in layout.row_list]:
+                via(x, low)
+            if low not in [row.tracks[image] for row in layout.row_list]:
+                via(mirror(x), low)
+            edge_pin(design, "met2", net, "left", low * P, (PIN_DEPTH, r.MET2_TRACK), cell)
+            key = "right" if net == "S" else None
+            edge_pin(design, "met2", image, "right", low * P, (PIN_DEPTH, r.MET2_TRACK), cell, key)
 
     boundary(design, *cell)
-    return [ring, design], subckt(name, placement)
+    return [ring, design], subckt(name, layout)
 
 
-def subckt(name, placement):
-    _, _, ring_net, model = KINDS[placement.kind]
+def subckt(name, layout):
+    _, _, ring_net, model = KINDS[layout.kind]
     lines = [f"* {name}: written by giet_lattice.primitives.ccpair",
              f".subckt {name} D1 D2 G1 G2 S {ring_net}"]
-    for group in placement.groups:
-        nets = placement.nets(group)
-        gate = placement.gate_net(group)
-        for finger in range(group.fingers):
-            left, right = nets[finger], nets[finger + 1]
-            drain, source = (right, left) if finger % 2 == 0 else (left, right)
-            lines.append(f"X{group.name}F{finger} {drain} {gate} {source} {ring_net} {model} "
-                         f"w={um(placement.w)} l={um(placement.l)}")
+    for row in layout.row_list:
+        nets = layout.columns(row.index)
+        for k, side in enumerate(layout.fingers_of(row.index)):
+            left, right = nets[k], nets[k + 1]
+            drain, source = (left, right) if right == "S" else (right, left)
+            lines.append(f"XR{row.index}F{k} {drain} {layout.gate_net(side)} {source} {ring_net} {model} "
+                         f"w={um(layout.w)} l={um(layout.l)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
