@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import edge_pin, pins, regions
+from conftest import assert_on_tracks, edge_pin, pins, regions
 
 from giet_lattice import build
 from giet_lattice.geometry import check_gds
@@ -91,14 +91,17 @@ EXTRA = [
 
 
 def centroids(layout, role):
-    """Centroid of each net's gates of one role, gate area weighted, in nm from the cell's origin."""
+    """Centroid (x, y) of each net's gates of one role, gate area weighted, in nm from the cell's origin."""
     sums = {}
-    for finger, x in layout.fingers():
-        if finger.role == role:
-            area = layout.row.width * finger.length
-            total, weight = sums.get(finger.net, (0, 0))
-            sums[finger.net] = (total + area * x, weight + area)
-    return {net: Fraction(total, weight) for net, (total, weight) in sums.items()}
+    for place in layout.placed:
+        for finger in place.row.fingers:
+            if finger.role == role:
+                area = place.row.width * finger.length
+                x = place.x0 * TRACK + finger.center
+                y = place.base * TRACK * 2 + place.row.width
+                total_x, total_y, weight = sums.get(finger.net, (0, 0, 0))
+                sums[finger.net] = (total_x + area * x, total_y + area * y, weight + area)
+    return {net: (Fraction(x, weight), Fraction(y, 2 * weight)) for net, (x, y, weight) in sums.items()}
 
 
 @pytest.mark.parametrize("params", [params_of(name) for name in sorted(CELLS)] + EXTRA)
@@ -109,16 +112,142 @@ def test_every_output_centroid_is_the_reference_centroid(params):
         found = centroids(layout, role)
         assert sorted(found) == sorted(layout.names)
         assert all(value == found["IN"] for value in found.values()), (role, found)
-    assert not [f for f in layout.row.fingers if f.role == "cascode"] or params.get("cascode")
+    fingers = [finger for place in layout.placed for finger in place.row.fingers]
+    assert not [f for f in fingers if f.role == "cascode"] or params.get("cascode")
 
 
 def test_centroid_sum_sees_a_shifted_output():
     layout = mirror.plan(kind="n", ratio=[1, 2], width=0.5, length=2, fingers=2)
-    outputs = [finger for finger in layout.row.fingers if finger.net == "OUT1"]
+    outputs = [finger for finger in layout.placed[0].row.fingers if finger.net == "OUT1"]
     outputs[0].left += TRACK
     outputs[0].right += TRACK
     found = centroids(layout, "mirror")
     assert found["OUT1"] != found["IN"]
+
+
+def test_centroid_sum_sees_a_row_out_of_step_with_its_image():
+    layout = mirror.plan(**params_of("mirror_p_r1_8_8_2_w4_l20_f2"))
+    fingers = layout.placed[0].row.fingers
+    assert [finger.net for finger in fingers[1:5]] == ["OUT1", "OUT1", "OUT2", "OUT2"]
+    for finger, net in zip(fingers[1:5], ["OUT2", "OUT2", "OUT1", "OUT1"]):
+        finger.net = net
+    found = centroids(layout, "mirror")
+    assert found["OUT1"] != found["IN"] and found["OUT2"] != found["IN"]
+
+
+# folding
+
+FOLDED = sorted(name for name in CELLS if mirror.plan(**params_of(name)).rows > 1)
+LONG = {"mirror_n_r1_1_w0p5_l20_f4_c1", "mirror_n_r2_12_1_1_w1_l4_f4", "mirror_p_r1_8_8_2_w4_l20_f2",
+        "mirror_p_r1_3_3_2_w1_l20_f4", "mirror_p_r1_2_1_w1_l20_f4"}
+MATCHED = {"mirror_p_r1_8_8_2_w4_l20_f2": ("OUT1", "OUT2"), "mirror_p_r1_3_3_2_w1_l20_f4": ("OUT1", "OUT2"),
+           "mirror_p_r1_2_2_w1_l3_f2": ("OUT1", "OUT2"), "mirror_n_r2_12_1_1_w1_l4_f4": ("OUT2", "OUT3"),
+           "mirror_n_r1_4_1_1_w1_l4_f4": ("OUT2", "OUT3")}
+
+
+def row_length(row):
+    first, last = row.fingers[0], row.fingers[-1]
+    return last.right - first.left + mirror.finger_pitch(first.length) - first.length
+
+
+def test_the_cells_past_200um_are_the_folded_ones():
+    assert set(FOLDED) == LONG
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_every_row_is_at_most_200um_and_the_fewest_rows_are_used(name):
+    params = params_of(name)
+    layout = mirror.plan(**params)
+    lengths = [row_length(place.row) for place in layout.placed]
+    assert max(lengths) <= 200_000 or layout.rows == 1
+    if layout.rows > 1:
+        length = round(params["length"] * 1000)
+        cascode_length = round((params.get("cascode_length") or params["length"]) * 1000)
+        cascode, dummies = params.get("cascode", False), params.get("dummies", 1)
+        groups = mirror.counts_of(params["ratio"], params["fingers"])
+        assert mirror.row_length(sum(groups), length, cascode_length, cascode, dummies) > 200_000
+        capacity = mirror.capacity(length, cascode_length, cascode, dummies)
+        odd = any(count % 2 for count in groups)
+        fewer = [rows for rows in range(2, layout.rows) if not (odd and rows % 2 == 0)]
+        assert all(mirror.split(params["ratio"], groups, rows, capacity) is None for rows in fewer)
+
+
+@pytest.mark.parametrize("name", FOLDED)
+def test_folded_rows_are_point_symmetric_at_one_pitch(name):
+    layout = mirror.plan(**params_of(name))
+    sequences = [[(finger.role, finger.net, finger.length) for finger in place.row.fingers]
+                 for place in layout.placed]
+    count = layout.rows
+    for k in range(count):
+        assert sequences[count - 1 - k] == sequences[k][::-1], k
+    centres = [2 * place.x0 * TRACK + place.row.columns[-1].x for place in layout.placed]
+    assert len(set(centres)) == 1
+    pitches = {upper.base - lower.base for lower, upper in zip(layout.placed, layout.placed[1:])}
+    assert len(pitches) == 1
+    if count % 2:
+        groups = mirror.counts_of(params_of(name)["ratio"], params_of(name)["fingers"])
+        odd = [k for k, g in enumerate(groups) if g % 2]
+        middle = [finger.net for finger in layout.placed[count // 2].row.fingers if finger.role == "mirror"]
+        if odd:
+            centre = middle[len(middle) // 2 - 1:len(middle) // 2 + 1]
+            assert centre == [layout.names[odd[0]]] * 2
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_every_row_has_its_own_dummies_at_both_ends(name):
+    count = params_of(name).get("dummies", 1)
+    for place in mirror.plan(**params_of(name)).placed:
+        roles = [finger.role for finger in place.row.fingers]
+        assert roles[:count] == roles[-count:] == ["dummy"] * count
+        assert "dummy" not in roles[count:-count]
+
+
+def groups_per_row(layout, net):
+    return [sum(1 for f in place.row.fingers if f.role == "mirror" and f.net == net) // 2 for place in layout.placed]
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(
+        strict=True, reason="seven rows of three groups cannot hold OUT1 and OUT2 alike; rows 0 and 1 hold "
+                            "them 2:1 and 1:2, and the extraction is left to show the match"))
+    if name == "mirror_p_r1_8_8_2_w4_l20_f2" else name for name in sorted(MATCHED)])
+def test_equal_unit_outputs_have_the_same_groups_in_every_row(name):
+    layout = mirror.plan(**params_of(name))
+    first, second = MATCHED[name]
+    assert groups_per_row(layout, first) == groups_per_row(layout, second)
+
+
+@pytest.mark.parametrize("name", sorted(MATCHED))
+def test_equal_unit_outputs_swap_tracks_between_a_row_and_its_image(name):
+    layout = mirror.plan(**params_of(name))
+    first, second = MATCHED[name]
+    for k, place in enumerate(layout.placed[:layout.rows // 2]):
+        image = layout.placed[layout.rows - 1 - k]
+        if first in place.buses and second in place.buses:
+            assert (place.buses[first] - place.base, place.buses[second] - place.base) == (
+                image.buses[second] - image.base, image.buses[first] - image.base)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_a_rail_track_lies_between_any_two_output_buses(name):
+    for place in mirror.plan(**params_of(name)).placed:
+        outputs = sorted(track for net, track in place.buses.items() if net != "VCAS")
+        for low, high in zip(outputs, outputs[1:]):
+            assert any(low < track < high for track in place.supplies), (low, high)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_dummy_count_is_what_the_cell_draws(name):
+    params = params_of(name)
+    _, text = mirror.generate(**params, name=name)
+    drawn = [line for line in text.splitlines() if line.startswith("XD")]
+    assert mirror.dummy_devices(**params) == len(drawn) == 2 * params.get("dummies", 1) * mirror.plan(**params).rows
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_mirror_places_and_routes_on_the_grids(name):
+    designs, _ = mirror.generate(**params_of(name), name=name)
+    assert_on_tracks(designs[-1], TRACK)
 
 
 # layout of the listed cells
@@ -185,20 +314,9 @@ def gates(gds_path):
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_gates_in_the_gds_sit_where_the_plan_puts_them(cells, name):
     layout = mirror.plan(**params_of(name))
-    bottom = layout.base * TRACK
-    expected = sorted((x, finger.length, bottom, bottom + layout.row.width) for finger, x in layout.fingers())
+    width = layout.placed[0].row.width
+    expected = sorted((x, finger.length, y, y + width) for finger, x, y in layout.fingers())
     assert gates(cells[name][0]) == expected
-
-
-@pytest.mark.parametrize("name", sorted(CELLS))
-def test_dummies_close_both_ends_of_the_row(cells, name):
-    params = params_of(name)
-    fingers = mirror.plan(**params).row.fingers
-    count = params.get("dummies", 1)
-    assert count >= 1
-    roles = [finger.role for finger in fingers]
-    assert roles[:count] == roles[-count:] == ["dummy"] * count
-    assert "dummy" not in roles[count:-count]
 
 
 def devices(spice_path):
@@ -223,7 +341,7 @@ def test_netlist_holds_every_finger_and_dummy_at_its_size(cells, name):
     cascodes = [row for row in rows if row[0].startswith("XC")]
     assert len(rows) == len(mirrors) + len(dummies) + len(cascodes)
     assert len(mirrors) == sum(params["ratio"]) * fingers
-    assert len(dummies) == 2 * params.get("dummies", 1)
+    assert len(dummies) == mirror.dummy_devices(**params)
     assert all(row[1:6] == [rail] * 4 + [model] for row in dummies)
     assert all(row[2:6] == ["IN", rail, rail, model] for row in mirrors)
     assert {tuple(row[6:]) for row in mirrors + dummies} == {(width, length)}

@@ -1,10 +1,13 @@
-"""Current mirror: unit fingers in one common-centroid row, in a strapped guard ring.
+"""Current mirror: unit fingers in common-centroid rows, in a strapped guard ring.
 
-Two fingers share each drain, so the row is a chain of drain groups, each
+Two fingers share each drain, so a row is a chain of drain groups, each
 symmetric about its drain column, with the source columns between groups.
-The groups form a palindrome, which puts the centroid of every output on the
-reference's. With a cascode each group is mirror, cascode, cascode, mirror
-fingers in series on one diffusion, the inner nodes left uncontacted.
+A mirror whose row would pass MAX_ROW is folded into the fewest rows that
+keep each row, dummies included, within it. The rows sit at one pitch and
+row R-1-k is row k reversed, with a middle row that is a palindrome, so the
+centroid of every output is the reference's in both directions. With a
+cascode each group is mirror, cascode, cascode, mirror fingers in series on
+one diffusion, the inner nodes left uncontacted.
 
 The row is a template of its own rather than the nmos and pmos templates:
 their gate contact sits one track left of column 0, over the neighbouring
@@ -34,6 +37,8 @@ RING_PORTS = ("bottom", "top")
 PIN_DEPTH = P
 MAX_NETS = 9
 MAX_DUMMIES = 4
+MAX_ROW = 200_000   # diffusion length of a row, dummies included
+ROW_SPACE = 500     # least gap between the drawn extents of two rows
 
 
 @dataclass
@@ -81,6 +86,14 @@ class Row:
 
     def dummy_gate(self):
         return -P
+
+    def gate_contacts(self):
+        """x of each IN gate contact: over IN's drains, or over the outer mirror fingers of a row without them."""
+        inputs = [c.x for c in self.columns if c.net == "IN"]
+        if inputs:
+            return inputs
+        mirrors = [f for f in self.fingers if f.role == "mirror"]
+        return [mirrors[0].center, mirrors[-1].center]
 
 
 def net_names(count):
@@ -146,6 +159,107 @@ def arrange(ratio, fingers):
     half = sorted(((j + 0.5) / (count // 2), k) for k, count in enumerate(groups) for j in range(count // 2))
     half = [k for _, k in half]
     return half[::-1] + middle + half
+
+
+def counts_of(ratio, fingers):
+    arrange(ratio, fingers)
+    return [units * fingers // 2 for units in ratio]
+
+
+def spread(counts):
+    """A row holding counts[k] groups of net k, each net spread evenly along it."""
+    places = sorted(((j + 0.5) / count, k) for k, count in enumerate(counts) for j in range(count))
+    return [k for _, k in places]
+
+
+def palindrome(counts):
+    middle = [k for k, count in enumerate(counts) if count % 2]
+    half = spread([count // 2 for count in counts])
+    return half[::-1] + middle + half
+
+
+def matched_sets(ratio):
+    """Outputs of equal units, as lists of net indices."""
+    sets = {}
+    for k, units in enumerate(ratio[1:], 1):
+        sets.setdefault(units, []).append(k)
+    return [members for members in sets.values() if len(members) > 1]
+
+
+def split(ratio, groups, rows, capacity):
+    """Net counts of each row for a point-symmetric fold, or None when the rows cannot hold them."""
+    half = rows // 2
+    middle = [count % 2 if rows % 2 else 0 for count in groups]
+    if rows % 2:
+        # the middle row takes pairs of the largest nets while the side rows overflow
+        while -(-(sum(groups) - sum(middle)) // (2 * half)) > capacity and sum(middle) + 2 <= capacity:
+            k = max(range(len(groups)), key=lambda k: (groups[k] - middle[k], -k))
+            middle[k] += 2
+        if sum(middle) > capacity:
+            return None
+    side = [(count - kept) // 2 for count, kept in zip(groups, middle)]
+
+    # equal-unit outputs take their remainders in the same rows where they fit
+    table = [[count // half for count in side] for _ in range(half)]
+    load = [sum(row) for row in table]
+    sets = matched_sets(ratio)
+    taken = {k for members in sets for k in members}
+    batches = sets + [[k] for k in range(len(groups)) if k not in taken]
+    for members in sorted(batches, key=min):
+        left = {k: side[k] % half for k in members}
+        while any(left.values()):
+            waiting = [k for k in members if left[k]]
+            order = sorted(range(half), key=lambda row: (load[row], row))
+            room = [row for row in order if load[row] + len(waiting) <= capacity
+                    and all(table[row][k] == side[k] // half for k in waiting)]
+            if room:
+                for k in waiting:
+                    table[room[0]][k] += 1
+                    left[k] -= 1
+                load[room[0]] += len(waiting)
+                continue
+            k = waiting[0]
+            row = next((row for row in order if table[row][k] == side[k] // half), None)
+            if row is None:
+                return None
+            table[row][k] += 1
+            left[k] -= 1
+            load[row] += 1
+    if max(load) > capacity:
+        return None
+    return table + ([middle] if rows % 2 else []) + table[::-1]
+
+
+def fold(ratio, fingers, capacity):
+    """Net index of each drain group along each row, bottom row first."""
+    groups = counts_of(ratio, fingers)
+    if sum(groups) <= capacity:
+        return [arrange(ratio, fingers)]
+    odd = any(count % 2 for count in groups)
+    for rows in range(2, sum(groups) + 1):
+        if odd and rows % 2 == 0:
+            continue
+        table = split(ratio, groups, rows, capacity)
+        if table is None:
+            continue
+        sequences = [spread(counts) for counts in table[:rows // 2]]
+        middle = [palindrome(table[rows // 2])] if rows % 2 else []
+        return sequences + middle + [sequence[::-1] for sequence in sequences[::-1]]
+    raise ValueError(f"ratio {list(ratio)} does not fold into rows of {capacity} groups")
+
+
+def row_length(count, length, cascode_length, cascode, dummies):
+    """Diffusion length in nm of a row of count drain groups."""
+    pitch = finger_pitch(length)
+    group = 2 * pitch + (2 * finger_pitch(cascode_length) if cascode else 0)
+    return 2 * dummies * pitch + count * group + pitch - length
+
+
+def capacity(length, cascode_length, cascode, dummies):
+    count = 0
+    while row_length(count + 1, length, cascode_length, cascode, dummies) <= MAX_ROW:
+        count += 1
+    return max(count, 1)
 
 
 def lay_row(kind, width, length, cascode_length, sequence, names, cascode, dummies):
@@ -240,7 +354,7 @@ def row_shapes(row):
     mirrors = [f for f in row.fingers if f.role == "mirror"]
     inputs = [c.x for c in row.columns if c.net == "IN"]
     bar(edges(mirrors) + [x + s * BAR_REACH for x in inputs for s in (-1, 1)], top)
-    for k, x in enumerate(inputs):
+    for k, x in enumerate(row.gate_contacts()):
         gate_contact(shapes, x, top, f"G{k}", "IN")
     if row.cascode:
         cascodes = [f for f in row.fingers if f.role == "cascode"]
@@ -271,54 +385,147 @@ def row_shapes(row):
     return shapes
 
 
+def tap_shapes(kind, length):
+    """A tap strip of the ring's kind, length long from x = 0 and centred on y = 0, strapped on met1."""
+    shapes = Shapes()
+    implant, _ = guardring.KINDS[kind]
+    half = guardring.WIDTH // 2
+    shapes.add("tap", 0, -half, length, half)
+    shapes.add(implant, -r.IMPLANT_ENCLOSE, -half - r.IMPLANT_ENCLOSE, length + r.IMPLANT_ENCLOSE,
+               half + r.IMPLANT_ENCLOSE)
+    c = r.LICON // 2
+    shapes.add("li1", 0, -c, length, c)
+    for x in stack(length, r.LICON, r.LICON_SPACE, r.LICON_TAP_ENCLOSE_DIR):
+        shapes.add("licon1", x, -c, x + r.LICON, c)
+    for x in stack(length, r.MCON, r.MCON_SPACE, r.MET1_ENCLOSE_MCON_DIR):
+        shapes.add("mcon", x, -c, x + r.MCON, c)
+    shapes.add("met1", 0, -r.MET1_TRACK // 2, length, r.MET1_TRACK // 2)
+    return shapes
+
+
 # cell
 
 @dataclass
-class Plan:
-    """The placed row and the tracks of everything around it, from the cell's origin."""
+class Placed:
+    """A row with the tracks of its own wires, from the cell's origin."""
     row: Row
     x0: int                                  # track of the row's first column
     base: int                                # track of the diffusion's bottom
     gate: int                                # IN's track, through the mirror gate contacts
     buses: dict                              # track of each output's bus, and of VCAS
-    ring: tuple                              # right and top tracks of the ring's centre line
-    names: list
+    supplies: list                           # tracks of the rail between buses and under the row
 
     def x(self, column):
         return self.x0 + column.x // P
 
+
+@dataclass
+class Plan:
+    """The placed rows and the tracks of everything around them, from the cell's origin."""
+    placed: list                             # bottom row first
+    ring: tuple                              # right and top tracks of the ring's centre line
+    names: list
+    channels: dict = field(default_factory=dict)   # track of each net's channel joining the rows
+
+    @property
+    def rows(self):
+        return len(self.placed)
+
     def fingers(self):
-        """Fingers with their gate centres in nm from the cell's origin."""
-        return [(finger, self.x0 * P + finger.center) for finger in self.row.fingers]
+        """Fingers with their gate centres (x) and the diffusion's bottom (y) in nm from the cell's origin."""
+        return [(finger, place.x0 * P + finger.center, place.base * P)
+                for place in self.placed for finger in place.row.fingers]
 
     @property
     def size(self):
         return (self.ring[0] + 1) * P, (self.ring[1] + 1) * P
 
 
+def bus_order(counts, names, ratio, image):
+    """Outputs of a row, the one with most groups nearest the diffusion; a point image swaps equal units."""
+    present = sorted((k for k in range(1, len(counts)) if counts[k]), key=lambda k: (-counts[k], k))
+    if image:
+        for members in matched_sets(ratio):
+            slots = [index for index, k in enumerate(present) if k in members]
+            picked = [present[index] for index in slots]
+            for index, k in zip(slots, picked[::-1]):
+                present[index] = k
+    return [names[k] for k in present]
+
+
 def plan(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=None, dummies=1):
     width_nm, length_nm, cascode_nm = check(kind, ratio, width, length, fingers, cascode, cascode_length,
                                             dummies)
     names = net_names(len(ratio))
-    row = lay_row(kind, width_nm, length_nm, cascode_nm, arrange(ratio, fingers), names, cascode, dummies)
-    box = row_shapes(row).bbox()
+    sequences = fold(ratio, fingers, capacity(length_nm, cascode_nm, cascode, dummies))
+    count = len(sequences)
+    rows = [lay_row(kind, width_nm, length_nm, cascode_nm, sequence, names, cascode, dummies)
+            for sequence in sequences]
+    boxes = [row_shapes(row).bbox() for row in rows]
+    low = min(box[0][1] for box in boxes)
+    high = max(box[1][1] for box in boxes)
+    step_top = rows[0].top_gate() // P
 
-    # buses below the row, the first output's right under it; VCAS keeps its contacts' track
-    below = {"VCAS": -row.cascode_gate() // P} if cascode else {}
-    taken = set(below.values())
-    steps = (step for step in itertools.count(1) if step not in taken)
-    below.update((name, next(steps)) for name in names[1:])
-    deepest = max(below.values())
+    # tracks under each row: buses with the rail between them and under them;
+    # VCAS keeps its contacts' track
+    stacks = []
+    for index, (row, sequence) in enumerate(zip(rows, sequences)):
+        counts = [sequence.count(k) for k in range(len(ratio))]
+        order = bus_order(counts, names, ratio, count > 1 and index >= count - count // 2)
+        # a single row cannot swap its buses, so an equal-unit output nearest the row gets the rail above it too
+        matched = {names[k] for members in matched_sets(ratio) for k in members}
+        items = [SOURCE] if count == 1 and order and order[0] in matched else []
+        for k, net in enumerate(order):
+            items += ([SOURCE] if k else []) + [net]
+        items.append(SOURCE)
+        reserved = {-row.cascode_gate() // P} if cascode else set()
+        steps = (step for step in itertools.count(1) if step not in reserved)
+        stack = {"VCAS": [-row.cascode_gate() // P]} if cascode else {}
+        for item in items:
+            stack.setdefault(item, []).append(next(steps))
+        stacks.append(stack)
+    deepest = max(max(max(steps) for steps in stack.values()) for stack in stacks)
+    if count > 1:
+        # the rail under each row takes the deepest track, where its tap strip clears the row's own dummy
+        # and cascode bars
+        deepest = max(deepest, 2 + (-rows[0].cascode_gate() // P if cascode else 1))
+        for stack in stacks:
+            stack[SOURCE][-1] = deepest
+    # a p tap keeps licon.9's 235 nm from the poly contacts of the row below, so it sits a track higher
+    gap = 2 if kind == "n" and count > 1 else 1
+    pitch = max(step_top + gap + deepest, -(-(high - low + ROW_SPACE) // P))
+
+    # channels: IN and VCAS left of the rows, the outputs right of them with the rail between
+    folded = count > 1
+    left = ["IN"] + (["VCAS"] if cascode else []) if folded else []
+    channels = {net: 2 + k for k, net in enumerate(left)}
 
     # the ring's centre line is track 1; its hole starts half a tap further in
     hole = P + guardring.WIDTH // 2 + CLEARANCE
-    base = max(2 + deepest, -(-(hole - box[0][1]) // P))
-    x0 = -(-(hole - box[0][0]) // P)
-    gate = base + row.top_gate() // P
-    right = -(-(x0 * P + box[1][0] + CLEARANCE + guardring.WIDTH // 2) // P)
-    top = -(-((base * P) + box[1][1] + CLEARANCE + guardring.WIDTH // 2) // P)
-    buses = {name: base - step for name, step in below.items()}
-    return Plan(row, x0, base, gate, buses, (right, max(top, gate + 2)), names)
+    spans = [row.columns[-1].x for row in rows]
+    widest = max(spans)
+    x_first = max(-(-(hole - min(box[0][0] for box in boxes)) // P), 2 + len(left) + 1 if folded else 0)
+    bottom = max((max(steps) for steps in stacks[0].values()), default=0)
+    base = max(2 + bottom, -(-(hole - low) // P))
+    placed = []
+    for index, (row, stack) in enumerate(zip(rows, stacks)):
+        row_base = base + index * pitch
+        buses = {net: row_base - steps[0] for net, steps in stack.items() if net != SOURCE}
+        supplies = [row_base - step for step in stack.get(SOURCE, [])]
+        placed.append(Placed(row, x_first + (widest - spans[index]) // 2 // P, row_base, row_base + step_top,
+                             buses, supplies))
+
+    last = x_first + widest // P
+    right_edge = max(place.x0 * P + box[1][0] for place, box in zip(placed, boxes))
+    right = -(-(right_edge + CLEARANCE + guardring.WIDTH // 2) // P)
+    if folded:
+        outputs = names[1:]
+        for k, net in enumerate(outputs):
+            channels[net] = last + 2 + 2 * k
+        right = max(right, channels[outputs[-1]] + 1)
+    top_row = placed[-1]
+    top = -(-((top_row.base * P) + high + CLEARANCE + guardring.WIDTH // 2) // P)
+    return Plan(placed, (right, max(top, top_row.gate + 2)), names, channels)
 
 
 def cell_name(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=None, dummies=1):
@@ -331,17 +538,22 @@ def cell_name(kind, ratio, width, length, fingers=2, cascode=False, cascode_leng
     return name
 
 
+def dummy_devices(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=None, dummies=1):
+    """Dummy devices that the cell draws: its dummies at both ends of every row."""
+    return 2 * dummies * plan(kind, ratio, width, length, fingers, cascode, cascode_length, dummies).rows
+
+
 def generate(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=None, dummies=1, name=None):
     """Designs (ring first, then the top cell) and the SPICE subcircuit."""
     layout = plan(kind, ratio, width, length, fingers, cascode, cascode_length, dummies)
     name = name or cell_name(kind, ratio, width, length, fingers, cascode, cascode_length, dummies)
-    row = layout.row
     _, _, ring_kind, rail = KINDS[kind]
     grids = load_grids()
     route = grids["met1_met2"]
     design = new_design(name)
     cell = layout.size
     right, top = layout.ring
+    channels = layout.channels
 
     # ring on the cell's boundary, the rail's pins on its ports
     ring, ports = guardring.ring_design(f"guardring_{ring_kind}_{name}", ring_kind, right - 1, top - 1,
@@ -351,38 +563,77 @@ def generate(kind, ratio, width, length, fingers=2, cascode=False, cascode_lengt
         along = (box[0][0] + box[1][0]) // 2
         edge_pin(design, "met1", rail, side, along, (PIN_DEPTH, r.MET1_TRACK), cell, side)
 
-    row_template = template(f"{kind}mos_mirror_row", lambda: row_shapes(row))
-    design.place(inst=row_template.generate(name="ROW"), grid=grids["placement"], mn=[layout.x0, layout.base])
-
     def wire(x0, y0, x1, y1, vias=(False, False)):
         design.route(grid=route, mn=[[x0, y0], [x1, y1]], via_tag=list(vias))
 
-    # sources down to the ring's bottom strap, outputs down to their buses, IN up to the gate contacts
-    _, _, _, _, _, column_top = column_span(row.width)
-    inside = layout.base + max(1, column_top // P)
-    reach = {}
-    for column in row.columns:
-        if not column.contacted:
-            continue
-        x = layout.x(column)
-        if column.net == SOURCE:
-            wire(x, 1, x, inside)
-        elif column.net == "IN":
-            wire(x, layout.base, x, layout.gate)
-            reach.setdefault("IN", []).append(x)
-        else:
-            wire(x, layout.buses[column.net], x, inside, (True, False))
-            reach.setdefault(column.net, []).append(x)
+    _, _, _, _, _, column_top = column_span(layout.placed[0].row.width)
+    reach = {}      # (row, net) -> tracks its bus must reach
+    for index, place in enumerate(layout.placed):
+        row = place.row
+        row_template = template(f"{kind}mos_mirror_row{index}", lambda row=row: row_shapes(row))
+        design.place(inst=row_template.generate(name=f"ROW{index}"), grid=grids["placement"],
+                     mn=[place.x0, place.base])
 
-    wire(0, layout.gate, max(reach["IN"]), layout.gate)
-    edge_pin(design, "met2", "IN", "left", layout.gate * P, (PIN_DEPTH, r.MET2_TRACK), cell)
-    for net in layout.names[1:]:
-        wire(min(reach[net]), layout.buses[net], right + 1, layout.buses[net])
-        edge_pin(design, "met2", net, "right", layout.buses[net] * P, (PIN_DEPTH, r.MET2_TRACK), cell)
-    if cascode:
-        taps = [layout.x0 + x // P for x in row.taps]
-        wire(0, layout.buses["VCAS"], max(taps), layout.buses["VCAS"])
-        edge_pin(design, "met2", "VCAS", "left", layout.buses["VCAS"] * P, (PIN_DEPTH, r.MET2_TRACK), cell)
+        # sources down to the rail under the row, outputs down to their buses, IN up to the gate; every
+        # output bus starts at the row's first column, so equal units see equal lengths wherever they sit
+        inside = place.base + max(1, column_top // P)
+        for column in row.columns:
+            if not column.contacted:
+                continue
+            x = place.x(column)
+            if column.net == SOURCE:
+                wire(x, place.supplies[-1], x, inside, (True, False))
+            elif column.net == "IN":
+                wire(x, place.base, x, place.gate)
+            else:
+                wire(x, place.buses[column.net], x, inside, (True, False))
+                reach.setdefault((index, column.net), [place.x0]).append(x)
+        reach[(index, "IN")] = [place.x0 + -(-x // P) for x in row.gate_contacts()]
+        if cascode:
+            reach[(index, "VCAS")] = [place.x0 + x // P for x in row.taps]
+
+        # a tap strip on the rail under each upper row keeps its diffusion within latch-up reach of a tap
+        if index:
+            length = row.columns[-1].x
+            strip = template(f"{ring_kind}_mirror_tap{index}", lambda length=length: tap_shapes(ring_kind, length))
+            design.place(inst=strip.generate(name=f"TAP{index}"), grid=grids["placement"],
+                         mn=[place.x0, place.supplies[-1]])
+
+        # the rail's tracks join the ring's sides
+        for track in place.supplies:
+            wire(1, track, right, track, (True, True))
+
+    # buses, each joined to its net's channel; the lowest bus of each net carries its pin
+    pinned = set()
+    for (index, net), xs in reach.items():
+        place = layout.placed[index]
+        track = place.gate if net == "IN" else place.buses[net]
+        inward = net in ("IN", "VCAS")
+        first = net not in pinned
+        pinned.add(net)
+        if net in channels:
+            if inward:
+                wire(channels[net], track, max(xs), track, (True, False))
+            else:
+                wire(min(xs), track, channels[net], track, (False, True))
+        if first:
+            if inward:
+                wire(0, track, max(xs), track)
+            else:
+                wire(min(xs), track, right + 1, track)
+            side = "left" if inward else "right"
+            edge_pin(design, "met2", net, side, track * P, (PIN_DEPTH, r.MET2_TRACK), cell)
+        elif net not in channels:
+            wire(min(xs), track, max(xs), track)
+    for net, channel in channels.items():
+        tracks = [layout.placed[index].gate if name == "IN" else layout.placed[index].buses[name]
+                  for index, name in reach if name == net]
+        wire(channel, min(tracks), channel, max(tracks))
+
+    # the rail between output channels, from the ring's bottom to its top
+    outputs = [channels[net] for net in layout.names[1:] if net in channels]
+    for x in outputs[:-1]:
+        wire(x + 1, 1, x + 1, top)
 
     boundary(design, *cell)
     return [ring, design], subckt(name, layout, kind, cascode)
@@ -392,23 +643,30 @@ def subckt(name, layout, kind, cascode):
     model, _, _, rail = KINDS[kind]
     ports = layout.names + (["VCAS"] if cascode else []) + [rail]
     lines = [f"* {name}: written by giet_lattice.primitives.mirror", f".subckt {name} {' '.join(ports)}"]
-    row = layout.row
-    net = lambda column: rail if column.net == SOURCE else column.net
     counts = {"mirror": 0, "cascode": 0, "dummy": 0}
-    for index, finger in enumerate(row.fingers):
-        left, right = row.columns[index], row.columns[index + 1]
-        if finger.role == "dummy":
-            terminals = (rail, rail, rail)
-        elif finger.role == "mirror":
-            drain = left if right.net == SOURCE else right
-            terminals = (net(drain), "IN", rail)
-        else:
-            drain, source = (left, right) if left.contacted else (right, left)
-            terminals = (net(drain), "VCAS", net(source))
-        prefix = {"mirror": "XM", "cascode": "XC", "dummy": "XD"}[finger.role]
-        lines.append(f"{prefix}{counts[finger.role]} {' '.join(terminals)} {rail} {model} "
-                     f"w={um(row.width)} l={um(finger.length)}")
-        counts[finger.role] += 1
+    for number, place in enumerate(layout.placed):
+        row = place.row
+
+        def net(column):
+            if column.net == SOURCE:
+                return rail
+            # inner nodes of a cascode chain are named by row, so two rows' chains stay apart
+            return column.net if column.contacted or layout.rows == 1 else f"{column.net}r{number}"
+
+        for index, finger in enumerate(row.fingers):
+            left, right = row.columns[index], row.columns[index + 1]
+            if finger.role == "dummy":
+                terminals = (rail, rail, rail)
+            elif finger.role == "mirror":
+                drain = left if right.net == SOURCE else right
+                terminals = (net(drain), "IN", rail)
+            else:
+                drain, source = (left, right) if left.contacted else (right, left)
+                terminals = (net(drain), "VCAS", net(source))
+            prefix = {"mirror": "XM", "cascode": "XC", "dummy": "XD"}[finger.role]
+            lines.append(f"{prefix}{counts[finger.role]} {' '.join(terminals)} {rail} {model} "
+                         f"w={um(row.width)} l={um(finger.length)}")
+            counts[finger.role] += 1
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
