@@ -166,10 +166,14 @@ def counts_of(ratio, fingers):
     return [units * fingers // 2 for units in ratio]
 
 
-def spread(counts):
-    """A row holding counts[k] groups of net k, each net spread evenly along it."""
-    places = sorted(((j + 0.5) / count, k) for k, count in enumerate(counts) for j in range(count))
-    return [k for _, k in places]
+def spread(counts, sides=None):
+    """A row holding counts[k] groups of net k, each net spread evenly along it.
+
+    Nets that tie for a place are ordered by sides[k], so equal-unit outputs can flank the others.
+    """
+    sides = sides or {}
+    places = sorted(((j + 0.5) / count, sides.get(k, 0), k) for k, count in enumerate(counts) for j in range(count))
+    return [k for _, _, k in places]
 
 
 def palindrome(counts):
@@ -187,16 +191,34 @@ def matched_sets(ratio):
 
 
 def split(ratio, groups, rows, capacity):
-    """Net counts of each row for a point-symmetric fold, or None when the rows cannot hold them."""
-    half = rows // 2
-    middle = [count % 2 if rows % 2 else 0 for count in groups]
-    if rows % 2:
-        # the middle row takes pairs of the largest nets while the side rows overflow
-        while -(-(sum(groups) - sum(middle)) // (2 * half)) > capacity and sum(middle) + 2 <= capacity:
-            k = max(range(len(groups)), key=lambda k: (groups[k] - middle[k], -k))
-            middle[k] += 2
-        if sum(middle) > capacity:
-            return None
+    """Net counts of each row for a point-symmetric fold, or None when the rows cannot hold them.
+
+    Of the middle rows that fit, the one is taken that leaves the fewest output buses under any row, then
+    the fewest rows where equal-unit outputs differ.
+    """
+    if rows % 2 == 0:
+        return sides(ratio, groups, [0] * len(groups), rows // 2, capacity)
+    choices = [range(count % 2, count + 1, 2) for count in groups]
+    best, score = None, None
+    for middle in itertools.product(*choices):
+        if sum(middle) > capacity or not any(middle):
+            continue
+        table = sides(ratio, groups, list(middle), rows // 2, capacity)
+        if table is None:
+            continue
+        buses = max(sum(1 for count in row[1:] if count) for row in table)
+        uneven = sum(1 for row in table for members in matched_sets(ratio)
+                     if len({row[k] for k in members}) > 1)
+        if score is None or (buses, uneven) < score:
+            best, score = table, (buses, uneven)
+    return best
+
+
+def sides(ratio, groups, middle, half, capacity):
+    if half == 0:
+        return [middle] if sum(middle) <= capacity else None
+    if any(kept > count for kept, count in zip(middle, groups)):
+        return None
     side = [(count - kept) // 2 for count, kept in zip(groups, middle)]
 
     # equal-unit outputs take their remainders in the same rows where they fit
@@ -227,7 +249,7 @@ def split(ratio, groups, rows, capacity):
             load[row] += 1
     if max(load) > capacity:
         return None
-    return table + ([middle] if rows % 2 else []) + table[::-1]
+    return table + ([middle] if any(middle) else []) + table[::-1]
 
 
 def fold(ratio, fingers, capacity):
@@ -242,7 +264,10 @@ def fold(ratio, fingers, capacity):
         table = split(ratio, groups, rows, capacity)
         if table is None:
             continue
-        sequences = [spread(counts) for counts in table[:rows // 2]]
+        sides = {}
+        for members in matched_sets(ratio):
+            sides.update({k: -1 if index < len(members) / 2 else 1 for index, k in enumerate(members)})
+        sequences = [spread(counts, sides) for counts in table[:rows // 2]]
         middle = [palindrome(table[rows // 2])] if rows % 2 else []
         return sequences + middle + [sequence[::-1] for sequence in sequences[::-1]]
     raise ValueError(f"ratio {list(ratio)} does not fold into rows of {capacity} groups")
@@ -567,6 +592,10 @@ def generate(kind, ratio, width, length, fingers=2, cascode=False, cascode_lengt
         design.route(grid=route, mn=[[x0, y0], [x1, y1]], via_tag=list(vias))
 
     _, _, _, _, _, column_top = column_span(layout.placed[0].row.width)
+
+    # a single row cannot swap its equal-unit outputs' tracks, so their buses start at the row's first
+    # column and have equal lengths wherever their groups sit
+    full = {layout.names[k] for members in matched_sets(ratio) for k in members} if layout.rows == 1 else set()
     reach = {}      # (row, net) -> tracks its bus must reach
     for index, place in enumerate(layout.placed):
         row = place.row
@@ -574,8 +603,7 @@ def generate(kind, ratio, width, length, fingers=2, cascode=False, cascode_lengt
         design.place(inst=row_template.generate(name=f"ROW{index}"), grid=grids["placement"],
                      mn=[place.x0, place.base])
 
-        # sources down to the rail under the row, outputs down to their buses, IN up to the gate; every
-        # output bus starts at the row's first column, so equal units see equal lengths wherever they sit
+        # sources down to the rail under the row, outputs down to their buses, IN up to the gate
         inside = place.base + max(1, column_top // P)
         for column in row.columns:
             if not column.contacted:
@@ -587,7 +615,7 @@ def generate(kind, ratio, width, length, fingers=2, cascode=False, cascode_lengt
                 wire(x, place.base, x, place.gate)
             else:
                 wire(x, place.buses[column.net], x, inside, (True, False))
-                reach.setdefault((index, column.net), [place.x0]).append(x)
+                reach.setdefault((index, column.net), [place.x0] if column.net in full else []).append(x)
         reach[(index, "IN")] = [place.x0 + -(-x // P) for x in row.gate_contacts()]
         if cascode:
             reach[(index, "VCAS")] = [place.x0 + x // P for x in row.taps]
