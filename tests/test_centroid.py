@@ -9,6 +9,7 @@ import pytest
 
 from giet_lattice import geometry
 from giet_lattice.geometry import centroid, check_gds, compare
+from giet_lattice.primitives import mirror
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import geometry_cases as cases  # noqa: E402
@@ -218,3 +219,27 @@ def test_mirror_without_labels_fails(tmp_path):
 
 def test_mirror_outputs_must_run_from_1(tmp_path):
     assert problems_for(cases.mirror_outputs_skip_one, tmp_path) == ["outputs OUT1, OUT3 are not numbered 1 to 2"]
+
+
+# a folded mirror from the generator
+
+FOLDED = dict(kind="p", ratio=[1, 8, 8, 2], width=4, length=20, fingers=2)
+
+
+def test_folded_mirror_passes(tmp_path):
+    gds_path, _ = mirror.build("mirror_folded", tmp_path, **FOLDED)
+    assert check_gds(gds_path) == []
+
+
+def test_folded_mirror_with_a_row_out_of_step_with_its_image_fails(tmp_path, monkeypatch):
+    fold = mirror.fold
+
+    def shifted(*args):
+        rows = fold(*args)
+        rows[0][:2] = rows[0][1::-1]
+        return rows
+
+    monkeypatch.setattr(mirror, "fold", shifted)
+    gds_path, _ = mirror.build("mirror_shifted", tmp_path, **FOLDED)
+    assert check_gds(gds_path) == ["centroids of IN and OUT1 differ by 5175 nm",
+                                   "centroids of IN and OUT2 differ by 5175 nm"]
