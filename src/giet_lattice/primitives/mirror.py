@@ -491,14 +491,14 @@ def plan(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=No
     high = max(box[1][1] for box in boxes)
     step_top = rows[0].top_gate() // P
 
-    # tracks under each row: buses with the rail between them and under them;
-    # VCAS keeps its contacts' track
+    # tracks under each row, the buses with the rail between them and under them, and VCAS on its
+    # contacts' track
+    matched = {names[k] for members in matched_sets(ratio) for k in members}
     stacks = []
     for index, (row, sequence) in enumerate(zip(rows, sequences)):
         counts = [sequence.count(k) for k in range(len(ratio))]
         order = bus_order(counts, names, ratio, count > 1 and index >= count - count // 2)
         # a single row cannot swap its buses, so an equal-unit output nearest the row gets the rail above it too
-        matched = {names[k] for members in matched_sets(ratio) for k in members}
         items = [SOURCE] if count == 1 and order and order[0] in matched else []
         for k, net in enumerate(order):
             items += ([SOURCE] if k else []) + [net]
@@ -516,7 +516,8 @@ def plan(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=No
         deepest = max(deepest, 2 + (-rows[0].cascode_gate() // P if cascode else 1))
         for stack in stacks:
             stack[SOURCE][-1] = deepest
-    # a p tap keeps licon.9's 235 nm from the poly contacts of the row below, so it sits a track higher
+    # the p tap strip of an nmos mirror must keep licon.9's 235 nm from the gate contacts of the row below,
+    # so it sits a track higher
     gap = 2 if kind == "n" and count > 1 else 1
     pitch = max(step_top + gap + deepest, -(-(high - low + ROW_SPACE) // P))
 
