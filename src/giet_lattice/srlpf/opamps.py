@@ -5,6 +5,8 @@ from pathlib import Path
 
 import yaml
 
+from ..primitives import mirror as mirror_cell
+
 ROOT = Path(__file__).resolve().parents[3]
 NETLIST = ROOT / "cells" / "srlpf4_analog.spice"
 CELLS = ROOT / "cells" / "primitives.yaml"
@@ -147,7 +149,12 @@ def mirror_devices(cells, group):
     if group.cascodes:
         key = "cascode_length" if "cascode_length" in params else "length"
         cascode = Device(group.kind, width, _size(params, name, key))
-    dummies = 2 * _whole(params, name, "dummies", 1, least=0)
+    per_end = _whole(params, name, "dummies", 1, least=0)
+    try:
+        dummies = mirror_cell.dummy_devices(group.kind, ratio, width, length, fingers, cascoded,
+                                            params.get("cascode_length"), per_end)
+    except ValueError as error:
+        raise CellError(f"cell {name}: {error}") from None
     return finger, counts, cascode, dummies
 
 

@@ -151,17 +151,23 @@ allocation of 55,000 um2 for the hold capacitors with their ring, because the sh
 high where they were 6.08 um. The block's spare of 50,000 um2 covers it, and a strict expected failure in
 `tests/test_mimarray.py` keeps it in view.
 
-The differential pair splits each side into groups of equal fingers, each group on its own diffusion and
-all in the same orientation and spacing. One row holds the groups in the order ABBA, and a second row holds
-BAAB, so both sides' gate centroids coincide exactly. The fingers a side must therefore be even for one row
-and a multiple of four for two. Dummy groups sit at both ends of every row, with their gate on the ring's
-net and their drain and source on S, so LVS keeps and compares them. S, D1 and G1 leave on the left edge,
-D2 and G2 on the right, and the ring's net on both. The pair is drawn in a p-tap ring for nfet_01v8 and an
-n-tap ring for pfet_01v8. srlpf4's selector pair is `ccpair_n_w5_l3p75_f8_r2_d1`, eight fingers a side of
-5 um by 3.75 um (150 um2 a device) in two rows, and the output buffer's is `ccpair_n_w3_l3p75_f4_r1_d1`,
-45 um2 a device in one row. At 45 um2 the chain's random offset is 5.12 mV at 3 sigma, within the 5.5 mV
-budget, where the 24 um2 that `doc/sizing.md` gives as the smallest buffer pair would leave nothing for the
-loads. The picture below is the selector pair, drawn by `tools/render_gds.py` from its GDS.
+Each row of the differential pair is one diffusion from dummy to dummy. Each side is split into groups of
+an even number of fingers, every group runs from a source column to a source column, and neighbouring groups
+share them. One row holds the groups in the order ABBA and a second row holds BAAB, or AB over BA where a side
+has only two fingers a row, so both sides' gate centroids coincide exactly. The fingers a side must therefore
+be a multiple of four. Dummies at both ends of every row have their gate on the ring's net and their drain
+and source on S, so LVS keeps and compares them. The two sides are routed as images of each other. Under a
+row the drain buses run D1, S, D2 with a shield on the ring's net either side, over each row the gate buses
+run G1 and G2 with a shield beyond them, and every bus spans the whole row. The second row is the first with
+the sides and their buses swapped, and its drain buses face the first row's gate buses across a shield.
+Every source and drain column runs down to its row's shield, so every column crosses a drain bus the same
+way. In two rows D1 and G1 leave on the left edge and D2 and G2 on the right at the same heights, S on both
+edges, and the channels that join the rows are images too. The one-row pair has D1, G1 and S on the left and
+D2, G2 and S on the right. The pair is drawn in a p-tap ring for nfet_01v8 and an n-tap ring for pfet_01v8.
+srlpf4's selector pair is `ccpair_n_w5_l3p75_f8_r2_d1`, eight fingers a side of 5 um by 3.75 um (150 um2 a
+device) in two rows, and the output buffer's is `ccpair_n_w3_l3p75_f4_r1_d1`, 45 um2 a device in one row.
+At 45 um2 the chain's random offset is 5.12 mV at 3 sigma, within the 5.5 mV budget, where the 24 um2 that
+`doc/sizing.md` gives as the smallest buffer pair would leave nothing for the loads. The picture below is the selector pair, drawn by `tools/render_gds.py` from its GDS.
 
 ![srlpf4's selector pair](images/ccpair_selector.png)
 
