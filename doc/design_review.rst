@@ -409,29 +409,34 @@ kept.
        so D1 to G1 is 3.70 against D2 to G2 6.81 fF, and the other side-to-side pairs differ as much.
      - Mirrored routing with drain tracks D1, S, D2, a shield between a row's gate buses and the next
        row's drains, and a row that holds each side-to-side pair within 5%.
-     - Nothing yet. The redrawn pairs come with the pair and mirror redraw
-       (``layout_review:pair_symmetry``, pending).
+     - The redrawn pairs and the rows ``ccpair_selector_symmetry``, ``ccpair_buffer_symmetry`` and
+       ``ccpair_p_symmetry`` (``benches/primitives/wiring_caps.py`` on the extracted netlist at tt).
    * - LR7
      - major
      - ``mirror_p_r1_8_8_2_w4_l20_f2`` is one row 831.7 um long, its OUT1 and OUT2 run side by side with
        78.3 fF between them, and the op amps' cells take 16,761 um2 against 12,000.
      - Mirrors fold into several rows with a two-dimensional common centroid, the matched outputs on
        mirrored tracks with a supply between them.
-     - Nothing yet (``layout_review:mirror_fold`` and ``review:opamp_area``, pending).
+     - The folded mirrors, the centroid check with the planted fault ``mirror_fold_shifted``, and the
+       ``mirror_match_*`` rows on every mirror with outputs of equal units. The area is not met
+       (``review:opamp_area``, pending).
    * - LR8
      - minor
      - In ``mirror_n_r2_12_1_1_w1_l4_f4`` the tail couples 23.4 fF into the BP sink over 307 um.
      - A VSS track between the tail and the sink buses.
-     - Nothing yet (``layout_review:tail_shield``, pending).
+     - A rail track between any two output buses of every mirror; the tail now couples 0.22 fF into
+       the BP sink.
    * - LR9
      - minor
      - Every two-finger group of the pairs is its own diffusion island 0.39 um from an STI edge.
      - Each row drawn as one diffusion from dummy to dummy, sharing source columns.
-     - Nothing yet (``layout_review:pair_diffusion``, pending).
+     - The redrawn pairs, one diffusion a row, and their tests in ``tests/test_ccpair.py``.
    * - LR10
      - minor
      - The 5 um cap switch's off-state leakage into 16 pF at ff 85 C has not been measured on the cell.
      - The offset_nominal row at ff_hot_rcmin shows it on the block, and a bench on the cell gives the
        leakage before its length is frozen.
-     - Nothing yet (``layout_review:capswitch_leakage``, pending, and ``srlpf4:spec:offset_nominal``).
+     - ``benches/primitives/capswitch_leakage.sp`` and the rows ``tgate_capswitch_leakage_hold`` and
+       ``tgate_capswitch_leakage_hold_0v5`` (0.59 pA, 9.2 uV a frame at 85 C). The block's share waits
+       for ``srlpf4:spec:offset_nominal`` and ``review:hold_leakage``, pending.
 

@@ -171,15 +171,31 @@ At 45 um2 the chain's random offset is 5.12 mV at 3 sigma, within the 5.5 mV bud
 
 ![srlpf4's selector pair](images/ccpair_selector.png)
 
-The current mirror is one row of groups of two fingers that share a drain, and the drain groups form a
-palindrome, so every output's centroid is the reference's. Each net's units times fingers must be even, and
-at most one net may have an odd number of groups, which takes the middle. A cascoded group is a mirror
-finger, two cascode fingers and a mirror finger in series on one diffusion, with the inner nodes
-uncontacted. Dummies at the row ends have gate, drain and source on the source rail. IN and VCAS leave on
-the left edge, the outputs on the right, and the source rail at the bottom and top. The mirror uses a row
-template of its own, because the shared device template puts the gate contact where a neighbouring finger
-or a flipped dummy would come within poly.2 of it. Units are sized for about 0.19 V of overdrive at their
-current (0.12 to 0.13 V for the 0.25 uA units) with lengths of 3 and 4 um.
+The current mirror is drawn as rows of groups of two fingers that share a drain. A mirror whose single row
+would pass 200 um of diffusion, dummies included, is folded into the fewest rows that keep every row within
+it. The rows sit at one pitch on one centre line, row R-1-k is row k reversed, and the middle row of an odd
+count is a palindrome, so every output's centroid is the reference's in both directions. A net with an odd
+number of drain groups takes the centre of the middle row, which forces an odd row count. Each net's units
+times fingers must be even. Within a row the nets are spread as evenly as the group counts allow, and where
+nets tie for a place the outputs of equal units take the two ends. A cascoded group is a mirror finger, two
+cascode fingers and a mirror finger in series on one diffusion, with the inner nodes uncontacted. Dummies at
+both ends of every row have gate, drain and source on the source rail.
+
+Under each row the output buses run on met2 with a rail track between any two of them and a rail track at
+the bottom, which also collects the row's sources, so no two outputs run side by side (in
+`mirror_n_r2_12_1_1_w1_l4_f4` the tail couples 0.22 fF into the BP sink, where it coupled 23.4 fF over 307 um
+in one row). Outputs of equal units, such as the folding sources, sit either side of one rail track, and a
+row's point image swaps them, so both see the same wiring. In a single row, which has no image, the nearer of
+the two also gets a rail track above it. Every rail track runs to the ring on both sides, and the upper rows
+have a tap strip on their rail track for latch-up. IN and VCAS join their rows through channels at the left
+and leave on the left edge, the outputs join at the right with a rail channel between any two of them and
+leave on the right edge, and the source rail leaves at the bottom and top. The mirror uses a row template of
+its own, because the shared device template puts the gate contact where a neighbouring finger or a flipped
+dummy would come within poly.2 of it. Units are sized for about 0.19 V of overdrive at their current (0.12 to
+0.13 V for the 0.25 uA units) with lengths of 3 and 4 um. The picture below is the selector's pmos mirror,
+`mirror_p_r1_8_8_2_w4_l20_f2`, in seven rows of three groups.
+
+![srlpf4's selector pmos mirror, folded](images/mirror_selector_folded.png)
 
 The geometry check also proves the centroids. It traces connectivity from the GDS alone through poly,
 diffusion, licon, li1 and the metals up to met4 to the top cell's labels. In a cell labelled G1 and G2 a gate
@@ -188,7 +204,9 @@ other gate fails the check. In a cell labelled IN and OUT1 every gate that is no
 its drain, followed through a cascode device to the label. The area-weighted centroids of the two sides, or
 of every output against the reference, must lie within 1 nm, and a cell named `ccpair*` or `mirror*` without
 its labels fails. A planted fault moves one finger of the selector pair from one A group to the other, and
-the check reports "centroids of G1 and G2 differ by" so many nm.
+the check reports "centroids of G1 and G2 differ by" so many nm. A second one swaps the first two groups of
+every folded mirror's bottom row but not of its image, and the check reports "centroids of IN and OUT1
+differ by" so many nm.
 
 A parameter below the kit's minimum, off the 5 nm grid, zero or fractional fingers, a finger width that
 does not divide the total, or an inner box that does not hold the device raises a `ValueError` naming the
