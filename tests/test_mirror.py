@@ -150,22 +150,22 @@ def row_length(row):
     return last.right - first.left + mirror.finger_pitch(first.length) - first.length
 
 
-def test_the_cells_past_200um_are_the_folded_ones():
+def test_the_cells_past_210um_are_the_folded_ones():
     assert set(FOLDED) == LONG
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
-def test_every_row_is_at_most_200um_and_the_fewest_rows_are_used(name):
+def test_every_row_is_at_most_210um_and_the_fewest_rows_are_used(name):
     params = params_of(name)
     layout = mirror.plan(**params)
     lengths = [row_length(place.row) for place in layout.placed]
-    assert max(lengths) <= 200_000 or layout.rows == 1
+    assert max(lengths) <= 210_000 or layout.rows == 1
     if layout.rows > 1:
         length = round(params["length"] * 1000)
         cascode_length = round((params.get("cascode_length") or params["length"]) * 1000)
         cascode, dummies = params.get("cascode", False), params.get("dummies", 1)
         groups = mirror.counts_of(params["ratio"], params["fingers"])
-        assert mirror.row_length(sum(groups), length, cascode_length, cascode, dummies) > 200_000
+        assert mirror.row_length(sum(groups), length, cascode_length, cascode, dummies) > 210_000
         capacity = mirror.capacity(length, cascode_length, cascode, dummies)
         odd = any(count % 2 for count in groups)
         fewer = [rows for rows in range(2, layout.rows) if not (odd and rows % 2 == 0)]
@@ -206,11 +206,7 @@ def groups_per_row(layout, net):
     return [sum(1 for f in place.row.fingers if f.role == "mirror" and f.net == net) // 2 for place in layout.placed]
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(
-        strict=True, reason="seven rows of three groups cannot hold OUT1 and OUT2 alike; rows 0 and 1 hold "
-                            "them 2:1 and 1:2, and the extraction is left to show the match"))
-    if name == "mirror_p_r1_8_8_2_w4_l20_f2" else name for name in sorted(MATCHED)])
+@pytest.mark.parametrize("name", sorted(MATCHED))
 def test_equal_unit_outputs_have_the_same_groups_in_every_row(name):
     layout = mirror.plan(**params_of(name))
     first, second = MATCHED[name]

@@ -37,7 +37,9 @@ RING_PORTS = ("bottom", "top")
 PIN_DEPTH = P
 MAX_NETS = 9
 MAX_DUMMIES = 4
-MAX_ROW = 200_000   # diffusion length of a row, dummies included
+# diffusion length of a row, dummies included. At 210 um the selector's pmos mirror takes four groups a
+# row with its dummies (207 um) and folds into five rows instead of seven.
+MAX_ROW = 210_000
 ROW_SPACE = 500     # least gap between the drawn extents of two rows
 
 
