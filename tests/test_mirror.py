@@ -98,7 +98,7 @@ def centroids(layout, role):
             if finger.role == role:
                 area = place.row.width * finger.length
                 x = place.x0 * TRACK + finger.center
-                y = place.base * TRACK * 2 + place.row.width
+                y = place.bottom * 2 + place.row.width
                 total_x, total_y, weight = sums.get(finger.net, (0, 0, 0))
                 sums[finger.net] = (total_x + area * x, total_y + area * y, weight + area)
     return {net: (Fraction(x, weight), Fraction(y, 2 * weight)) for net, (x, y, weight) in sums.items()}
@@ -193,6 +193,20 @@ def test_folded_rows_are_point_symmetric_at_one_pitch(name):
             assert centre == [layout.names[odd[0]]] * 2
 
 
+@pytest.mark.parametrize("name", FOLDED)
+def test_two_rows_face_each_other_across_one_in_track(name):
+    layout = mirror.plan(**params_of(name))
+    flips = [place.flip for place in layout.placed]
+    if layout.rows != 2:
+        assert not any(flips)
+        return
+    lower, upper = layout.placed
+    assert flips == [False, True]
+    assert lower.gate == upper.gate and "IN" not in layout.channels
+    assert lower.bottom + upper.bottom + lower.row.width == 2 * upper.gate * TRACK
+    assert min(upper.supplies) > upper.base and max(lower.supplies) < lower.base
+
+
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_every_row_has_its_own_dummies_at_both_ends(name):
     count = params_of(name).get("dummies", 1)
@@ -220,8 +234,8 @@ def test_equal_unit_outputs_swap_tracks_between_a_row_and_its_image(name):
     for k, place in enumerate(layout.placed[:layout.rows // 2]):
         image = layout.placed[layout.rows - 1 - k]
         if first in place.buses and second in place.buses:
-            assert (place.buses[first] - place.base, place.buses[second] - place.base) == (
-                image.buses[second] - image.base, image.buses[first] - image.base)
+            assert (place.local(place.buses[first]), place.local(place.buses[second])) == (
+                image.local(image.buses[second]), image.local(image.buses[first]))
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))

@@ -5,9 +5,12 @@ symmetric about its drain column, with the source columns between groups.
 A mirror whose row would pass MAX_ROW is folded into the fewest rows that
 keep each row, dummies included, within it. The rows sit at one pitch and
 row R-1-k is row k reversed, with a middle row that is a palindrome, so the
-centroid of every output is the reference's in both directions. With a
-cascode each group is mirror, cascode, cascode, mirror fingers in series on
-one diffusion, the inner nodes left uncontacted.
+centroid of every output is the reference's in both directions. Of two
+rows the upper one is drawn upside down, so their gates meet on one IN
+track and each row's buses lie between it and the ring, with no tap strip
+between the rows. With a cascode each group is mirror, cascode, cascode,
+mirror fingers in series on one diffusion, the inner nodes left
+uncontacted.
 
 The row is a template of its own rather than the nmos and pmos templates:
 their gate contact sits one track left of column 0, over the neighbouring
@@ -346,6 +349,15 @@ def column_span(width):
     return licons, mcons, low, high, bottom, top
 
 
+def flipped(shapes):
+    """The shapes mirrored about y = 0."""
+    image = Shapes()
+    image.rects = [(layer, [[x0, -y1], [x1, -y0]]) for layer, [[x0, y0], [x1, y1]] in shapes.rects]
+    image.pins = {key: (layer, [[x0, -y1], [x1, -y0]], net) for key, (layer, [[x0, y0], [x1, y1]], net)
+                  in shapes.pins.items()}
+    return image
+
+
 def row_shapes(row):
     shapes = Shapes()
     w = row.width
@@ -441,9 +453,22 @@ class Placed:
     gate: int                                # IN's track, through the mirror gate contacts
     buses: dict                              # track of each output's bus, and of VCAS
     supplies: list                           # tracks of the rail between buses and under the row
+    flip: bool = False                       # drawn upside down, the diffusion hanging below base
 
     def x(self, column):
         return self.x0 + column.x // P
+
+    def track(self, step):
+        """Track of a height in the row's own tracks, up from the diffusion's bottom."""
+        return self.base - step if self.flip else self.base + step
+
+    def local(self, track):
+        return self.base - track if self.flip else track - self.base
+
+    @property
+    def bottom(self):
+        """The diffusion's bottom edge in nm."""
+        return self.base * P - (self.row.width if self.flip else 0)
 
 
 @dataclass
@@ -460,7 +485,7 @@ class Plan:
 
     def fingers(self):
         """Fingers with their gate centres (x) and the diffusion's bottom (y) in nm from the cell's origin."""
-        return [(finger, place.x0 * P + finger.center, place.base * P)
+        return [(finger, place.x0 * P + finger.center, place.bottom)
                 for place in self.placed for finger in place.row.fingers]
 
     @property
@@ -511,11 +536,14 @@ def plan(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=No
         for item in items:
             stack.setdefault(item, []).append(next(steps))
         stacks.append(stack)
+    # two rows face each other
+    facing = count == 2
     deepest = max(max(max(steps) for steps in stack.values()) for stack in stacks)
     if count > 1:
         # the rail under each row takes the deepest track, where its tap strip clears the row's own dummy
         # and cascode bars
-        deepest = max(deepest, 2 + (-rows[0].cascode_gate() // P if cascode else 1))
+        if not facing:
+            deepest = max(deepest, 2 + (-rows[0].cascode_gate() // P if cascode else 1))
         for stack in stacks:
             stack[SOURCE][-1] = deepest
     # the p tap strip of an nmos mirror must keep licon.9's 235 nm from the gate contacts of the row below,
@@ -525,23 +553,25 @@ def plan(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=No
 
     # channels: IN and VCAS left of the rows, the outputs right of them with the rail between
     folded = count > 1
-    left = ["IN"] + (["VCAS"] if cascode else []) if folded else []
+    left = ([] if facing else ["IN"]) + (["VCAS"] if cascode else []) if folded else []
     channels = {net: 2 + k for k, net in enumerate(left)}
 
     # the ring's centre line is track 1; its hole starts half a tap further in
     hole = P + guardring.WIDTH // 2 + CLEARANCE
     spans = [row.columns[-1].x for row in rows]
     widest = max(spans)
-    x_first = max(-(-(hole - min(box[0][0] for box in boxes)) // P), 2 + len(left) + 1 if folded else 0)
+    x_first = max(-(-(hole - min(box[0][0] for box in boxes)) // P), 2 + len(left) + 1 if left else 0)
     bottom = max((max(steps) for steps in stacks[0].values()), default=0)
     base = max(2 + bottom, -(-(hole - low) // P))
     placed = []
     for index, (row, stack) in enumerate(zip(rows, stacks)):
-        row_base = base + index * pitch
-        buses = {net: row_base - steps[0] for net, steps in stack.items() if net != SOURCE}
-        supplies = [row_base - step for step in stack.get(SOURCE, [])]
-        placed.append(Placed(row, x_first + (widest - spans[index]) // 2 // P, row_base, row_base + step_top,
-                             buses, supplies))
+        flip = facing and index == 1
+        row_base = base + (2 * step_top if flip else index * pitch)
+        sign = -1 if flip else 1
+        buses = {net: row_base - sign * steps[0] for net, steps in stack.items() if net != SOURCE}
+        supplies = [row_base - sign * step for step in stack.get(SOURCE, [])]
+        placed.append(Placed(row, x_first + (widest - spans[index]) // 2 // P, row_base,
+                             row_base + sign * step_top, buses, supplies, flip))
 
     last = x_first + widest // P
     right_edge = max(place.x0 * P + box[1][0] for place, box in zip(placed, boxes))
@@ -552,6 +582,10 @@ def plan(kind, ratio, width, length, fingers=2, cascode=False, cascode_length=No
             channels[net] = last + 2 + 2 * k
         right = max(right, channels[outputs[-1]] + 1)
     top_row = placed[-1]
+    if top_row.flip:
+        top = max(-(-((top_row.base * P) - low + CLEARANCE + guardring.WIDTH // 2) // P),
+                  max(top_row.supplies) + 1)
+        return Plan(placed, (right, top), names, channels)
     top = -(-((top_row.base * P) + high + CLEARANCE + guardring.WIDTH // 2) // P)
     return Plan(placed, (right, max(top, top_row.gate + 2)), names, channels)
 
@@ -602,12 +636,13 @@ def generate(kind, ratio, width, length, fingers=2, cascode=False, cascode_lengt
     reach = {}      # (row, net) -> tracks its bus must reach
     for index, place in enumerate(layout.placed):
         row = place.row
-        row_template = template(f"{kind}mos_mirror_row{index}", lambda row=row: row_shapes(row))
+        draw = (lambda row=row: flipped(row_shapes(row))) if place.flip else (lambda row=row: row_shapes(row))
+        row_template = template(f"{kind}mos_mirror_row{index}", draw)
         design.place(inst=row_template.generate(name=f"ROW{index}"), grid=grids["placement"],
                      mn=[place.x0, place.base])
 
         # sources down to the rail under the row, outputs down to their buses, IN up to the gate
-        inside = place.base + max(1, column_top // P)
+        inside = place.track(max(1, column_top // P))
         for column in row.columns:
             if not column.contacted:
                 continue
@@ -619,12 +654,14 @@ def generate(kind, ratio, width, length, fingers=2, cascode=False, cascode_lengt
             else:
                 wire(x, place.buses[column.net], x, inside, (True, False))
                 reach.setdefault((index, column.net), [place.x0] if column.net in full else []).append(x)
-        reach[(index, "IN")] = [place.x0 + -(-x // P) for x in row.gate_contacts()]
+        # facing rows share one IN track, so its reach is kept under the first of them
+        owner = next(k for k, other in enumerate(layout.placed) if other.gate == place.gate)
+        reach.setdefault((owner, "IN"), []).extend(place.x0 + -(-x // P) for x in row.gate_contacts())
         if cascode:
             reach[(index, "VCAS")] = [place.x0 + x // P for x in row.taps]
 
         # a tap strip on the rail under each upper row keeps its diffusion within latch-up reach of a tap
-        if index:
+        if index and not place.flip:
             length = row.columns[-1].x
             strip = template(f"{ring_kind}_mirror_tap{index}", lambda length=length: tap_shapes(ring_kind, length))
             design.place(inst=strip.generate(name=f"TAP{index}"), grid=grids["placement"],
