@@ -98,7 +98,7 @@ def centroids(layout, role):
             if finger.role == role:
                 area = place.row.width * finger.length
                 x = place.x0 * TRACK + finger.center
-                y = place.base * TRACK * 2 + place.row.width
+                y = place.bottom * 2 + place.row.width
                 total_x, total_y, weight = sums.get(finger.net, (0, 0, 0))
                 sums[finger.net] = (total_x + area * x, total_y + area * y, weight + area)
     return {net: (Fraction(x, weight), Fraction(y, 2 * weight)) for net, (x, y, weight) in sums.items()}
@@ -150,22 +150,22 @@ def row_length(row):
     return last.right - first.left + mirror.finger_pitch(first.length) - first.length
 
 
-def test_the_cells_past_200um_are_the_folded_ones():
+def test_the_cells_past_210um_are_the_folded_ones():
     assert set(FOLDED) == LONG
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
-def test_every_row_is_at_most_200um_and_the_fewest_rows_are_used(name):
+def test_every_row_is_at_most_210um_and_the_fewest_rows_are_used(name):
     params = params_of(name)
     layout = mirror.plan(**params)
     lengths = [row_length(place.row) for place in layout.placed]
-    assert max(lengths) <= 200_000 or layout.rows == 1
+    assert max(lengths) <= 210_000 or layout.rows == 1
     if layout.rows > 1:
         length = round(params["length"] * 1000)
         cascode_length = round((params.get("cascode_length") or params["length"]) * 1000)
         cascode, dummies = params.get("cascode", False), params.get("dummies", 1)
         groups = mirror.counts_of(params["ratio"], params["fingers"])
-        assert mirror.row_length(sum(groups), length, cascode_length, cascode, dummies) > 200_000
+        assert mirror.row_length(sum(groups), length, cascode_length, cascode, dummies) > 210_000
         capacity = mirror.capacity(length, cascode_length, cascode, dummies)
         odd = any(count % 2 for count in groups)
         fewer = [rows for rows in range(2, layout.rows) if not (odd and rows % 2 == 0)]
@@ -193,6 +193,20 @@ def test_folded_rows_are_point_symmetric_at_one_pitch(name):
             assert centre == [layout.names[odd[0]]] * 2
 
 
+@pytest.mark.parametrize("name", FOLDED)
+def test_two_rows_face_each_other_across_one_in_track(name):
+    layout = mirror.plan(**params_of(name))
+    flips = [place.flip for place in layout.placed]
+    if layout.rows != 2:
+        assert not any(flips)
+        return
+    lower, upper = layout.placed
+    assert flips == [False, True]
+    assert lower.gate == upper.gate and "IN" not in layout.channels
+    assert lower.bottom + upper.bottom + lower.row.width == 2 * upper.gate * TRACK
+    assert min(upper.supplies) > upper.base and max(lower.supplies) < lower.base
+
+
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_every_row_has_its_own_dummies_at_both_ends(name):
     count = params_of(name).get("dummies", 1)
@@ -206,11 +220,7 @@ def groups_per_row(layout, net):
     return [sum(1 for f in place.row.fingers if f.role == "mirror" and f.net == net) // 2 for place in layout.placed]
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(
-        strict=True, reason="seven rows of three groups cannot hold OUT1 and OUT2 alike; rows 0 and 1 hold "
-                            "them 2:1 and 1:2, and the extraction is left to show the match"))
-    if name == "mirror_p_r1_8_8_2_w4_l20_f2" else name for name in sorted(MATCHED)])
+@pytest.mark.parametrize("name", sorted(MATCHED))
 def test_equal_unit_outputs_have_the_same_groups_in_every_row(name):
     layout = mirror.plan(**params_of(name))
     first, second = MATCHED[name]
@@ -224,8 +234,8 @@ def test_equal_unit_outputs_swap_tracks_between_a_row_and_its_image(name):
     for k, place in enumerate(layout.placed[:layout.rows // 2]):
         image = layout.placed[layout.rows - 1 - k]
         if first in place.buses and second in place.buses:
-            assert (place.buses[first] - place.base, place.buses[second] - place.base) == (
-                image.buses[second] - image.base, image.buses[first] - image.base)
+            assert (place.local(place.buses[first]), place.local(place.buses[second])) == (
+                image.local(image.buses[second]), image.local(image.buses[first]))
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
