@@ -77,9 +77,9 @@ CALIBRATION_STEP_C = 0.5
 INPUT_DEVICE = "sky130_fd_pr__nfet_01v8"
 PAIR_AREA_UM2 = 150.0
 BUFFER_PAIR_AREA_UM2 = 45.0   # ccpair_n_w3_l3p75_f4_r1_d1
-# 200-sample sigma of each follower with its loads, signoff run signoff/opamps.toml on 2026-12-24
+# 200-sample sigma of each follower with its loads, signoff run signoff/opamps.toml on 2026-12-24 at ca9a094
 FOLLOWER_SAMPLES = 200
-FOLLOWER_SIGMA_MV = {"selector": 0.457, "buffer": 0.931}
+FOLLOWER_SIGMA_MV = {"selector": 0.447, "buffer": 0.792}
 WIDTH_CUT = 10.0
 OFFSET_RANDOM_MV = 5.5
 OFFSET_SYSTEMATIC_MV = 2.0
@@ -768,6 +768,7 @@ def _thousands(value):
 
 def report(f):
     limits = f["limits"]
+    scatter = 1.0 / math.sqrt(2.0 * (FOLLOWER_SAMPLES - 1))
     lines = [HEADER, "", "# srlpf4 sizing", ""]
     corner_text = {name: f"{c.transistors}, {c.temperature_c:g} C, res {c.res}, cap {c.cap}"
                    for name, c in corners.CORNERS.items()}
@@ -1178,9 +1179,13 @@ def report(f):
         + ("fails" if f["cut_3sigma"] + OFFSET_SYSTEMATIC_MV > limits["offset_max"] else "does not fail")
         + " the offset row (DR3). With the loads the chain is "
         f"{f['chain_loaded_3sigma']:.2f} mV at 3 sigma, "
-        + (f"{f['chain_loaded_3sigma'] - OFFSET_RANDOM_MV:.2f} mV over the random budget, which the "
+        + (f"{f['chain_loaded_3sigma'] - OFFSET_RANDOM_MV:.3f} mV over the random budget, which the "
            "budget's spare must take."
-           if f["chain_loaded_3sigma"] > OFFSET_RANDOM_MV else "within the random budget."),
+           if f["chain_loaded_3sigma"] > OFFSET_RANDOM_MV else "within the random budget.")
+        + f" A sigma from {FOLLOWER_SAMPLES} samples scatters by {100 * scatter:.1f}%, so the chain's "
+        f"figure is good to about {scatter * f['chain_loaded_3sigma']:.2f} mV"
+        + (", more than its distance from the budget." if abs(f["chain_loaded_3sigma"] - OFFSET_RANDOM_MV)
+           < scatter * f["chain_loaded_3sigma"] else "."),
         "",
     ]
 

@@ -99,19 +99,21 @@ dominates the block's systematic offset.
 
 | Figure | Selector | Buffer |
 |---|---|---|
-| offset sigma, 200 fixed-seed samples at tt (mV) | 0.457 | 0.931 |
+| offset sigma, 200 fixed-seed samples at tt (mV) | 0.447 | 0.792 |
 | pair alone, A sqrt(2 / WL) (mV) | 0.388 | 0.708 |
 | hand, pair and the loads' shares from each device's gm (mV) | 0.431 | 0.803 |
 
-The sigmas are from `signoff run signoff/opamps.toml` on 2026-12-24 with 200 samples of the offset
-testbench (`benches/opamps/offset.sp`, one copy of both followers at 1.0 V), where 30 samples had given
-0.468 mV and 0.810 mV. A sigma of 200 samples scatters by about 5%. The selector lies 6% above its hand
-figure and the buffer 16% above. The buffer lies above in every 200-sample draw so far (0.880 mV on the
-operating testbench and 0.894 mV in the test below, 10% and 11% above), so the hand calculation leaves out
-part of the buffer's load share. C4 carries 3.70
-selector offsets (the z-domain model with the design's charge sharing, four without it), so with the loads the
-chain reaches 5.79 mV at 3 sigma, 0.29 mV over the 5.5 mV random budget of the plan (the offset limit is
-10 mV). The hand calculation scales the folding sources' and the output mirror's sigma by gm_load / gm_in.
+The sigmas are from `signoff run signoff/opamps.toml` on 2026-12-24 at commit ca9a094 with 200 samples of
+the offset testbench (`benches/opamps/offset.sp`, one copy of both followers at 1.0 V). A sigma of 200
+samples scatters by about 5%, and the draws move with the netlist, because each dummy device takes its own
+draw. Before the mirrors were folded, with fewer dummies in the netlist, the same testbench gave 0.457 mV and
+0.931 mV, and the operating testbench and the test below gave 0.880 and 0.894 mV for the buffer. The
+selector now lies 4% above its hand figure and the buffer 1% below. The four 200-sample draws of the
+buffer span 0.792 to 0.931 mV, 9% above the hand figure on their mean, so the hand calculation may still
+leave out part of the buffer's load share. C4 carries 3.70 selector offsets (the z-domain model with the design's charge sharing, four without
+it), so with the loads the chain reaches 5.50 mV at 3 sigma against the 5.5 mV random budget of the plan.
+That figure is good to about 0.28 mV, and the earlier draw gave 5.79 mV, so the budget is not shown (the
+offset limit is 10 mV). The hand calculation scales the folding sources' and the output mirror's sigma by gm_load / gm_in.
 `tests/test_opamp_benches.py` holds it within 25% of 200 samples of its own, drawn with other seeds
 (0.437 mV and 0.894 mV in the run of 2026-12-24).
 
@@ -155,8 +157,23 @@ Every post script of these testbenches is also run on ideal cells whose figures 
 ## Open
 
 The layout of both op amps and the bias comes with srlpf4's layout, and every row stays pending until then.
-The pair and mirror cells as drawn today take 10,520 um2 for the selector and 6,241 um2 for the buffer, with
-their rings, against 12,000 um2 for both in the plan's area budget, and the bias takes 2,083 um2. The selector's
-4.8 pF of compensation (2,400 um2 of MIM) can sit over devices. The mirror generator draws one row, so the
-long-channel pfet mirrors are 790 to 832 um long and 5 to 8 um high. The block's layout must fold them into
-several rows, which also brings the area down.
+The pair and mirror cells as drawn take the areas below, with their rings, from `make gds` at commit
+ca9a094, where the pair and mirror redraw was merged. Folding the long pfet mirrors into rows of at most 210 um gave them
+a placeable aspect (the selector's folding-source mirror went from 831.7 by 8.3 um to 212.5 by 36.3 um), but
+it saves little area, because every row brings its own output buses with rail tracks between them, its gate
+track and its dummies. Both op amps together still take 17,966 um2 against the 12,000 um2 of the plan's
+area budget (16,761 um2 in one row before). The selector's 4.8 pF of compensation (2,400 um2 of MIM) can sit
+over devices.
+
+| Cell | Use | Before (um2) | Now (um2) |
+|---|---|---|---|
+| ccpair_n_w5_l3p75_f8_r2_d1 | selector pair | 957 | 950 |
+| mirror_n_r2_12_1_1_w1_l4_f4 | selector tail and sinks, 2 rows | 1,555 | 1,639 |
+| mirror_p_r1_8_8_2_w4_l20_f2 | selector folding sources, 5 rows | 6,886 | 7,723 |
+| mirror_n_r1_1_w0p5_l20_f4_c1 | output mirror of each op amp, 2 rows | 1,122 | 982 |
+| ccpair_n_w3_l3p75_f4_r1_d1 | buffer pair | 403 | 477 |
+| mirror_n_r1_4_1_1_w1_l4_f4 | buffer tail and sinks | 717 | 912 |
+| mirror_p_r1_3_3_2_w1_l20_f4 | buffer folding sources, 5 rows | 3,999 | 4,301 |
+| selector | | 10,520 | 11,293 |
+| buffer | | 6,241 | 6,673 |
+| mirror_n_r4_1_w2_l4_f2 and mirror_p_r1_2_1_w1_l20_f4 | bias | 2,083 | 2,104 |

@@ -191,15 +191,15 @@ A pair's offset is s = A sqrt(2 / WL). The kit's A for sky130_fd_pr__nfet_01v8 i
 | s_buf, pair alone | 0.708 mV |
 | chain of the pairs alone, 3 sigma | 4.80 mV |
 | smallest buffer pair within the budget, pairs alone | 17 um2 a device |
-| s_sel with the loads, 200 samples | 0.457 mV |
-| s_buf with the loads, 200 samples | 0.931 mV |
-| chain with the loads, 3 sigma | 5.79 mV |
+| s_sel with the loads, 200 samples | 0.447 mV |
+| s_buf with the loads, 200 samples | 0.792 mV |
+| chain with the loads, 3 sigma | 5.50 mV |
 | random budget, 3 sigma | 5.5 mV |
 | selector pair with its width cut 10 times, s_sel | 1.225 mV |
 | chain with the cut pair, 3 sigma | 13.8 mV |
 | offset limit | 10 mV |
 
-With the systematic 2 mV the planted width fault gives 15.8 mV, so it fails the offset row (DR3). With the loads the chain is 5.79 mV at 3 sigma, 0.29 mV over the random budget, which the budget's spare must take.
+With the systematic 2 mV the planted width fault gives 15.8 mV, so it fails the offset row (DR3). With the loads the chain is 5.50 mV at 3 sigma, 0.005 mV over the random budget, which the budget's spare must take. A sigma from 200 samples scatters by 5.0%, so the chain's figure is good to about 0.28 mV, more than its distance from the budget.
 
 ## Budgets
 

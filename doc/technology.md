@@ -172,8 +172,8 @@ At 45 um2 the chain's random offset is 5.12 mV at 3 sigma, within the 5.5 mV bud
 ![srlpf4's selector pair](images/ccpair_selector.png)
 
 The current mirror is drawn as rows of groups of two fingers that share a drain. A mirror whose single row
-would pass 200 um of diffusion, dummies included, is folded into the fewest rows that keep every row within
-it. The rows sit at one pitch on one centre line, row R-1-k is row k reversed, and the middle row of an odd
+would pass 210 um of diffusion, dummies included, is folded into the fewest rows that keep every row within
+it (the limit lets the selector's four-group rows of 207 um stand, which saves two rows). The rows sit at one pitch on one centre line, row R-1-k is row k reversed, and the middle row of an odd
 count is a palindrome, so every output's centroid is the reference's in both directions. A net with an odd
 number of drain groups takes the centre of the middle row, which forces an odd row count. Each net's units
 times fingers must be even. Within a row the nets are spread as evenly as the group counts allow, and where
@@ -187,13 +187,14 @@ the bottom, which also collects the row's sources, so no two outputs run side by
 in one row). Outputs of equal units, such as the folding sources, sit either side of one rail track, and a
 row's point image swaps them, so both see the same wiring. In a single row, which has no image, the nearer of
 the two also gets a rail track above it. Every rail track runs to the ring on both sides, and the upper rows
-have a tap strip on their rail track for latch-up. IN and VCAS join their rows through channels at the left
+have a tap strip on their rail track for latch-up. A mirror of two rows draws the upper row upside down, so
+both rows' gates meet on one IN track and each row's buses lie between it and the ring. IN and VCAS join their rows through channels at the left
 and leave on the left edge, the outputs join at the right with a rail channel between any two of them and
 leave on the right edge, and the source rail leaves at the bottom and top. The mirror uses a row template of
 its own, because the shared device template puts the gate contact where a neighbouring finger or a flipped
 dummy would come within poly.2 of it. Units are sized for about 0.19 V of overdrive at their current (0.12 to
 0.13 V for the 0.25 uA units) with lengths of 3 and 4 um. The picture below is the selector's pmos mirror,
-`mirror_p_r1_8_8_2_w4_l20_f2`, in seven rows of three groups.
+`mirror_p_r1_8_8_2_w4_l20_f2`, in five rows of four groups, the middle row three.
 
 ![srlpf4's selector pmos mirror, folded](images/mirror_selector_folded.png)
 
