@@ -216,10 +216,10 @@ parameter, and nothing is written.
 ## Sign-off results
 
 The cells of `signoff/primitives.toml` are listed in `cells/primitives.yaml`. In the run
-`signoff run signoff/primitives.toml` of 2026-12-24 on this machine, with the cells on the track grids,
-every cell passed drc (the KLayout deck
-and Magic's full rules), lvs and pex, and both planted faults, the ring opened on one side and the selector
-pair's finger moved, were caught by `make check-geometry`.
+`signoff run signoff/primitives.toml` of 2026-12-24 on this machine at commit ca9a094, with the pairs and
+mirrors redrawn, every cell passed drc (the KLayout deck and Magic's full rules), lvs and pex, and the three
+planted faults, the ring opened on one side, the selector pair's finger moved and a folded mirror's bottom
+row out of step with its image, were caught by `make check-geometry`.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
@@ -237,24 +237,55 @@ pair's finger moved, were caught by `make check-geometry`.
 | mim_4x4_g4 | 3,482 | 175 |
 | mim_8x10_g4 | 58,497 | 1,868 |
 | mim_8x10_g4_open | 58,497 | 1,638 |
-| ccpair_n_w5_l3p75_f8_r2_d1 | 957 | 84.7 |
-| ccpair_n_w3_l3p75_f4_r1_d1 | 403 | 38.0 |
-| ccpair_p_w4_l2_f4_r2_d2 | 489 | 115 |
-| mirror_n_r1_2_w0p5_l4_f2 | 168 | 11.6 |
-| mirror_n_r4_2_w0p5_l4_f1 | 168 | 11.3 |
-| mirror_n_r1_1_w0p5_l4_f4_c1 | 307 | 32.6 |
-| mirror_p_r1_2_2_w1_l3_f2 | 220 | 50.1 |
-| mirror_p_r4_2_w1_l3_f1 | 152 | 29.9 |
-| mirror_p_r1_1_w1_l3_f4_c1 | 284 | 65.9 |
-| mirror_n_r2_12_1_1_w1_l4_f4 | 1,555 | 183 |
-| mirror_p_r1_8_8_2_w4_l20_f2 | 6,886 | 1,362 |
-| mirror_n_r1_4_1_1_w1_l4_f4 | 717 | 81.8 |
-| mirror_p_r1_3_3_2_w1_l20_f4 | 3,999 | 986 |
-| mirror_n_r1_1_w0p5_l20_f4_c1 | 1,122 | 113 |
-| mirror_n_r4_1_w2_l4_f2 | 352 | 21.6 |
-| mirror_p_r1_2_1_w1_l20_f4 | 1,731 | 399 |
+| ccpair_n_w5_l3p75_f8_r2_d1 | 950 | 113 |
+| ccpair_n_w3_l3p75_f4_r1_d1 | 477 | 59.3 |
+| ccpair_p_w4_l2_f4_r2_d2 | 440 | 119 |
+| mirror_n_r1_2_w0p5_l4_f2 | 168 | 13.5 |
+| mirror_n_r4_2_w0p5_l4_f1 | 168 | 12.7 |
+| mirror_n_r1_1_w0p5_l4_f4_c1 | 307 | 35.9 |
+| mirror_p_r1_2_2_w1_l3_f2 | 286 | 73.0 |
+| mirror_p_r4_2_w1_l3_f1 | 152 | 31.8 |
+| mirror_p_r1_1_w1_l3_f4_c1 | 284 | 70.0 |
+| mirror_n_r2_12_1_1_w1_l4_f4 | 1,639 | 174 |
+| mirror_p_r1_8_8_2_w4_l20_f2 | 7,723 | 1,458 |
+| mirror_n_r1_4_1_1_w1_l4_f4 | 912 | 124 |
+| mirror_p_r1_3_3_2_w1_l20_f4 | 4,301 | 984 |
+| mirror_n_r1_1_w0p5_l20_f4_c1 | 982 | 90.9 |
+| mirror_n_r4_1_w2_l4_f2 | 352 | 23.8 |
+| mirror_p_r1_2_1_w1_l20_f4 | 1,752 | 385 |
 
-The last seven mirrors carry the units of srlpf4's op amps and bias (`doc/opamps.md`). The mirror generator draws one row, so the long-channel pfet mirrors are 376 to 832 um long, and their wiring reaches 1.36 pF in the selector's folding-source mirror. The block's layout must fold them into several rows.
+The last seven mirrors carry the units of srlpf4's op amps and bias (`doc/opamps.md`). The long-channel pfet
+mirrors are folded into two to five rows of at most 212.5 um, where they were 376 to 832 um long in one row,
+and the selector's folding-source mirror carries 1.46 pF of wiring.
+
+The wiring rows read the extracted netlist at tt with `benches/primitives/wiring_caps.py`. For a pair each
+figure is the larger over the smaller of a side-to-side pair, less one, and the row takes the largest of the
+four. For a mirror it is the same ratio of the two outputs' total wiring capacitance, each counting every
+capacitor on its net. In one row, before the redraw, the selector pair's D1 to S was 9.61 fF against 2.83 fF
+for D2 (240%), and the selector's folding sources carried 125.7 against 172.5 fF with 78.3 fF between them, where now
+0.69 fF couple them across the VDD track between them.
+
+| Cell | Pair | Side 1 (fF) | Side 2 (fF) | Mismatch |
+|---|---|---|---|---|
+| ccpair_n_w5_l3p75_f8_r2_d1 | drain to gate | 3.22 | 3.21 | 0.27% |
+| ccpair_n_w5_l3p75_f8_r2_d1 | drain to S | 12.08 | 12.11 | 0.23% |
+| ccpair_n_w5_l3p75_f8_r2_d1 | gate to VSS | 16.06 | 15.93 | 0.86% |
+| ccpair_n_w5_l3p75_f8_r2_d1 | drain to VSS | 11.38 | 11.24 | 1.21% |
+| ccpair_n_w3_l3p75_f4_r1_d1 | worst, drain to VSS | 5.51 | 5.44 | 1.29% |
+| ccpair_p_w4_l2_f4_r2_d2 | worst, gate to VDD | 7.05 | 6.97 | 1.15% |
+| mirror_p_r1_8_8_2_w4_l20_f2 | OUT1 and OUT2 | 125.1 | 126.7 | 1.29% |
+| mirror_p_r1_3_3_2_w1_l20_f4 | OUT1 and OUT2 | 100.0 | 101.8 | 1.76% |
+| mirror_p_r1_2_2_w1_l3_f2 | OUT1 and OUT2 | 11.38 | 11.80 | 3.73% |
+| mirror_n_r2_12_1_1_w1_l4_f4 | OUT2 and OUT3 | 39.61 | 39.88 | 0.70% |
+| mirror_n_r1_4_1_1_w1_l4_f4 | OUT2 and OUT3 | 32.45 | 33.22 | 2.36% |
+
+Every row is within its 5%. The script only adds and divides what Magic extracts, and its tests hold the
+sums, both orders of every pair, a figure just past 5% and garbled or missing input. The extraction itself was
+compared once with the kit's own coefficient for two met2 lines side by side (50 aF um over the spacing plus
+0.3 um in Magic's technology file): at 0.32 um that is 80.6 aF/um, or 65.7 fF over the 815 um that the old
+folding-source buses ran together, against 78.3 fF extracted, the rest coming from the drain columns that
+crossed them. The redrawn pairs raised the buffer's input capacitance (pair_cgate) from 72.7 to 81.1 fF at tt,
+because its gate buses now have a shield on both sides, and the selector's from 230.6 to 235.3 fF.
 
 Moving every cell onto the track grids, with edge pins and strapped rings, cost 10 to 25% of area in the
 small cells. The shields of the MIM array raised each hold capacitor's wiring from about 178 fF to about
