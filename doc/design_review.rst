@@ -424,7 +424,7 @@ kept.
      - minor
      - In ``mirror_n_r2_12_1_1_w1_l4_f4`` the tail couples 23.4 fF into the BP sink over 307 um.
      - A VSS track between the tail and the sink buses.
-     - A rail track between any two output buses of every mirror; the tail now couples 0.22 fF into
+     - A rail track between any two output buses of every mirror; the tail now couples 0.19 fF into
        the BP sink.
    * - LR9
      - minor

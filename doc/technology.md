@@ -183,7 +183,7 @@ both ends of every row have gate, drain and source on the source rail.
 
 Under each row the output buses run on met2 with a rail track between any two of them and a rail track at
 the bottom, which also collects the row's sources, so no two outputs run side by side (in
-`mirror_n_r2_12_1_1_w1_l4_f4` the tail couples 0.22 fF into the BP sink, where it coupled 23.4 fF over 307 um
+`mirror_n_r2_12_1_1_w1_l4_f4` the tail couples 0.19 fF into the BP sink, where it coupled 23.4 fF over 307 um
 in one row). Outputs of equal units, such as the folding sources, sit either side of one rail track, and a
 row's point image swaps them, so both see the same wiring. In a single row, which has no image, the nearer of
 the two also gets a rail track above it. Every rail track runs to the ring on both sides, and the upper rows
