@@ -15,7 +15,7 @@ from dataclasses import dataclass
 
 from ..tech import load_grids
 from ..tech import rules as r
-from ..tech.templates import GATE_CLEARANCE, Shapes, finger_pitch, stack, template
+from ..tech.templates import GATE_CLEARANCE, Shapes, column_span, finger_pitch, gate_contact, template
 from . import guardring
 from .common import boundary, edge_pin, new_design, to_nm, um, write
 
@@ -201,37 +201,6 @@ def plan(kind, w, l, fingers, rows=1, dummies=1):
 
 # row template
 
-def gate_contact(shapes, x, y, met2=False):
-    """Poly contact on a bar at (x, y), up to met1, and up to met2 when asked."""
-    half = r.LICON // 2
-    shapes.add("licon1", x - half, y - half, x + half, y + half)
-    shapes.add("npc", x - half - r.NPC_ENCLOSE, y - half - r.NPC_ENCLOSE, x + half + r.NPC_ENCLOSE,
-               y + half + r.NPC_ENCLOSE)
-    shapes.add("li1", x - half, y - half - 85, x + half, y + half + 85)
-    shapes.add("mcon", x - half, y - half, x + half, y + half)
-    pad = [x - 160, y - 145, x + 160, y + 145]
-    shapes.add("met1", *pad)
-    if met2:
-        shapes.add("via", x - 75, y - 75, x + 75, y + 75)
-        shapes.add("met2", *pad)
-
-
-def column_span(width):
-    """Contact rows and the met1 column's extent of a source or drain column."""
-    licons = stack(width, r.LICON, r.LICON_SPACE, r.LICON_DIFF_ENCLOSE_DIR)
-    if not licons:
-        raise ValueError(f"width {width / 1000} um holds no diffusion contact")
-    low, high = licons[0], licons[-1] + r.LICON
-    mcons = [low + y for y in stack(high - low, r.MCON, r.MCON_SPACE, 0)]
-    bottom = mcons[0] - r.MET1_ENCLOSE_MCON_DIR
-    top = mcons[-1] + r.MCON + r.MET1_ENCLOSE_MCON_DIR
-    short = -(-r.MET1_AREA // r.MET1_TRACK) - (top - bottom)
-    if short > 0:
-        grow = -(-short // (2 * r.GRID)) * r.GRID
-        bottom, top = bottom - grow, top + grow
-    return licons, mcons, low, high, bottom, top
-
-
 def row_shapes(kind, w, l, sides, contacts, dummies):
     """One row from its first column at x = 0 and its diffusion's bottom at y = 0.
 
@@ -278,7 +247,7 @@ def row_shapes(kind, w, l, sides, contacts, dummies):
             bar(min(xs), max(xs), top)
         k = end
     for column in contacts:
-        gate_contact(shapes, column * pitch, top)
+        gate_contact(shapes, column * pitch, top, met2=False)
 
     # dummies' bars, out past the end columns to their contacts
     for outer, inner in ((-P, dummies * pitch - sd // 2), (count * pitch + P, (count - dummies) * pitch + sd // 2)):

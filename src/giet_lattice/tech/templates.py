@@ -51,6 +51,50 @@ def stack(length, size, space, enclose):
     return [start + k * (size + space) for k in range(count)]
 
 
+# rows drawn by the pair and mirror generators
+
+def gate_contact(shapes, x, y, key=None, net=None, met2=True):
+    """Poly contact on a bar at (x, y), up to met1, and up to met2 when asked."""
+    half = r.LICON // 2
+    shapes.add("licon1", x - half, y - half, x + half, y + half)
+    shapes.add("npc", x - half - r.NPC_ENCLOSE, y - half - r.NPC_ENCLOSE, x + half + r.NPC_ENCLOSE,
+               y + half + r.NPC_ENCLOSE)
+    shapes.add("li1", x - half, y - half - 85, x + half, y + half + 85)
+    shapes.add("mcon", x - half, y - half, x + half, y + half)
+    pad = [x - 160, y - 145, x + 160, y + 145]
+    shapes.add("met1", *pad)
+    if met2:
+        shapes.add("via", x - 75, y - 75, x + 75, y + 75)
+        box = shapes.add("met2", *pad)
+        if key is not None:
+            shapes.pin(key, "met2", box, net)
+
+
+def column_span(width):
+    """Contact rows and the met1 column's extent of a source or drain column."""
+    licons = stack(width, r.LICON, r.LICON_SPACE, r.LICON_DIFF_ENCLOSE_DIR)
+    if not licons:
+        raise ValueError(f"width {width / 1000} um holds no diffusion contact")
+    low, high = licons[0], licons[-1] + r.LICON
+    mcons = [low + y for y in stack(high - low, r.MCON, r.MCON_SPACE, 0)]
+    bottom = mcons[0] - r.MET1_ENCLOSE_MCON_DIR
+    top = mcons[-1] + r.MCON + r.MET1_ENCLOSE_MCON_DIR
+    short = -(-r.MET1_AREA // r.MET1_TRACK) - (top - bottom)
+    if short > 0:
+        grow = -(-short // (2 * r.GRID)) * r.GRID
+        bottom, top = bottom - grow, top + grow
+    return licons, mcons, low, high, bottom, top
+
+
+def flipped(shapes):
+    """The shapes mirrored about y = 0."""
+    image = Shapes()
+    image.rects = [(layer, [[x0, -y1], [x1, -y0]]) for layer, [[x0, y0], [x1, y1]] in shapes.rects]
+    image.pins = {key: (layer, [[x0, -y1], [x1, -y0]], net) for key, (layer, [[x0, y0], [x1, y1]], net)
+                  in shapes.pins.items()}
+    return image
+
+
 def check_mos(kind, w, l, nf):
     if kind not in ("n", "p"):
         raise ValueError(f"kind must be 'n' or 'p', not {kind!r}")
