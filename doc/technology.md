@@ -261,7 +261,7 @@ and the selector's folding-source mirror carries 1.46 pF of wiring.
 The wiring rows read the extracted netlist at tt with `benches/primitives/wiring_caps.py`. For a pair each
 figure is the larger over the smaller of a side-to-side pair, less one, and the row takes the largest of the
 four. For a mirror it is the same ratio of the two outputs' total wiring capacitance, each counting every
-capacitor on its net. In one row, before the redraw, the selector pair's D1 to S was 9.61 fF against 2.83 fF
+capacitor on its net. Before the redraw the selector pair's D1 to S was 9.61 fF against 2.83 fF
 for D2 (240%), and the selector's folding sources carried 125.7 against 172.5 fF with 78.3 fF between them, where now
 0.69 fF couple them across the VDD track between them.
 
@@ -452,18 +452,20 @@ sample `mirror_sigma.sp`, which runs one operating point, and the whole run take
 
 ## CI run
 
-`.ci/run` on a fresh clone of main at commit d5f7c4c, with HOME empty and held to two cores with
-`taskset -c 0,1`, on 2026-12-24, ended with exit 0. The steps took the following.
+`.ci/run` on a fresh clone of main at commit f307c90, with HOME empty and held to two cores with
+`taskset -c 0,1`, on 2026-12-24, ended with exit 0 in 2,082 s (34.7 min). The steps below were timed in that
+run. The setup, `make gds check-geometry` and `make sizing` were not timed apart in it, and took 29 s, 12 s and
+97 s in the run at d5f7c4c.
 
 | Step | Wall time |
 |---|---|
-| virtualenv and pinned packages | 29 s |
-| `make test`, two pytest-xdist workers (1519 passed, 3 expected failures) | 977 s |
-| `make gds check-geometry` | 12 s |
-| `make sizing` | 97 s |
-| `signoff run signoff/primitives.toml` | 355 s |
-| `signoff run signoff/opamps.toml` | 627 s |
-| whole `.ci/run` | 2,099 s (35.0 min) |
+| `make test`, two pytest-xdist workers (1652 passed, 3 expected failures) | 984 s |
+| spec check of `signoff run signoff/primitives.toml` (drc, lvs and pex 15 to 25 s each, faults 31 s) | 307 s |
+| spec check of `signoff run signoff/opamps.toml` | 625 s |
+| whole `.ci/run` | 2,082 s (34.7 min) |
+
+The wiring rows and the leakage testbench that the pair and mirror redraw added cost seconds, and the suite
+grew by the wiring script's and the leakage testbench's tests.
 
 `make test` took 576 s on 8 workers. Its longest items are the op amps' offset test, 312 s for the selector's
 200 samples and 231 s for the buffer's, each on a worker of its own, and the sizing report that the sizing
