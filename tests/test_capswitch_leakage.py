@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -30,23 +29,7 @@ def header(corner=CORNER):
 
 
 def read_figures(log, names=FIGURES):
-    """Figures printed as "name = number", each once and finite; the sign is kept."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise ValueError(f"{name} was printed twice")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is {value}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"no {', '.join(missing)} in the log")
-    return found
+    return ngspice.printed(log, names, signed=True)
 
 
 # the cell with its junctions from the layout
@@ -235,5 +218,5 @@ def test_reader_refuses_a_bad_log(bench, change):
         lines[0] = lines[0].split(" = ")[0] + " = nan"
     else:
         lines.append(lines[0])
-    with pytest.raises(ValueError):
+    with pytest.raises(ngspice.SimulationError):
         read_figures("\n".join(lines))

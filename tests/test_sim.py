@@ -23,6 +23,15 @@ def test_printed_reads():
     assert ngspice.printed(log, NAMES) == {"c_amp_1v000": 216.5366, "c_s_1v000": 221.4025}
 
 
+def test_printed_keeps_the_sign_when_asked():
+    log = "c_amp_1v000 = -2.165e+02\nc_s_1v000 = 0\n"
+    assert ngspice.printed(log, NAMES, signed=True) == {"c_amp_1v000": -216.5, "c_s_1v000": 0.0}
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.printed("c_amp_1v000 = nan\nc_s_1v000 = 1\n", NAMES, signed=True)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.printed("c_amp_1v000 = 1\n", NAMES, signed=True)
+
+
 def test_corner_header_without_the_kit_files(tmp_path):
     with pytest.raises(corners.CornerError, match="parameters_fet_ss"):
         corners.header(tmp_path, "ss_hot_rcmin")

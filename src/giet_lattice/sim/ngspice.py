@@ -127,8 +127,8 @@ def run_log(folder, deck_text):
     return _execute(_program(), folder, deck_text)
 
 
-def printed(log, names):
-    """Values that ngspice printed as "name = number", each exactly once, finite and positive."""
+def printed(log, names, signed=False):
+    """Values that ngspice printed as "name = number", each exactly once, finite, and positive unless signed."""
     values = {}
     for line in log.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
@@ -141,7 +141,9 @@ def printed(log, names):
             value = float(match.group(2))
         except ValueError:
             raise SimulationError(f"{name} is not a number: {match.group(2)}") from None
-        if not (math.isfinite(value) and value > 0.0):
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is {value}")
+        if not signed and value <= 0.0:
             raise SimulationError(f"{name} is {value}, not a positive value")
         values[name] = value
     missing = [name for name in names if name not in values]
